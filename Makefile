@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# Makefile   builds netlists, runs the loop and the checks
+# ---------------------------------------------------------------------------
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= sky130A
+PYTHON          ?= /usr/bin/python3
+
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists loop bands behavioural plots test check clean
+
+all: netlists loop
+
+# xschem netlists, one leaf at a time
+# xschem can exit 1 without a netlist when its user folder is missing, so
+# a private HOME with that folder is made first.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem build/home/.xschem
+	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschemrc \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+.NOTPARALLEL: $(NETLISTS)
+
+# ---------------------------------------------------------------------------
+# Loop runs
+# ---------------------------------------------------------------------------
+loop: netlists
+	signoff sim signoff/argontxclock.toml loop --corner tt
+
+bands: netlists
+	signoff sim signoff/argontxclock.toml bands --corner tt
+
+behavioural:
+	$(PYTHON) benches/dev/loop_dev.py build/dev
+
+plots:
+	$(PYTHON) benches/plot_bands.py build/signoff/argontxclock/spec/bands doc/tuning_curves.png
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "------------------------------------------------------------------"; \
+	echo "signoff/pending"; \
+	echo "------------------------------------------------------------------"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
