@@ -104,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
-        spicerun.note(f"bands: {error}")
-        sys.exit(1)
+    spicerun.entry(main, "bands", measure.MeasureError)

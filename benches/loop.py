@@ -134,32 +134,34 @@ wrdata {save} v(ref) v(divclk) v(vctrl) i(vdd)
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def phase_step(corner, folder):
-    band = choose_band(corner, 20 * REFERENCE, folder / "band20")
-    trim, gain = choose_trim(corner, band, 20, folder / "band20")
-    save = folder / "step.txt"
-    deck = loop_deck(corner, "loop: phase step at N = 20", 20, band, trim, STOP, STEP_AT, save)
-    _, cpu = spicerun.run(deck, folder, "step")
+def closed_loop(corner, folder, divide, name, stop, step_at):
+    """Codes chosen as the calibration does, then one run of the transistor loop."""
+    codes = folder / f"band{divide}"
+    band = choose_band(corner, divide * REFERENCE, codes)
+    trim, gain = choose_trim(corner, band, divide, codes)
+    save = folder / f"{name}.txt"
+    deck = loop_deck(corner, f"loop: {name} at N = {divide}", divide, band, trim, stop, step_at, save)
+    _, cpu = spicerun.run(deck, folder, name)
     time, waves = measure.read_wrdata(save, ["ref", "divclk", "vctrl", "supply"])
+    figures = {f"band_{name}": band, f"trim_{name}": trim, f"kv_{name}_mhz_v": gain / 1e6, f"cpu_{name}_s": cpu}
+    return time, waves, figures
+
+
+def phase_step(corner, folder):
+    time, waves, figures = closed_loop(corner, folder, 20, "step", STOP, STEP_AT)
     level = corner.vdd / 2
     window = STEP_AT - 5 * PERIOD
     reference_edges = [edge for edge in measure.crossings(time, waves["ref"], level, "rise") if edge >= window]
     divided_edges = [edge for edge in measure.crossings(time, waves["divclk"], level, "rise") if edge >= window - PERIOD]
     times, errors = measure.phase_errors(reference_edges, divided_edges)
     return {"hold_error_ps": measure.hold_error(errors, 8) * 1e12,
-            "settling_us": measure.settling_time(times, errors, BOUND, STEP_AT) * 1e6,
-            "kv_mhz_v": gain / 1e6, "trim_code": trim, "band_code": band, "cpu_step_s": cpu}
+            "settling_us": measure.settling_time(times, errors, BOUND, STEP_AT) * 1e6, **figures}
 
 
 def power(corner, folder):
-    band = choose_band(corner, 24 * REFERENCE, folder / "band24")
-    trim, _ = choose_trim(corner, band, 24, folder / "band24")
-    save = folder / "power.txt"
-    deck = loop_deck(corner, "loop: power at N = 24", 24, band, trim, POWER_STOP, None, save)
-    _, cpu = spicerun.run(deck, folder, "power")
-    time, waves = measure.read_wrdata(save, ["ref", "divclk", "vctrl", "supply"])
+    time, waves, figures = closed_loop(corner, folder, 24, "power", POWER_STOP, None)
     watts = measure.average_power(time, waves["supply"], corner.vdd, POWER_STOP - 10 * PERIOD, POWER_STOP)
-    return {"power_mw": watts * 1e3, "cpu_power_s": cpu}
+    return {"power_mw": watts * 1e3, **figures}
 
 
 def main():
@@ -174,8 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
-        spicerun.note(f"loop: {error}")
-        sys.exit(1)
+    spicerun.entry(main, "loop", measure.MeasureError)

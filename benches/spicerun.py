@@ -64,3 +64,12 @@ def figure(name, value):
 
 def note(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def entry(main, name, *errors):
+    """Run a bench driver, turning its simulation and measure errors into exit 1."""
+    try:
+        main()
+    except (SimulationError, *errors) as error:
+        note(f"{name}: {error}")
+        sys.exit(1)

@@ -14,20 +14,15 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 import measure
 import spicerun
+from loop import BOUND, PERIOD, REFERENCE, STOP, reference
 
 # ---------------------------------------------------------------------------
 # Bench constants
 # ---------------------------------------------------------------------------
-REFERENCE    = 50e6
-PERIOD       = 1 / REFERENCE
 DIVIDE       = 20
-EDGE         = 100e-12
 PRESET_UNTIL = 50e-9
 STEP_AT      = 0.2e-6
-STEP         = 1e-9
-STOP         = 2.5e-6
 MAX_STEP     = 20e-12
-BOUND        = 100e-12
 HOLD_CYCLES  = 8
 
 # behavioural oscillator and pump
@@ -82,18 +77,6 @@ def models(corner):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def reference():
-    """PWL of the reference, delayed by STEP from STEP_AT on."""
-    points, cycle = ["0 0"], 0
-    step_cycle = round(STEP_AT / PERIOD)
-    while cycle * PERIOD < STOP:
-        start = cycle * PERIOD + 2e-9 + (STEP if cycle >= step_cycle else 0)
-        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}",
-                   f"{start + PERIOD / 2:.6e} {{vdd}}", f"{start + PERIOD / 2 + EDGE:.6e} 0"]
-        cycle += 1
-    return "\n+ ".join(" ".join(points[index:index + 8]) for index in range(0, len(points), 8))
-
-
 def bus(prefix, value, width):
     return [(f"{prefix}{bit}", value >> bit & 1) for bit in reversed(range(width))]
 
@@ -133,8 +116,7 @@ vpreset   preset   0 pwl(0 {{vdd}} {PRESET_UNTIL:.4e} {{vdd}} {PRESET_UNTIL + 0.
 {sources}
 
 * ---- reference through its source impedance --------------------------------
-vref      refsrc   0 pwl(
-+ {reference()})
+vref      refsrc   0 pwl({reference(STOP, STEP_AT)})
 rref      refsrc   ref 1k
 
 * ---- loop -------------------------------------------------------------------
@@ -209,8 +191,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
-        spicerun.note(f"loop_dev: {error}")
-        sys.exit(1)
+    spicerun.entry(main, "loop_dev", measure.MeasureError)

@@ -1,0 +1,108 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   ArgonTxClock datasheet, draft
+.. ---------------------------------------------------------------------------
+
+==========================================
+ArgonTxClock transmit clock PLL datasheet
+==========================================
+
+This datasheet is a draft. It covers the first closed loop on first-cut
+transistors. Figures not yet measured are listed in signoff/pending.
+
+1. Description
+==============
+
+ArgonTxClock is an integer-N charge-pump PLL on SKY130 that makes the
+serializer clock of an optical transmitter, 0.8 to 1.2 GHz in 50 MHz steps
+from a 50 MHz reference. The oscillator is a ring of three single-ended
+inverter stages, each starved from the top by a PMOS current source. The
+three sources mirror one summing node, into which a 5-bit band DAC and a
+transconductor sink current, so the frequency is set by currents alone. A
+beta-multiplier bias with temperature correction feeds the band DAC and the
+transconductor. A phase-frequency detector of two reset flip-flops drives a
+current-steering charge pump, whose dump node is held at the control voltage
+by a unity-gain buffer. The control voltage lies on a series-RC filter of
+res_high_po and cap_mim_m3_1 with a shunt capacitor. A multi-modulus divider
+of four TSPC 2/3 cells divides by N = 16 to 24. An inverter buffer restores
+rail-to-rail swing into the 100 fF serializer load.
+
+2. Operating conditions
+=======================
+
+The corners below are those of the sign-off configuration. The range rows are
+also held at the two crossings of the bias current.
+
+=========  ========  ========  ===========  ============
+Corner     Process   Supply    Temperature  Passives
+=========  ========  ========  ===========  ============
+tt         tt        1.80 V    27 C         typical
+ss         ss        1.71 V    125 C        high R and C
+ff         ff        1.89 V    -40 C        low R and C
+ss cold    ss        1.71 V    -40 C        high R and C
+ff hot     ff        1.71 V    125 C        low R and C
+=========  ========  ========  ===========  ============
+
+3. Core ports
+=============
+
+The analog core (pll_core) has the ports below. Digital inputs are 1.8 V CMOS.
+
+=========================  =========  ==============================================
+Port                       Direction  Function
+=========================  =========  ==============================================
+VDD, VSS                   supply     1.8 V supply and ground
+en                         in         enables bias-fed blocks (cco, gm, cp)
+run                        in         releases the divider and the detector
+ref                        in         50 MHz reference
+charge                     in         shorts the band-DAC gate filter resistor
+band4 to band0             in         band code, 0 to 31
+trim4 to trim0             in         pump current (trim + 8) x 5 uA
+nsel3 to nsel0             in         N - 16, 0 to 8
+preset, psel1, psel0       in         filter preset to Vmid (00), Vlo (01), Vhi (10)
+fout                       out        serializer clock into 100 fF
+divclk                     out        divided clock to the logic
+vctrl                      out        control voltage, for test
+=========================  =========  ==============================================
+
+The preset levels are fixed shares of the supply: Vmid 0.85 V, Vlo 0.55 V and
+Vhi 1.15 V at 1.8 V.
+
+4. Characteristics
+==================
+
+The table below gives each figure with the run that made it. Every figure
+comes from the schematic with estimated wire loads. No layout is drawn yet.
+
+LOOP_TABLE
+
+5. Loop parameters
+==================
+
+The loop is set from the measured oscillator gain. The table below gives the
+values at N = 20.
+
+================================  =============================================
+Parameter                         Value
+================================  =============================================
+Oscillator gain Kv                KV_LINE
+Pump current                      (trim + 8) x 5 uA, trim from two counts at
+                                  Vlo and Vhi so that Icp goes as N / Kv
+Filter                            R = 26.5 kOhm res_high_po, C1 = 9.46 pF,
+                                  C2 = 0.62 pF cap_mim_m3_1
+Design point                      90 uA at N = 20 and 140 MHz/V, crossover
+                                  2.5 MHz, phase margin 62 degrees (by hand)
+================================  =============================================
+
+6. Verification status
+======================
+
+The bands bench runs at every corner and at both crossings. The loop bench
+runs the whole transistor loop at every corner, from preset codes and filter
+voltages, with a 1 ns reference phase step. Its codes are static inputs,
+because no logic acts during the run. The band and trim are chosen by the
+bench from oscillator runs at the Vmid, Vlo and Vhi presets, as the
+calibration does. The model, the logic, the flow, the pushing and pfdcp
+benches, the noise budget, the layout and standby are not built yet, and
+their rows stand in signoff/pending.
+
+CPU_LINE
