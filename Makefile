@@ -35,11 +35,22 @@ loop: netlists
 bands: netlists
 	signoff sim signoff/argontxclock.toml bands --corner tt
 
-behavioural:
-	$(PYTHON) benches/dev/loop_dev.py build/dev
+# development loop; TRANSISTOR=lpf,gm,... swaps blocks for their leaves
+TRANSISTOR ?=
+DEV_CODES  ?=
+
+behavioural: netlists
+	$(PYTHON) benches/dev/loop_dev.py build/dev/$(or $(subst $(comma),_,$(TRANSISTOR)),behavioural) \
+	    --transistor "$(TRANSISTOR)" $(DEV_CODES)
+
+comma := ,
+
+# plots from the last full run, or RUN=folder of another
+RUN ?= build/signoff/argontxclock/spec
 
 plots:
-	$(PYTHON) benches/plot_bands.py build/signoff/argontxclock/spec/bands doc/tuning_curves.png
+	$(PYTHON) benches/plot_bands.py $(RUN)/bands/tt doc/tuning_curves.png
+	$(PYTHON) benches/plot_loop.py $(RUN)/loop/tt/loop doc/lock_transient.png 1.8
 
 # ---------------------------------------------------------------------------
 # Checks

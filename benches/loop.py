@@ -167,8 +167,11 @@ def power(corner, folder):
 def main():
     corner = spicerun.Corner()
     folder = corner.folder / "loop"
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(phase_step, corner, folder), pool.submit(power, corner, folder)]
+    # Power is specified at the typical corner alone, so only there is the
+    # second run spent.
+    stages = [phase_step, power] if corner.name == "tt" else [phase_step]
+    with ThreadPoolExecutor(len(stages)) as pool:
+        runs = [pool.submit(stage, corner, folder) for stage in stages]
         results = [run.result() for run in runs]
     for result in results:
         for name, value in result.items():

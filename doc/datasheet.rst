@@ -105,4 +105,26 @@ calibration does. The model, the logic, the flow, the pushing and pfdcp
 benches, the noise budget, the layout and standby are not built yet, and
 their rows stand in signoff/pending.
 
+The loop was first closed with behavioural stand-ins of every block, in the
+development deck (make behavioural), and the blocks were then swapped for
+their schematics one at a time. The table below gives each swap at tt with
+typical passives, from that deck (benches/dev/loop_dev.py), with band 8 and
+trim 5 once the cco is a schematic. The last swap, the pump, gives the whole
+transistor loop of the loop bench.
+
+=====================================  ==========  ==========  ========
+Blocks as schematics                   Hold error  Settling    CPU time
+=====================================  ==========  ==========  ========
+lpf                                    0.6 ps      0.40 us     141 s
+lpf, gm                                2.4 ps      0.30 us     274 s
+lpf, gm, bias                          0.4 ps      0.14 us     358 s
+lpf, gm, bias, cco, outbuf             5.0 ps      0.46 us     457 s
+and pfd                                18.2 ps     0.46 us     801 s
+and mmd                                6.6 ps      0.38 us     1946 s
+=====================================  ==========  ==========  ========
+
+The hold error there is the peak over the last 8 reference cycles, and the
+settling time runs from a 1 ns step at 0.2 us to the last error above 100 ps,
+resolved to one reference period.
+
 CPU_LINE
