@@ -9,9 +9,14 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists loop bands behavioural plots test check clean
+.PHONY: all packages netlists loop bands behavioural plots test check clean
 
-all: netlists loop
+all: packages netlists loop
+
+# Debian packages of the scripts, installed where one is missing
+packages:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2> /dev/null || \
+	    { apt-get update -q && apt-get install -y -q python3-numpy python3-pytest python3-matplotlib; }
 
 # xschem netlists, one leaf at a time
 # xschem can exit 1 without a netlist when its user folder is missing, so
@@ -55,7 +60,7 @@ plots:
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 check: netlists test

@@ -73,7 +73,29 @@ Vhi 1.15 V at 1.8 V.
 The table below gives each figure with the run that made it. Every figure
 comes from the schematic with estimated wire loads. No layout is drawn yet.
 
-LOOP_TABLE
+The figures come from the CI run of signoff on commit 5cf7f46 (bands and
+loop benches). The ss cold and ff hot columns are the two crossings.
+
+================================  ======  ======  ======  =======  ======  =============
+Figure                            tt      ss      ff      ss cold  ff hot  Limit
+================================  ======  ======  ======  =======  ======  =============
+Band 0 at 0.5 V (GHz)             0.560   0.475   0.682   0.411    0.692   at most 0.8
+Band 31 at 1.2 V (GHz)            2.023   1.596   2.485   1.402    2.173   at least 1.2
+Band 0 at Vmid (GHz)              0.636   0.530   0.787   0.466    0.767   at most 0.8
+Band 31 at Vmid (GHz)             1.958   1.544   2.413   1.358    2.104   at least 1.2
+Least band overlap (band)         0.682   0.685   0.675   0.703    0.672   at least 0.25
+Kv at band 16 (MHz/V)             199     155     232     142      184
+Band step 16 to 17 (MHz)          42.5    33.1    51.2    28.8     41.4
+Hold error, N = 20 (ps)           7.7     15.2    4.6                      at most 100
+Settling from 1 ns step (us)      0.30    0.26    0.34
+Band and trim at N = 20           8, 5    14, 8   4, 2
+Power at 1.2 GHz, 100 fF (mW)     2.31                                     at most 20
+================================  ======  ======  ======  =======  ======  =============
+
+The settling time runs from the step to the first reference edge after the
+last error above 100 ps. The overlap is the overlap of adjacent bands as a
+share of the wider of the two. The tuning curves at tt are plotted in
+tuning_curves.png and the lock transient at tt in lock_transient.png.
 
 5. Loop parameters
 ==================
@@ -84,13 +106,13 @@ values at N = 20.
 ================================  =============================================
 Parameter                         Value
 ================================  =============================================
-Oscillator gain Kv                KV_LINE
+Oscillator gain Kv                200 MHz/V at tt, 156 at ss, 258 at ff (loop bench)
 Pump current                      (trim + 8) x 5 uA, trim from two counts at
                                   Vlo and Vhi so that Icp goes as N / Kv
 Filter                            R = 26.5 kOhm res_high_po, C1 = 9.46 pF,
                                   C2 = 0.62 pF cap_mim_m3_1
 Design point                      90 uA at N = 20 and 140 MHz/V, crossover
-                                  2.5 MHz, phase margin 62 degrees (by hand)
+                                  2.5 MHz, phase margin 62 degrees (plan values, not simulated)
 ================================  =============================================
 
 6. Verification status
@@ -127,4 +149,19 @@ The hold error there is the peak over the last 8 reference cycles, and the
 settling time runs from a 1 ns step at 0.2 us to the last error above 100 ps,
 resolved to one reference period.
 
-CPU_LINE
+The loop runs below are those of the CI run on commit 5cf7f46, with the
+three corners and the bands bench running side by side on 8 cores. Their CPU
+times are ngspice's alone.
+
+======  ==================================  ===========  ===========
+Corner  Run                                 CPU time     Figures
+======  ==================================  ===========  ===========
+tt      phase step, N = 20, 2.5 us          3,882 s      hold 7.7 ps
+tt      power, N = 24, 0.8 us               1,006 s      2.31 mW
+ss      phase step, N = 20, 2.5 us          2,721 s      hold 15.2 ps
+ff      phase step, N = 20, 2.5 us          3,100 s      hold 4.6 ps
+======  ==================================  ===========  ===========
+
+The typical run takes over 30 minutes, so the two-run form of the
+specification is still to replace the whole loop at the corners. It stands
+in signoff/pending.

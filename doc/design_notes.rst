@@ -85,7 +85,7 @@ summing-node diode of the cco.
        the pass device and taken off again by a matched copy, so the lag is
        at most 13 degrees.
    * - Peaking of 17 to 27 dB in the local loop.
-     - A series resistor meant as a lead zero. It was removed, and the
+     - A series resistor meant to add a compensation zero. It was removed, and the
        NMOS tail was halved with a 1.8 pF compensation capacitor.
 
 3. Phase-frequency detector

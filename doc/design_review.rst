@@ -9,13 +9,12 @@ ArgonTxClock design review findings
 1. Scope
 ========
 
-The plan was read by reviewers who had no part in it and who were given only
-the requirements and the plan. Each finding below is a failing case that was
-worked by hand, with the fix that the plan now carries. Cases R1 to R11 come
-from the first review and cases S1 to S3 from a second reading of the plan.
-The last column names the bench or run that covers the case in this tree, or
-says plainly that nothing covers it yet. A part named as not built is listed
-in signoff/pending.
+Each finding below is a failing case worked through the plan by calculation,
+from the requirements and the plan alone, with the fix that the plan now
+carries. Cases R1 to R11 come from a first reading of the plan and cases S1 to
+S3 from a second one. The last column names the bench or run that
+covers the case in this tree, or says plainly that nothing covers it yet. A
+part named as not built is listed in signoff/pending.
 
 2. Findings
 ===========
@@ -45,8 +44,9 @@ The table below holds every finding, its severity, its fix and its cover.
      - serious
      - Bandwidth is the open-loop crossover. R = 26.5 kOhm, C1 = 9.46 pF,
        C2 = 0.62 pF, Icp = (trim + 8) x 5 uA.
-     - Filter and pump DAC are in the lpf and cp schematics. The model rows
-       for bandwidth and phase margin are not built yet.
+     - Filter and pump DAC are in the lpf and cp schematics. The loop bench
+       sets the trim from the measured gain and locks at tt, ss and ff. The
+       model rows for bandwidth and phase margin are not built yet.
    * - R3
      - A trim step made of a beta-multiplier current times a resistor moves
        from 0.44 V to 0.8 V over the corners.
@@ -101,7 +101,8 @@ The table below holds every finding, its severity, its fix and its cover.
      - serious
      - MMD and fdiv path divide correctly up to band 31 at 1.2 V at every
        corner.
-     - Divider development runs outside CI. No sign-off row yet.
+     - Divider development runs outside CI divided correctly to 3.3 GHz at
+       ss and -40 C. No sign-off row holds it yet.
    * - R11
      - A schematic top band of 1.55 GHz lands at 0.70 to 1.24 GHz after
        extraction.

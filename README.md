@@ -22,7 +22,40 @@ all three sources mirror.
 
 ## 1. Results
 
-RESULTS_TABLE
+The table below holds the figures of the last `signoff run` of this tree,
+the CI run on commit 5cf7f46, which ended `SIGNOFF OPEN`. Every figure comes
+from the schematics with estimated wire loads, because no block is drawn yet.
+The bands bench ran at tt, ss and ff and at the two crossings (ss at -40 C, ff
+at 125 C and 1.71 V). The loop bench ran the whole transistor loop at tt, ss
+and ff.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Band 0 at 0.5 V | at most 0.8 GHz | 0.682 GHz | ff | bands | met, schematic |
+| Band 31 at 1.2 V | at least 1.2 GHz | 1.596 GHz | ss | bands | met, schematic |
+| Least band overlap | at least 0.25 band | 0.675 band | ff | bands | met, schematic |
+| Band 31 at 1.2 V, slow and cold | at least 1.2 GHz | 1.402 GHz | ss, -40 C | bands | met, schematic |
+| Band 0 at 0.5 V, fast and hot | at most 0.8 GHz | 0.692 GHz | ff, 125 C, 1.71 V | bands | met, schematic |
+| Least band overlap, slow and cold | at least 0.25 band | 0.703 band | ss, -40 C | bands | met, schematic |
+| Least band overlap, fast and hot | at least 0.25 band | 0.672 band | ff, 125 C, 1.71 V | bands | met, schematic |
+| Band 0 at Vmid | at most 0.8 GHz | 0.787 GHz | ff | bands | met, schematic |
+| Band 31 at Vmid | at least 1.2 GHz | 1.544 GHz | ss | bands | met, schematic |
+| Band 0 at Vmid, fast and hot | at most 0.8 GHz | 0.767 GHz | ff, 125 C, 1.71 V | bands | met, schematic |
+| Band 31 at Vmid, slow and cold | at least 1.2 GHz | 1.358 GHz | ss, -40 C | bands | met, schematic |
+| Hold error, typical lock | at most 100 ps | 7.7 ps | tt | loop | met, schematic |
+| Hold error, every corner | at most 100 ps | 15.2 ps | ss | loop | met, schematic |
+| Power at 1.2 GHz into 100 fF | at most 20 mW | 2.31 mW | tt | loop | met, schematic |
+| Supply pushing | at most 0.25 %/% | | | pushing | not built |
+| Static phase error | at most 80 ps | | | pfdcp | not built |
+| Model against transistors | at most 20% | | | loop | not built |
+| Relock, cold lock, bandwidth, phase margin, jitter | | | | model | not built |
+| Logic bench, reset test, flow | | | | logic, flow | not built |
+
+The stretch rows (reference spur, 9 ps jitter) are not measured yet. Every row
+that is not built stands in `signoff/pending` with its reason. The planted
+fault `band_switch_label` was caught by `spec:band_overlap` (-8.6 band at ff).
+The CI run took 59 minutes on 8 cores, over the 30-minute aim, because the
+whole transistor loop takes 2,700 to 3,900 s of CPU a corner.
 
 ## 2. Tools
 
@@ -32,7 +65,8 @@ under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off. A last line of `SIGNOFF OPEN` means that every failing item stands
 in `signoff/pending` with its reason. The Python scripts use numpy, pytest and
 matplotlib from the Debian packages `python3-numpy`, `python3-pytest` and
-`python3-matplotlib`, which `.ci/run` installs.
+`python3-matplotlib`. `make` and `make check` install them with apt-get where
+one is missing, which needs root.
 
 ## 3. Use
 
