@@ -99,7 +99,7 @@ def main():
     spicerun.figure("fmax_mid_ghz", found["mid_31"] / 1e9)
     for share in measure.band_overlap(low, high):
         spicerun.figure("overlap_min", share)
-    spicerun.figure("kv_mhz_v", (high[16] - low[16]) / (FINE_HIGH - FINE_LOW) / 1e6)
+    spicerun.figure("kv_mhz_v", measure.tuning_gain(low[16], high[16], FINE_LOW, FINE_HIGH) / 1e6)
     spicerun.figure("step_mhz", (low[17] - low[16]) / 1e6)
 
 

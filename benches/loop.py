@@ -24,9 +24,6 @@ POWER_STOP = 0.8e-6
 BOUND = 100e-12
 LOW_SHARE = 0.55 / 1.80
 HIGH_SHARE = 1.15 / 1.80
-DESIGN_PUMP = 90e-6
-DESIGN_GAIN = 140e6
-UNIT_PUMP = 5e-6
 
 
 # ---------------------------------------------------------------------------
@@ -61,11 +58,8 @@ def choose_trim(corner, band, divide, folder):
     """
     low, high = LOW_SHARE * corner.vdd, HIGH_SHARE * corner.vdd
     found = bands.frequencies(corner, folder, [("vlo", band, low), ("vhi", band, high)], "trim")
-    gain = (found["vhi"] - found["vlo"]) / (high - low)
-    if gain <= 0:
-        raise spicerun.SimulationError(f"oscillator gain {gain / 1e6:.1f} MHz/V at band {band}")
-    pump = DESIGN_PUMP * (divide / 20) * (DESIGN_GAIN / gain)
-    trim = min(31, max(0, round(pump / UNIT_PUMP) - 8))
+    gain = measure.tuning_gain(found["vlo"], found["vhi"], low, high)
+    trim = measure.pump_trim(gain, divide)
     spicerun.note(f"trim {trim} at band {band}, N = {divide}: {gain / 1e6:.1f} MHz/V at {corner.name}")
     return trim, gain
 

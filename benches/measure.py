@@ -195,6 +195,35 @@ def band_overlap(low, high):
     return [float(share) for share in shares]
 
 
+def tuning_gain(frequency_low, frequency_high, control_low, control_high):
+    """Oscillator gain in Hz/V between two control voltages, signed."""
+    frequency_low = _number(frequency_low, "frequency_low")
+    frequency_high = _number(frequency_high, "frequency_high")
+    control_low = _number(control_low, "control_low")
+    control_high = _number(control_high, "control_high")
+    if min(frequency_low, frequency_high) <= 0:
+        raise MeasureError("frequencies must be positive")
+    if control_high == control_low:
+        raise MeasureError("the two control voltages are equal")
+    return (frequency_high - frequency_low) / (control_high - control_low)
+
+
+def pump_trim(gain, divide, design_pump=90e-6, design_gain=140e6, unit=5e-6, fixed_units=8):
+    """Trim code whose pump current (trim + fixed_units) x unit goes as N / Kv.
+
+    The design point is design_pump at N = 20 and design_gain. The code is
+    clipped to 0 to 31.
+    """
+    gain = _number(gain, "gain")
+    divide = _number(divide, "divide")
+    if gain <= 0:
+        raise MeasureError(f"oscillator gain {gain:g} Hz/V is not positive")
+    if divide <= 0:
+        raise MeasureError(f"divide ratio {divide:g} is not positive")
+    pump = design_pump * (divide / 20) * (design_gain / gain)
+    return int(min(31, max(0, round(pump / unit) - fixed_units)))
+
+
 def pushing(frequency_low, frequency_high, supply_low, supply_high):
     """Supply pushing in %/%, signed."""
     values = [_number(frequency_low, "frequency_low"), _number(frequency_high, "frequency_high"),

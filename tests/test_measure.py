@@ -401,3 +401,43 @@ def test_frequency_rejects_start():
         measure.frequency(time, values, 0.9, np.nan)
     with pytest.raises(MeasureError):
         measure.frequency(time, values, 0.9, 8e-9)
+
+
+# ---------------------------------------------------------------------------
+# tuning_gain and pump_trim
+# ---------------------------------------------------------------------------
+def test_tuning_gain_known_answer_and_order():
+    assert measure.tuning_gain(1.00e9, 1.14e9, 0.5, 1.2) == pytest.approx(200e6)
+    assert measure.tuning_gain(1.14e9, 1.00e9, 1.2, 0.5) == pytest.approx(200e6)
+    assert measure.tuning_gain(1.14e9, 1.00e9, 0.5, 1.2) == pytest.approx(-200e6)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1.0e9, 1.1e9, 0.8, 0.8),
+    (0.0, 1.1e9, 0.5, 1.2),
+    (np.nan, 1.1e9, 0.5, 1.2),
+    ("fast", 1.1e9, 0.5, 1.2),
+    (None, 1.1e9, 0.5, 1.2),
+])
+def test_tuning_gain_rejects(arguments):
+    with pytest.raises(MeasureError):
+        measure.tuning_gain(*arguments)
+
+
+@pytest.mark.parametrize("gain, divide, trim", [
+    (140e6, 20, 10),
+    (200e6, 20, 5),
+    (200e6, 24, 7),
+    (280e6, 20, 1),
+    (70e6, 20, 28),
+    (50e6, 24, 31),
+    (1e9, 16, 0),
+])
+def test_pump_trim_follows_divide_over_gain(gain, divide, trim):
+    assert measure.pump_trim(gain, divide) == trim
+
+
+@pytest.mark.parametrize("gain, divide", [(-140e6, 20), (0.0, 20), (140e6, 0), (np.nan, 20), ("x", 20)])
+def test_pump_trim_rejects(gain, divide):
+    with pytest.raises(MeasureError):
+        measure.pump_trim(gain, divide)

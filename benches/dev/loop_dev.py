@@ -32,8 +32,6 @@ FINE_OFFSET    = 0.5
 FINE_LIMIT     = 17.5e-6
 FINE_UNIT      = 5e-6
 PRESET_MID     = 0.85
-DESIGN_PUMP    = 90e-6
-DESIGN_KV      = 140e6
 
 BLOCKS = ("bias", "cco", "gm", "cp", "lpf", "pfd", "mmd", "outbuf")
 NETLISTS = {"mmd": ["build/xschem/div23_first.spice", "build/xschem/div23.spice", "spice/mmd.spice"]}
@@ -55,8 +53,7 @@ def default_band(vdd):
 
 def default_trim():
     """Trim that keeps Icp x Kv at the value the filter was designed for."""
-    gain = UNIT_FREQUENCY * FINE_SLOPE / FINE_UNIT
-    return int(min(31, max(0, round(DESIGN_PUMP * DESIGN_KV / gain / 5e-6) - 8)))
+    return measure.pump_trim(UNIT_FREQUENCY * FINE_SLOPE / FINE_UNIT, DIVIDE)
 
 
 # ---------------------------------------------------------------------------
