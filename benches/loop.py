@@ -141,13 +141,18 @@ def closed_loop(corner, folder, divide, name, stop, step_at):
     return time, waves, figures
 
 
+def phase_track(time, waves, vdd):
+    """Phase error at each reference edge from five cycles before the step on."""
+    window = STEP_AT - 5 * PERIOD
+    reference_edges = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    divided_edges = measure.crossings(time, waves["divclk"], vdd / 2, "rise")
+    return measure.phase_errors(reference_edges[reference_edges >= window],
+                                divided_edges[divided_edges >= window - PERIOD])
+
+
 def phase_step(corner, folder):
     time, waves, figures = closed_loop(corner, folder, 20, "step", STOP, STEP_AT)
-    level = corner.vdd / 2
-    window = STEP_AT - 5 * PERIOD
-    reference_edges = [edge for edge in measure.crossings(time, waves["ref"], level, "rise") if edge >= window]
-    divided_edges = [edge for edge in measure.crossings(time, waves["divclk"], level, "rise") if edge >= window - PERIOD]
-    times, errors = measure.phase_errors(reference_edges, divided_edges)
+    times, errors = phase_track(time, waves, corner.vdd)
     return {"hold_error_ps": measure.hold_error(errors, 8) * 1e12,
             "settling_us": measure.settling_time(times, errors, BOUND, STEP_AT) * 1e6, **figures}
 

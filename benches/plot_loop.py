@@ -17,11 +17,7 @@ import measure
 
 def main(run, output, vdd):
     time, waves = measure.read_wrdata(Path(run) / "step.txt", ["ref", "divclk", "vctrl", "supply"])
-    reference_edges = measure.crossings(time, waves["ref"], vdd / 2, "rise")
-    divided_edges = measure.crossings(time, waves["divclk"], vdd / 2, "rise")
-    window = loop.STEP_AT - 5 * loop.PERIOD
-    times, errors = measure.phase_errors(reference_edges[reference_edges >= window],
-                                         divided_edges[divided_edges >= window - loop.PERIOD])
+    times, errors = loop.phase_track(time, waves, vdd)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
     upper.plot(time * 1e6, waves["vctrl"], color="tab:blue", linewidth=0.7)
