@@ -9,9 +9,9 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists loop bands behavioural plots test check clean
+.PHONY: all packages netlists model loop loop-full startup bands logic logic-lint crossings behavioural plots test check clean
 
-all: packages netlists loop
+all: packages netlists model loop
 
 # Debian packages of the scripts, installed where one is missing
 packages:
@@ -32,13 +32,40 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 .NOTPARALLEL: $(NETLISTS)
 
 # ---------------------------------------------------------------------------
-# Loop runs
+# Typical corner runs
 # ---------------------------------------------------------------------------
+model: netlists
+	signoff sim signoff/argontxclock.toml model --corner tt --out build/sim/model
+
 loop: netlists
-	signoff sim signoff/argontxclock.toml loop --corner tt
+	signoff sim signoff/argontxclock.toml loop --corner tt --out build/sim/loop
 
 bands: netlists
-	signoff sim signoff/argontxclock.toml bands --corner tt
+	signoff sim signoff/argontxclock.toml bands --corner tt --out build/sim/bands
+
+# whole transistor loop at the typical corner, outside CI
+loop-full: netlists
+	$(PYTHON) benches/loop_full.py build/loop_full --corner tt
+
+# supply-ramp start-up at ss and -40 C, outside CI
+startup: netlists
+	$(PYTHON) benches/startup.py
+
+# block benches at the crossings, outside CI
+CROSSINGS := ss_cold,ff_hot,ss_low_rc,ff_high_rc
+
+crossings: netlists
+	signoff sim benches/crossings.toml bands pushing transconductor divider detector pfdcp \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Control logic
+# ---------------------------------------------------------------------------
+logic:
+	signoff sim signoff/argontxclock.toml logic --out build/sim/logic
+
+logic-lint:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
 
 # development loop; TRANSISTOR=lpf,gm,... swaps blocks for their leaves
 TRANSISTOR ?=
@@ -63,7 +90,7 @@ plots:
 test: packages
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists logic-lint test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "------------------------------------------------------------------"; \

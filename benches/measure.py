@@ -166,6 +166,31 @@ def frequency(time, values, level, start):
     return (edges.size - 1) / span
 
 
+def settled_frequency(time, values, level, start, stop, skip, window):
+    """Mean frequency over window periods that follow skip periods after start.
+
+    Only rising crossings in [start, stop) count. A segment that holds fewer
+    than skip + window periods raises, so a short run is never measured on
+    the ring's settling tail.
+    """
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not stop > start:
+        raise MeasureError("stop must be after start")
+    for count, name in ((skip, "skip"), (window, "window")):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+            raise MeasureError(f"{name} must be a whole number of periods")
+    if window < 1:
+        raise MeasureError("window must hold at least one period")
+
+    edges = crossings(time, values, level, "rise")
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size < skip + window + 1:
+        raise MeasureError(f"{max(edges.size - 1, 0)} periods in the segment, "
+                           f"{skip} skipped and {window} measured are needed")
+    return window / (edges[skip + window] - edges[skip])
+
+
 # ---------------------------------------------------------------------------
 # Oscillator bands
 # ---------------------------------------------------------------------------
@@ -239,6 +264,41 @@ def pushing(frequency_low, frequency_high, supply_low, supply_high):
     return ((frequency_high - frequency_low) / frequency_middle) / ((supply_high - supply_low) / supply_middle)
 
 
+def frequency_drift(frequency_cold, frequency_hot):
+    """Frequency change between the temperature ends, as a share of the lower one.
+
+    The result is unsigned, so a row with a lone maximum judges a fall as
+    strictly as a rise.
+    """
+    cold = _number(frequency_cold, "frequency_cold")
+    hot = _number(frequency_hot, "frequency_hot")
+    if min(cold, hot) <= 0:
+        raise MeasureError("frequencies must be positive")
+    return abs(hot - cold) / min(hot, cold)
+
+
+# ---------------------------------------------------------------------------
+# Supply pushing
+# ---------------------------------------------------------------------------
+def pushing_steps(frequency_down, frequency_nominal, frequency_up, supply_down, supply_nominal, supply_up):
+    """Signed pushing in %/% of the step down and the step up from nominal."""
+    supplies = [_number(supply_down, "supply_down"), _number(supply_nominal, "supply_nominal"),
+                _number(supply_up, "supply_up")]
+    if not supplies[0] < supplies[1] < supplies[2]:
+        raise MeasureError("supplies must rise from the step down through nominal to the step up")
+    return {"down": pushing(frequency_down, frequency_nominal, supplies[0], supplies[1]),
+            "up": pushing(frequency_nominal, frequency_up, supplies[1], supplies[2])}
+
+
+def worst(figures):
+    """(key, value) of the figure largest in magnitude."""
+    if not isinstance(figures, dict) or not figures:
+        raise MeasureError("figures must be a non-empty dict")
+    values = {key: _number(value, f"figure {key}") for key, value in figures.items()}
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
+
+
 # ---------------------------------------------------------------------------
 # Loop phase error
 # ---------------------------------------------------------------------------
@@ -261,6 +321,14 @@ def phase_errors(reference_edges, divided_edges):
     if far.size:
         raise MeasureError(
             f"no divided edge within half a reference period of the edge at {reference[far[0]]:.6g} s")
+
+    # A divided clock at twice the rate puts a spare edge between every pair
+    # of matched ones, which the nearest-edge errors alone would accept.
+    matched = np.where(np.abs(before) <= np.abs(after), left, right)
+    skipped = np.flatnonzero(np.diff(matched) != 1)
+    if skipped.size:
+        raise MeasureError(
+            f"divided edges do not follow the reference one for one after the edge at {reference[skipped[0]]:.6g} s")
     return reference.copy(), errors
 
 
@@ -299,6 +367,143 @@ def settling_time(times, errors, bound, start):
     violations = np.flatnonzero(outside)
     first = violations[-1] + 1 if violations.size else 0
     return float(times[first] - start)
+
+
+def settling_crossing(times, errors, bound, start):
+    """Time from start at which |error| last falls through bound, interpolated.
+
+    Unlike settling_time, the result is not a whole number of reference
+    periods: the crossing is placed linearly between the last entry outside
+    bound and the next one.
+    """
+    times = _array(times, "times")
+    errors = _array(errors, "errors")
+    if times.size != errors.size:
+        raise MeasureError(f"times has {times.size} entries, errors has {errors.size}")
+    _increasing(times, "times")
+    bound = _number(bound, "bound")
+    start = _number(start, "start")
+    if bound <= 0:
+        raise MeasureError("bound must be positive")
+
+    window = times >= start
+    if not np.any(window):
+        raise MeasureError("no entries at or after start")
+    times, size = times[window], np.abs(errors[window])
+    if size[-1] > bound:
+        raise MeasureError(f"not settled, last error {size[-1]:.6g} is outside {bound:.6g}")
+    outside = np.flatnonzero(size > bound)
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    share = (size[last] - bound) / (size[last] - size[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+def first_offset(reference_edges, divided_edges):
+    """Divided edge minus the nearest reference edge at the first divided edge."""
+    reference = _array(reference_edges, "reference_edges", 1)
+    divided = _array(divided_edges, "divided_edges", 1)
+    _increasing(reference, "reference_edges")
+    _increasing(divided, "divided_edges")
+    return float(divided[0] - reference[np.argmin(np.abs(reference - divided[0]))])
+
+
+def locked_frequency(frequency, divide, reference, tolerance=1e-3):
+    """Relative error of fout against N x fref. Raises when it exceeds tolerance."""
+    frequency = _number(frequency, "frequency")
+    divide = _number(divide, "divide")
+    reference = _number(reference, "reference")
+    tolerance = _number(tolerance, "tolerance")
+    if min(frequency, divide, reference, tolerance) <= 0:
+        raise MeasureError("frequency, divide, reference and tolerance must be positive")
+    error = frequency / (divide * reference) - 1
+    if abs(error) > tolerance:
+        raise MeasureError(f"fout {frequency / 1e9:.6g} GHz is {error * 100:+.3f} % from "
+                           f"{divide:g} x {reference / 1e6:.6g} MHz, not locked")
+    return float(error)
+
+
+def period_counts(divided_edges, output_edges):
+    """Output rising edges in each divided period.
+
+    Each period is counted between boundaries placed half an output cycle
+    after the output edge that precedes each divided edge, so the divider's
+    own delay never puts an output edge on a boundary.
+    """
+    divided = _array(divided_edges, "divided_edges", 2)
+    output = _array(output_edges, "output_edges", 4)
+    _increasing(divided, "divided_edges")
+    _increasing(output, "output_edges")
+    if divided[0] <= output[0] or divided[-1] >= output[-1]:
+        raise MeasureError("output edges do not cover the divided edges")
+
+    cycle = float(np.median(np.diff(output)))
+    preceding = output[np.searchsorted(output, divided, side="right") - 1]
+    lag = float(np.median(divided - preceding))
+    boundaries = divided - lag + cycle / 2
+    counts = np.diff(np.searchsorted(output, boundaries, side="left"))
+    return [int(count) for count in counts]
+
+
+def count_error(divided_edges, reference_edges, output_edges, divide, periods=10):
+    """Sum of |output cycles - N| over each divided period and |divided - reference edges|.
+
+    The first periods + 1 divided edges set the window. Reference edges are
+    counted within half a divided period of its ends.
+    """
+    divided = _array(divided_edges, "divided_edges", 2)
+    reference = _array(reference_edges, "reference_edges", 1)
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasureError("periods must be a positive integer")
+    divide = _number(divide, "divide")
+    if divide < 1 or divide != int(divide):
+        raise MeasureError(f"divide ratio {divide:g} is not a positive integer")
+    if divided.size < periods + 1:
+        raise MeasureError(f"{divided.size} divided edges, {periods + 1} needed for {periods} periods")
+    _increasing(reference, "reference_edges")
+
+    window = divided[:periods + 1]
+    counts = period_counts(window, output_edges)
+    half = (window[-1] - window[0]) / periods / 2
+    inside = np.count_nonzero((reference >= window[0] - half) & (reference < window[-1] + half))
+    return int(sum(abs(count - divide) for count in counts) + abs(inside - window.size))
+
+
+def correction_sign(time, vctrl, reference_edges, divided_edges, before=1e-9, after=1.5e-9, least=1e-3):
+    """+1 when vctrl moves across the first comparison so as to cancel its offset.
+
+    A divided edge late on the reference needs a faster oscillator, so vctrl
+    must rise. vctrl is read before the earlier edge and after the later one.
+    """
+    time, vctrl = _waveform(time, vctrl)
+    offset = first_offset(reference_edges, divided_edges)
+    if offset == 0:
+        raise MeasureError("the first comparison has no offset to correct")
+    divided = float(np.asarray(divided_edges, dtype=float)[0])
+    early, late = min(divided, divided - offset), max(divided, divided - offset)
+    start, stop = early - _number(before, "before"), late + _number(after, "after")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("vctrl does not cover the first comparison")
+    change = float(np.interp(stop, time, vctrl) - np.interp(start, time, vctrl))
+    if abs(change) < _number(least, "least"):
+        raise MeasureError(f"vctrl moved {change * 1e3:.3f} mV across the first comparison, too little to judge")
+    return 1 if np.sign(change) == np.sign(offset) else -1
+
+
+def response_difference(model, transistor):
+    """Larger relative difference of (peak error, settling time), against transistor."""
+    try:
+        pairs = [(_number(a, "model"), _number(b, "transistor")) for a, b in zip(model, transistor, strict=True)]
+    except (TypeError, ValueError) as error:
+        if isinstance(error, MeasureError):
+            raise
+        raise MeasureError("responses must be pairs of peak error and settling time") from error
+    if len(pairs) != 2:
+        raise MeasureError("responses must be pairs of peak error and settling time")
+    if any(b <= 0 or a < 0 for a, b in pairs):
+        raise MeasureError("peak error and settling time of the transistor run must be positive")
+    return max(abs(a - b) / b for a, b in pairs)
 
 
 # ---------------------------------------------------------------------------

@@ -6,8 +6,9 @@
 ArgonTxClock transmit clock PLL datasheet
 ==========================================
 
-This datasheet is a draft. It covers the first closed loop on first-cut
-transistors. Figures not yet measured are listed in signoff/pending.
+This datasheet is a draft. It covers the self-calibrating loop on
+schematics with estimated wire loads. Figures not yet measured are listed in
+signoff/pending.
 
 1. Description
 ==============
@@ -24,7 +25,10 @@ current-steering charge pump, whose dump node is held at the control voltage
 by a unity-gain buffer. The control voltage lies on a series-RC filter of
 res_high_po and cap_mim_m3_1 with a shunt capacitor. A multi-modulus divider
 of four TSPC 2/3 cells divides by N = 16 to 24. An inverter buffer restores
-rail-to-rail swing into the 100 fF serializer load.
+rail-to-rail swing into the 100 fF serializer load. Control logic on the
+reference clock starts the bias, searches the band, trims the pump current
+to the measured oscillator gain, detects lock and loss of lock, and puts the
+core into standby and out of it without a new search.
 
 2. Operating conditions
 =======================
@@ -56,7 +60,7 @@ run                        in         releases the divider and the detector
 ref                        in         50 MHz reference
 charge                     in         shorts the band-DAC gate filter resistor
 band4 to band0             in         band code, 0 to 31
-trim4 to trim0             in         pump current (trim + 8) x 5 uA
+trim4 to trim0             in         pump current (trim + 4) x 2.5 uA
 nsel3 to nsel0             in         N - 16, 0 to 8
 preset, psel1, psel0       in         filter preset to Vmid (00), Vlo (01), Vhi (10)
 fout                       out        serializer clock into 100 fF
@@ -67,101 +71,63 @@ vctrl                      out        control voltage, for test
 The preset levels are fixed shares of the supply: Vmid 0.85 V, Vlo 0.55 V and
 Vhi 1.15 V at 1.8 V.
 
-4. Characteristics
-==================
+4. Control logic
+================
 
-The table below gives each figure with the run that made it. Every figure
-comes from the schematic with estimated wire loads. No layout is drawn yet.
+The logic (rtl/, top pll_ctrl) runs on the reference clock. A counter in the
+divclk domain counts both edges of divclk behind a synchronised enable, and
+its count is read in the reference domain after it has stopped. The
+registers below are written on a rising reference edge while reg_write is
+high, and reg_rdata follows reg_addr.
 
-The figures come from the CI run of signoff on commit 5cf7f46 (bands and
-loop benches). The ss cold and ff hot columns are the two crossings.
+======  ===========  =====  ===========  ======  ==============================================
+Addr    Register     Bits   Field        Reset   Function
+======  ===========  =====  ===========  ======  ==============================================
+0       CTRL         0      enable       0       starts a cold calibration, 0 returns to idle
+\                    1      standby      0       oscillator, pump and divider off, codes held
+\                    2      restart      0       writing 1 starts a cold calibration
+\                    3      auto_recal   0       loss of lock starts a cold calibration
+1       NDIV         4:0    n            16      N, 16 to 24; other values are refused
+2       STATUS       0      locked       0
+\                    1      cal_done     0
+\                    2      cal_fail     0       search or trim failed, loop open at band 16
+\                    3      lol_sticky   0       loss of lock seen, write 1 to clear
+\                    4      codes_valid  0       band and trim hold codes for this N
+\                    5      err          0       refused NDIV write, write 1 to clear
+\                    11:8   state        0       sequencer state
+3       BAND         4:0    code         16      band in use, or the forced code
+\                    15     override     0       forces the code, the search is skipped
+4       TRIM         4:0    code         16      trim in use, or the forced code
+\                    15     override     0       forces the code, the trim is skipped
+5       TRIM_TARGET  15:0   target       352     trim constant, 4 fractional bits (22.0)
+6       COUNT        12:0   count        0       count of the last window
+======  ===========  =====  ===========  ======  ==============================================
 
-================================  ======  ======  ======  =======  ======  =============
-Figure                            tt      ss      ff      ss cold  ff hot  Limit
-================================  ======  ======  ======  =======  ======  =============
-Band 0 at 0.5 V (GHz)             0.560   0.475   0.682   0.411    0.692   at most 0.8
-Band 31 at 1.2 V (GHz)            2.023   1.596   2.485   1.402    2.173   at least 1.2
-Band 0 at Vmid (GHz)              0.636   0.530   0.787   0.466    0.767   at most 0.8
-Band 31 at Vmid (GHz)             1.958   1.544   2.413   1.358    2.104   at least 1.2
-Least band overlap (band)         0.682   0.685   0.675   0.703    0.672   at least 0.25
-Kv at band 16 (MHz/V)             199     155     232     142      184
-Band step 16 to 17 (MHz)          42.5    33.1    51.2    28.8     41.4
-Hold error, N = 20 (ps)           7.7     15.2    4.6                      at most 100
-Settling from 1 ns step (us)      0.30    0.26    0.34
-Band and trim at N = 20           8, 5    14, 8   4, 2
-Power at 1.2 GHz, 100 fF (mW)     2.31                                     at most 20
-================================  ======  ======  ======  =======  ======  =============
+Every accepted NDIV write marks the codes invalid. While running it starts a
+cold calibration, during calibration it restarts it, and in standby the next
+wake runs a cold calibration. Standby during calibration aborts it.
 
-The settling time runs from the step to the first reference edge after the
-last error above 100 ps. The overlap is the overlap of adjacent bands as a
-share of the wider of the two. The tuning curves at tt are plotted in
-tuning_curves.png and the lock transient at tt in lock_transient.png.
+A cold calibration runs the steps below. During the search and the trim the
+modulus is 16, so divclk is f/16 with even duty.
 
-5. Loop parameters
-==================
+=========  ================================================  ==============
+Step       Action                                            Reference cycles
+=========  ================================================  ==============
+Start      bias and DAC gate, charge held for 175 cycles     200
+Search     5 binary steps and one neighbour window at Vmid,  309
+           32-cycle windows, the nearer count kept
+Trim       counts at Vlo and Vhi over 96-cycle windows,      252
+           then the code whose (trim + 4) x difference lies
+           nearest TRIM_TARGET x N
+Close      N set, filter back at Vmid, divider released      10
+           on a reference edge
+=========  ================================================  ==============
 
-The loop is set from the measured oscillator gain. The table below gives the
-values at N = 20.
+Lock is declared after four 32-cycle windows whose divided count equals the
+reference count exactly. After lock the difference of divided and reference
+counts runs free, and loss of lock is declared when it moves by 2, or when no
+lock comes within 400 cycles (8 us) of a loop closure. A search that ends at
+code 0 or 31 with the count on the wrong side, or a trim outside 3.5 to 35.5
+pump units, sets cal_fail. A wake keeps band and trim, presets the filter
+for 10 cycles and releases the divider on a reference edge.
 
-================================  =============================================
-Parameter                         Value
-================================  =============================================
-Oscillator gain Kv                200 MHz/V at tt, 156 at ss, 258 at ff (loop bench)
-Pump current                      (trim + 8) x 5 uA, trim from two counts at
-                                  Vlo and Vhi so that Icp goes as N / Kv
-Filter                            R = 26.5 kOhm res_high_po, C1 = 9.46 pF,
-                                  C2 = 0.62 pF cap_mim_m3_1
-Design point                      90 uA at N = 20 and 140 MHz/V, crossover
-                                  2.5 MHz, phase margin 62 degrees (plan values, not simulated)
-================================  =============================================
-
-6. Verification status
-======================
-
-The bands bench runs at every corner and at both crossings. The loop bench
-runs the whole transistor loop at every corner, from preset codes and filter
-voltages, with a 1 ns reference phase step. Its codes are static inputs,
-because no logic acts during the run. The band and trim are chosen by the
-bench from oscillator runs at the Vmid, Vlo and Vhi presets, as the
-calibration does. The model, the logic, the flow, the pushing and pfdcp
-benches, the noise budget, the layout and standby are not built yet, and
-their rows stand in signoff/pending.
-
-The loop was first closed with behavioural stand-ins of every block, in the
-development deck (make behavioural), and the blocks were then swapped for
-their schematics one at a time. The table below gives each swap at tt with
-typical passives, from that deck (benches/dev/loop_dev.py), with band 8 and
-trim 5 once the cco is a schematic. The last swap, the pump, gives the whole
-transistor loop of the loop bench.
-
-=====================================  ==========  ==========  ========
-Blocks as schematics                   Hold error  Settling    CPU time
-=====================================  ==========  ==========  ========
-lpf                                    0.6 ps      0.40 us     141 s
-lpf, gm                                2.4 ps      0.30 us     274 s
-lpf, gm, bias                          0.4 ps      0.14 us     358 s
-lpf, gm, bias, cco, outbuf             5.0 ps      0.46 us     457 s
-and pfd                                18.2 ps     0.46 us     801 s
-and mmd                                6.6 ps      0.38 us     1946 s
-=====================================  ==========  ==========  ========
-
-The hold error there is the peak over the last 8 reference cycles, and the
-settling time runs from a 1 ns step at 0.2 us to the last error above 100 ps,
-resolved to one reference period.
-
-The loop runs below are those of the CI run on commit 5cf7f46, with the
-three corners and the bands bench running side by side on 8 cores. Their CPU
-times are ngspice's alone.
-
-======  ==================================  ===========  ===========
-Corner  Run                                 CPU time     Figures
-======  ==================================  ===========  ===========
-tt      phase step, N = 20, 2.5 us          3,882 s      hold 7.7 ps
-tt      power, N = 24, 0.8 us               1,006 s      2.31 mW
-ss      phase step, N = 20, 2.5 us          2,721 s      hold 15.2 ps
-ff      phase step, N = 20, 2.5 us          3,100 s      hold 4.6 ps
-======  ==================================  ===========  ===========
-
-The typical run takes over 30 minutes, so the two-run form of the
-specification is still to replace the whole loop at the corners. It stands
-in signoff/pending.

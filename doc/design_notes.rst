@@ -209,3 +209,222 @@ The notes below come from the behavioural loop deck.
      - The operating point of a ring is its metastable point. The loop
        decks set an initial condition on the ring output so that it starts
        at once.
+
+7. Oscillator and bias, second pass
+===================================
+
+The notes below come from bands, pushing, drift and start-up runs of the
+redesigned cco and bias at the five corner and crossing points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - fout stopped at ff, 125 C, band 0 once the stage
+       capacitors were in.
+     - With the capacitors n1 swings to only about 0.7 V, which the weak-PMOS
+       buffer could not resolve. The first output stage is an LVT NMOS with
+       a pull-up mirrored from ifine.
+   * - Pushing of 0.44 %/% at ss, -40 C, code 31.
+     - The summing diode's Vsd was fixed while the sources' Vsd followed VDD.
+       The cascode Mp_sumc, whose gate sits on the DAC reference's
+       degeneration node, makes both follow VDD alike (0.08 to 0.11 %/% there).
+   * - The DAC gate jumped when a band bit or en switched, and recovered over
+       8 us.
+     - The degenerated units' source nodes coupled through Cgs into the 40 pF
+       gate. The DAC now steers each unit between the ring and a dump path to
+       VDD and stays on in standby, at the cost of 50 to 200 uA there.
+   * - The summing node took up to 50 ns to start at band 0.
+     - Mp_off held ifine at VDD in standby. It is removed, so the node stays
+       biased.
+   * - Bias supply sensitivity of 0.4 to 1.4 %/%.
+     - Unprotected mirrors and a correction feed device in triode. The beta
+       multiplier, its outputs and the correction stack are cascoded, the
+       stack is LVT, and ib_cco now moves 0.02 to 0.05 %/%.
+   * - The bias stayed at zero current on a supply ramp.
+     - The kick pulled pg low but the PMOS cascodes had no current to open
+       them. A second kick device (Mn_st_cas) opens them.
+   * - The start-up pull-up used a pfet_01v8 bin (W 0.42, L 20) that fails
+       its own model check at ss.
+     - It is W 0.42, L 6, about 1.35 uA, which passes at tt, ss and ff
+       without ng_nomodcheck.
+   * - The DAC gate stuck at 0.82 V while charge was held.
+     - The NMOS charge switch ran out of Vgs near 1.1 V. It is a transmission
+       gate with an LVT NMOS of W = 10 um.
+   * - Only 3 fixed DAC units, not about 7.
+     - The gm already sinks about 4.2 units at Vmid, so 7 fixed units gave a
+       3.9 to 1 span. With 3 units the span from band 0 at Vmid to band 31 at
+       1.2 V is 5.3 to 1 at tt.
+   * - Ring devices stay at minimum length.
+     - Twice the minimum length cost 15 to 30% of speed at ss, -40 C and
+       missed 1.5 GHz for band 31 at 1.2 V.
+
+8. Transconductor, second pass
+==============================
+
+The notes below come from AC, DC and enable runs of the gm loaded by the
+real cco summing node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - Lag of 13 degrees at 2.5 MHz at tt and 21 at ss, -40 C.
+     - A 1.8 pF capacitor, a 2 uA NMOS tail and a 40 kOhm sense node put the
+       local loop's crossover near 14 MHz. The sense resistor (10.4 kOhm) goes
+       to VSS, the output mirror copies a quarter of the sense current, and a
+       0.4 pF capacitor with a 1.4 kOhm zero closes the loop at 78 to 194 MHz.
+       The worst lag is now 2.6 degrees.
+   * - Output mirror near triode at ff, 125 C, 1.71 V, band 31.
+     - The 1/4 um devices needed 0.5 V at 20 to 35 uA. They are 2/2 um, with at
+       least 215 mV of margin.
+   * - LVT pair in triode at ff, 125 C, 0.5 V.
+     - The 3/0.35 um fold NMOS sat at 0.65 to 0.76 V. It is 6/0.35 um and the
+       LVT pair 8/0.5 um.
+   * - No current at 0.5 V at ss, -40 C.
+     - The LVT offset node sat near 0.5 V. The offset node is removed, and one
+       20 uA tail is steered between the two pairs by a device at half the
+       supply.
+
+9. Detector, second pass
+========================
+
+The notes below come from the detector and pfdcp benches with the real pump
+as the detector's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - up ended when ref fell, so for errors beyond the divided clock's high
+       time the net charge had the wrong sign.
+     - The set node was precharged whenever the clock was low. A PMOS gated by
+       u now blocks the precharge and an NMOS keeper holds the set node until
+       reset. The detector bench counts wrong signs from -19 to +19 ns.
+   * - The reset NAND was asymmetric.
+     - Each input sat at one fixed stack position. It is two mirrored stacks.
+   * - The reset pulse spread from ss to ff by 1.7 to 1.8.
+     - Plain gates follow the NMOS spread. The reset pull-ups are starved near
+       threshold from a 4/11 res_high_po divider, which gives about 1.2.
+   * - up and dn widths differed by up to 50 ps in some samples.
+     - Minimum input inverters gave up to 17 ps of skew. They are three times
+       minimum.
+   * - The reset pulse window (100 to 160 ps) is missed by mismatch.
+     - Three attempts: the flip-flop repair alone (ss/ff spread 1.7), the
+       starved pull-ups (tt 82 to 139 ps over 16 samples), wider input
+       buffers (dn 89 ps at worst). A dn-line dummy that equalises up and dn
+       moved the static phase error by 20 ps and pushed ss over 160 ps. The
+       row stays open.
+
+10. Divider, second pass
+========================
+
+The notes below come from the divider bench and its release runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - N = 23 divided by 24 at 2 GHz at tt.
+     - The modulus signal from cell 2 to cell 1 took about 500 ps against a
+       500 ps input period. The swallow gate is folded into a 3-input first
+       stage of the swallow latch in every cell, and cell 2's clock gate,
+       modulus latch and output are wider.
+   * - The first divided edge came one cycle after release.
+     - Every cell was preset to the state that makes the next edge an output
+       edge. Cells 1 to 3 now preset with the swallow latch low and cell 4
+       high, and cell 1 opens its clock gate only while fin is low, so run
+       rising while fin is high gives no runt edge.
+   * - The release latch never opened at ss, -40 C.
+     - Its keeper's NMOS half discharged the latch node. That half is removed.
+   * - ss, -40 C divided by 24 at N = 23 once the wire loads were in.
+     - The cco's duty at band 31 left cell 1's clock low for about 150 ps, and
+       the swallow latch's input rose only to 0.8 V. Its pull-ups are 1.2 and
+       2.0 um and the clock gate's fin PMOS 2.0 um.
+   * - fout duty of 0.52 to 0.69 at band 12 and 1.2 V.
+     - The cco output itself runs at 0.32 to 0.46 duty there. Three outbuf
+       widths (0.5, 2 and 4 um first-stage NMOS) moved tt from 0.663 to 0.526
+       but the corner spread of 0.17 remains, so the row stays open.
+
+11. Pump and loop gain
+======================
+
+The notes below come from pfdcp runs and from the model bench at tt, ss and
+ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - Up switches loaded 37 fF against 10 fF on dn.
+     - The up switches are W = 5 um, and each line carries the other side's
+       switch as a dummy gate.
+   * - Trim 31 up current 9.5% low at ss, 1.2 V with W = 4 um switches.
+     - The cascode bias diode MB5 is L = 1.8 um, with W = 5 um switches, for
+       -6.1%.
+   * - The trim sat at code 0 at ff and N = 16, and at ss the crossover was
+       3.6 to 3.8 MHz with 53.5 to 54.6 degrees of margin.
+     - The oscillator gain is 1.7 to 2.4 times the plan, and the detector's
+       gain near lock is 1.25 to 1.78 Icp because the pump does not switch
+       fully within the reset pulse. The pump unit is halved (the reference
+       resistor is 12 segments, 6.42 R) and TRIM_TARGET is 352, so the loop
+       uses 7 to 20 units and crosses over at 2.1 to 2.9 MHz.
+   * - A MOS capacitor's gate was shorted to VSS.
+     - Its gate pin landed on a resistor's body pin. The capacitor was moved.
+
+12. Control logic and model
+===========================
+
+The notes below come from the logic bench in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - A recalibration from a closed loop searched before vctrl was back at
+       Vmid.
+     - vctrl may sit at a rail when the loop reopens. The sequencer waits 32
+       cycles before the first window.
+   * - Clearing an override while locked moved the band to 16.
+     - A skipped search or trim left the found code at 16. The skipped step
+       now keeps the forced code as its result.
+   * - A wake that could not lock drove the model's vctrl to about -7 V, and
+       the recalibration then searched on an unsettled filter.
+     - The model's filter had no rails. vctrl and vc1 are held within the
+       supply, as the pump's sources are.
+
+13. Settling runs
+=================
+
+The notes below come from the loop bench's settling and ten-cycle runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - The behavioural oscillator ran at half its gain.
+     - The delay capacitor loaded the phase integrator. The integrator is
+       buffered.
+   * - Divided edges were off by up to 150 ps.
+     - ngspice stepped over the fitted divider's edges away from reference
+       edges at trtol = 7. trtol is 1 and a 1 pF shaping node is added.
+   * - Oscillator fits read fast.
+     - With the stage capacitors the ring starts up to 20% fast and settles
+       over about 20 ns. Every frequency is read after 20 ns.
+   * - The power run was refused at -0.134%.
+     - Its vctrl and first edge came from the N = 23 start run. It has its own
+       start run.

@@ -12,9 +12,11 @@ ArgonTxClock design review findings
 Each finding below is a failing case worked through the plan by calculation,
 from the requirements and the plan alone, with the fix that the plan now
 carries. Cases R1 to R11 come from a first reading of the plan and cases S1 to
-S3 from a second one. The last column names the bench or run that
-covers the case in this tree, or says plainly that nothing covers it yet. A
-part named as not built is listed in signoff/pending.
+S3 from a second one. Cases D1 to D12 come from a reading of the first
+transistor loop and cases P1 to P5 from a reading of the revised plan. The
+last column names the bench or run that covers the case in this tree, or
+says plainly that nothing covers it yet. A part named as not built is listed
+in signoff/pending.
 
 2. Findings
 ===========
@@ -37,23 +39,25 @@ The table below holds every finding, its severity, its fix and its cover.
      - serious
      - Both edges of divclk counted, 32-cycle windows, then the neighbour
        band is counted and the nearer one kept. Residual at most 0.9 step.
-     - Not covered yet. The sequencer and its logic bench are not built.
+     - Logic bench case search_count_one_off, model rows cold_lock and
+       relock at N = 16, 20 and 24.
    * - R2
      - The loop values disagreed, so the crossover was 3.3 to 4.1 MHz and the
        trim saturated.
      - serious
      - Bandwidth is the open-loop crossover. R = 26.5 kOhm, C1 = 9.46 pF,
        C2 = 0.62 pF, Icp = (trim + 8) x 5 uA.
-     - Filter and pump DAC are in the lpf and cp schematics. The loop bench
-       sets the trim from the measured gain and locks at tt, ss and ff. The
-       model rows for bandwidth and phase margin are not built yet.
+     - Model rows bandwidth and phase_margin at N = 16 and 24 at tt, ss
+       and ff, at the trim that the logic chose. The values were changed
+       again by P1 and P2.
    * - R3
      - A trim step made of a beta-multiplier current times a resistor moves
        from 0.44 V to 0.8 V over the corners.
      - serious
      - Pump unit current from a ladder tap over a res_high_po resistor
        matched to R. Presets come from the same ladder.
-     - Built in the cp schematic. The pfdcp bench is not built yet.
+     - pfdcp bench at 0.5, 0.85 and 1.2 V, and the trim codes of the model
+       bench at every corner.
    * - R4
      - At ss and -40 C band 31 reaches only 0.91 GHz, at ff, 125 C and
        1.71 V band 0 starts at 1.10 GHz.
@@ -68,63 +72,69 @@ The table below holds every finding, its severity, its fix and its cover.
      - serious
      - Free-running count difference since lock, loss of lock at 2, then
        cold calibration with auto_recal.
-     - Not covered yet. The lock detector is not built.
+     - Logic bench case drift_auto_recal.
    * - R6
      - An NDIV write in standby keeps the old band, so the wake never locks
        and no flag is raised.
      - serious
      - Every accepted NDIV write marks the codes invalid.
-     - Not covered yet. The register block is not built.
+     - Logic bench cases ndiv_while_running, ndiv_during_calibration,
+       ndiv_in_standby and ndiv_out_of_range.
    * - R7
      - Thermal noise of the 20 uA DAC reference alone costs about 13 ps.
      - serious
      - A 200 kOhm and 40 pF low-pass on the DAC reference gate, shorted
        while the bias starts.
-     - Built in the cco schematic. The jitter budget is not built yet.
+     - Built in the cco schematic. Not covered yet: the jitter budget is
+       not built.
    * - R8
      - The static phase error line used the typical reset pulse, so the total
        reached 96 ps at ss.
      - serious
      - Reset pulse 100 to 160 ps over the corners, up/down mismatch at most
        20% at the range ends.
-     - Built in the pfd and cp schematics. The pfdcp bench is not built yet.
+     - pfdcp bench row static_phase_error, 16 samples at tt, ss and ff,
+       and its reset pulse rows.
    * - R9
      - No standard-threshold input stage covers 0.5 to 1.2 V, so the buffer
        could not preset Vlo and the gm had no gain at ff below 0.6 V.
      - serious
      - Complementary inputs for the pump buffer and the gm, pfet_01v8_lvt
        on the low side.
-     - bands bench at 0.5 and 1.2 V. The pfdcp bench is not built yet.
+     - bands bench at 0.5 and 1.2 V, transconductor rows fine_span, pfdcp
+       bench at 0.5, 0.85 and 1.2 V.
    * - R10
      - The divider was specified to 1.2 GHz, but the search visits band 31 at
        about 1.64 GHz.
      - serious
      - MMD and fdiv path divide correctly up to band 31 at 1.2 V at every
        corner.
-     - Divider development runs outside CI divided correctly to 3.3 GHz at
-       ss and -40 C. No sign-off row holds it yet.
+     - divider rows divider_count, divider_count_cold and
+       divider_count_hot at band 31 and 1.2 V.
    * - R11
      - A schematic top band of 1.55 GHz lands at 0.70 to 1.24 GHz after
        extraction.
      - serious
      - Wire loads on the ring nodes, band 31 at 1.5 GHz on the schematic at
        the lowest-current crossing.
-     - bands row range_high_cold on the schematic. The layout is not drawn.
+     - bands rows range_high_cold and top_band_cold on the schematic. Not
+       covered yet on a layout, which is not drawn.
    * - S1
      - A 1.0 us start step cannot charge the 40 pF DAC gate, so the first
        search count runs on a stopped oscillator and ends at band 16.
      - serious
      - The cco has a charge port that shorts the filter resistor, to be held
        by the sequencer for the whole start step of 4 us.
-     - The port is built in the cco. Not covered yet: the sequencer and the
-       model's gate charging are not built.
+     - The sequencer holds charge for the first 175 of its 200 start cycles,
+       and the model charges the gate with the fitted time constants. Model
+       row cold_lock at every corner.
    * - S2
      - A wake that cannot lock never declares loss of lock, so auto_recal
        never recovers it.
      - serious
      - A timeout from every loop closure. No lock within 8 us declares loss
        of lock.
-     - Not covered yet. The lock detector is not built.
+     - Logic bench case wake_after_cooling.
    * - S3
      - At ff, 125 C and 1.71 V band 0 at Vmid lies above 0.8 GHz although the
        range row passes at 0.5 V, so calibration rejects 0.8 GHz.
@@ -133,3 +143,194 @@ The table below holds every finding, its severity, its fix and its cover.
        1.2 GHz at every corner and both crossings.
      - bands rows search_low, search_high, search_low_hot and
        search_high_cold.
+
+3. Review of the first transistor loop
+======================================
+
+The first loop on first-cut transistors was read again for the oscillator
+path, for the detector, pump, divider and loop dynamics, and for the benches
+and measurement code. Each case was recomputed on the netlists of that tree
+before it was taken. The table below holds cases D1 to D12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The detector's set nodes were pulled high whenever ref or divclk was
+       low, so for errors beyond the divided clock's high time the net pump
+       charge had the wrong sign. The first divided edge came 1.2 ns after
+       run.
+     - serious
+     - Reset flip-flops that hold their state until reset. The divider is
+       released so that its first edge comes N output cycles after release.
+     - detector bench row detector_sign (-19 to +19 ns at N = 16 and 24),
+       divider bench rows divider_release, and the model's detector table.
+   * - D2
+     - Static phase error reached 67 ps in one of 16 samples at ss, from
+       unequal gate loads on up and dn.
+     - serious
+     - Matched loads and drivers on up/upb and dn/dnb, smaller up switches.
+     - pfdcp bench row static_phase_error, 16 samples at tt, ss and ff.
+   * - D3
+     - Into the real pump the reset pulse left its 100 to 160 ps window, and
+       the reset NAND was asymmetric.
+     - serious
+     - Symmetric reset gate, window judged into the real pump.
+     - pfdcp bench rows on the up and dn reset pulses at every corner.
+   * - D4
+     - The margin fell to 52 to 54 degrees once the sampling lag was
+       counted, and the gm added up to 13 degrees at ss, -40 C, 0.5 V.
+     - serious
+     - gm lag at most 4 degrees at 2.5 MHz, and the loop gain with
+       exp(-s T / 2), the gm pole and the loop delay.
+     - transconductor rows gm_lag, gm_lag_cold and gm_lag_hot. Model rows
+       bandwidth and phase_margin at N = 16 and 24.
+   * - D5
+     - Pushing of 0.38 %/% at tt and 3.0 %/% at ss, -40 C, from the bias
+       correction feed and unprotected mirrors.
+     - serious
+     - Shorter correction stack, cascoded bias mirrors and outputs.
+     - pushing bench, row supply_pushing and the crossing rows.
+   * - D6
+     - The stage supply nodes carried no capacitance, so the sources fell
+       into triode and the ring followed the supply.
+     - serious
+     - A MOS capacitor of about 1 pF on each stage supply node, longer
+       sources, the DAC re-centred.
+     - pushing bench, bands rows at every corner and crossing.
+   * - D7
+     - Band 31 at 1.2 V reached 1.40 GHz at ss, -40 C on the schematic.
+     - serious
+     - The D6 capacitors, then band 31 at 1.5 GHz or more on the schematic
+       at ss, -40 C.
+     - bands row top_band_cold.
+   * - D8
+     - At fixed codes the frequency moved 13.8 to 15.7% over -40 to 125 C
+       at ss.
+     - serious
+     - Temperature correction re-fitted.
+     - bands rows drift_slow and drift_fast.
+   * - D9
+     - The loop bench never measured fout, and N = 20 and 24 never made the
+       first two cells divide by three.
+     - serious
+     - fout within 0.1% of N times the reference in every hold and power
+       window, an odd N in the closed-loop runs.
+     - loop bench at N = 23, divider bench at N = 16 and 23.
+   * - D10
+     - CI took 59 minutes on 8 cores and would not fit 120 minutes on 2.
+     - serious
+     - The two-run form at every corner, CPU measured per child, the whole
+       transistor loop as a make target.
+     - loop bench, the CPU table of the datasheet.
+   * - D11
+     - The bias start-up pull-up used a model bin that fails its own check
+       at ss, and no run simulated bias start-up.
+     - serious
+     - A geometry whose model passes at every corner, and a supply-ramp
+       start-up run at ss, -40 C, 1.71 V.
+     - benches/startup.py in the crossings record.
+   * - D12
+     - The summing path's white current noise was about 4.5 pA/rtHz, about
+       6 ps through the loop's high-pass.
+     - serious
+     - Degenerated DAC units, higher overdrive in the summing mirrors,
+       longer ring devices where speed allows.
+     - Not covered yet. The noise budget is not built.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read once more by hand calculation with the kit's
+resistor and capacitor corner values. The table below holds cases P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With C1 = 9.46 pF the zero sat at fc/3.1 to fc/3.9, and with the
+       sampling lag, the gm and 1 ns of delay the margin was at most 51.8
+       degrees.
+     - serious
+     - C1 about 14.5 pF, C1/C2 about 50 with the node's parasitics, a
+       crossover of about 2.2 MHz.
+     - Model rows bandwidth and phase_margin at N = 16 and 24.
+   * - P2
+     - A pump DAC of (trim + 8) units could not go low enough at ff and
+       N = 16, so the trim saturated.
+     - serious
+     - (trim + 4) units.
+     - Model rows cold_lock at N = 16, 20 and 24, and the trim codes that
+       the logic chose.
+   * - P3
+     - The ten-cycle transistor run as first written failed a healthy loop.
+     - serious
+     - Output cycles counted in each divided period, initial conditions on
+       vctrl and vc1, an offset of at least 0.25 ns, N = 23, power from a
+       separate run.
+     - loop bench rows lock_count and lock_correction.
+   * - P4
+     - With the stage capacitors the 10 + 31 unit DAC spanned too little.
+     - serious
+     - At least 4.5 to 1 from band 0 at Vmid to band 31 at 1.2 V.
+     - bands and search rows at every corner and crossing.
+   * - P5
+     - No row held the divider at band 31.
+     - serious
+     - A divider row at modulus 16 with band 31 at 1.2 V, and a model that
+       refuses counts above the measured limit.
+     - divider rows divider_count, divider_count_cold and
+       divider_count_hot. The model stops on a count above divider_limit_hz.
+
+5. Lesser points
+================
+
+The table below holds the lesser points of both reviews and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Point
+     - Covered by
+   * - The phase-error measure accepted a divided clock at twice the
+       reference rate.
+     - The measure refuses it, with a test in tests/test_loop.py.
+   * - The bands window kept the ring's start-up periods.
+     - The window skips a count of periods, with a test.
+   * - run, preset and en entered the benches without source impedance.
+     - Every bench drives them through a source resistance.
+   * - divclk had no logic load.
+     - The loop and divider benches load it with a flip-flop clock pin.
+   * - Time steps gave 40 to 42 points a cycle.
+     - Every transient steps at 50 points a cycle of the highest frequency.
+   * - The gm output mirror was near triode at ff, 125 C, 1.71 V.
+     - transconductor row gm_headroom_hot.
+   * - Stage 1 alone had the enable device in its pull-down.
+     - Every stage has the same pull-down.
+   * - The pump buffer's offset reached 32 mV.
+     - pfdcp bench, reported in the datasheet.
+   * - The behavioural oscillator of the settling run could count the gm's
+       pole twice.
+     - It is fitted against the summing-node current.
+   * - The frequency-step check must compare fout with N times the new
+       reference.
+     - loop bench, frequency-step hold window.
+   * - The 4 us start step has no margin at ss, -40 C.
+     - The trim windows were shortened to 96 cycles. Model row cold_lock.
+   * - The preset step into the larger C1 needs 30 to 45 uA.
+     - The preset slew is measured and fitted in the model bench.
+   * - The lock transient plot and several development figures named no run.
+     - Every figure in the README and datasheet names its run.

@@ -2,11 +2,14 @@
 * pll_core.spice   analog core of the transmit clock PLL
 * ---------------------------------------------------------------------------
 
-* en starts the bias-fed blocks. run releases the divider and the detector,
-* which the sequencer raises on a reference edge.
-.subckt pll_core VDD VSS en run ref charge band4 band3 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 nsel3 nsel2 nsel1 nsel0 preset psel1 psel0
-+ fout divclk vctrl
+* ---------------------------------------------------------------------------
+* Control path
+* ---------------------------------------------------------------------------
+* Bias, detector, pump, filter and transconductor. The settling run of the
+* loop bench closes this same subcircuit around a fitted oscillator and
+* divider, so both runs share every wire load below.
+.subckt pll_control VDD VSS en run ref trim4 trim3 trim2 trim1 trim0
++ preset psel1 psel0 divclk ib_cco ifine vctrl
 
 * bias
 xbias   VDD VSS ib_cco ib_gm ib_buf bias
@@ -17,23 +20,41 @@ xcp     VDD VSS en up upb dn dnb trim4 trim3 trim2 trim1 trim0 preset psel1 psel
 +       ib_buf vctrl vc1 cp
 xlpf    vctrl vc1 VSS lpf
 
-* oscillator
+* transconductor
 xgm     VDD VSS en vctrl ib_gm ifine gm
+
+* estimated wire loads
+cw_up   up     VSS 4f
+cw_dn   dn     VSS 4f
+cw_upb  upb    VSS 4f
+cw_dnb  dnb    VSS 4f
+cw_vc   vctrl  VSS 10f
+cw_div  divclk VSS 5f
+
+.ends pll_control
+
+* ---------------------------------------------------------------------------
+* Core
+* ---------------------------------------------------------------------------
+* en starts the bias-fed blocks. run releases the divider and the detector,
+* which the sequencer raises on a reference edge.
+.subckt pll_core VDD VSS en run ref charge band4 band3 band2 band1 band0
++ trim4 trim3 trim2 trim1 trim0 nsel3 nsel2 nsel1 nsel0 preset psel1 psel0
++ fout divclk vctrl
+
+xctl    VDD VSS en run ref trim4 trim3 trim2 trim1 trim0 preset psel1 psel0
++       divclk ib_cco ifine vctrl pll_control
+
+* oscillator
 xcco    VDD VSS en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xbuf    VDD VSS osc fout fdiv outbuf
 
 * feedback divider
 xmmd    VDD VSS run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd
 
-* estimated wire loads between blocks
-cw_up   up     VSS 4f
-cw_dn   dn     VSS 4f
-cw_upb  upb    VSS 4f
-cw_dnb  dnb    VSS 4f
-cw_vc   vctrl  VSS 10f
+* estimated wire loads
 cw_if   ifine  VSS 8f
 cw_osc  osc    VSS 5f
-cw_div  divclk VSS 5f
 cw_fdiv fdiv   VSS 5f
 
 .ends pll_core

@@ -22,12 +22,12 @@ C {lab_pin.sym} 0 -50 0 0 {name=l5 lab=vc1}
 C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=VSS}
 T {same as R1, 26.5k in all} 30 -95 0 0 0.15 0.15 {}
 T {integrating capacitor} 240 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 W=30.6 L=30.6 MF=5 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 W=34.6 L=34.6 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=l7 lab=vc1}
 C {lab_pin.sym} 300 -170 0 0 {name=l8 lab=VSS}
-T {5 x 1.89p = 9.46p, bottom plate to VSS} 330 -215 0 0 0.15 0.15 {}
+T {6 x 2.42p = 14.5p, bottom plate to VSS} 330 -215 0 0 0.15 0.15 {}
 T {ripple capacitor} 540 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C2 W=17.5 L=17.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 600 -170 0 0 {name=l10 lab=VSS}
-T {0.62p: third pole near 4 fc} 630 -215 0 0 0.15 0.15 {}
+T {0.21p plus 0.07p of node load is C1/50} 630 -215 0 0 0.15 0.15 {}

@@ -38,25 +38,25 @@ T {estimated wire load} 810 -660 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 ref input buffer and reset flip-flop
 ------------------------------------------------------------} -400 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MP_ref1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MP_ref1 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 lab=ref_ckb}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
-T {min gate, light load on 1 kOhm source} -110 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -300 0 0 {name=MN_ref1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3x min: input skew under mismatch} -110 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -300 0 0 {name=MN_ref1 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 1 {name=l5 lab=ref_ckb}
 C {lab_pin.sym} 200 -300 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 240 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 240 -300 0 1 {name=l8 lab=VSS}
-T {min gate, light load on 1 kOhm source} 310 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=MP_ref2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3x min: input skew under mismatch} 310 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=MP_ref2 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 -300 0 0 {name=l10 lab=ref_ckb}
 C {lab_pin.sym} 660 -270 0 1 {name=l11 lab=ref_ck}
 C {lab_pin.sym} 660 -300 0 1 {name=l12 lab=VDD}
 T {sharp clock into flip-flop} 730 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -300 0 0 {name=MN_ref2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -300 0 0 {name=MN_ref2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -330 0 1 {name=l13 lab=ref_ck}
 C {lab_pin.sym} 1040 -300 0 0 {name=l14 lab=ref_ckb}
 C {lab_pin.sym} 1080 -270 0 1 {name=l15 lab=VSS}
@@ -92,24 +92,24 @@ C {lab_pin.sym} 620 -80 0 0 {name=l34 lab=enb}
 C {lab_pin.sym} 660 -50 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 660 -80 0 1 {name=l36 lab=VSS}
 T {holds x low while disabled} 730 -130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -80 0 0 {name=MP_ref5 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -80 0 0 {name=MP_ref5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -110 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1040 -80 0 0 {name=l38 lab=ref_ck}
-C {lab_pin.sym} 1080 -50 0 1 {name=l39 lab=ref_y}
+C {lab_pin.sym} 1080 -50 0 1 {name=l39 lab=ref_yp}
 C {lab_pin.sym} 1080 -80 0 1 {name=l40 lab=VDD}
-T {holds y high after x clears} 1150 -130 0 0 0.15 0.15 {}
+T {keeps y high while clear, min size} 1150 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -80 0 0 {name=MP_ref6 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 -110 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1460 -80 0 0 {name=l42 lab=ref_x}
 C {lab_pin.sym} 1500 -50 0 1 {name=l43 lab=ref_y}
 C {lab_pin.sym} 1500 -80 0 1 {name=l44 lab=VDD}
 T {holds y high after x clears} 1570 -130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -80 0 0 {name=MP_ref15 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -80 0 0 {name=MP_ref15 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -110 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1880 -80 0 0 {name=l46 lab=rstn}
 C {lab_pin.sym} 1920 -50 0 1 {name=l47 lab=ref_y}
 C {lab_pin.sym} 1920 -80 0 1 {name=l48 lab=VDD}
-T {y clear edge, sets pulse width} 1990 -130 0 0 0.15 0.15 {}
+T {clears y, W=2 for a short loop} 1990 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 140 0 0 {name=MN_ref4 L=0.15 W=1.37 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 110 0 1 {name=l49 lab=ref_y}
 C {lab_pin.sym} -220 140 0 0 {name=l50 lab=ref_ck}
@@ -128,6 +128,18 @@ C {lab_pin.sym} 620 140 0 0 {name=l58 lab=rstn}
 C {lab_pin.sym} 660 170 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 660 140 0 1 {name=l60 lab=VSS}
 T {set stack, tunes pulse width} 730 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 140 0 0 {name=MP_ref17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 110 0 0 {name=l281 lab=ref_yp}
+C {lab_pin.sym} 1040 140 0 1 {name=l282 lab=ref_u}
+C {lab_pin.sym} 1080 170 0 0 {name=l283 lab=ref_y}
+C {lab_pin.sym} 1080 140 0 0 {name=l284 lab=VDD}
+T {blocks the precharge while set} 1150 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 140 0 0 {name=MN_ref16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 110 0 0 {name=l285 lab=ref_y}
+C {lab_pin.sym} 1460 140 0 1 {name=l286 lab=ref_u}
+C {lab_pin.sym} 1500 170 0 0 {name=l287 lab=ref_ya}
+C {lab_pin.sym} 1500 140 0 0 {name=l288 lab=VSS}
+T {holds y low until reset} 1570 90 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 ref complementary outputs
 ------------------------------------------------------------} -400 460 0 0 0.3 0.3 {}
@@ -144,11 +156,17 @@ C {lab_pin.sym} 240 640 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 240 610 0 1 {name=l68 lab=VSS}
 T {output stage driver} 310 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 610 0 0 {name=MP_ref16 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 580 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 660 580 0 1 {name=l69 lab=ref_rs}
 C {lab_pin.sym} 620 610 0 0 {name=l70 lab=ref_y}
 C {lab_pin.sym} 660 640 0 1 {name=l71 lab=ref_r}
 C {lab_pin.sym} 660 610 0 1 {name=l72 lab=VDD}
-T {reset tap, unloaded by outputs} 730 560 0 0 0.15 0.15 {}
+T {reset tap, starved from above} 730 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1050 0 0 {name=MP_ref18 L=0.3 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 1020 0 0 {name=l305 lab=VDD}
+C {lab_pin.sym} 1460 1050 0 1 {name=l306 lab=vstarve}
+C {lab_pin.sym} 1500 1080 0 0 {name=l307 lab=ref_rs}
+C {lab_pin.sym} 1500 1050 0 0 {name=l308 lab=VDD}
+T {near threshold, sets the pulse} 1570 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 610 0 0 {name=MN_ref15 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 580 0 1 {name=l73 lab=ref_r}
 C {lab_pin.sym} 1040 610 0 0 {name=l74 lab=ref_y}
@@ -230,25 +248,25 @@ T {weak cross-couple aligns edges} 1150 1000 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 div input buffer and reset flip-flop
 ------------------------------------------------------------} -400 1370 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1520 0 0 {name=MP_div1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1520 0 0 {name=MP_div1 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1490 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} -220 1520 0 0 {name=l126 lab=div}
 C {lab_pin.sym} -180 1550 0 1 {name=l127 lab=div_ckb}
 C {lab_pin.sym} -180 1520 0 1 {name=l128 lab=VDD}
-T {min gate, light load on 1 kOhm source} -110 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 1520 0 0 {name=MN_div1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3x min: input skew under mismatch} -110 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1520 0 0 {name=MN_div1 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 1490 0 1 {name=l129 lab=div_ckb}
 C {lab_pin.sym} 200 1520 0 0 {name=l130 lab=div}
 C {lab_pin.sym} 240 1550 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 240 1520 0 1 {name=l132 lab=VSS}
-T {min gate, light load on 1 kOhm source} 310 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1520 0 0 {name=MP_div2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3x min: input skew under mismatch} 310 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1520 0 0 {name=MP_div2 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1490 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 620 1520 0 0 {name=l134 lab=div_ckb}
 C {lab_pin.sym} 660 1550 0 1 {name=l135 lab=div_ck}
 C {lab_pin.sym} 660 1520 0 1 {name=l136 lab=VDD}
 T {sharp clock into flip-flop} 730 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1520 0 0 {name=MN_div2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1520 0 0 {name=MN_div2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 1490 0 1 {name=l137 lab=div_ck}
 C {lab_pin.sym} 1040 1520 0 0 {name=l138 lab=div_ckb}
 C {lab_pin.sym} 1080 1550 0 1 {name=l139 lab=VSS}
@@ -284,24 +302,24 @@ C {lab_pin.sym} 620 1740 0 0 {name=l158 lab=enb}
 C {lab_pin.sym} 660 1770 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 660 1740 0 1 {name=l160 lab=VSS}
 T {holds x low while disabled} 730 1690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1740 0 0 {name=MP_div5 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 1740 0 0 {name=MP_div5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 1710 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} 1040 1740 0 0 {name=l162 lab=div_ck}
-C {lab_pin.sym} 1080 1770 0 1 {name=l163 lab=div_y}
+C {lab_pin.sym} 1080 1770 0 1 {name=l163 lab=div_yp}
 C {lab_pin.sym} 1080 1740 0 1 {name=l164 lab=VDD}
-T {holds y high after x clears} 1150 1690 0 0 0.15 0.15 {}
+T {keeps y high while clear, min size} 1150 1690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1740 0 0 {name=MP_div6 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 1710 0 1 {name=l165 lab=VDD}
 C {lab_pin.sym} 1460 1740 0 0 {name=l166 lab=div_x}
 C {lab_pin.sym} 1500 1770 0 1 {name=l167 lab=div_y}
 C {lab_pin.sym} 1500 1740 0 1 {name=l168 lab=VDD}
 T {holds y high after x clears} 1570 1690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1740 0 0 {name=MP_div15 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1740 0 0 {name=MP_div15 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1710 0 1 {name=l169 lab=VDD}
 C {lab_pin.sym} 1880 1740 0 0 {name=l170 lab=rstn}
 C {lab_pin.sym} 1920 1770 0 1 {name=l171 lab=div_y}
 C {lab_pin.sym} 1920 1740 0 1 {name=l172 lab=VDD}
-T {y clear edge, sets pulse width} 1990 1690 0 0 0.15 0.15 {}
+T {clears y, W=2 for a short loop} 1990 1690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1960 0 0 {name=MN_div4 L=0.15 W=1.37 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1930 0 1 {name=l173 lab=div_y}
 C {lab_pin.sym} -220 1960 0 0 {name=l174 lab=div_ck}
@@ -320,6 +338,18 @@ C {lab_pin.sym} 620 1960 0 0 {name=l182 lab=rstn}
 C {lab_pin.sym} 660 1990 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 660 1960 0 1 {name=l184 lab=VSS}
 T {set stack, tunes pulse width} 730 1910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 1960 0 0 {name=MP_div17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1930 0 0 {name=l289 lab=div_yp}
+C {lab_pin.sym} 1040 1960 0 1 {name=l290 lab=div_u}
+C {lab_pin.sym} 1080 1990 0 0 {name=l291 lab=div_y}
+C {lab_pin.sym} 1080 1960 0 0 {name=l292 lab=VDD}
+T {blocks the precharge while set} 1150 1910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MN_div16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 1930 0 0 {name=l293 lab=div_y}
+C {lab_pin.sym} 1460 1960 0 1 {name=l294 lab=div_u}
+C {lab_pin.sym} 1500 1990 0 0 {name=l295 lab=div_ya}
+C {lab_pin.sym} 1500 1960 0 0 {name=l296 lab=VSS}
+T {holds y low until reset} 1570 1910 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 div complementary outputs
 ------------------------------------------------------------} -400 2280 0 0 0.3 0.3 {}
@@ -336,11 +366,17 @@ C {lab_pin.sym} 240 2460 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 240 2430 0 1 {name=l192 lab=VSS}
 T {output stage driver} 310 2380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 2430 0 0 {name=MP_div16 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 2400 0 1 {name=l193 lab=VDD}
+C {lab_pin.sym} 660 2400 0 1 {name=l193 lab=div_rs}
 C {lab_pin.sym} 620 2430 0 0 {name=l194 lab=div_y}
 C {lab_pin.sym} 660 2460 0 1 {name=l195 lab=div_r}
 C {lab_pin.sym} 660 2430 0 1 {name=l196 lab=VDD}
-T {reset tap, unloaded by outputs} 730 2380 0 0 0.15 0.15 {}
+T {reset tap, starved from above} 730 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 2870 0 0 {name=MP_div18 L=0.3 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 2840 0 0 {name=l309 lab=VDD}
+C {lab_pin.sym} 1460 2870 0 1 {name=l310 lab=vstarve}
+C {lab_pin.sym} 1500 2900 0 0 {name=l311 lab=div_rs}
+C {lab_pin.sym} 1500 2870 0 0 {name=l312 lab=VDD}
+T {near threshold, sets the pulse} 1570 2820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 2430 0 0 {name=MN_div15 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 2400 0 1 {name=l197 lab=div_r}
 C {lab_pin.sym} 1040 2430 0 0 {name=l198 lab=div_y}
@@ -434,18 +470,18 @@ C {lab_pin.sym} 200 3340 0 0 {name=l254 lab=div_r}
 C {lab_pin.sym} 240 3370 0 1 {name=l255 lab=rstn}
 C {lab_pin.sym} 240 3340 0 1 {name=l256 lab=VDD}
 T {reset AND, fast fall} 310 3290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 3340 0 0 {name=MN_r1 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3340 0 0 {name=MN_r1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 3310 0 1 {name=l257 lab=rstn}
 C {lab_pin.sym} 620 3340 0 0 {name=l258 lab=ref_r}
 C {lab_pin.sym} 660 3370 0 1 {name=l259 lab=and_m}
 C {lab_pin.sym} 660 3340 0 1 {name=l260 lab=VSS}
-T {reset AND, fast fall} 730 3290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 3340 0 0 {name=MN_r2 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset NAND, ref on top} 730 3290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 3340 0 0 {name=MN_r2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 3310 0 1 {name=l261 lab=and_m}
 C {lab_pin.sym} 1040 3340 0 0 {name=l262 lab=div_r}
 C {lab_pin.sym} 1080 3370 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 1080 3340 0 1 {name=l264 lab=VSS}
-T {reset AND, fast fall} 1150 3290 0 0 0.15 0.15 {}
+T {reset NAND, div at bottom} 1150 3290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 3340 0 0 {name=MP_r3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 3310 0 1 {name=l265 lab=VDD}
 C {lab_pin.sym} 1460 3340 0 0 {name=l266 lab=rstn}
@@ -470,6 +506,84 @@ C {lab_pin.sym} 200 3560 0 0 {name=l278 lab=en}
 C {lab_pin.sym} 240 3590 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 240 3560 0 1 {name=l280 lab=VSS}
 T {enable inverter, not timed} 310 3510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3560 0 0 {name=MN_r4 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 3530 0 0 {name=l297 lab=rstn}
+C {lab_pin.sym} 620 3560 0 1 {name=l298 lab=div_r}
+C {lab_pin.sym} 660 3590 0 0 {name=l299 lab=and_n}
+C {lab_pin.sym} 660 3560 0 0 {name=l300 lab=VSS}
+T {mirror stack, div on top} 730 3510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 3560 0 0 {name=MN_r5 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 3530 0 0 {name=l301 lab=and_n}
+C {lab_pin.sym} 1040 3560 0 1 {name=l302 lab=ref_r}
+C {lab_pin.sym} 1080 3590 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 1080 3560 0 0 {name=l304 lab=VSS}
+T {mirror stack, ref at bottom} 1150 3510 0 0 0.15 0.15 {}
+T {------------------------------------------------------------
+reset delay bias
+------------------------------------------------------------} -400 3990 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -200 4140 0 0 {name=RB1 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 4110 0 0 {name=l313 lab=vb1}
+C {lab_pin.sym} -200 4170 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} -220 4140 0 1 {name=l315 lab=VSS}
+T {4 of 11 segments below vstarve, 2% long} -110 4090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 220 4140 0 0 {name=RB2 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 4110 0 0 {name=l316 lab=vb2}
+C {lab_pin.sym} 220 4170 0 0 {name=l317 lab=vb1}
+C {lab_pin.sym} 200 4140 0 1 {name=l318 lab=VSS}
+T {18k ladder segment, 2% long} 310 4090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 640 4140 0 0 {name=RB3 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 4110 0 0 {name=l319 lab=vb3}
+C {lab_pin.sym} 640 4170 0 0 {name=l320 lab=vb2}
+C {lab_pin.sym} 620 4140 0 1 {name=l321 lab=VSS}
+T {18k ladder segment, 2% long} 730 4090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 4140 0 0 {name=RB4 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 4110 0 0 {name=l322 lab=vstarve}
+C {lab_pin.sym} 1060 4170 0 0 {name=l323 lab=vb3}
+C {lab_pin.sym} 1040 4140 0 1 {name=l324 lab=VSS}
+T {18k ladder segment, 2% long} 1150 4090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 4140 0 0 {name=RB5 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 4110 0 0 {name=l325 lab=vb5}
+C {lab_pin.sym} 1480 4170 0 0 {name=l326 lab=vstarve}
+C {lab_pin.sym} 1460 4140 0 1 {name=l327 lab=VSS}
+T {18k ladder segment} 1570 4090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 4140 0 0 {name=RB6 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 4110 0 0 {name=l328 lab=vb6}
+C {lab_pin.sym} 1900 4170 0 0 {name=l329 lab=vb5}
+C {lab_pin.sym} 1880 4140 0 1 {name=l330 lab=VSS}
+T {18k ladder segment} 1990 4090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -200 4360 0 0 {name=RB7 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 4330 0 0 {name=l331 lab=vb7}
+C {lab_pin.sym} -200 4390 0 0 {name=l332 lab=vb6}
+C {lab_pin.sym} -220 4360 0 1 {name=l333 lab=VSS}
+T {18k ladder segment} -110 4310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 220 4360 0 0 {name=RB8 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 4330 0 0 {name=l334 lab=vb8}
+C {lab_pin.sym} 220 4390 0 0 {name=l335 lab=vb7}
+C {lab_pin.sym} 200 4360 0 1 {name=l336 lab=VSS}
+T {18k ladder segment} 310 4310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 640 4360 0 0 {name=RB9 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 4330 0 0 {name=l337 lab=vb9}
+C {lab_pin.sym} 640 4390 0 0 {name=l338 lab=vb8}
+C {lab_pin.sym} 620 4360 0 1 {name=l339 lab=VSS}
+T {18k ladder segment} 730 4310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 4360 0 0 {name=RB10 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 4330 0 0 {name=l340 lab=vb10}
+C {lab_pin.sym} 1060 4390 0 0 {name=l341 lab=vb9}
+C {lab_pin.sym} 1040 4360 0 1 {name=l342 lab=VSS}
+T {18k ladder segment} 1150 4310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 4360 0 0 {name=RB11 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 4330 0 0 {name=l343 lab=VDD}
+C {lab_pin.sym} 1480 4390 0 0 {name=l344 lab=vb10}
+C {lab_pin.sym} 1460 4360 0 1 {name=l345 lab=VSS}
+T {18k ladder segment} 1570 4310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 4360 0 0 {name=MN_cap L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 4330 0 0 {name=l346 lab=VSS}
+C {lab_pin.sym} 1880 4360 0 1 {name=l347 lab=vstarve}
+C {lab_pin.sym} 1920 4390 0 0 {name=l348 lab=VSS}
+C {lab_pin.sym} 1920 4360 0 0 {name=l349 lab=VSS}
+T {0.9 pF, holds vstarve against r edges} 1990 4310 0 0 0.15 0.15 {}
 T {x must fall before rstn rises again, or y is set a second time.
-The rst inverter is kept weak to narrow the corner spread of the pulse,
-which still leaves x low about 80 ps before rstn returns.} -200 3850 0 0 0.2 0.2 {}
+The r pull-ups are starved by PMOS whose gate sits at 4/11 of the supply,
+close to their threshold. Their current rises with temperature and as the
+threshold falls, against the rest of the loop, so the pulse moves by about
+1.2 to 1 from ss to ff instead of 1.7 to 1.} -200 3750 0 0 0.2 0.2 {}

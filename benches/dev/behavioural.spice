@@ -94,7 +94,7 @@ Rbias  bias_diode VSS 30k
 Bcode  code VSS V = 16 * logic(V(trim4, VSS), V(VDD, VSS)) + 8 * logic(V(trim3, VSS), V(VDD, VSS))
 +                 + 4 * logic(V(trim2, VSS), V(VDD, VSS)) + 2 * logic(V(trim1, VSS), V(VDD, VSS))
 +                 + logic(V(trim0, VSS), V(VDD, VSS))
-Bunit  unit VSS V = logic(V(en, VSS), V(VDD, VSS)) * (V(code, VSS) + 8) * 5 * V(VDD, VSS) / 1.8
+Bunit  unit VSS V = logic(V(en, VSS), V(VDD, VSS)) * (V(code, VSS) + 4) * 5 * V(VDD, VSS) / 1.8
 
 * steering
 Bup    steer_up VSS V = 0.5 * (1 + tanh(5 * V(up, upb) / rail(V(VDD, VSS))))
@@ -120,8 +120,8 @@ Rleak1 vc1   VSS 1T
 * ---- loop filter ------------------------------------------------------------
 .subckt beh_lpf vctrl vc1 VSS
 R1  vctrl vc1 26.5k
-C1  vc1   VSS 9.46p
-C2  vctrl VSS 0.62p
+C1  vc1   VSS 14.5p
+C2  vctrl VSS 0.29p
 .ends beh_lpf
 
 

@@ -14,7 +14,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 import measure
 import spicerun
-from loop import BOUND, PERIOD, REFERENCE, STOP, reference
+from loop import BOUND, PERIOD, REFERENCE, STOP, reference_edges, reference_pwl, trim_code
 
 # ---------------------------------------------------------------------------
 # Bench constants
@@ -52,8 +52,9 @@ def default_band(vdd):
 
 
 def default_trim():
-    """Trim that keeps Icp x Kv at the value the filter was designed for."""
-    return measure.pump_trim(UNIT_FREQUENCY * FINE_SLOPE / FINE_UNIT, DIVIDE)
+    """Trim that the calibration chooses for the behavioural oscillator gain."""
+    gain = UNIT_FREQUENCY * FINE_SLOPE / FINE_UNIT
+    return trim_code(DIVIDE * REFERENCE, DIVIDE * REFERENCE + 0.6 * gain, DIVIDE)
 
 
 # ---------------------------------------------------------------------------
@@ -113,7 +114,7 @@ vpreset   preset   0 pwl(0 {{vdd}} {PRESET_UNTIL:.4e} {{vdd}} {PRESET_UNTIL + 0.
 {sources}
 
 * ---- reference through its source impedance --------------------------------
-vref      refsrc   0 pwl({reference(STOP, STEP_AT)})
+vref      refsrc   0 pwl({reference_pwl(reference_edges(STOP, step_at=STEP_AT, step=1e-9))})
 rref      refsrc   ref 1k
 
 * ---- loop -------------------------------------------------------------------

@@ -1,0 +1,901 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py   block fits and the loop model with the real logic
+# ---------------------------------------------------------------------------
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopgain
+import measure
+import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------------------
+# Bench constants
+# ---------------------------------------------------------------------------
+REFERENCE    = 50e6
+PERIOD       = 1 / REFERENCE
+MID_SHARE    = 0.85 / 1.80
+LOW_SHARE    = 0.55 / 1.80
+HIGH_SHARE   = 1.15 / 1.80
+CONTROL_LOW  = 0.50
+CONTROL_HIGH = 1.20
+DIVIDES      = (16, 20, 24)
+EDGE         = 100e-12
+BOUND        = 100e-12
+HOLD         = 8
+CHECK_STEP   = 0.3e-9
+
+# gm table of the fit file
+GM_POINTS    = 15
+GM_STEP      = 0.05
+
+# oscillator runs
+SEARCH_BANDS = (0, 8, 16, 24, 31)
+FIRST_DWELL  = 25e-9
+DWELL        = 20e-9
+LAST_DWELL   = 35e-9
+POINT_WINDOW = 0.6
+FINE_WINDOW  = 4e-9
+SEARCH_STEP  = 7e-12
+STEP         = 10e-12
+
+# detector run, at a trim code near those the loop uses
+DETECTOR_TRIM = 6
+OFFSETS       = (-3e-9, -1e-9, -0.3e-9, -0.1e-9, 0.0, 0.1e-9, 0.3e-9, 1e-9, 3e-9)
+FIRST_EDGE    = 5e-9
+CYCLE         = 10e-9
+
+# pump codes: zero, each bit alone, all bits
+PUMP_CODES   = (0, 1, 2, 4, 8, 16, 31)
+
+# gate run
+START_STOP   = 6e-6
+CHARGE_OPEN  = 4e-6
+PLAIN_FROM   = 1e-6
+MINIMUM_TAU  = 1e-9
+
+
+# ---------------------------------------------------------------------------
+# CPU of child processes
+# ---------------------------------------------------------------------------
+class Clock:
+    """CPU seconds of every child, one child at a time."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.runs = []
+
+    def charge(self, name, seconds):
+        self.seconds += seconds
+        self.runs.append((name, seconds))
+
+
+CPU = Clock()
+
+
+def child(command, folder, name):
+    """Run one child process and charge its CPU. Returns the finished process and its seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU.charge(name, seconds)
+    return done, seconds
+
+
+def spice(deck, folder, name):
+    """One ngspice batch run, checked as spicerun does, CPU measured per child."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    done, seconds = child(["ngspice", "-b", f"{name}.sp"], folder, name)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    found = spicerun.ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit {done.returncode}"
+        raise spicerun.SimulationError(f"{name}: ngspice failed ({reason}), see {folder / name}.log")
+    spicerun.note(f"{name}: {seconds:.1f} s of CPU")
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Shared netlist pieces
+# ---------------------------------------------------------------------------
+def bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
+
+
+def code_sources(prefix, width, parameter):
+    """Static code bits set from a deck parameter (0 to 31)."""
+    lines = []
+    for bit in reversed(range(width)):
+        level = f"{{vdd * (floor({parameter} / {2 ** bit}) - 2 * floor({parameter} / {2 ** (bit + 1)}))}}"
+        lines.append(f"v{prefix}{bit:<6} {prefix}{bit:<6} 0 {level}")
+    return "\n".join(lines)
+
+
+def oscillator_path(band_sources):
+    """Bias, gm and cco with the outbuf and first divider cell as loads.
+
+    charge is held high. It changes nothing at DC, and it keeps the DAC gate
+    on its diode, so a band step cannot leave a charge on the gate filter
+    that would take microseconds to leak away.
+    """
+    return f"""* codes and control
+{band_sources}
+vcharge charge 0 {{vdd}}
+vengm   engm   0 {{vdd}}
+
+* oscillator path, gm current sensed into the summing node
+xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xgm     VDD 0 engm vctrl ib_gm fine gm
+vsense  ifine fine 0
+xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
+xbuf    VDD 0 osc fout fdiv outbuf
+
+* next stages and wire loads as in the core
+xdiv    VDD 0 VDD fdiv 0 VDD half modout div23_first
+xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cload   fout  0 100f
+chalf   half  0 5f
+cw_if   ifine 0 8f
+cw_osc  osc   0 5f
+cw_fdiv fdiv  0 5f
+"""
+
+
+# ---------------------------------------------------------------------------
+# Oscillator
+# ---------------------------------------------------------------------------
+def boundaries(count):
+    """End time of each point: a long first point to start the ring, a longer last one."""
+    ends = [FIRST_DWELL + index * DWELL for index in range(count)]
+    if count > 1:
+        ends[-1] += LAST_DWELL - DWELL
+    return ends
+
+
+def stepped(points, ends, level):
+    """PWL text of a value held per point, with 50 ps steps between points."""
+    values = [f"0 {level(points[0]):.4f}"]
+    for index in range(1, len(points)):
+        before, after = level(points[index - 1]), level(points[index])
+        if after != before:
+            values += [f"{ends[index - 1]:.4e} {before:.4f}", f"{ends[index - 1] + 50e-12:.4e} {after:.4f}"]
+    return f"pwl({' '.join(values)})"
+
+
+def oscillator_deck(corner, points, save, step):
+    ends = boundaries(len(points))
+    bits = "\n".join(
+        f"vband{bit:<6} band{bit:<6} 0 "
+        + stepped(points, ends, lambda point, bit=bit: corner.vdd * (point[0] >> bit & 1))
+        for bit in reversed(range(5)))
+    return f"""model: oscillator frequency and fine current, one point after another
+{corner.includes()}
+.option method=trap
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+vctrl   vctrl  0 {stepped(points, ends, lambda point: point[1])}
+{oscillator_path(bits)}
+.control
+set num_threads=1
+set wr_singlescale
+tran {step:.3e} {ends[-1]:.4e} 0 {step:.3e}
+wrdata {save} v(fout) i(vsense)
+.endc
+.end
+"""
+
+
+def curve_points(corner, folder, bands, levels, step=STEP):
+    """{(band, vctrl): (frequency, fine current)} from one run through every point.
+
+    The ring is started once and the points follow each other, because a
+    fresh start costs more than a settled ring takes to move to the next
+    point. The ring takes some 10 ns to follow a step of band or vctrl, so
+    each point's frequency is extrapolated from the periods of the last 60%
+    of its dwell.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    # Fast points first, because the ring starts soonest at a high current
+    # and settles slowest at a low one. The bands snake at each level, so a
+    # step changes either the band or vctrl, never both.
+    points = []
+    for index, volts in enumerate(sorted(levels, reverse=True)):
+        order = sorted(bands, reverse=index % 2 == 0)
+        points += [(band, volts) for band in order]
+    save = folder / "points.txt"
+    spice(oscillator_deck(corner, points, save, step), folder, folder.name)
+    time, waves = measure.read_wrdata(save, ["fout", "fine"])
+    edges = measure.crossings(time, waves["fout"], corner.vdd / 2, "rise")
+    found = {}
+    ends = boundaries(len(points))
+    for point, start, stop in zip(points, [0.0] + ends[:-1], ends):
+        window = POINT_WINDOW * (stop - start)
+        frequency = loopgain.settled_frequency(edges[edges <= stop], stop - window, skip=0)
+        if frequency * step * 50 > 1.0:
+            raise loopgain.LoopError(f"{frequency / 1e9:.3f} GHz at band {point[0]} is too fast for the time step")
+        stop = min(stop, time[-1])
+        found[point] = (frequency, loopgain.window_mean(time, waves["fine"], stop - FINE_WINDOW, stop))
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Pump current per trim code
+# ---------------------------------------------------------------------------
+def pump_deck(corner, folder):
+    runs = []
+    last = len(PUMP_CODES) - 1
+    for direction, up, down, sweep in (("up", 1, 0, f"0 {last} 1"), ("down", 0, 1, f"0 {last} 1"),
+                                       ("idle", 0, 0, f"{last} {last} 1")):
+        runs += [f"alter vup dc={up * corner.vdd:g}", f"alter vupb dc={(1 - up) * corner.vdd:g}",
+                 f"alter vdn dc={down * corner.vdd:g}", f"alter vdnb dc={(1 - down) * corner.vdd:g}",
+                 f"dc vcode {sweep}", f"wrdata {folder}/pump_{direction}.txt i(vhold)"]
+    runs = "\n".join(runs)
+
+    # The sweep index picks the code from a table, so only zero, each bit
+    # alone and 31 are solved. The other codes follow from the bit weights.
+    table = ", ".join(f"{index}, {code}" for index, code in enumerate(PUMP_CODES))
+    code = f"pwl(v(code), {table})"
+    bits = "\n".join(f"btrim{bit} trim{bit} 0 v = {corner.vdd:g} * (floor(({code} + 0.01) / {2 ** bit}) - "
+                     f"2 * floor(({code} + 0.01) / {2 ** (bit + 1)}))" for bit in reversed(range(5)))
+    return f"""model: pump current per trim code, DC sweep of the code
+{corner.includes()}
+.option method=trap
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 {{vdd}}
+vup     up     0 0
+vupb    upb    0 {{vdd}}
+vdn     dn     0 0
+vdnb    dnb    0 {{vdd}}
+vpreset preset 0 0
+vpsel1  psel1  0 0
+vpsel0  psel0  0 0
+vcode   code   0 0
+{bits}
+
+* pump into the filter node held at Vmid
+xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
+xlpf    vctrl vc1 0 lpf
+xgm     VDD 0 en vctrl ib_gm fine gm
+vhold   vctrl  0 {MID_SHARE * corner.vdd:.4f}
+vfine   fine   0 {corner.vdd - 0.7:.3f}
+xload   ib_cco ib_cco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+
+.control
+set num_threads=1
+set wr_singlescale
+{runs}
+.endc
+.end
+"""
+
+
+def pump_currents(corner, folder):
+    """Icp per trim code for up and down (A, both positive) and the idle leakage (A, into vctrl)."""
+    spice(pump_deck(corner, folder), folder, "pump")
+    return read_pump(folder)
+
+
+def read_pump(folder):
+    """Pump tables from the three sweep files in folder."""
+    found = {}
+    for direction in ("up", "down"):
+        steps, waves = measure.read_wrdata(Path(folder) / f"pump_{direction}.txt", ["current"])
+        if steps.size != len(PUMP_CODES) or np.any(np.abs(steps - np.arange(len(PUMP_CODES))) > 1e-6):
+            raise loopgain.LoopError(f"pump sweep {direction} does not hold {len(PUMP_CODES)} codes")
+        found[direction] = dict(zip(PUMP_CODES, waves["current"]))
+    _, idle = measure.read_wrdata(Path(folder) / "pump_idle.txt", ["current"])
+    up, down = loopgain.pump_table(found["up"], found["down"])
+    return up, down, float(idle["current"][0])
+
+
+# ---------------------------------------------------------------------------
+# Filter impedance and gm
+# ---------------------------------------------------------------------------
+def filter_deck(corner, folder):
+    ac = []
+    for index, level in enumerate(gm_levels(corner)):
+        ac += [f"alter vlevel dc={level:.4f}", "ac dec 20 1k 1g", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
+               "let gr = real(i(vsense))", "let gi = imag(i(vsense))", f"wrdata {folder}/node_ac_{index}.txt zr zi gr gi"]
+    ac = "\n".join(ac)
+    return f"""model: filter node impedance and gm transfer, idle pump
+{corner.includes()}
+.option method=trap
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 {{vdd}}
+vup     up     0 0
+vupb    upb    0 {{vdd}}
+vdn     dn     0 0
+vdnb    dnb    0 {{vdd}}
+vpreset preset 0 0
+vpsel1  psel1  0 0
+vpsel0  psel0  0 0
+vcharge charge 0 0
+{code_sources("trim", 5, 16)}
+{code_sources("band", 5, 16)}
+
+* the node as in the core: pump, filter, gm and wire
+xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
+xlpf    vctrl vc1 0 lpf
+xgm     VDD 0 en vctrl ib_gm fine gm
+vsense  ifine fine 0
+xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
+cw_vc   vctrl  0 10f
+cw_if   ifine  0 8f
+cw_osc  osc    0 5f
+
+* The node is held at its level through a choke, open above a few hertz, so
+* the test current sees only the node's own impedance.
+vlevel  level  0 dc {MID_SHARE * corner.vdd:.4f}
+lchoke  level  vctrl 1e6
+itest   0 vctrl dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+dc vlevel {CONTROL_LOW:.3f} {CONTROL_LOW + GM_STEP * (GM_POINTS - 0.5):.3f} {GM_STEP:.3f}
+wrdata {folder}/fine_dc.txt v(vctrl) i(vsense)
+{ac}
+.endc
+.end
+"""
+
+
+def gm_levels(corner):
+    """Control levels of the AC runs, Vmid first."""
+    return (MID_SHARE * corner.vdd, CONTROL_LOW, CONTROL_HIGH)
+
+
+def filter_and_gm(corner, folder):
+    """gm DC curve, node impedance at Vmid, and gm transfer at each AC level."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice(filter_deck(corner, folder), folder, "filter")
+    _, waves = measure.read_wrdata(folder / "fine_dc.txt", ["vctrl", "fine"])
+    transfers = []
+    for index, _ in enumerate(gm_levels(corner)):
+        frequency, ac = measure.read_wrdata(folder / f"node_ac_{index}.txt", ["zr", "zi", "gr", "gi"])
+        impedance = ac["zr"] + 1j * ac["zi"]
+        transfers.append((ac["gr"] + 1j * ac["gi"]) / impedance)
+        if index == 0:
+            node = (frequency, impedance)
+    if np.any(np.diff(waves["fine"]) < 0) or waves["fine"][-1] <= waves["fine"][0]:
+        raise loopgain.LoopError("gm current falls with vctrl")
+    return waves["vctrl"], waves["fine"], node[0], node[1], transfers
+
+
+# ---------------------------------------------------------------------------
+# Detector into the real pump
+# ---------------------------------------------------------------------------
+def clock(edges, vdd, high):
+    """PWL of rising edges at the given times, each high for the given time."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.5e} 0", f"{edge + EDGE:.5e} {vdd:g}",
+                   f"{edge + high:.5e} {vdd:g}", f"{edge + high + EDGE:.5e} 0"]
+    return " ".join(points)
+
+
+def detector_deck(corner, save):
+    reference = [FIRST_EDGE + index * CYCLE for index in range(len(OFFSETS))]
+    divided = [edge + offset for edge, offset in zip(reference, OFFSETS)]
+    stop = FIRST_EDGE + len(OFFSETS) * CYCLE
+    return f"""model: detector characteristic into the real pump
+{corner.includes()}
+.option method=trap
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 {{vdd}}
+vpreset preset 0 0
+vpsel1  psel1  0 0
+vpsel0  psel0  0 0
+{code_sources("trim", 5, DETECTOR_TRIM)}
+
+* clocks through their source impedance
+vref    refsrc 0 pwl({clock(reference, corner.vdd, CYCLE / 2)})
+rref    refsrc ref 1k
+vdiv    divsrc 0 pwl({clock(divided, corner.vdd, CYCLE / 2)})
+rdiv    divsrc div 1k
+
+* detector, pump, and the node held at Vmid
+xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xpfd    VDD 0 en ref div up upb dn dnb pfd
+xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
+xlpf    vctrl vc1 0 lpf
+xgm     VDD 0 en vctrl ib_gm fine gm
+vhold   vctrl  0 {MID_SHARE * corner.vdd:.4f}
+vfine   fine   0 {corner.vdd - 0.7:.3f}
+xload   ib_cco ib_cco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cw_up   up     0 4f
+cw_dn   dn     0 4f
+cw_upb  upb    0 4f
+cw_dnb  dnb    0 4f
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 5p {stop:.4e} 0 50p
+wrdata {save} v(ref) v(up) v(dn) i(vhold)
+.endc
+.end
+"""
+
+
+def detector(corner, folder):
+    """Charge per cycle at each offset, the up and down pulse widths at zero offset, and the delay."""
+    save = folder / "detector.txt"
+    spice(detector_deck(corner, save), folder, "detector")
+    time, waves = measure.read_wrdata(save, ["ref", "up", "dn", "pump"])
+    starts = [FIRST_EDGE + index * CYCLE - 0.4 * CYCLE for index in range(len(OFFSETS))]
+    charges = [loopgain.window_mean(time, waves["pump"], start, start + CYCLE) * CYCLE for start in starts]
+    zero = OFFSETS.index(0.0)
+    window = (starts[zero], starts[zero] + CYCLE)
+    widths = [loopgain.pulse_width(time, waves[name], corner.vdd / 2, *window) for name in ("up", "dn")]
+
+    # Reference to up delay, late divided edge
+    late = len(OFFSETS) - 1
+    window = (starts[late], starts[late] + CYCLE)
+    reference = measure.crossings(time, waves["ref"], corner.vdd / 2, "rise")
+    up = measure.crossings(time, waves["up"], corner.vdd / 2, "rise")
+    reference = reference[(reference >= window[0]) & (reference < window[1])]
+    up = up[(up >= window[0]) & (up < window[1])]
+    if reference.size != 1 or up.size != 1:
+        raise loopgain.LoopError("no single reference and up edge in the late cycle")
+    return np.array(OFFSETS), np.array(charges), widths, float(up[0] - reference[0])
+
+
+# ---------------------------------------------------------------------------
+# DAC gate charging
+# ---------------------------------------------------------------------------
+def start_deck(corner, save, charge):
+    held = f"pwl(0 {{vdd}} {CHARGE_OPEN:.4e} {{vdd}} {CHARGE_OPEN + EDGE:.4e} 0)" if charge else "0"
+    return f"""model: DAC gate charging from empty with the bias running
+{corner.includes()}
+.option method=trap
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 0
+vcharge charge 0 {held}
+{code_sources("band", 5, 16)}
+
+* the ring is held off, so only the DAC gate moves
+xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
+xgm     VDD 0 en vctrl ib_gm ifine gm
+vctrl   vctrl  0 {MID_SHARE * corner.vdd:.4f}
+xload   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+
+* A replica of one degenerated DAC unit on the gate reads the share of the
+* final current, which does not follow the gate voltage linearly.
+xprobe  probe xcco.ngate probe_source 0 sky130_fd_pr__nfet_01v8 w=2 l=4
+xdegen  0 probe_source 0 sky130_fd_pr__res_high_po w=0.35 l=50
+vprobe  VDD probe 0
+
+* The gate starts empty, as after power-up, while the supply and bias
+* start settled. Start-up of the bias from a supply ramp is not run here.
+.ic v(xcco.ngate)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 1n {START_STOP:.4e} 0 5n
+wrdata {save} i(vprobe) v(xcco.ngate)
+.endc
+.end
+"""
+
+
+def start_up(corner, folder):
+    """Delay and time constant of the DAC gate with charge held, and its time constant without."""
+    found = {}
+    for name, charge in (("start_charged", True), ("start_plain", False)):
+        save = folder / f"{name}.txt"
+        spice(start_deck(corner, save, charge), folder, name)
+        time, waves = measure.read_wrdata(save, ["unit", "gate"])
+        found[name] = (time, waves["unit"], waves["gate"])
+
+    # The unit current settles with charge held. Without it the gate
+    # voltage is fitted, because the current stays under threshold for
+    # most of the run, and near its end it follows the voltage's time
+    # constant.
+    time, unit, gate = found["start_charged"]
+    held = time < CHARGE_OPEN
+    final_unit = float(np.interp(CHARGE_OPEN - 10e-9, time, unit))
+    final_gate = float(np.interp(CHARGE_OPEN - 10e-9, time, gate))
+    if final_unit <= 0 or final_gate <= 0:
+        raise loopgain.LoopError("the DAC gate does not charge, the bias reference is missing")
+    delay, charge_tau = loopgain.first_order(time[held], unit[held], final_unit, 0.5, 0.98)
+    time, _, gate = found["start_plain"]
+    gate_tau = loopgain.time_constant(time, gate, final_gate, PLAIN_FROM, START_STOP)
+    return delay, max(charge_tau, MINIMUM_TAU), gate_tau
+
+
+# ---------------------------------------------------------------------------
+# Fit
+# ---------------------------------------------------------------------------
+@dataclass
+class Fit:
+    path: Path
+    corner: str
+    vdd: float
+    vlo: float
+    vmid: float
+    vhi: float
+    resistance: float
+    c1: float
+    c2: float
+    pump: list
+    pump_up: list
+    pump_down: list
+    reset_pulse: float
+    detector_delay: float
+    detector_gain: float
+    gm_pole: float
+    control: list
+    fine: list
+    mid: list
+    curves: dict
+    divider_limit: float
+    start_time: float
+    values: dict = field(default_factory=dict)
+
+    def fine_current(self, vctrl):
+        """ifine in uA at vctrl, as the model reads its gm table."""
+        return float(np.interp(vctrl, self.control, np.array(self.fine) * 1e6))
+
+    def frequency(self, band, vctrl):
+        current = self.fine_current(vctrl)
+        return (self.values[f"osc_f0_hz_{band}"] + self.values[f"osc_f1_hz_per_ua_{band}"] * current
+                + self.values[f"osc_f2_hz_per_ua2_{band}"] * current ** 2)
+
+
+def tuning_gain(fit, band, vctrl, step=0.005):
+    """Local Kv in Hz/V of the fitted model at that band and vctrl."""
+    return (fit.frequency(band, vctrl + step) - fit.frequency(band, vctrl - step)) / (2 * step)
+
+
+def candidate_bands(mid_codes, mid_frequencies):
+    """The band nearest each target at Vmid, where the search ends."""
+    estimate = np.interp(np.arange(32), mid_codes, mid_frequencies)
+    return sorted({int(np.argmin(np.abs(estimate - divide * REFERENCE))) for divide in DIVIDES})
+
+
+def oscillator_fit(mid, curves):
+    """f0, f1 and f2 of every band from Vmid points and the measured curves.
+
+    mid is {band: (frequency, fine)} at Vmid, curves {band: [(frequency, fine),
+    ...]} over the control range. A measured band gets its own quadratic in
+    ifine (uA). Between measured bands f1 and f2 are interpolated in the
+    code, and f0 is set so that the band meets its Vmid frequency, which
+    comes from a cubic in the code where it was not measured.
+    """
+    measured = sorted(curves)
+    if not measured:
+        raise loopgain.LoopError("no band was measured over the control range")
+    coefficients = {}
+    for band in measured:
+        points = curves[band] + [mid[band]]
+        coefficients[band] = loopgain.quadratic([fine * 1e6 for _, fine in points], [f for f, _ in points])
+
+    codes = sorted(mid)
+    cubic = np.polyfit(codes, [mid[code][0] for code in codes], 3)
+    fine_mid = float(np.mean([mid[code][1] for code in codes])) * 1e6
+    values = {}
+    for band in range(32):
+        if band in coefficients:
+            f0, f1, f2 = coefficients[band]
+        else:
+            f1 = float(np.interp(band, measured, [coefficients[code][1] for code in measured]))
+            f2 = float(np.interp(band, measured, [coefficients[code][2] for code in measured]))
+            target = mid[band][0] if band in mid else float(np.polyval(cubic, band))
+            current = mid[band][1] * 1e6 if band in mid else fine_mid
+            f0 = target - f1 * current - f2 * current ** 2
+        values[f"osc_f0_hz_{band}"] = f0
+        values[f"osc_f1_hz_per_ua_{band}"] = f1
+        values[f"osc_f2_hz_per_ua2_{band}"] = f2
+    return values
+
+
+def divider_limit(corner, folder, highest):
+    """Divider limit from the divider bench's own search, near the top frequency."""
+    import divider
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    limit = divider.divider_limit(corner, folder, low=0.9 * highest, high=1.15 * highest)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU.charge("divider", seconds)
+    return float(limit)
+
+
+def fit_corner(corner, folder):
+    """Measure every block at the corner, fit, and write folder/model.fit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    vlo, vmid, vhi = LOW_SHARE * vdd, MID_SHARE * vdd, HIGH_SHARE * vdd
+
+    # Oscillator at Vmid, then over the control range near each target
+    points = curve_points(corner, folder / "search", SEARCH_BANDS, [vmid], SEARCH_STEP)
+    mid = {band: points[(band, vmid)] for band in SEARCH_BANDS}
+    bands = candidate_bands(list(mid), [mid[band][0] for band in mid])
+    points = curve_points(corner, folder / "curves", bands, [CONTROL_LOW, vmid, CONTROL_HIGH])
+    mid.update({band: points[(band, vmid)] for band in bands})
+    curves = {band: [points[(band, CONTROL_LOW)], points[(band, CONTROL_HIGH)]] for band in bands}
+    values = oscillator_fit(mid, curves)
+
+    # Pump, filter node and gm
+    up, down, leakage = pump_currents(corner, folder / "pump")
+    pump = (up + down) / 2
+    control, fine, frequency, impedance, transfers = filter_and_gm(corner, folder / "filter")
+    resistance, c1, c2 = loopgain.filter_fit(frequency, impedance)
+    pole = loopgain.slowest_pole(frequency, transfers, 0.5e6, 20e6)
+
+    # Detector and DAC gate
+    offsets, charges, widths, delay = detector(corner, folder / "detector")
+    bias_start, charge_tau, gate_tau = start_up(corner, folder / "start")
+
+    # Fit-file values
+    grid = CONTROL_LOW + GM_STEP * np.arange(GM_POINTS)
+    table = np.interp(grid, control, fine)
+    values.update({
+        "supply_v":          vdd,
+        "detector_delay_ps": delay * 1e12,
+        "detector_reset_ps": float(np.mean(widths)) * 1e12,
+        "detector_points":   len(offsets),
+        "pump_mismatch":     (up[16] - down[16]) / pump[16],
+        "pump_leakage_na":   leakage * 1e9,
+        "filter_r_ohm":      resistance,
+        "filter_c1_pf":      c1 * 1e12,
+        "filter_c2_pf":      c2 * 1e12,
+        "gm_points":         GM_POINTS,
+        "gm_vctrl_min_v":    CONTROL_LOW,
+        "gm_vctrl_step_v":   GM_STEP,
+        "gm_pole_mhz":       pole / 1e6,
+        "bias_start_ns":     bias_start * 1e9,
+        "dac_gate_tau_ns":   gate_tau * 1e9,
+        "dac_charge_tau_ns": charge_tau * 1e9,
+    })
+    for index, (offset, charge) in enumerate(zip(offsets, charges)):
+        values[f"detector_error_ns_{index}"] = offset * 1e9
+        values[f"detector_charge_ns_{index}"] = charge / pump[DETECTOR_TRIM] * 1e9
+    for code in range(32):
+        values[f"pump_current_ua_{code}"] = pump[code] * 1e6
+    for index, current in enumerate(table):
+        values[f"gm_current_ua_{index}"] = current * 1e6
+
+    fit = Fit(path=folder / "model.fit", corner=corner.name, vdd=vdd, vlo=vlo, vmid=vmid, vhi=vhi,
+              resistance=resistance, c1=c1, c2=c2, pump=list(pump), pump_up=list(up), pump_down=list(down),
+              reset_pulse=float(np.mean(widths)), detector_delay=delay,
+              detector_gain=loopgain.detector_gain(offsets * 1e9, charges / pump[DETECTOR_TRIM] * 1e9), gm_pole=pole,
+              control=list(grid), fine=list(table), mid=[], curves={}, divider_limit=0.0,
+              start_time=bias_start + 4 * charge_tau, values=values)
+    fit.mid = [fit.frequency(band, vmid) for band in range(32)]
+    if np.any(np.diff(fit.mid) <= 0):
+        raise loopgain.LoopError("fitted band frequencies at Vmid do not rise with the code")
+    fit.curves = {band: (np.array([CONTROL_LOW, vmid, CONTROL_HIGH]),
+                         np.array([points[(band, CONTROL_LOW)][0], mid[band][0], points[(band, CONTROL_HIGH)][0]]))
+                  for band in bands}
+
+    # Divider, checked above the highest frequency the search and trim reach
+    fit.divider_limit = divider_limit(corner, folder / "divider", fit.frequency(31, CONTROL_HIGH))
+    values["divider_limit_hz"] = fit.divider_limit
+    write_fit(fit, fit.path)
+    return fit
+
+
+def read_fit(path):
+    """A Fit rebuilt from a fit file that this bench wrote."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise loopgain.LoopError(f"{path}:{number}: expected a name and a value")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise loopgain.LoopError(f"{path}:{number}: value is not a number") from None
+    try:
+        vdd = values["supply_v"]
+        pump = [values[f"pump_current_ua_{code}"] * 1e-6 for code in range(32)]
+        points = int(values["gm_points"])
+        grid = [values["gm_vctrl_min_v"] + values["gm_vctrl_step_v"] * index for index in range(points)]
+        fine = [values[f"gm_current_ua_{index}"] * 1e-6 for index in range(points)]
+        fit = Fit(path=Path(path), corner="", vdd=vdd, vlo=LOW_SHARE * vdd, vmid=MID_SHARE * vdd,
+                  vhi=HIGH_SHARE * vdd, resistance=values["filter_r_ohm"], c1=values["filter_c1_pf"] * 1e-12,
+                  c2=values["filter_c2_pf"] * 1e-12, pump=pump, pump_up=pump, pump_down=pump,
+                  reset_pulse=values["detector_reset_ps"] * 1e-12,
+                  detector_delay=values["detector_delay_ps"] * 1e-12,
+                  detector_gain=loopgain.detector_gain(
+                      [values[f"detector_error_ns_{i}"] for i in range(int(values["detector_points"]))],
+                      [values[f"detector_charge_ns_{i}"] for i in range(int(values["detector_points"]))]),
+                  gm_pole=values["gm_pole_mhz"] * 1e6,
+                  control=grid, fine=fine, mid=[], curves={}, divider_limit=values["divider_limit_hz"],
+                  start_time=(values["bias_start_ns"] + 4 * values["dac_charge_tau_ns"]) * 1e-9, values=values)
+        fit.mid = [fit.frequency(band, fit.vmid) for band in range(32)]
+    except KeyError as missing:
+        raise loopgain.LoopError(f"{path}: no {missing} in the fit file") from None
+    return fit
+
+
+def write_fit(fit, path):
+    """The fit file in the model's format, one name and value a line."""
+    width = max(len(name) for name in fit.values)
+    lines = [f"# model fit at {fit.corner}, {fit.vdd:.2f} V"]
+    lines += [f"{name:<{width}}  {value:.9g}" for name, value in fit.values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+# ---------------------------------------------------------------------------
+# Model runs in Icarus
+# ---------------------------------------------------------------------------
+SOURCES = {"lock": ["model/pll_core_model.sv", "model/argontxclock_model.sv", "rtl/*.sv", "model/lock_tb.sv"],
+           "step": ["model/pll_core_model.sv", "model/step_tb.sv"]}
+
+
+def compile_bench(name, folder):
+    """Compile one testbench with iverilog, once a folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{name}.vvp"
+    if image.is_file():
+        return image
+    files = [str(path) for pattern in SOURCES[name] for path in sorted(ROOT.glob(pattern))]
+    if len(files) < len(SOURCES[name]):
+        raise spicerun.SimulationError(f"{name}: sources missing, found {files}")
+    done, _ = child(["iverilog", "-g2012", "-o", str(image), *files], folder, f"iverilog {name}")
+    if done.returncode != 0:
+        (folder / f"{name}_compile.log").write_text(done.stdout + done.stderr)
+        raise spicerun.SimulationError(f"{name}: iverilog failed, see {folder / name}_compile.log")
+    return image
+
+
+def simulate(fit, name, folder, label, arguments):
+    """One vvp run. Returns the parsed log (reference, divided, events, values)."""
+    image = compile_bench(name, folder)
+    command = ["vvp", "-n", str(image), f"+fit={Path(fit.path).resolve()}", *arguments]
+    done, seconds = child(command, folder, label)
+    text = done.stdout + done.stderr
+    (Path(folder) / f"{label}.log").write_text(text)
+    spicerun.note(f"{label}: {seconds:.1f} s of CPU")
+    if done.returncode != 0:
+        lines = [line for line in text.splitlines() if "ERROR" in line or "FATAL" in line or "fatal" in line]
+        raise spicerun.SimulationError(f"{label}: vvp exit {done.returncode}: {lines[0] if lines else 'no message'}")
+    return loopgain.read_log(text)
+
+
+def track(reference, divided, start, stop):
+    """Reference edges in [start, stop) and their phase errors."""
+    window = reference[(reference >= start) & (reference < stop)]
+    if window.size == 0:
+        raise loopgain.LoopError(f"no reference edges in [{start:.4g}, {stop:.4g}] s")
+    return window, loopgain.phase_errors(window, divided)
+
+
+def lock_run(fit, divide, folder, relock):
+    """Cold lock (and relock) at N = divide. Returns a dict of figures and codes."""
+    reference, divided, events, values = simulate(
+        fit, "lock", folder, f"lock_{divide}", [f"+divide={divide}", f"+relock={1 if relock else 0}"])
+    end = events.get("STANDBY", events["END"])
+    times, errors = track(reference, divided, events["COLD"], end)
+    found = {"cold_lock": loopgain.lock_time(times, errors, events["COLD"], BOUND, HOLD),
+             "band": int(values["COLD_band"]), "trim": int(values["COLD_trim"]), "vctrl": values["COLD_vctrl"]}
+    if relock:
+        times, errors = track(reference, divided, events["WAKE"], events["END"])
+        found["relock"] = loopgain.lock_time(times, errors, events["WAKE"], BOUND, HOLD)
+        if (values["WAKE_band"], values["WAKE_trim"]) != (values["COLD_band"], values["COLD_trim"]):
+            raise loopgain.LoopError(f"codes changed over standby at N = {divide}")
+    return found
+
+
+def calibrate(fit, divide, folder):
+    """Band and trim that the logic settles on at N = divide, and vctrl once locked."""
+    found = lock_run(fit, divide, folder, relock=False)
+    return found["band"], found["trim"], found["vctrl"]
+
+
+def step_run(fit, divide, band, trim, folder, cycles, frequency, size=1e-9):
+    label = f"{'frequency' if frequency else 'phase'}_step_{divide}_{band}_{trim}_{size * 1e12:.0f}"
+    reference, divided, events, _ = simulate(
+        fit, "step", folder, label,
+        [f"+divide={divide}", f"+band={band}", f"+trim={trim}", f"+cycles={cycles}", f"+frequency={int(frequency)}",
+         f"+step_ns={size * 1e9:.4f}"])
+    step = events["STEP"]
+    before = reference[reference < step][-5:]
+    after = reference[reference >= step]
+    times = np.concatenate([before, after])
+    errors = loopgain.phase_errors(times, divided)
+    if np.max(np.abs(errors[:5])) > BOUND:
+        raise loopgain.LoopError(f"{label}: not in lock before the step ({np.max(np.abs(errors[:5])) * 1e12:.0f} ps)")
+    return times - step, errors
+
+
+def phase_step(fit, divide, band, trim, folder, cycles=150, size=1e-9):
+    """Phase error at each reference edge around a reference phase step (1 ns), in lock."""
+    return step_run(fit, divide, band, trim, folder, cycles, False, size)
+
+
+def frequency_step(fit, divide, band, trim, folder, cycles=150):
+    """Phase error at each reference edge around a 50 to 50.5 MHz reference step, in lock."""
+    return step_run(fit, divide, band, trim, folder, cycles, True)
+
+
+# ---------------------------------------------------------------------------
+# Loop gain of the fitted model
+# ---------------------------------------------------------------------------
+def loop_values(fit, divide, band, trim, vctrl):
+    """Loop-gain arguments at these codes: Icp, R, C1, C2, Kv, N, pole, T, delay.
+
+    Icp is scaled by the detector's small-signal gain from the measured
+    charge table, which the model itself follows near lock.
+    """
+    delay = fit.detector_delay + fit.values.get("divider_delay_ps", 700.0) * 1e-12
+    return (fit.pump[trim] * fit.detector_gain, fit.resistance, fit.c1, fit.c2, tuning_gain(fit, band, vctrl), divide,
+            fit.gm_pole, PERIOD, delay)
+
+
+def loop_margin(fit, divide, band, trim, vctrl):
+    """Open-loop crossover (Hz) and phase margin (degrees) at these codes."""
+    return loopgain.margin(*loop_values(fit, divide, band, trim, vctrl))
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def main():
+    corner = spicerun.Corner()
+    folder = corner.folder / "model"
+    fit = fit_corner(corner, folder)
+    spicerun.note(f"fit at {corner.name}: R {fit.resistance / 1e3:.2f} kOhm, C1 {fit.c1 * 1e12:.2f} pF, "
+                  f"C2 {fit.c2 * 1e12:.3f} pF, gm pole {fit.gm_pole / 1e6:.1f} MHz, "
+                  f"Icp(16) {fit.pump[16] * 1e6:.1f} uA, reset {fit.reset_pulse * 1e12:.0f} ps, "
+                  f"divider limit {fit.divider_limit / 1e9:.2f} GHz")
+
+    # Cold lock and relock with the real logic
+    runs = {divide: lock_run(fit, divide, folder / "icarus", relock=divide in (16, 24)) for divide in DIVIDES}
+    for divide in (16, 24):
+        spicerun.figure("relock_us", runs[divide]["relock"] * 1e6)
+    for divide in DIVIDES:
+        spicerun.figure("cold_lock_us", runs[divide]["cold_lock"] * 1e6)
+
+    # Loop gain at the chosen codes, checked against the model's own step
+    for divide in (16, 24):
+        run = runs[divide]
+        values = loop_values(fit, divide, run["band"], run["trim"], run["vctrl"])
+        crossover, margin = loopgain.margin(*values)
+        predicted = loopgain.step_overshoot(*values)
+        # The step stays inside the span over which the detector gain was
+        # taken, so model and loop gain see the same gain.
+        times, errors = phase_step(fit, divide, run["band"], run["trim"], folder / "icarus", size=CHECK_STEP)
+        measured = loopgain.track_overshoot(times, errors, CHECK_STEP)
+        spicerun.note(f"loop at N {divide}: band {run['band']}, trim {run['trim']}, vctrl {run['vctrl']:.3f} V, "
+                      f"Kv {values[4] / 1e6:.1f} MHz/V, detector gain {fit.detector_gain:.2f}, step overshoot {measured[0]:.3f} at "
+                      f"{measured[1] * 1e6:.2f} us in the model, {predicted[0]:.3f} at {predicted[1] * 1e6:.2f} us "
+                      f"from the loop gain")
+        loopgain.check_step(measured, predicted)
+        spicerun.figure("bandwidth_mhz", crossover / 1e6)
+        spicerun.figure("phase_margin_deg", margin)
+
+    spicerun.note(f"model bench at {corner.name}: {CPU.seconds:.1f} s of CPU in "
+                  + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.runs))
+
+
+if __name__ == "__main__":
+    spicerun.entry(main, "model", measure.MeasureError, loopgain.LoopError)

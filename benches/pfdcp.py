@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# pfdcp.py   static phase error and reset pulse of detector and pump
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import spicerun
+
+# ---------------------------------------------------------------------------
+# Bench constants
+# ---------------------------------------------------------------------------
+PERIOD      = 20e-9
+EDGE        = 100e-12
+SOURCE      = 1e3
+RELEASE     = 8e-9
+FIRST_EDGE  = 12e-9
+SETTLE      = 2
+MAX_STEP    = PERIOD / 50
+TRIM        = 16
+LEVELS      = (0.50, 0.85, 1.20)
+OFFSETS     = (-150e-12, -50e-12, 0.0, 50e-12, 150e-12)
+
+MeasureError = measure.MeasureError
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+def net_charge(time, current, start, stop):
+    """Charge carried by current over [start, stop], trapezoidal, ends interpolated."""
+    time, current = measure._waveform(time, current)
+    start = measure._number(start, "start")
+    stop = measure._number(stop, "stop")
+    if not stop > start:
+        raise MeasureError("window is empty, stop must be after start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window [{start:.6g}, {stop:.6g}] s is outside the data")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, current)], current[inside],
+                              [np.interp(stop, time, current)]))
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))
+
+
+def cycle_charges(time, current, boundaries):
+    """Net charge between each pair of consecutive boundaries."""
+    boundaries = measure._array(boundaries, "boundaries", 2)
+    measure._increasing(boundaries, "boundaries")
+    return [net_charge(time, current, start, stop) for start, stop in zip(boundaries[:-1], boundaries[1:])]
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the net charge crosses zero, linear between neighbours.
+
+    The charge must change sign exactly once over the increasing offsets,
+    because a second change means the detector or the run is broken.
+    """
+    offsets = measure._array(offsets, "offsets", 2)
+    charges = measure._array(charges, "charges", 2)
+    if offsets.size != charges.size:
+        raise MeasureError(f"offsets has {offsets.size} entries, charges has {charges.size}")
+    measure._increasing(offsets, "offsets")
+
+    signs = np.sign(charges)
+    nonzero = signs[signs != 0]
+    changes = np.count_nonzero(np.diff(nonzero) != 0)
+    if changes == 0:
+        raise MeasureError("the net charge does not change sign over the offsets")
+    if changes > 1:
+        raise MeasureError(f"the net charge changes sign {changes} times over the offsets")
+
+    exact = np.flatnonzero(charges == 0)
+    if exact.size:
+        return float(offsets[exact[0]])
+    index = np.flatnonzero(signs[:-1] != signs[1:])[0]
+    q0, q1 = charges[index], charges[index + 1]
+    t0, t1 = offsets[index], offsets[index + 1]
+    return float(t0 - q0 * (t1 - t0) / (q1 - q0))
+
+
+def pulse_width(time, values, level, start, stop):
+    """Width of the one pulse above level inside [start, stop]."""
+    start = measure._number(start, "start")
+    stop = measure._number(stop, "stop")
+    rises = measure.crossings(time, values, level, "rise")
+    falls = measure.crossings(time, values, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError(f"{rises.size} rising and {falls.size} falling edges in the window, one pulse expected")
+    if not falls[0] > rises[0]:
+        raise MeasureError("the pulse falls before it rises")
+    return float(falls[0] - rises[0])
+
+
+# ---------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------
+def clock(edges, high, vdd):
+    """PWL points of rising edges at the given times, each held high for high."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + high, vdd), (edge + high + EDGE, 0.0)]
+    return " ".join(f"{time * 1e9:.5f}n {volts:g}" for time, volts in points)
+
+
+def schedule(offsets):
+    """Reference edges, divided-clock offsets per cycle, and the measured cycles."""
+    offsets = [0.0] * SETTLE + list(offsets)
+    edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(len(offsets))]
+    return edges, offsets
+
+
+def deck(corner, folder, offsets, divided_high=PERIOD / 2):
+    edges, shifts = schedule(offsets)
+    stop = edges[-1] + PERIOD / 2 + 1e-9
+    reference = clock(edges, PERIOD / 2, corner.vdd)
+    divided = clock([edge + shift for edge, shift in zip(edges, shifts)], divided_high, corner.vdd)
+    trim = [f"vtrim{bit} trim{bit} 0 {corner.vdd if TRIM >> bit & 1 else 0}" for bit in range(5)]
+    runs = []
+    for level in LEVELS:
+        runs += [f"alterparam vstart={level:.3f}", "reset",
+                 f"tran 10p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
+                 f"wrdata {folder}/level_{level:.2f}.txt i(vmeas) v(up) v(dn) v(vctrl)"]
+    return f"""pfdcp: detector and pump into the loop filter and gm, offset sweep
+{corner.includes()}
+.param vstart=0.85
+.option method=trap
+
+* supplies, enables and codes
+vdd     VDD    0 {{vdd}}
+ven     en     0 {{vdd}}
+vruns   runs   0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {{vdd}})
+rrun    runs   run {SOURCE:g}
+{chr(10).join(trim)}
+vpreset preset 0 0
+vpsel1  psel1  0 0
+vpsel0  psel0  0 {{vdd}}
+
+* clocks through their source impedance
+vrefs   refs   0 pwl({reference})
+rref    refs   ref {SOURCE:g}
+vdivs   divs   0 pwl({divided})
+rdiv    divs   div {SOURCE:g}
+
+* detector, pump and their loads
+xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xpfd    VDD 0 run ref div up upb dn dnb pfd
+xcp     VDD 0 en up upb dn dnb trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 ib_buf pump vc1 cp
+vmeas   pump   vctrl 0
+xlpf    vctrl vc1 0 lpf
+xgm     VDD 0 en vctrl ib_gm ifine gm
+
+* next stages of the bias and gm outputs
+xsum    ifine  ifine  VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4
+xcco    ib_cco ib_cco 0   0   sky130_fd_pr__nfet_01v8 l=1 w=2
+
+* estimated wire loads of the core
+cwup    up     0 4f
+cwupb   upb    0 4f
+cwdn    dn     0 4f
+cwdnb   dnb    0 4f
+cwvc    vctrl  0 10f
+
+* The filter starts at the level under test and holds it within a few
+* millivolts over the sweep.
+.ic v(vctrl)={{vstart}} v(vc1)={{vstart}}
+
+.control
+set num_threads=1
+set wr_singlescale
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def windows(offsets):
+    """(start, stop) of each measured cycle, centred on its reference edge."""
+    edges, _ = schedule(offsets)
+    return [(edge - PERIOD / 2, edge + PERIOD / 2) for edge in edges[SETTLE:]]
+
+
+def level_figures(path, offsets, vdd):
+    """Static phase error and the pulse widths at zero offset, from one level's run."""
+    time, waves = measure.read_wrdata(path, ["current", "up", "dn", "vctrl"])
+    spans = windows(offsets)
+    charges = [net_charge(time, waves["current"], start, stop) for start, stop in spans]
+    error = zero_crossing(offsets, charges)
+    start, stop = spans[list(offsets).index(0.0)]
+    widths = {name: pulse_width(time, waves[name], vdd / 2, start, stop) for name in ("up", "dn")}
+    return error, widths, charges
+
+
+def main():
+    corner = spicerun.Corner()
+    folder = corner.folder / "pfdcp"
+    folder.mkdir(parents=True, exist_ok=True)
+    _, cpu = spicerun.run(deck(corner, folder, OFFSETS), folder, "pfdcp")
+    spicerun.note(f"pfdcp at {corner.name}: {cpu:.1f} s of CPU")
+
+    for level in LEVELS:
+        error, widths, charges = level_figures(folder / f"level_{level:.2f}.txt", OFFSETS, corner.vdd)
+        spicerun.note(f"vctrl {level:.2f} V: charges " + " ".join(f"{charge * 1e15:.3f}" for charge in charges) + " fC")
+        spicerun.figure("spe_ps", abs(error) * 1e12)
+        spicerun.figure("pulse_up_ps", widths["up"] * 1e12)
+        spicerun.figure("pulse_dn_ps", widths["dn"] * 1e12)
+
+
+if __name__ == "__main__":
+    spicerun.entry(main, "pfdcp", MeasureError)

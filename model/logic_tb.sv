@@ -1,0 +1,857 @@
+// ---------------------------------------------------------------------------
+// logic_tb.sv   control logic closed around the loop model
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module logic_tb;
+
+    // =======================================================================
+    // Constants
+    // =======================================================================
+    localparam real REFERENCE_NS    = 20.0;
+    localparam real VMID_V          = 0.85;
+    localparam real RESIDUAL_V      = 0.21;     // 0.9 band step at 150 MHz/V
+    localparam real FREQUENCY_TOL   = 1e-3;
+    localparam real PHASE_WINDOW_NS = 0.1;
+    localparam int  PHASE_HOLD      = 8;
+
+    localparam logic [2:0] CTRL        = 3'd0;
+    localparam logic [2:0] NDIV        = 3'd1;
+    localparam logic [2:0] STATUS      = 3'd2;
+    localparam logic [2:0] BAND        = 3'd3;
+    localparam logic [2:0] TRIM        = 3'd4;
+    localparam logic [2:0] TRIM_TARGET = 3'd5;
+
+    localparam logic [15:0] ENABLE     = 16'h0001;
+    localparam logic [15:0] STANDBY    = 16'h0002;
+    localparam logic [15:0] RESTART    = 16'h0004;
+    localparam logic [15:0] AUTO_RECAL = 16'h0008;
+
+    localparam int STATUS_LOCKED      = 0;
+    localparam int STATUS_CAL_DONE    = 1;
+    localparam int STATUS_CAL_FAIL    = 2;
+    localparam int STATUS_LOL_STICKY  = 3;
+    localparam int STATUS_CODES_VALID = 4;
+    localparam int STATUS_ERR         = 5;
+
+    localparam int S_IDLE    = 0;
+    localparam int S_START   = 1;
+    localparam int S_SEARCH  = 2;
+    localparam int S_TRIM    = 3;
+    localparam int S_CLOSE   = 4;
+    localparam int S_ACQUIRE = 5;
+    localparam int S_LOCKED  = 6;
+    localparam int S_STANDBY = 7;
+    localparam int S_WAKE    = 8;
+    localparam int S_FAIL    = 9;
+
+    localparam int TRIM_TARGET_DEFAULT = 352;
+    localparam real TIMEOUT_US          = 400 * REFERENCE_NS / 1000.0;
+
+    // =======================================================================
+    // Model and clocks
+    // =======================================================================
+    logic        reference = 1'b0;
+    logic        rst_n     = 1'b1;
+    logic        reg_write = 1'b0;
+    logic [2:0]  reg_addr  = '0;
+    logic [15:0] reg_wdata = '0;
+    logic [15:0] reg_rdata;
+    logic        fout, divclk, locked, cal_done, cal_fail, lol;
+
+    always #(REFERENCE_NS / 2.0) reference = ~reference;
+
+    argontxclock_model dut (
+        reference, rst_n, reg_write, reg_addr, reg_wdata, reg_rdata,
+        fout, divclk, locked, cal_done, cal_fail, lol
+    );
+
+    // =======================================================================
+    // Bookkeeping
+    // =======================================================================
+    bit    verbose  = 0;
+    int    failures = 0;
+    int    cases    = 0;
+    int    case_failures;
+    string case_name = "setup";
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s: %s at %.3f us", case_name, what, $realtime / 1000.0);
+        end
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name     = name;
+        case_failures = 0;
+        $display("CASE %s begins at %.3f us", name, $realtime / 1000.0);
+    endtask
+
+    task automatic end_case();
+        cases++;
+        $display("CASE %s %s", case_name, case_failures == 0 ? "passed" : "FAILED");
+    endtask
+
+    // =======================================================================
+    // Register access
+    // =======================================================================
+    // The bus is driven on the falling reference edge, away from the edge
+    // on which the logic samples it.
+    task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+        @(negedge reference);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge reference);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+        @(negedge reference);
+        reg_addr = address;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    function automatic int state_now();
+        return int'(dut.control.state);
+    endfunction
+
+    // =======================================================================
+    // Model controls
+    // =======================================================================
+    // The model's drift runs from time zero, as f (1 + d t). The scale is
+    // corrected whenever the drift starts or stops to keep the frequency
+    // continuous, and d is chosen for the wanted relative rate at this time.
+    real scale_now = 1.0;
+    real drift_now = 0.0;
+
+    task automatic set_scale(input real scale);
+        scale_now = scale;
+        dut.core.freq_scale = scale_now / (1.0 + drift_now * $realtime / 1000.0);
+    endtask
+
+    task automatic set_drift(input real rate_per_us);
+        real now_us;
+        now_us    = $realtime / 1000.0;
+        scale_now = dut.core.freq_scale * (1.0 + drift_now * now_us);
+        drift_now = rate_per_us / (1.0 - rate_per_us * now_us);
+        dut.core.drift_per_us = drift_now;
+        dut.core.freq_scale   = scale_now / (1.0 + drift_now * now_us);
+    endtask
+
+    // =======================================================================
+    // Observers
+    // =======================================================================
+    int  visits [0:15];
+    real entered_us [0:15];
+
+    always @(dut.control.state) begin
+        visits[dut.control.state]++;
+        entered_us[dut.control.state] = $realtime / 1000.0;
+    end
+
+    task automatic clear_visits();
+        for (int i = 0; i < 16; i++) visits[i] = 0;
+    endtask
+
+    // search windows
+    int search_codes  [0:7];
+    int search_counts [0:7];
+    int search_trials = 0;
+    int search_starts = 0;
+
+    always @(posedge reference)
+        if (dut.control.search_start) begin
+            search_trials = 0;
+            search_starts++;
+        end
+
+    // The injected count error is forced as soon as its window ends, so the
+    // search reads the altered value on the next reference edge.
+    int inject_band  = -1;
+    int inject_error = 0;
+    int forced_count;
+
+    always @(posedge dut.control.window_done)
+        if (dut.control.searching && dut.control.band == inject_band && inject_error != 0) begin
+            forced_count = dut.control.count + inject_error;
+            force dut.control.count = forced_count;
+            inject_error = 0;
+            @(posedge reference);
+            #1 release dut.control.count;
+        end
+
+    always @(posedge reference)
+        if (dut.control.window_done && dut.control.searching) begin
+            if (search_trials < 8) begin
+                search_codes[search_trials]  = dut.control.band;
+                search_counts[search_trials] = dut.control.count;
+            end
+            search_trials++;
+        end
+
+    // trim windows
+    int trim_counts [0:1];
+    int trim_windows = 0;
+
+    always @(posedge reference) begin
+        if (dut.control.trim_start) trim_windows = 0;
+        if (dut.control.window_done && dut.control.trimming) begin
+            if (trim_windows < 2) trim_counts[trim_windows] = dut.control.count;
+            trim_windows++;
+        end
+    end
+
+    // Between a deliberate loss of lock and its detection the model's lock
+    // checks fire by design, because two slipped cycles lie far outside its
+    // 2 ns window. They are listed there and counted everywhere else.
+    bit expect_loss = 0;
+
+    always @(posedge dut.range_fault or posedge dut.offset_fault or posedge dut.flag_fault)
+        if (expect_loss)
+            $display("NOTE %s: model check fired during the expected loss of lock at %.3f us",
+                     case_name, $realtime / 1000.0);
+        else
+            check(0, "model check fired (range, offset or flags)");
+
+    // phase lock: |error| within the window for 8 reference cycles
+    int  phase_hold  = 0;
+    real phase_since = -1.0;
+    real phase_locked_us;
+
+    always @(posedge reference) begin
+        if (dut.control.run === 1'b1 && dut.control.preset === 1'b0 &&
+            dut.core.phase_error_ns < PHASE_WINDOW_NS && dut.core.phase_error_ns > -PHASE_WINDOW_NS) begin
+            if (phase_hold == 0) phase_since = $realtime / 1000.0;
+            phase_hold++;
+            if (phase_hold == PHASE_HOLD) phase_locked_us = phase_since;
+        end else begin
+            phase_hold = 0;
+        end
+    end
+
+    // =======================================================================
+    // Reference rules
+    // =======================================================================
+    // The binary steps are replayed from the logged counts, and the kept
+    // band must be the nearer of the last two counted.
+    task automatic check_search(input int n, output int band, output bit fail);
+        int code, trial_bit, target, expected_windows;
+        bit below;
+
+        if (verbose)
+            for (int i = 0; i < search_trials && i < 8; i++)
+                $display("TRACE %s: search window %0d band %0d count %0d target %0d",
+                         case_name, i, search_codes[i], search_counts[i], 4 * n);
+
+        target    = 4 * n;
+        code      = 16;
+        trial_bit = 16;
+        below     = 0;
+        fail      = 0;
+
+        for (int i = 0; i < 5; i++) begin
+            check(search_trials > i && search_codes[i] == code,
+                  $sformatf("search trial %0d at band %0d, expected %0d", i, search_codes[i], code));
+            below = search_counts[i] < target;
+            if (!below) code = code & ~trial_bit;
+            trial_bit = trial_bit >> 1;
+            code = code | trial_bit;
+        end
+
+        if (below && search_codes[4] == 31) begin
+            fail             = 1;
+            band             = 16;
+            expected_windows = 5;
+        end else begin
+            int neighbour, first_distance, neighbour_distance;
+            neighbour = below ? search_codes[4] + 1 : search_codes[4] - 1;
+            check(search_codes[5] == neighbour,
+                  $sformatf("neighbour band %0d, expected %0d", search_codes[5], neighbour));
+            first_distance     = search_counts[4] > target ? search_counts[4] - target : target - search_counts[4];
+            neighbour_distance = search_counts[5] > target ? search_counts[5] - target : target - search_counts[5];
+            if (neighbour_distance < first_distance ||
+                (neighbour_distance == first_distance && neighbour < search_codes[4]))
+                band = neighbour;
+            else
+                band = search_codes[4];
+            fail             = neighbour == 0 && search_counts[5] > target;
+            expected_windows = 6;
+        end
+
+        check(search_trials == expected_windows,
+              $sformatf("%0d search windows, expected %0d", search_trials, expected_windows));
+    endtask
+
+    task automatic check_trim(input int n, input int target, output int code, output bit fail);
+        longint slope, goal, product, best, distance;
+
+        if (verbose)
+            $display("TRACE %s: trim counts %0d at Vlo, %0d at Vhi", case_name, trim_counts[0], trim_counts[1]);
+
+        slope = trim_counts[1] - trim_counts[0];
+        goal  = longint'(target) * n;
+        check(trim_windows == 2, $sformatf("%0d trim windows, expected 2", trim_windows));
+
+        fail = slope <= 0 || goal < 56 * slope || goal > 568 * slope;
+        code = 16;
+        if (!fail) begin
+            best = -1;
+            for (int t = 0; t < 32; t++) begin
+                product  = 16 * (t + 4) * slope;
+                distance = product > goal ? product - goal : goal - product;
+                if (best < 0 || distance < best) begin
+                    best = distance;
+                    code = t;
+                end
+            end
+        end
+    endtask
+
+    // =======================================================================
+    // Waiting
+    // =======================================================================
+    localparam int UNTIL_LOCKED = 0;
+    localparam int UNTIL_FAIL   = 1;
+    localparam int UNTIL_STATE  = 2;
+    localparam int UNTIL_LOL    = 3;
+    localparam int UNTIL_TRIALS = 4;
+
+    function automatic bit holds(input int kind, input int value);
+        case (kind)
+            UNTIL_LOCKED: return locked === 1'b1;
+            UNTIL_FAIL:   return cal_fail === 1'b1;
+            UNTIL_STATE:  return state_now() == value;
+            UNTIL_LOL:    return lol === 1'b1;
+            UNTIL_TRIALS: return search_trials >= value;
+            default:      return 1'b0;
+        endcase
+    endfunction
+
+    task automatic wait_until(input int kind, input int value, input real limit_us,
+                              output bit seen, output real waited_us);
+        real start;
+        start = $realtime;
+        seen  = 0;
+        while (($realtime - start) < limit_us * 1000.0) begin
+            @(posedge reference);
+            if (holds(kind, value)) begin
+                seen = 1;
+                break;
+            end
+        end
+        waited_us = ($realtime - start) / 1000.0;
+    endtask
+
+    task automatic settle();
+        @(posedge reference);
+        #1;
+    endtask
+
+    task automatic idle(input real span_us);
+        #(span_us * 1000.0);
+    endtask
+
+    // =======================================================================
+    // Steps shared by the cases
+    // =======================================================================
+    // The reset is always driven through a falling edge, because flops in
+    // the divclk domain see no clock while it is held.
+    task automatic reset_all();
+        rst_n = 1'b1;
+        #1 rst_n = 1'b0;
+        inject_band  = -1;
+        inject_error = 0;
+        drift_now    = 0.0;
+        dut.core.drift_per_us = 0.0;
+        set_scale(1.0);
+        repeat (3) @(posedge reference);
+        @(negedge reference);
+        rst_n = 1'b1;
+        clear_visits();
+    endtask
+
+    task automatic start_pll(input int n, input logic [15:0] extra);
+        search_trials = 0;
+        trim_windows  = 0;
+        write_register(NDIV, 16'(n));
+        clear_visits();
+        write_register(CTRL, ENABLE | extra);
+    endtask
+
+    // flags, frequency and residual in lock
+    task automatic check_locked(input int n);
+        logic [15:0] status;
+        real expected;
+
+        read_register(STATUS, status);
+        check(locked === 1'b1 && status[STATUS_LOCKED], "locked");
+        check(cal_done === 1'b1 && status[STATUS_CAL_DONE], "cal_done");
+        check(cal_fail === 1'b0 && !status[STATUS_CAL_FAIL], "no cal_fail");
+        check(lol === 1'b0, "lol low");
+        check(status[STATUS_CODES_VALID], "codes_valid");
+        check(status[11:8] == S_LOCKED, $sformatf("state %0d, expected LOCKED", status[11:8]));
+        check(dut.control.nsel == n - 16, $sformatf("nsel %0d for N = %0d", dut.control.nsel, n));
+
+        expected = n * 50e6;
+        check(dut.core.frequency_hz > expected * (1.0 - FREQUENCY_TOL) &&
+              dut.core.frequency_hz < expected * (1.0 + FREQUENCY_TOL),
+              $sformatf("fout %.4f GHz, expected %.4f GHz", dut.core.frequency_hz / 1e9, expected / 1e9));
+        check(dut.core.vctrl > VMID_V - RESIDUAL_V && dut.core.vctrl < VMID_V + RESIDUAL_V,
+              $sformatf("vctrl %.3f V further than 0.9 band step from Vmid", dut.core.vctrl));
+    endtask
+
+    // calibration against the rules, then lock
+    int  last_band;
+    int  last_trim;
+
+    task automatic calibrate_and_lock(input int n, input int target, input real limit_us);
+        bit  seen, fail;
+        real waited;
+        int  band, code;
+
+        wait_until(UNTIL_STATE, S_TRIM, limit_us, seen, waited);
+        check(seen, "search finished");
+        if (!seen) return;
+        check_search(n, band, fail);
+        check(!fail, "search passed");
+        settle();
+        check(dut.control.band == band, $sformatf("band %0d after search, expected %0d", dut.control.band, band));
+
+        wait_until(UNTIL_STATE, S_CLOSE, limit_us, seen, waited);
+        check(seen, "trim finished");
+        if (!seen) return;
+        check_trim(n, target, code, fail);
+        check(!fail, "trim passed");
+        settle();
+        settle();
+        check(dut.control.trim == code, $sformatf("trim %0d, expected %0d", dut.control.trim, code));
+
+        wait_until(UNTIL_LOCKED, 0, 8.0, seen, waited);
+        check(seen, "lock within 8 us of closure");
+        @(posedge reference);
+        if (seen) check_locked(n);
+        last_band = dut.control.band;
+        last_trim = dut.control.trim;
+    endtask
+
+    // =======================================================================
+    // Cases
+    // =======================================================================
+    task automatic case_cold_lock(input int n);
+        real enabled_us;
+        begin_case($sformatf("cold_lock_N%0d", n));
+        reset_all();
+        start_pll(n, 16'h0000);
+        enabled_us      = $realtime / 1000.0;
+        phase_locked_us = -1.0;
+        calibrate_and_lock(n, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_START] == 1 && visits[S_SEARCH] == 1 && visits[S_TRIM] == 1,
+              "one start step, one search, one trim");
+        $display("TIME N %0d band %0d trim %0d: start %.0f, search %.0f, trim %.0f, close %.0f, locked flag %.0f cycles after enable; phase within 0.1 ns held 8 cycles at %.2f us",
+                 n, last_band, last_trim,
+                 (entered_us[S_SEARCH] - entered_us[S_START]) * 50.0,
+                 (entered_us[S_TRIM] - entered_us[S_SEARCH]) * 50.0,
+                 (entered_us[S_CLOSE] - entered_us[S_TRIM]) * 50.0,
+                 (entered_us[S_ACQUIRE] - entered_us[S_CLOSE]) * 50.0,
+                 (entered_us[S_LOCKED] - enabled_us) * 50.0,
+                 phase_locked_us - enabled_us);
+        end_case();
+    endtask
+
+    task automatic case_relock_standby();
+        int  band, trim;
+        bit  seen;
+        real waited, wake_us;
+        logic [15:0] status;
+
+        begin_case("relock_standby");
+        band = dut.control.band;
+        trim = dut.control.trim;
+        write_register(CTRL, ENABLE | STANDBY);
+        repeat (3) @(posedge reference);
+        check(dut.control.en === 1'b0 && dut.control.run === 1'b0, "oscillator, pump and divider off");
+        check(dut.control.preset === 1'b1 && dut.control.psel === 2'b00, "filter preset at Vmid");
+        check(locked === 1'b0, "locked low in standby");
+        idle(4.0);
+        check(dut.control.band == band && dut.control.trim == trim, "codes held in standby");
+        check(dut.core.vctrl > VMID_V - 0.01 && dut.core.vctrl < VMID_V + 0.01,
+              $sformatf("vctrl %.3f V at Vmid in standby", dut.core.vctrl));
+        read_register(STATUS, status);
+        check(status[STATUS_CODES_VALID] && status[11:8] == S_STANDBY, "codes valid in standby");
+
+        clear_visits();
+        phase_locked_us = -1.0;
+        write_register(CTRL, ENABLE);
+        wake_us = $realtime / 1000.0;
+        wait_until(UNTIL_LOCKED, 0, 8.0, seen, waited);
+        check(seen, "lock within 8 us of wake");
+        check(visits[S_SEARCH] == 0 && visits[S_TRIM] == 0 && visits[S_START] == 0, "no search on wake");
+        check(visits[S_WAKE] == 1, "wake step");
+        check(dut.control.band == band && dut.control.trim == trim, "codes kept after wake");
+        @(posedge reference);
+        check_locked(20);
+        $display("TIME relock: locked flag %.0f cycles, phase within 0.1 ns held 8 cycles at %.2f us after wake",
+                 waited * 50.0, phase_locked_us - wake_us);
+        end_case();
+    endtask
+
+    task automatic case_ndiv_standby();
+        bit  seen;
+        real waited;
+
+        begin_case("ndiv_in_standby");
+        write_register(CTRL, ENABLE | STANDBY);
+        idle(1.0);
+        write_register(NDIV, 16'd24);
+        settle();
+        settle();
+        check(!dut.control.codes_valid, "codes invalid after NDIV write in standby");
+        check(dut.control.en === 1'b0, "still in standby");
+        clear_visits();
+        write_register(CTRL, ENABLE);
+        wait_until(UNTIL_STATE, S_START, 1.0, seen, waited);
+        check(seen, "wake runs a cold start");
+        calibrate_and_lock(24, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_WAKE] == 0, "no wake with retained codes");
+        end_case();
+    endtask
+
+    task automatic case_ndiv_range();
+        logic [15:0] value;
+        begin_case("ndiv_out_of_range");
+        clear_visits();
+        write_register(NDIV, 16'd25);
+        write_register(NDIV, 16'd15);
+        write_register(NDIV, 16'h0110);
+        read_register(NDIV, value);
+        check(value == 16, $sformatf("NDIV reads %0d, expected the old 16", value));
+        read_register(STATUS, value);
+        check(value[STATUS_ERR], "err set");
+        check(value[STATUS_CODES_VALID], "codes still valid");
+        idle(1.0);
+        check(visits[S_SEARCH] == 0 && locked === 1'b1, "loop undisturbed");
+        write_register(STATUS, 16'd1 << STATUS_ERR);
+        read_register(STATUS, value);
+        check(!value[STATUS_ERR], "err cleared by writing 1");
+        end_case();
+    endtask
+
+    task automatic case_ndiv_running();
+        bit  seen;
+        real waited;
+        begin_case("ndiv_while_running");
+        clear_visits();
+        write_register(NDIV, 16'd24);
+        settle();
+        settle();
+        check(!dut.control.codes_valid, "codes invalid after NDIV write");
+        wait_until(UNTIL_STATE, S_SEARCH, 0.2, seen, waited);
+        check(seen, "NDIV write starts a calibration");
+        calibrate_and_lock(24, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_START] == 0, "no start step while running");
+        end_case();
+    endtask
+
+    task automatic case_ndiv_calibrating();
+        bit  seen;
+        real waited;
+        begin_case("ndiv_during_calibration");
+        reset_all();
+        start_pll(16, 16'h0000);
+        search_starts = 0;
+        wait_until(UNTIL_TRIALS, 2, 10.0, seen, waited);
+        check(seen, "search under way");
+        write_register(NDIV, 16'd22);
+        wait_until(UNTIL_TRIALS, 1, 2.0, seen, waited);
+        check(seen && search_codes[0] == 16, "search restarted from band 16");
+        calibrate_and_lock(22, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_START] == 1, "start step not repeated");
+        check(search_starts == 2, $sformatf("%0d searches, expected 2", search_starts));
+        end_case();
+    endtask
+
+    task automatic case_one_off();
+        begin_case("search_count_one_off");
+        reset_all();
+        inject_band  = 11;
+        inject_error = -1;
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        check(inject_error == 0, "count error injected");
+        check(last_band == 11, $sformatf("band %0d with one count off, expected 11", last_band));
+        end_case();
+    endtask
+
+    task automatic check_failed(input string what);
+        logic [15:0] status;
+        repeat (2) @(posedge reference);
+        read_register(STATUS, status);
+        check(cal_fail === 1'b1 && status[STATUS_CAL_FAIL], {what, ": cal_fail"});
+        check(cal_done === 1'b0 && !status[STATUS_CODES_VALID], {what, ": no valid codes"});
+        check(status[11:8] == S_FAIL, {what, ": state FAIL"});
+        check(locked === 1'b0, {what, ": not locked"});
+        check(dut.control.band == 16, {what, ": band 16"});
+        check(dut.control.preset === 1'b1 && dut.control.psel == 2'b00 && dut.control.run === 1'b0,
+              {what, ": loop open at Vmid"});
+        idle(2.0);
+        check(locked === 1'b0 && cal_fail === 1'b1 && state_now() == S_FAIL, {what, ": stays open"});
+    endtask
+
+    task automatic case_search_top();
+        bit  seen, fail;
+        real waited;
+        int  band;
+        begin_case("cal_fail_top_band");
+        reset_all();
+        set_scale(0.5);
+        start_pll(24, 16'h0000);
+        wait_until(UNTIL_FAIL, 0, 15.0, seen, waited);
+        check(seen, "cal_fail raised");
+        check_search(24, band, fail);
+        check(fail && search_codes[4] == 31, "search ended at band 31 below target");
+        check(visits[S_TRIM] == 0, "no trim after a failed search");
+        check_failed("top band");
+        end_case();
+    endtask
+
+    task automatic case_search_bottom();
+        bit  seen, fail;
+        real waited;
+        int  band;
+        begin_case("cal_fail_bottom_band");
+        reset_all();
+        set_scale(1.6);
+        start_pll(16, 16'h0000);
+        wait_until(UNTIL_FAIL, 0, 15.0, seen, waited);
+        check(seen, "cal_fail raised");
+        check_search(16, band, fail);
+        check(fail && search_codes[5] == 0, "search ended at band 0 above target");
+        check_failed("bottom band");
+        end_case();
+    endtask
+
+    task automatic case_trim_saturated();
+        bit  seen, fail;
+        real waited;
+        int  code;
+        begin_case("cal_fail_trim_saturated");
+        reset_all();
+        write_register(TRIM_TARGET, 16'hffff);
+        start_pll(20, 16'h0000);
+        wait_until(UNTIL_FAIL, 0, 20.0, seen, waited);
+        check(seen, "cal_fail raised");
+        check_trim(20, 16'hffff, code, fail);
+        check(fail, "trim rule says saturated");
+        check_failed("trim");
+
+        write_register(TRIM_TARGET, 16'(TRIM_TARGET_DEFAULT));
+        clear_visits();
+        write_register(CTRL, ENABLE | RESTART);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        check(cal_fail === 1'b0, "restart clears cal_fail");
+        end_case();
+    endtask
+
+    task automatic case_drift();
+        bit  seen;
+        real waited;
+        int  band;
+        logic [15:0] status;
+
+        begin_case("drift_auto_recal");
+        reset_all();
+        start_pll(20, AUTO_RECAL);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        band = last_band;
+
+        clear_visits();
+        expect_loss = 1;
+        set_drift(0.004);
+        wait_until(UNTIL_LOL, 0, 40.0, seen, waited);
+        check(seen, "loss of lock from drift");
+        set_drift(0.0);
+        expect_loss = 0;
+        $display("TIME drift: loss of lock %.2f us after the drift began, fout %.4f GHz", waited,
+                 dut.core.frequency_hz / 1e9);
+        check(locked === 1'b0, "locked low at loss of lock");
+
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 25.0);
+        check(visits[S_SEARCH] == 1 && visits[S_START] == 0, "auto_recal ran one calibration");
+        check(last_band < band, $sformatf("new band %0d below old %0d", last_band, band));
+        read_register(STATUS, status);
+        check(status[STATUS_LOL_STICKY], "lol_sticky kept");
+        write_register(STATUS, 16'd1 << STATUS_LOL_STICKY);
+        read_register(STATUS, status);
+        check(!status[STATUS_LOL_STICKY], "lol_sticky cleared by writing 1");
+        end_case();
+    endtask
+
+    task automatic case_wake_cooled();
+        bit  seen;
+        real waited;
+        int  band;
+
+        begin_case("wake_after_cooling");
+        reset_all();
+        start_pll(20, AUTO_RECAL);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        band = last_band;
+
+        write_register(CTRL, ENABLE | STANDBY | AUTO_RECAL);
+        idle(1.0);
+        set_scale(1.10);
+        clear_visits();
+        expect_loss = 1;
+        write_register(CTRL, ENABLE | AUTO_RECAL);
+        wait_until(UNTIL_LOL, 0, 10.0, seen, waited);
+        expect_loss = 0;
+        check(seen, "loss of lock after a wake that cannot lock");
+        check(visits[S_LOCKED] == 0, "no lock with the old codes");
+        check(waited > TIMEOUT_US - 0.5 && waited < TIMEOUT_US + 1.0,
+              $sformatf("loss of lock %.2f us after wake, expected %.1f us", waited, TIMEOUT_US));
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 25.0);
+        check(last_band < band, $sformatf("new band %0d below old %0d", last_band, band));
+        end_case();
+    endtask
+
+    task automatic case_standby_calibrating();
+        bit  seen;
+        real waited;
+        logic [15:0] status;
+
+        begin_case("standby_during_calibration");
+        reset_all();
+        start_pll(20, 16'h0000);
+        wait_until(UNTIL_STATE, S_TRIM, 15.0, seen, waited);
+        check(seen, "trim reached");
+        idle(1.0);
+        write_register(CTRL, ENABLE | STANDBY);
+        repeat (2) @(posedge reference);
+        read_register(STATUS, status);
+        check(status[11:8] == S_STANDBY, "calibration aborted into standby");
+        check(!status[STATUS_CODES_VALID] && !status[STATUS_CAL_DONE], "codes invalid");
+        check(dut.control.en === 1'b0 && dut.control.run === 1'b0 && dut.control.preset === 1'b1 &&
+              dut.control.psel == 2'b00, "core off with the filter at Vmid");
+        idle(2.0);
+        clear_visits();
+        write_register(CTRL, ENABLE);
+        wait_until(UNTIL_STATE, S_START, 1.0, seen, waited);
+        check(seen, "wake runs a cold start");
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        end_case();
+    endtask
+
+    task automatic case_reset_search();
+        bit  seen;
+        real waited;
+        logic [15:0] value;
+
+        begin_case("reset_during_search");
+        reset_all();
+        start_pll(20, AUTO_RECAL);
+        wait_until(UNTIL_TRIALS, 3, 10.0, seen, waited);
+        check(seen, "search under way");
+        #3 rst_n = 1'b0;
+        #1;
+        check(dut.control.en === 1'b0 && dut.control.run === 1'b0 && dut.control.charge === 1'b0,
+              "en, run and charge low in reset");
+        check(dut.control.preset === 1'b1 && dut.control.psel === 2'b00, "preset at Vmid in reset");
+        check(dut.control.band === 5'd16 && dut.control.trim === 5'd16 && dut.control.nsel === 4'd0,
+              "mid codes and N = 16 in reset");
+        check(locked === 1'b0 && cal_done === 1'b0 && cal_fail === 1'b0 && lol === 1'b0,
+              "flags low in reset");
+        repeat (3) @(posedge reference);
+        @(negedge reference);
+        rst_n = 1'b1;
+        read_register(CTRL, value);
+        check(value == 16'd0, "CTRL at reset value");
+        read_register(NDIV, value);
+        check(value == 16'd16, "NDIV at reset value");
+        read_register(STATUS, value);
+        check(value == 16'd0, "STATUS at reset value");
+        idle(1.0);
+        check(state_now() == S_IDLE && dut.control.en === 1'b0, "idle after reset");
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        end_case();
+    endtask
+
+    task automatic case_override();
+        bit  seen;
+        real waited;
+        logic [15:0] value;
+
+        begin_case("override_codes");
+        reset_all();
+        write_register(BAND, 16'h8000 | 16'd11);
+        write_register(TRIM, 16'h8000 | 16'd10);
+        start_pll(20, 16'h0000);
+        wait_until(UNTIL_LOCKED, 0, 12.0, seen, waited);
+        check(seen, "lock with both codes forced");
+        check(search_trials == 0 && trim_windows == 0, "search and trim skipped");
+        check(dut.control.band == 11 && dut.control.trim == 10, "forced codes driven");
+        read_register(BAND, value);
+        check(value == (16'h8000 | 16'd11), $sformatf("BAND reads %h", value));
+        if (seen) begin
+            settle();
+            check_locked(20);
+        end
+
+        write_register(BAND, 16'd0);
+        write_register(TRIM, 16'd0);
+        settle();
+        settle();
+        check(dut.control.band == 11 && dut.control.trim == 10, "forced codes kept after the override is cleared");
+        idle(1.0);
+        check(locked === 1'b1, "lock kept after the override is cleared");
+
+        write_register(CTRL, 16'h0000);
+        settle();
+        settle();
+        check(state_now() == S_IDLE && dut.control.en === 1'b0 && dut.control.run === 1'b0 &&
+              dut.control.preset === 1'b1 && locked === 1'b0, "disable returns to idle");
+        check(!dut.control.codes_valid && dut.control.band == 16 && dut.control.trim == 16,
+              "codes dropped when disabled");
+        end_case();
+    endtask
+
+    // =======================================================================
+    // Sequence
+    // =======================================================================
+    initial begin
+        verbose = $test$plusargs("verbose");
+        for (int i = 0; i < 16; i++) begin
+            visits[i]     = 0;
+            entered_us[i] = 0.0;
+        end
+
+        case_cold_lock(20);
+        case_relock_standby();
+        case_ndiv_standby();
+
+        case_cold_lock(16);
+        case_ndiv_range();
+        case_ndiv_running();
+
+        case_cold_lock(24);
+        case_one_off();
+        case_search_top();
+        case_search_bottom();
+        case_trim_saturated();
+        case_drift();
+        case_wake_cooled();
+        case_ndiv_calibrating();
+        case_standby_calibrating();
+        case_reset_search();
+        case_override();
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule

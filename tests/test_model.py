@@ -1,0 +1,395 @@
+# ---------------------------------------------------------------------------
+# test_model.py   loop gain, lock time and block fits
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loopgain  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LoopError = loopgain.LoopError
+
+# plan values of the loop
+PUMP       = 70e-6
+RESISTANCE = 26.5e3
+C1         = 14.5e-12
+C2         = 0.29e-12
+GAIN       = 150e6
+DIVIDE     = 20
+
+
+def type_two(pump=PUMP, gain=GAIN):
+    """Crossover (Hz) and margin (degrees) of R C1 alone, no C2, pole or delay."""
+    a = pump * gain / (DIVIDE * C1)
+    rc = RESISTANCE * C1
+    omega = np.sqrt((a ** 2 * rc ** 2 + np.sqrt(a ** 4 * rc ** 4 + 4 * a ** 2)) / 2)
+    return omega / (2 * np.pi), np.degrees(np.arctan(omega * rc))
+
+
+def second_order_step(zeta, omega, stop=40.0, step=1e-3):
+    """Overshoot and peak time of (2 zeta w s + w^2) / (s^2 + 2 zeta w s + w^2), by small steps."""
+    x1 = x2 = 0.0
+    peak, when = 0.0, 0.0
+    dt = step / omega
+    for index in range(int(stop / step)):
+        x1, x2 = x1 + dt * x2, x2 + dt * (-omega ** 2 * x1 - 2 * zeta * omega * x2 + 1)
+        output = omega ** 2 * x1 + 2 * zeta * omega * x2
+        if output > peak:
+            peak, when = output, (index + 1) * dt
+    return peak - 1, when
+
+
+# ---------------------------------------------------------------------------
+# Windows of a waveform
+# ---------------------------------------------------------------------------
+def geometric_edges(final, start_ratio, decay, periods=20):
+    frequencies = final * (1 + (start_ratio - 1) * decay ** np.arange(periods))
+    return np.concatenate(([0.0], np.cumsum(1 / frequencies)))
+
+
+def test_settled_frequency_extrapolates_a_geometric_approach():
+    edges = geometric_edges(1.2e9, 1.2, 0.8)
+    assert loopgain.settled_frequency(edges, 0.0) == pytest.approx(1.2e9, rel=2e-3)
+
+
+def test_settled_frequency_of_a_steady_oscillator():
+    assert loopgain.settled_frequency(np.arange(20) * 1e-9, 0.0) == pytest.approx(1e9)
+
+
+def test_settled_frequency_that_drifts_raises():
+    frequencies = 1e9 * (1 + 0.01 * np.arange(20))
+    with pytest.raises(LoopError):
+        loopgain.settled_frequency(np.concatenate(([0.0], np.cumsum(1 / frequencies))), 0.0)
+
+
+def test_settled_frequency_too_few_periods_raises():
+    with pytest.raises(LoopError):
+        loopgain.settled_frequency(np.arange(6) * 1e-9, 0.0)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10, 101)
+    assert loopgain.window_mean(time, 2 * time, 2, 6) == pytest.approx(8.0)
+
+
+def test_window_mean_outside_raises():
+    with pytest.raises(LoopError):
+        loopgain.window_mean([0, 1, 2], [0, 1, 2], 1, 3)
+
+
+def test_pulse_width():
+    time = np.linspace(0, 10e-9, 1001)
+    values = np.where((time > 2e-9) & (time < 2.25e-9), 1.8, 0.0)
+    assert loopgain.pulse_width(time, values, 0.9, 0, 5e-9) == pytest.approx(0.25e-9, abs=0.02e-9)
+
+
+def test_pulse_width_two_pulses_raise():
+    time = np.linspace(0, 10e-9, 1001)
+    values = np.where(((time > 2e-9) & (time < 3e-9)) | ((time > 5e-9) & (time < 6e-9)), 1.8, 0.0)
+    with pytest.raises(LoopError):
+        loopgain.pulse_width(time, values, 0.9, 0, 8e-9)
+
+
+def test_first_order_recovers_delay_and_time_constant():
+    time = np.linspace(0, 6e-6, 6001)
+    values = np.where(time > 0.3e-6, 0.84 * (1 - np.exp(-(time - 0.3e-6) / 0.5e-6)), 0.0)
+    delay, tau = loopgain.first_order(time, values, 0.84, 0.5, 0.98)
+    assert delay == pytest.approx(0.3e-6, rel=0.02)
+    assert tau == pytest.approx(0.5e-6, rel=0.02)
+
+
+def test_first_order_without_rise_raises():
+    with pytest.raises(LoopError):
+        loopgain.first_order(np.linspace(0, 1, 11), np.zeros(11), 1.0)
+
+
+def test_time_constant_of_a_slow_rc():
+    time = np.linspace(0, 6e-6, 601)
+    values = 0.84 * (1 - np.exp(-time / 9e-6))
+    assert loopgain.time_constant(time, values, 0.84, 1e-6, 6e-6) == pytest.approx(9e-6, rel=1e-3)
+
+
+def test_time_constant_falling_away_raises():
+    time = np.linspace(0, 6e-6, 601)
+    with pytest.raises(LoopError):
+        loopgain.time_constant(time, 0.84 * np.exp(-time / 9e-6) - 0.5, 0.84, 1e-6, 6e-6)
+
+
+# ---------------------------------------------------------------------------
+# Block fits
+# ---------------------------------------------------------------------------
+def pump_codes(unit, fixed, sign):
+    return {code: sign * unit * (code + fixed) for code in (0, 1, 2, 4, 8, 16, 31)}
+
+
+def test_pump_table_adds_bits():
+    up, down = loopgain.pump_table(pump_codes(5e-6, 4, 1), pump_codes(5.1e-6, 4, -1))
+    assert up[21] == pytest.approx(125e-6)
+    assert down[3] == pytest.approx(7 * 5.1e-6)
+
+
+def test_pump_table_reversed_pump_raises():
+    with pytest.raises(LoopError):
+        loopgain.pump_table(pump_codes(5e-6, 4, -1), pump_codes(5e-6, 4, 1))
+
+
+def test_pump_table_missing_code_raises():
+    up = pump_codes(5e-6, 4, 1)
+    del up[8]
+    with pytest.raises(LoopError):
+        loopgain.pump_table(up, pump_codes(5e-6, 4, -1))
+
+
+def test_pump_table_bits_that_do_not_add_raise():
+    up = pump_codes(5e-6, 4, 1)
+    up[31] *= 1.1
+    with pytest.raises(LoopError):
+        loopgain.pump_table(up, pump_codes(5e-6, 4, -1))
+
+
+def test_read_pump_case():
+    up, down, leakage = model.read_pump(CASES / "model_pump")
+    assert up[0] == pytest.approx(19.96e-6, rel=1e-3)
+    assert np.all(np.diff(down) > 0)
+    assert abs(leakage) < 1e-9
+
+
+def test_read_pump_short_sweep_raises():
+    with pytest.raises(LoopError):
+        model.read_pump(CASES / "model_pump_short")
+
+
+def test_read_pump_missing_file_raises(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.read_pump(tmp_path)
+
+
+def test_filter_fit_recovers_network():
+    frequency = np.logspace(3, 9, 121)
+    impedance = loopgain.filter_impedance(frequency, RESISTANCE, C1, C2)
+    resistance, c1, c2 = loopgain.filter_fit(frequency, impedance)
+    assert resistance == pytest.approx(RESISTANCE, rel=0.01)
+    assert c1 == pytest.approx(C1, rel=0.01)
+    assert c2 == pytest.approx(C2, rel=0.02)
+
+
+def test_filter_fit_of_a_bare_capacitor_raises():
+    frequency = np.logspace(3, 9, 121)
+    with pytest.raises(LoopError):
+        loopgain.filter_fit(frequency, 1 / (2j * np.pi * frequency * 10e-12) + 5e3 * np.exp(-frequency / 1e6))
+
+
+def test_filter_fit_nan_raises():
+    frequency = np.logspace(3, 9, 121)
+    impedance = loopgain.filter_impedance(frequency, RESISTANCE, C1, C2)
+    impedance[10] = np.nan
+    with pytest.raises(LoopError):
+        loopgain.filter_fit(frequency, impedance)
+
+
+def test_pole_fit():
+    frequency = np.logspace(4, 9, 101)
+    assert loopgain.pole_fit(frequency, 3.0 / (1 + 1j * frequency / 40e6), 0.5e6, 20e6) == pytest.approx(40e6, rel=0.01)
+
+
+def test_pole_fit_lead_raises():
+    frequency = np.logspace(4, 9, 101)
+    with pytest.raises(LoopError):
+        loopgain.pole_fit(frequency, 1 + 1j * frequency / 40e6, 0.5e6, 20e6)
+
+
+@pytest.mark.parametrize("order", [(20e6, 80e6), (80e6, 20e6)])
+def test_slowest_pole_in_either_order(order):
+    frequency = np.logspace(4, 9, 101)
+    transfers = [1 / (1 + 1j * frequency / pole) for pole in order]
+    assert loopgain.slowest_pole(frequency, transfers, 0.5e6, 20e6) == pytest.approx(20e6, rel=0.01)
+
+
+def test_detector_gain_of_a_kinked_table():
+    errors = [-3, -1, -0.3, -0.1, 0, 0.1, 0.3, 1, 3]
+    charges = [e + 0.08 * np.tanh(e / 0.1) for e in errors]
+    # slope over the five points within 0.3 ns: 1 + 0.08 (0.6 tanh 3 + 0.2 tanh 1) / 0.2
+    assert loopgain.detector_gain(errors, charges) == pytest.approx(1.300, abs=0.005)
+    assert loopgain.detector_gain(errors, errors) == pytest.approx(1.0)
+
+
+def test_detector_gain_reversed_raises():
+    errors = [-3, -1, -0.3, -0.1, 0, 0.1, 0.3, 1, 3]
+    with pytest.raises(LoopError):
+        loopgain.detector_gain(errors, [-e for e in errors])
+
+
+def test_oscillator_fit_meets_measured_points():
+    def truth(band, fine):
+        return 0.6e9 + 40e6 * band + 6e6 * fine - 20e3 * fine ** 2
+
+    mid = {band: (truth(band, 10.0), 10e-6) for band in (0, 8, 11, 12, 16, 24, 31)}
+    curves = {band: [(truth(band, 2.0), 2e-6), (truth(band, 19.0), 19e-6)] for band in (11, 12)}
+    values = model.oscillator_fit(mid, curves)
+    for band, fine in ((11, 2.0), (12, 19.0), (20, 10.0)):
+        found = (values[f"osc_f0_hz_{band}"] + values[f"osc_f1_hz_per_ua_{band}"] * fine
+                 + values[f"osc_f2_hz_per_ua2_{band}"] * fine ** 2)
+        assert found == pytest.approx(truth(band, fine), rel=1e-4)
+
+
+def test_candidate_bands_nearest_each_target():
+    codes = [0, 8, 16, 24, 31]
+    bands = model.candidate_bands(codes, [0.61e9 + 40e6 * code for code in codes])
+    assert bands == [5, 10, 15]
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+def test_margin_of_type_two_loop():
+    crossover, margin = loopgain.margin(PUMP, RESISTANCE, C1, 1e-18, GAIN, DIVIDE, 1e15, 0, 0)
+    expected_crossover, expected_margin = type_two()
+    assert crossover == pytest.approx(expected_crossover, rel=0.005)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+
+
+def test_sampling_lag_costs_half_a_period():
+    crossover, plain = loopgain.margin(PUMP, RESISTANCE, C1, 1e-18, GAIN, DIVIDE, 1e15, 0, 0)
+    _, sampled = loopgain.margin(PUMP, RESISTANCE, C1, 1e-18, GAIN, DIVIDE, 1e15, 20e-9, 0)
+    assert plain - sampled == pytest.approx(np.degrees(2 * np.pi * crossover * 10e-9), abs=0.1)
+
+
+def test_crossover_follows_pump_current():
+    low, _ = loopgain.margin(PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9)
+    high, _ = loopgain.margin(2 * PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9)
+    assert 1.7 < high / low < 2.1
+
+
+def test_plan_loop_lands_near_its_design_point():
+    crossover, margin = loopgain.margin(PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9)
+    assert 2.0e6 < crossover < 2.4e6
+    assert 58 < margin < 65
+
+
+def test_crossover_without_unity_raises():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(LoopError):
+        loopgain.crossover(frequency, 1e9 / frequency)
+
+
+def test_negative_pump_raises():
+    with pytest.raises(LoopError):
+        loopgain.margin(-PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9)
+
+
+def test_step_overshoot_of_second_order_loop():
+    omega = 2 * np.pi * 1e6
+    for zeta in (0.5, 1.0):
+        # L = (2 zeta w s + w^2) / s^2 with R C1 = 2 zeta / w and Icp Kv / (N C1) = w^2
+        c1 = 10e-12
+        resistance = 2 * zeta / omega / c1
+        pump = omega ** 2 * DIVIDE * c1 / GAIN
+        found, peak = loopgain.step_overshoot(pump, resistance, c1, 1e-18, GAIN, DIVIDE, 1e15, 0, 0, span=6e-6)
+        expected, expected_peak = second_order_step(zeta, omega)
+        assert found == pytest.approx(expected, abs=0.01)
+        assert peak == pytest.approx(expected_peak, rel=0.03)
+
+
+@pytest.mark.parametrize("measured, predicted", [((0.08, 0.3e-6), (0.20, 0.36e-6)),
+                                                 ((0.20, 0.36e-6), (0.08, 0.3e-6)),
+                                                 ((0.02, 2e-6), (0.04, 0.4e-6))])
+def test_steps_that_agree(measured, predicted):
+    loopgain.check_step(measured, predicted)
+
+
+@pytest.mark.parametrize("measured, predicted", [((0.08, 0.3e-6), (0.26, 0.3e-6)),
+                                                 ((0.26, 0.3e-6), (0.08, 0.3e-6)),
+                                                 ((0.12, 0.3e-6), (0.12, 0.6e-6)),
+                                                 ((0.12, 0.6e-6), (0.12, 0.3e-6))])
+def test_steps_that_disagree_raise(measured, predicted):
+    with pytest.raises(LoopError):
+        loopgain.check_step(measured, predicted)
+
+
+# ---------------------------------------------------------------------------
+# Phase error tracks
+# ---------------------------------------------------------------------------
+def test_phase_errors_sign():
+    reference = np.arange(10) * 20e-9
+    errors = loopgain.phase_errors(reference, reference + 0.3e-9)
+    assert np.allclose(errors, 0.3e-9)
+    errors = loopgain.phase_errors(reference, reference - 0.3e-9)
+    assert np.allclose(errors, -0.3e-9)
+
+
+def exponential_track(tau_cycles=20, cycles=200, start=1e-9):
+    times = np.arange(cycles) * 20e-9
+    return times, start * np.exp(-np.arange(cycles) / tau_cycles)
+
+
+def test_lock_time_of_known_decay():
+    times, errors = exponential_track()
+    # 1 ns falls to 100 ps after ln(10) x 20 cycles, so the first edge inside is edge 47
+    assert loopgain.lock_time(times, errors, 0.0) == pytest.approx(47 * 20e-9)
+
+
+@pytest.mark.parametrize("first, second", [(60, 120), (120, 60)])
+def test_lock_time_takes_the_last_entry(first, second):
+    times, errors = exponential_track()
+    errors[first] = 0.3e-9
+    errors[second] = -0.3e-9
+    assert loopgain.lock_time(times, errors, 0.0) == pytest.approx(121 * 20e-9)
+
+
+def test_lock_time_needs_the_hold():
+    times, errors = exponential_track(cycles=52)
+    with pytest.raises(LoopError):
+        loopgain.lock_time(times, errors, 0.0)
+
+
+def test_lock_time_unsettled_raises():
+    times, errors = exponential_track()
+    errors[-1] = 0.2e-9
+    with pytest.raises(LoopError):
+        loopgain.lock_time(times, errors, 0.0)
+
+
+def test_track_overshoot():
+    times = np.arange(-5, 100) * 20e-9
+    relative = np.where(times < 0, 0.0, -np.exp(-times / 0.3e-6) * np.cos(times / 0.2e-6))
+    found, peak = loopgain.track_overshoot(times, 20e-12 + 1e-9 * relative, 1e-9)
+    assert found == pytest.approx(np.max(relative), abs=1e-3)
+    assert peak == pytest.approx(times[np.argmax(relative)])
+
+
+def test_track_overshoot_wrong_direction_raises():
+    times = np.arange(-5, 100) * 20e-9
+    errors = np.where(times < 0, 0.0, 1e-9 * np.exp(-times / 0.3e-6))
+    with pytest.raises(LoopError):
+        loopgain.track_overshoot(times, errors, 1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Model logs
+# ---------------------------------------------------------------------------
+def test_read_log_case():
+    reference, divided, events, values = loopgain.read_log((CASES / "model_lock.log").read_text())
+    assert reference.size == divided.size == 40
+    assert events["COLD"] == pytest.approx(10e-9)
+    assert values["COLD_trim"] == 10
+    errors = loopgain.phase_errors(reference, divided)
+    # 2 ns decaying over 4 cycles first falls inside 100 ps at edge 12
+    assert loopgain.lock_time(reference, errors, events["COLD"]) == pytest.approx(12 * 20e-9)
+
+
+@pytest.mark.parametrize("name", ["model_lock_garbled.log", "model_lock_cut.log", "model_lock_asserted.log"])
+def test_read_log_bad_cases_raise(name):
+    with pytest.raises(LoopError):
+        loopgain.read_log((CASES / name).read_text())
+
+
+def test_read_log_empty_raises():
+    with pytest.raises(LoopError):
+        loopgain.read_log("")

@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------
+# test_oscillator.py   known-answer tests of the oscillator measurements
+# ---------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import bands  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+HIGH = 1.8
+
+
+# ---------------------------------------------------------------------------
+# Signals
+# ---------------------------------------------------------------------------
+def periods(durations, edge=10e-12):
+    """Square wave, 50 % duty, one period per entry of durations."""
+    corners, levels, now = [0.0], [0.0], 0.0
+    for period in durations:
+        for offset, level in ((0.0, 0.0), (edge, HIGH), (period / 2, HIGH), (period / 2 + edge, 0.0)):
+            corners.append(now + offset + 1e-12)
+            levels.append(level)
+        now += period
+    corners.append(now + 1e-12)
+    levels.append(0.0)
+    grid = np.union1d(np.linspace(0.0, now, int(now / 5e-12)), corners)
+    return grid, np.interp(grid, corners, levels)
+
+
+def stepped():
+    """Ten periods of 2 ns, then twelve of 1 ns: the step lands at 20 ns."""
+    return periods([2e-9] * 10 + [1e-9] * 12)
+
+
+# ---------------------------------------------------------------------------
+# settled_frequency
+# ---------------------------------------------------------------------------
+def test_settled_frequency_after_the_skip():
+    time, values = stepped()
+    assert measure.settled_frequency(time, values, 0.9, 20e-9, 40e-9, 2, 5) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_settled_frequency_counts_from_start():
+    time, values = stepped()
+    assert measure.settled_frequency(time, values, 0.9, 0.0, 20e-9, 1, 4) == pytest.approx(0.5e9, rel=1e-6)
+
+
+def test_settled_frequency_window_reaching_back_is_slow():
+    time, values = stepped()
+    assert measure.settled_frequency(time, values, 0.9, 14e-9, 40e-9, 0, 6) < 0.8e9
+
+
+@pytest.mark.parametrize("skip, window", [(9, 3), (2, 10)])
+def test_settled_frequency_needs_the_periods(skip, window):
+    time, values = stepped()
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, values, 0.9, 20e-9, 32e-9, skip, window)
+
+
+@pytest.mark.parametrize("start, stop, skip, window", [
+    (20e-9, 20e-9, 1, 3),
+    (30e-9, 20e-9, 1, 3),
+    (20e-9, 40e-9, -1, 3),
+    (20e-9, 40e-9, 1, 0),
+    (20e-9, 40e-9, 1.5, 3),
+    (20e-9, 40e-9, True, 3),
+    ("x", 40e-9, 1, 3),
+    (float("nan"), 40e-9, 1, 3),
+])
+def test_settled_frequency_rejects(start, stop, skip, window):
+    time, values = stepped()
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, values, 0.9, start, stop, skip, window)
+
+
+def test_settled_frequency_rejects_garbled_wave():
+    time, values = stepped()
+    values = values.copy()
+    values[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, values, 0.9, 20e-9, 40e-9, 2, 5)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time[::-1], values, 0.9, 20e-9, 40e-9, 2, 5)
+
+
+# ---------------------------------------------------------------------------
+# frequency_drift
+# ---------------------------------------------------------------------------
+def test_frequency_drift_known_answer():
+    assert measure.frequency_drift(1.00e9, 1.08e9) == pytest.approx(0.08)
+    assert measure.frequency_drift(1.0e9, 2.0e9) == pytest.approx(1.0)
+
+
+def test_frequency_drift_both_directions():
+    assert measure.frequency_drift(1.08e9, 1.00e9) == pytest.approx(0.08)
+    assert measure.frequency_drift(2.0e9, 1.0e9) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("cold, hot", [(0.0, 1e9), (1e9, -1e9), (float("nan"), 1e9), ("fast", 1e9), (None, 1e9)])
+def test_frequency_drift_rejects(cold, hot):
+    with pytest.raises(MeasureError):
+        measure.frequency_drift(cold, hot)
+
+
+# ---------------------------------------------------------------------------
+# pushing_steps
+# ---------------------------------------------------------------------------
+def power_law(volts, exponent, frequency=1e9, supply=1.8):
+    return frequency * (volts / supply) ** exponent
+
+
+def test_pushing_steps_known_answer():
+    supplies = (1.782, 1.8, 1.818)
+    steps = measure.pushing_steps(*(power_law(volts, 0.2) for volts in supplies), *supplies)
+    assert steps["down"] == pytest.approx(0.2, rel=2e-3)
+    assert steps["up"] == pytest.approx(0.2, rel=2e-3)
+
+
+def test_pushing_steps_scale_with_the_step():
+    supplies = (1.764, 1.8, 1.836)
+    steps = measure.pushing_steps(*(power_law(volts, 0.2) for volts in supplies), *supplies)
+    assert steps["down"] == pytest.approx(0.2, rel=5e-3)
+    assert steps["up"] == pytest.approx(0.2, rel=5e-3)
+
+
+def test_pushing_steps_keep_the_sign():
+    supplies = (1.782, 1.8, 1.818)
+    steps = measure.pushing_steps(*(power_law(volts, -0.15) for volts in supplies), *supplies)
+    assert steps["down"] == pytest.approx(-0.15, rel=2e-3)
+    assert steps["up"] == pytest.approx(-0.15, rel=2e-3)
+
+
+def test_pushing_steps_each_direction_on_its_own():
+    steps = measure.pushing_steps(0.998e9, 1.0e9, 1.0e9, 1.782, 1.8, 1.818)
+    assert steps["down"] == pytest.approx(0.2, rel=5e-3)
+    assert steps["up"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("frequencies, supplies", [
+    ((1e9, 1e9, 1e9), (1.818, 1.8, 1.782)),
+    ((1e9, 1e9, 1e9), (1.8, 1.8, 1.818)),
+    ((1e9, 0.0, 1e9), (1.782, 1.8, 1.818)),
+    ((1e9, float("nan"), 1e9), (1.782, 1.8, 1.818)),
+    ((1e9, "fast", 1e9), (1.782, 1.8, 1.818)),
+    ((1e9, 1e9, 1e9), (1.782, None, 1.818)),
+])
+def test_pushing_steps_reject(frequencies, supplies):
+    with pytest.raises(MeasureError):
+        measure.pushing_steps(*frequencies, *supplies)
+
+
+# ---------------------------------------------------------------------------
+# worst
+# ---------------------------------------------------------------------------
+def test_worst_in_both_orders():
+    assert measure.worst({0: 0.10, 31: -0.30, 16: 0.20}) == (31, -0.30)
+    assert measure.worst({16: 0.20, 31: -0.30, 0: 0.10}) == (31, -0.30)
+    assert measure.worst({(0, "up"): 0.05, (31, "down"): 0.07}) == ((31, "down"), 0.07)
+    assert measure.worst({(31, "down"): 0.07, (0, "up"): 0.05}) == ((31, "down"), 0.07)
+
+
+@pytest.mark.parametrize("figures", [{}, [0.1, 0.2], None, {0: float("nan")}, {0: "big"}])
+def test_worst_rejects(figures):
+    with pytest.raises(MeasureError):
+        measure.worst(figures)
+
+
+# ---------------------------------------------------------------------------
+# Bands bench windows
+# ---------------------------------------------------------------------------
+def test_skips_follow_the_step_size():
+    run = bands.Run([bands.Segment("a", 0, 0.5, 1.00e9), bands.Segment("b", 1, 0.5, 1.03e9),
+                     bands.Segment("c", 2, 0.5, 1.03e9)], 1.0, 1.0)
+    expected = math.ceil(bands.SETTLE * math.log(0.03 / bands.TOLERANCE))
+    assert run.skips() == [bands.COLD_SKIP, expected, bands.FEWEST]
+
+
+def test_segments_hold_their_periods():
+    run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, 2e9)], 1.0, 0.5)
+    times, stop = run.switches()
+    cold, step = run.skips()
+    assert times[1] - times[0] == pytest.approx((cold + bands.WINDOW + 1 + bands.COLD_SPARE) / 0.5e9)
+    assert stop - times[1] == pytest.approx((step + bands.WINDOW + 1) / 1e9)
+    assert run.step() == pytest.approx(1 / (bands.POINTS * 2e9))

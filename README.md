@@ -60,13 +60,14 @@ whole transistor loop takes 2,700 to 3,900 s of CPU a corner.
 ## 2. Tools
 
 The project needs these tools of the chip machine, which no package registry
-serves: `signoff` (the sign-off command), ngspice, xschem and the SKY130 PDK
-under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is
-signed off. A last line of `SIGNOFF OPEN` means that every failing item stands
-in `signoff/pending` with its reason. The Python scripts use numpy, pytest and
-matplotlib from the Debian packages `python3-numpy`, `python3-pytest` and
-`python3-matplotlib`. `make` and `make check` install them with apt-get where
-one is missing, which needs root.
+serves: `signoff` (the sign-off command), ngspice, xschem, Icarus Verilog,
+Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
+that every failing item stands in `signoff/pending` with its reason. The
+Python scripts use numpy, pytest and matplotlib from the Debian packages
+`python3-numpy`, `python3-pytest` and `python3-matplotlib`. `make` and
+`make check` install them with apt-get where one is missing, which needs
+root.
 
 ## 3. Use
 
@@ -74,12 +75,19 @@ Two commands do all the set-up on a fresh machine.
 
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
-| `make`       | Netlists every leaf from xschem and runs the typical closed loop    |
-| `make check` | Netlists, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make`       | Netlists every leaf, then runs the model bench and the loop bench at the typical corner and prints their figures |
+| `make check` | Netlists, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets are `make bands` (tuning curves at typical), `make behavioural`
-(the development loop with behavioural stand-ins, never a sign-off bench) and
-`make plots`.
+The targets below run single benches or longer runs outside CI.
+
+| Target            | What it runs                                                   |
+|-------------------|----------------------------------------------------------------|
+| `make bands`      | tuning curves at the typical corner                            |
+| `make logic`      | the logic bench and the Icarus reset test                      |
+| `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
+| `make crossings`  | the shortest bench of each block at the crossings of the ranges |
+| `make loop-full`  | the whole transistor loop at the typical corner (about an hour of CPU) |
+| `make plots`      | the PNG plots of doc/ from a finished run                      |
 
 ## 4. Tree
 
@@ -88,8 +96,10 @@ The tree is laid out as follows.
 | Folder     | Contents                                                      |
 |------------|---------------------------------------------------------------|
 | xschem/    | leaf schematics                                               |
-| spice/     | levels above the leaves (mmd, pll_core)                       |
+| spice/     | levels above the leaves (mmd, pll_core) and the behavioural oscillator of the settling run |
+| rtl/       | control logic                                                 |
+| model/     | real-number loop model and its testbenches                    |
 | benches/   | bench drivers, measurement code, development loop             |
-| signoff/   | configuration, locked limits copy, pending list               |
+| signoff/   | configuration, locked limits copies, part files, pending list |
 | doc/       | datasheet, design review table, design notes, plots           |
 | tests/     | tests of the measurement code, cases, fault patches           |
