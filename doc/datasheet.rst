@@ -131,3 +131,47 @@ code 0 or 31 with the count on the wrong side, or a trim outside 3.5 to 35.5
 pump units, sets cal_fail. A wake keeps band and trim, presets the filter
 for 10 cycles and releases the divider on a reference edge.
 
+@@CHARACTERISTICS@@
+
+7. Crossings
+============
+
+The shortest bench of each block was run once outside CI at the crossings
+that the ranges allow, by make crossings (benches/crossings.toml) on the
+circuits of commit a706f32, with nominal devices. The table below gives the
+worst figure of each bench there. The divider bench was not part of that
+run, because it was being repaired. Its two temperature crossings run in
+CI as rows.
+
+===============================  =========  =========  ==========  ==========  ============
+Figure                           ss cold    ff hot     ss, low RC  ff, high RC  Limit
+===============================  =========  =========  ==========  ==========  ============
+Band 0 at 0.5 V (GHz)            0.347      0.545      0.467       0.403       at most 0.8
+Band 31 at 1.2 V (GHz)           1.798      2.458      2.193       2.029       at least 1.2
+Band 0 at Vmid (GHz)             0.429      0.662      0.569       0.526       at most 0.8
+Band 31 at Vmid (GHz)            1.729      2.377      2.125       1.965       at least 1.2
+Least band overlap (band)        0.577      0.600      0.618       0.650       at least 0.25
+Pushing, worst (%/%)             0.203      0.227      0.453       0.236       at most 0.25
+gm lag at 2.5 MHz (deg)          1.77       2.33       2.07        1.70        at most 4
+Fine span (band units)           3.49       3.47       3.23        3.67        at least 2.5
+Detector wrong signs             1          0          0           0           0
+Static phase error (ps)          79.8       18.6       19.1        33.4        at most 80
+Reset pulse, up and dn (ps)      450-463    107-118    130-145     103-114     100 to 160
+===============================  =========  =========  ==========  ==========  ============
+
+Slow and cold is where the detector suffers. The near-threshold starving of
+its reset pull-ups loses current there, so the reset pulse grows to about
+460 ps, the static phase error of the nominal sample reaches 79.8 ps, and
+one offset (+2 ns at N = 16) gives the wrong sign. The pushing row is missed
+with ss transistors and low R and C. Both cases are listed in
+signoff/pending.
+
+The supply-ramp start-up of the bias and oscillator (make startup,
+benches/startup.py) was run once at ss, -40 C and 1.71 V on the same
+circuits, with a 1 us ramp and charge held until 4 us, in 333 s of CPU. The
+bias was running after the ramp, and the ring ran at 0.25 GHz at 1.5 us. The
+DAC gate had reached only 0.995 V by the end of the run at 4.4 us, against
+about 1.14 V settled, and the ring ran at 0.85 GHz just after charge was
+released against 1.15 GHz settled at band 16. The 4 us start step is
+therefore too short at slow and cold from a supply ramp. It is listed in
+signoff/pending.

@@ -428,3 +428,15 @@ The notes below come from the loop bench's settling and ten-cycle runs.
    * - The power run was refused at -0.134%.
      - Its vctrl and first edge came from the N = 23 start run. It has its own
        start run.
+   * - The model differed from the settling runs by 25 to 73% at tt and ff
+       on the phase and frequency steps.
+     - The model's detector table is measured into a held vctrl. On the
+       real filter the output moves 100 to 290 mV during a pulse, and the
+       pump then delivers 0.80 to 0.87 of the tabled charge, so the
+       transistor loop has less gain than the model. Attempts: the
+       frequency step edge aligned in both runs (tt 25.5 to 25.0%), the
+       model's use of the table checked (it is used), the table measured
+       again with vctrl free (0.80 to 0.96 of the held value), and both
+       responses taken relative to the error before the step (ff 24.7%
+       offline). Measuring the table into the free filter is the next
+       step. The rows stay open.
