@@ -131,7 +131,95 @@ code 0 or 31 with the count on the wrong side, or a trim outside 3.5 to 35.5
 pump units, sets cal_fail. A wake keeps band and trim, presets the filter
 for 10 cycles and releases the divider on a reference edge.
 
-@@CHARACTERISTICS@@
+5. Characteristics
+==================
+
+The figures below come from the CI run of .ci/run on a fresh clone of
+commit 7643f4b with a copy of the shared folder beside it (signoff run,
+schematics with estimated wire loads, no block drawn yet). The worst value
+over the printed points is given. Mismatch figures are the worst of 16
+samples. The ss cold and ff hot columns are the two temperature crossings,
+run for the rows that hold them.
+
+=================================  ======  ======  ======  =======  ======  ===============
+Figure                             tt      ss      ff      ss cold  ff hot  Limit
+=================================  ======  ======  ======  =======  ======  ===============
+Band 0 at 0.5 V (GHz)              0.410   0.358   0.526            0.545   at most 0.8
+Band 31 at 1.2 V (GHz)             2.086   1.726   2.603   1.798            at least 1.2
+Band 0 at Vmid (GHz)               0.519   0.441   0.680            0.662   at most 0.8
+Band 31 at Vmid (GHz)              2.013   1.663   2.527   1.729            at least 1.2
+Least band overlap (band)          0.594   0.648   0.579   0.577    0.600   at least 0.25
+Drift, -40 to 125 C (%)                    3.97    4.35                     at most 8
+Supply pushing (%/%)               0.125   0.168   0.150   0.203    0.227   at most 0.25
+gm lag at 2.5 MHz (deg)            1.82    2.61    1.34    1.77     2.33    at most 4
+Fine span (band units)             3.51    3.59    3.46    3.49     3.47    at least 2.5
+Divider count error (cycles)       0       0       0       0        0       0
+fout duty at band 12, 1.2 V        0.353   0.359   0.358                    0.47 to 0.53
+Detector wrong signs               0       0       0                        0
+Static phase error (ps)            31.9    32.6    47.9                     at most 80
+Hold error, settling run (ps)      29.5    9.4     70.5                     at most 100
+Count error, ten cycles            0       0       0                        0
+Correction sign, ten cycles        1       1       1                        1
+Power at N = 24, 100 fF (mW)       2.53                                     at most 20
+Relock (us)                        1.00    1.26    1.30                     at most 2
+Cold lock (us)                     16.20   16.50   16.16                    at most 20
+Bandwidth (MHz)                    2.45    2.92    2.11                     1.8 to 3.5
+Phase margin (deg)                 62.6    59.3    61.7                     at least 55
+Model against settling run,        73.4    15.0    26.3                     at most 20
+phase step (%)
+Model against settling run,        25.0    19.1    26.4                     at most 20
+frequency step (%)
+Logic bench failures, cases        0, 17                                    0, at least 6
+Unknown outputs after reset        0                                        0
+=================================  ======  ======  ======  =======  ======  ===============
+
+The hold error, count and correction figures come from the loop bench's
+two-run form. The settling run has transistor detector, pump, filter, gm and
+bias with an oscillator and divider fitted at the corner, starts from the
+Vmid preset at N = 23 with a 1 ns reference step after lock, and gives the
+peak error over the last 8 reference cycles. The ten-cycle run is the whole
+transistor loop at N = 23 started in lock with an offset of at least
+0.25 ns. Relock, cold lock, bandwidth and phase margin come from the
+real-number model with the real logic, fitted at each corner. The model
+misses its agreement with the settling run at tt and ff, and the output duty
+is missed at every corner. Both stand in signoff/pending with their causes.
+The jitter is not estimated yet.
+
+The whole transistor loop was run once at tt by make loop-full on the
+circuits of commit 7643f4b (2,492 s of ngspice CPU, 46 minutes). At N = 23
+with band 12 and trim 10, started from the Vmid preset with a 1 ns step
+after lock, it held 17.5 ps over the last 8 reference cycles, settled within
+0.16 us, counted exactly 23 output cycles in every divided period of the
+hold window, and drew 2.45 mW.
+
+6. Verification status
+======================
+
+The table below gives the benches of the CI run named in section 5, with
+their ngspice and Icarus CPU time measured per child process.
+
+==============  ======  =========  ===============================================
+Bench           Runs    CPU (s)    What it runs
+==============  ======  =========  ===============================================
+bands           5       1,322      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
+drift           2       128        codes 0, 16, 31 at -40 and 125 C
+pushing         5       571        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor  5       40         gm lag, fine span and headroom
+divider         5       413        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector        3       114        net charge from -19 to +19 ns at N = 16 and 24
+pfdcp           48      1,101      static phase error and reset pulses, 16 samples
+model           3       661        block fits, then the model with the logic
+loop            3       3,185      settling runs, ten-cycle and power runs, model
+logic           1       about 40   logic bench and reset test in Icarus
+==============  ======  =========  ===============================================
+
+The benches add up to about 126 CPU minutes, over the 100 minutes
+that keep CI within 120 minutes on two cores with room to spare, and the
+fault reruns add about 40 more. The specification check of that run took
+27 minutes on 8 cores, over the 30-minute aim once the faults are added.
+Both stand in signoff/pending.
+
+
 
 7. Crossings
 ============
@@ -144,7 +232,7 @@ run, because it was being repaired. Its two temperature crossings run in
 CI as rows.
 
 ===============================  =========  =========  ==========  ==========  ============
-Figure                           ss cold    ff hot     ss, low RC  ff, high RC  Limit
+Figure                           ss cold    ff hot     ss RC low   ff RC high  Limit
 ===============================  =========  =========  ==========  ==========  ============
 Band 0 at 0.5 V (GHz)            0.347      0.545      0.467       0.403       at most 0.8
 Band 31 at 1.2 V (GHz)           1.798      2.458      2.193       2.029       at least 1.2
@@ -175,3 +263,41 @@ about 1.14 V settled, and the ring ran at 0.85 GHz just after charge was
 released against 1.15 GHz settled at band 16. The 4 us start step is
 therefore too short at slow and cold from a supply ramp. It is listed in
 signoff/pending.
+
+8. Loop parameters
+==================
+
+The loop is set from the oscillator gain that the trim measures. The table
+below gives the values that the model bench fitted at each corner in the CI
+run named in section 5, and the codes that the logic chose there.
+
+================================  ================  ================  ================
+Parameter                         tt                ss                ff
+================================  ================  ================  ================
+Filter R (kOhm)                   26.74             32.25             22.24
+C1, C2 with parasitics (pF)       14.49, 0.273      16.24, 0.308      12.82, 0.244
+Pump unit (uA)                    2.50              1.99              3.15
+Icp at trim 0, 16, 31 (uA)        10.0, 50.0, 87.5  8.0, 39.7, 69.5   12.6, 62.9, 110.1
+Detector gain near lock (Icp)     1.52              1.78              1.27
+Reset pulse (ps)                  131               136               121
+gm pole with summing node (MHz)   77.8              56.1              106.4
+Kv at N = 16, 24 (MHz/V)          275, 245          221, 193          360, 322
+Band, trim at N = 16              5, 5              8, 8              2, 3
+Band, trim at N = 24              13, 11            18, 16            8, 7
+DAC gate time constant, charge    0.55 us           0.45 us           0.58 us
+held
+DAC gate time constant, free      9.3 us            11.3 us           7.3 us
+Divider limit checked (GHz)       2.40              1.98              3.00
+================================  ================  ================  ================
+
+The pump delivers (trim + 4) units, and the unit is a ladder tap over a
+res_high_po resistor of 6.42 times the filter R, so Icp R stays a ratio of
+the supply. The trim chooses the code whose (trim + 4) times the count
+difference between Vlo and Vhi lies nearest TRIM_TARGET times N. The
+default TRIM_TARGET of 22.0 places the crossover at 2.1 to 2.9 MHz over the
+corners. The detector's gain near lock lies above one Icp because the pump
+does not switch fully within the reset pulse, and the trim does not see it.
+The divider limit is the highest frequency that the model bench checked,
+not the divider's own limit (3.3 GHz or more at tt in the divider
+development runs).
+

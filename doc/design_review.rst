@@ -215,7 +215,7 @@ before it was taken. The table below holds cases D1 to D12.
        at ss.
      - serious
      - Temperature correction re-fitted.
-     - bands rows drift_slow and drift_fast.
+     - bands row drift_fixed_codes at ss and ff.
    * - D9
      - The loop bench never measured fout, and N = 20 and 24 never made the
        first two cells divide by three.
@@ -311,17 +311,21 @@ The table below holds the lesser points of both reviews and what covers them.
    * - The bands window kept the ring's start-up periods.
      - The window skips a count of periods, with a test.
    * - run, preset and en entered the benches without source impedance.
-     - Every bench drives them through a source resistance.
+     - The bands, divider and loop benches drive them through a source
+       resistance. The pfdcp and detector benches drive run so and hold en
+       and preset at static levels from plain sources.
    * - divclk had no logic load.
      - The loop and divider benches load it with a flip-flop clock pin.
    * - Time steps gave 40 to 42 points a cycle.
-     - Every transient steps at 50 points a cycle of the highest frequency.
+     - The bands, divider and loop benches step at 50 points a cycle of
+       the highest frequency their runs see.
    * - The gm output mirror was near triode at ff, 125 C, 1.71 V.
      - transconductor row gm_headroom_hot.
    * - Stage 1 alone had the enable device in its pull-down.
      - Every stage has the same pull-down.
    * - The pump buffer's offset reached 32 mV.
-     - pfdcp bench, reported in the datasheet.
+     - Not covered. It reaches 29 mV under mismatch and is listed in
+       signoff/pending.
    * - The behavioural oscillator of the settling run could count the gm's
        pole twice.
      - It is fitted against the summing-node current.
@@ -331,6 +335,8 @@ The table below holds the lesser points of both reviews and what covers them.
    * - The 4 us start step has no margin at ss, -40 C.
      - The trim windows were shortened to 96 cycles. Model row cold_lock.
    * - The preset step into the larger C1 needs 30 to 45 uA.
-     - The preset slew is measured and fitted in the model bench.
+     - Preset runs of the pump at tt, ss and ff gave 129 to 233 ns for
+       the 0.6 V step. The model bench keeps the model's default slew and
+       does not fit it.
    * - The lock transient plot and several development figures named no run.
      - Every figure in the README and datasheet names its run.

@@ -22,40 +22,37 @@ all three sources mirror.
 
 ## 1. Results
 
-The table below holds the figures of the last `signoff run` of this tree,
-the CI run on commit 5cf7f46, which ended `SIGNOFF OPEN`. Every figure comes
-from the schematics with estimated wire loads, because no block is drawn yet.
-The bands bench ran at tt, ss and ff and at the two crossings (ss at -40 C, ff
-at 125 C and 1.71 V). The loop bench ran the whole transistor loop at tt, ss
-and ff.
+The table below holds the worst figures of the CI run of `.ci/run` on a
+fresh clone of commit 7643f4b with a copy of the shared folder beside it.
+Every figure comes from the schematics with estimated wire loads, because no
+block is drawn yet. The datasheet gives each figure at every corner and
+names the bench behind it.
 
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| Band 0 at 0.5 V | at most 0.8 GHz | 0.682 GHz | ff | bands | met, schematic |
-| Band 31 at 1.2 V | at least 1.2 GHz | 1.596 GHz | ss | bands | met, schematic |
-| Least band overlap | at least 0.25 band | 0.675 band | ff | bands | met, schematic |
-| Band 31 at 1.2 V, slow and cold | at least 1.2 GHz | 1.402 GHz | ss, -40 C | bands | met, schematic |
-| Band 0 at 0.5 V, fast and hot | at most 0.8 GHz | 0.692 GHz | ff, 125 C, 1.71 V | bands | met, schematic |
-| Least band overlap, slow and cold | at least 0.25 band | 0.703 band | ss, -40 C | bands | met, schematic |
-| Least band overlap, fast and hot | at least 0.25 band | 0.672 band | ff, 125 C, 1.71 V | bands | met, schematic |
-| Band 0 at Vmid | at most 0.8 GHz | 0.787 GHz | ff | bands | met, schematic |
-| Band 31 at Vmid | at least 1.2 GHz | 1.544 GHz | ss | bands | met, schematic |
-| Band 0 at Vmid, fast and hot | at most 0.8 GHz | 0.767 GHz | ff, 125 C, 1.71 V | bands | met, schematic |
-| Band 31 at Vmid, slow and cold | at least 1.2 GHz | 1.358 GHz | ss, -40 C | bands | met, schematic |
-| Hold error, typical lock | at most 100 ps | 7.7 ps | tt | loop | met, schematic |
-| Hold error, every corner | at most 100 ps | 15.2 ps | ss | loop | met, schematic |
-| Power at 1.2 GHz into 100 fF | at most 20 mW | 2.31 mW | tt | loop | met, schematic |
-| Supply pushing | at most 0.25 %/% | | | pushing | not built |
-| Static phase error | at most 80 ps | | | pfdcp | not built |
-| Model against transistors | at most 20% | | | loop | not built |
-| Relock, cold lock, bandwidth, phase margin, jitter | | | | model | not built |
-| Logic bench, reset test, flow | | | | logic, flow | not built |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Band 0 at 0.5 V | at most 0.8 GHz | 0.545 GHz | ff, 125 C, 1.71 V | met |
+| Band 31 at 1.2 V | at least 1.2 GHz | 1.726 GHz | ss | met |
+| Least band overlap | at least 0.25 band | 0.577 band | ss, -40 C | met |
+| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.680, 1.663 GHz | ff, ss | met |
+| Supply pushing | at most 0.25 %/% | 0.227 %/% | ff, 125 C, 1.71 V | met |
+| Static phase error, 16 samples | at most 80 ps | 47.9 ps | ff | met |
+| Hold error, settling run | at most 100 ps | 70.5 ps | ff | met |
+| Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
+| Power at 1.2 GHz into 100 fF | at most 20 mW | 2.53 mW | tt | met |
+| Relock from standby | at most 2 us | 1.30 us | ff | met, model |
+| Cold lock | at most 20 us | 16.50 us | ss | met, model |
+| Bandwidth after trim | 1.8 to 3.5 MHz | 2.11 to 2.92 MHz | ff, ss | met, model |
+| Phase margin after trim | at least 55 deg | 59.3 deg | ss | met, model |
+| Model against settling run, phase step | at most 20% | 73.4% | tt | missed, pending |
+| Model against settling run, frequency step | at most 20% | 26.4% | ff | missed, pending |
+| Logic bench, cases, reset test | 0, at least 6, 0 | 0, 17, 0 | Icarus | met |
+| Integrated jitter | at most 12 ps | | | not built |
+| Flow violations and slack | | | | not built |
 
-The stretch rows (reference spur, 9 ps jitter) are not measured yet. Every row
-that is not built stands in `signoff/pending` with its reason. The planted
-fault `band_switch_label` was caught by `spec:band_overlap` (-8.6 band at ff).
-The CI run took 59 minutes on 8 cores, over the 30-minute aim, because the
-whole transistor loop takes 2,700 to 3,900 s of CPU a corner.
+The project's own rows (top band at ss and -40 C, drift at fixed codes, gm
+lag, fine span, divider count and release, detector sign, reset pulse) are
+in the datasheet. The fout duty row and the reset pulse window at ss are
+missed and stand in `signoff/pending` with the rest of the open items.
 
 ## 2. Tools
 
