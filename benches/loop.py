@@ -2,6 +2,8 @@
 # ---------------------------------------------------------------------------
 # loop.py   settling runs, transistor loop and model comparison
 # ---------------------------------------------------------------------------
+import concurrent.futures
+import multiprocessing
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -68,7 +70,7 @@ NEAR_LOCK      = 0.05
 PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
 SEARCH_WINDOW  = 32
 TRIM_WINDOW    = 96
-TRIM_TARGET    = 22.0
+TRIM_TARGET    = 27.5
 PUMP_FIXED     = 4
 
 
@@ -80,6 +82,31 @@ class LoopError(ValueError):
 # CPU per child
 # ---------------------------------------------------------------------------
 CPU = {}
+
+
+def staged(function, *arguments):
+    """One stage in a worker process: its result and the CPU its children took."""
+    CPU.clear()
+    result = function(*arguments)
+    return result, dict(CPU)
+
+
+def in_parallel(stages):
+    """{name: result} of stages run at once, each in its own forked worker.
+
+    Every worker measures the CPU of its own ngspice children, so the
+    charges add up as they would one run at a time.
+    """
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(stages), mp_context=context) as pool:
+        futures = {name: pool.submit(staged, *stage) for name, stage in stages.items()}
+        results = {}
+        for name, future in futures.items():
+            result, charged = future.result()
+            for stage, seconds in charged.items():
+                CPU[stage] = CPU.get(stage, 0.0) + seconds
+            results[name] = result
+    return results
 
 
 def simulate(deck, folder, name, stage):
@@ -655,16 +682,8 @@ def hold_frequency(time, excess, centre, edges):
     return cycles / (stop - start)
 
 
-def settling_runs(corner, oscillator, fit, folder):
-    """Phase step from preset, then phase and frequency steps from lock.
-
-    The run from preset may still be pulling in when its step comes (some
-    hundreds of ps out at the slow corner), so the responses compared with
-    the model come from the run started in lock, as the model's own steps are.
-    """
-    figures = {}
-
-    # Phase step from the Vmid preset
+def preset_run(corner, oscillator, fit, folder):
+    """Phase step from the Vmid preset: hold error and settling time."""
     release = FIRST_EDGE + RELEASE_CYCLE * PERIOD + RELEASE_LAG
     edges = reference_edges(STOP, step_at=STEP_AT, step=STEP)
     save = folder / "settling.txt"
@@ -675,12 +694,19 @@ def settling_runs(corner, oscillator, fit, folder):
     hold = times[-HOLD_CYCLES - 1:]
     measure.locked_frequency(hold_frequency(time, waves["excess"], centre, hold), fit.divide, REFERENCE, TOLERANCE)
     step_edge = edges[edges >= STEP_AT][0]
-    figures["hold_error_ps"] = measure.hold_error(errors, HOLD_CYCLES) * 1e12
-    figures["settling_us"] = measure.settling_time(times, errors, BOUND, step_edge) * 1e6
     np.savetxt(folder / "settling_phase.txt", np.column_stack([times, errors]), fmt="%.6e",
                header="reference_edge_s phase_error_s")
+    return {"hold_error_ps": measure.hold_error(errors, HOLD_CYCLES) * 1e12,
+            "settling_us": measure.settling_time(times, errors, BOUND, step_edge) * 1e6}
 
-    # Phase step, then frequency step, from lock
+
+def locked_run(corner, oscillator, fit, folder):
+    """Phase step, then frequency step, from lock.
+
+    The run from preset may still be pulling in when its step comes (some
+    hundreds of ps out at the slow corner), so the responses compared with
+    the model come from this run, started in lock as the model's own steps are.
+    """
     release = LOCKED_RELEASE
     landing = release + EDGE / 2 + fit.latency + PERIOD
     edges = reference_edges(FREQUENCY_STOP, shifted=(release, landing), step_at=LOCKED_STEP_AT, step=STEP)
@@ -694,8 +720,8 @@ def settling_runs(corner, oscillator, fit, folder):
     hold = times[-HOLD_CYCLES - 1:]
     measure.locked_frequency(hold_frequency(time, waves["excess"], centre, hold), fit.divide, STEPPED, TOLERANCE)
     phase_edge = edges[edges >= LOCKED_STEP_AT][0]
-    figures["frequency_hold_error_ps"] = measure.hold_error(errors, HOLD_CYCLES) * 1e12
-    figures["frequency_settling_us"] = measure.settling_time(times, errors, BOUND, frequency_edge) * 1e6
+    figures = {"frequency_hold_error_ps": measure.hold_error(errors, HOLD_CYCLES) * 1e12,
+               "frequency_settling_us": measure.settling_time(times, errors, BOUND, frequency_edge) * 1e6}
     before = times < frequency_edge - PERIOD / 2
     transistor_phase = step_response(times[before], errors[before], phase_edge)
     transistor_frequency = step_response(times, errors, frequency_edge)
@@ -786,6 +812,12 @@ def count_run(corner, fit, folder):
     return figures
 
 
+def power_stage(oscillator, folder):
+    """The N = 24 calibration and start, then the power run."""
+    fit = start_run(oscillator, fit_corner(oscillator, POWER_DIVIDE))
+    return power_run(oscillator.corner, fit, folder)
+
+
 def power_run(corner, fit, folder):
     """Ten reference cycles from the release. The window spans the last nine."""
     periods = COUNT_PERIODS - 1
@@ -804,18 +836,16 @@ def power_run(corner, fit, folder):
 # ---------------------------------------------------------------------------
 # Model comparison
 # ---------------------------------------------------------------------------
-def model_comparison(corner, fit, folder, transistor_phase, transistor_frequency):
-    try:
-        import model
-    except ImportError as error:
-        spicerun.note(f"model comparison not run: {error}")
-        return {}
-    missing = [name for name in ("CPU", "fit_corner", "phase_step", "frequency_step") if not hasattr(model, name)]
-    if missing:
-        spicerun.note(f"model comparison not run: benches/model.py lacks {', '.join(missing)}")
-        return {}
-    before = model.CPU.seconds
-    corner_fit = model.fit_corner(corner, folder)
+def model_fit(corner, fit, folder):
+    """The model's block fits at this corner, its detector table at the loop's trim and vctrl."""
+    import model
+    corner_fit = model.fit_corner(corner, folder, fit.trim, fit.control)
+    CPU["model"] = model.CPU.seconds
+    return corner_fit
+
+
+def model_comparison(corner_fit, fit, folder, transistor_phase, transistor_frequency):
+    import model
     figures = {}
     for name, run, transistor in (("phase_step_error_pct", model.phase_step, transistor_phase),
                                   ("frequency_step_error_pct", model.frequency_step, transistor_frequency)):
@@ -824,7 +854,7 @@ def model_comparison(corner, fit, folder, transistor_phase, transistor_frequency
         figures[name] = measure.response_difference(response, transistor) * 100
         spicerun.note(f"{name}: model peak {response[0] * 1e12:.0f} ps, settling {response[1] * 1e6:.3f} us; "
                       f"settling run peak {transistor[0] * 1e12:.0f} ps, settling {transistor[1] * 1e6:.3f} us")
-    CPU["model"] = model.CPU.seconds - before
+    CPU["model"] = CPU.get("model", 0.0) + model.CPU.seconds
     return figures
 
 
@@ -846,17 +876,23 @@ def main():
         report({"band": fit.band, "trim": fit.trim, "kv_mhz_v": fit.gain / 1e6, "vctrl_lock_v": fit.control,
                 "divider_delay_ns": fit.delay * 1e9, "release_latency_ns": fit.latency * 1e9})
 
-        settled, transistor_phase, transistor_frequency = settling_runs(corner, oscillator, fit, folder)
-        report(settled)
-        report(count_run(corner, fit, folder))
-
-        # Power is specified at the typical corner alone, so only there is the
-        # N = 24 run spent.
+        # The settling, count, power and model runs are independent, so they
+        # run at once. Power is specified at the typical corner alone, so
+        # only there is the N = 24 run spent.
+        stages = {"preset": (preset_run, corner, oscillator, fit, folder),
+                  "locked": (locked_run, corner, oscillator, fit, folder),
+                  "count":  (count_run, corner, fit, folder),
+                  "model":  (model_fit, corner, fit, folder / "model")}
         if corner.name == "tt":
-            power_fit = start_run(oscillator, fit_corner(oscillator, POWER_DIVIDE))
-            report(power_run(corner, power_fit, folder))
-
-        report(model_comparison(corner, fit, folder / "model", transistor_phase, transistor_frequency))
+            stages["power"] = (power_stage, oscillator, folder)
+        results = in_parallel(stages)
+        settled, transistor_phase, transistor_frequency = results["locked"]
+        report(results["preset"])
+        report(settled)
+        report(results["count"])
+        if "power" in results:
+            report(results["power"])
+        report(model_comparison(results["model"], fit, folder / "model", transistor_phase, transistor_frequency))
     finally:
         report({f"cpu_{stage}_s": seconds for stage, seconds in CPU.items()})
         report({"cpu_total_s": sum(CPU.values())})

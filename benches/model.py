@@ -49,7 +49,9 @@ STEP         = 10e-12
 
 # detector run, at a trim code near those the loop uses
 DETECTOR_TRIM = 6
-OFFSETS       = (-3e-9, -1e-9, -0.3e-9, -0.1e-9, 0.0, 0.1e-9, 0.3e-9, 1e-9, 3e-9)
+OFFSETS       = (-3e-9, -1e-9, -0.5e-9, -0.3e-9, -0.2e-9, -0.1e-9, 0.0,
+                 0.1e-9, 0.2e-9, 0.3e-9, 0.5e-9, 1e-9, 3e-9)
+QUIET         = 2
 FIRST_EDGE    = 5e-9
 CYCLE         = 10e-9
 
@@ -391,11 +393,26 @@ def clock(edges, vdd, high):
     return " ".join(points)
 
 
-def detector_deck(corner, save):
-    reference = [FIRST_EDGE + index * CYCLE for index in range(len(OFFSETS))]
-    divided = [edge + offset for edge, offset in zip(reference, OFFSETS)]
-    stop = FIRST_EDGE + len(OFFSETS) * CYCLE
-    return f"""model: detector characteristic into the real pump
+def detector_sequence():
+    """Offset of every cycle, and the cycles that are measured.
+
+    Each measured offset follows QUIET cycles at zero offset. The pump's
+    charge depends on the cycle before it, and a locked loop that takes a
+    step starts from quiet cycles too.
+    """
+    offsets, measured = [], []
+    for offset in OFFSETS:
+        offsets += [0.0] * QUIET + [offset]
+        measured.append(len(offsets) - 1)
+    return offsets, measured
+
+
+def detector_deck(corner, save, trim, level):
+    offsets, _ = detector_sequence()
+    reference = [FIRST_EDGE + index * CYCLE for index in range(len(offsets))]
+    divided = [edge + offset for edge, offset in zip(reference, offsets)]
+    stop = FIRST_EDGE + len(offsets) * CYCLE
+    return f"""model: detector characteristic into the real filter, trim {trim}, vctrl from {level:.3f} V
 {corner.includes()}
 .option method=trap
 
@@ -404,7 +421,7 @@ ven     en     0 {{vdd}}
 vpreset preset 0 0
 vpsel1  psel1  0 0
 vpsel0  psel0  0 0
-{code_sources("trim", 5, DETECTOR_TRIM)}
+{code_sources("trim", 5, trim)}
 
 * clocks through their source impedance
 vref    refsrc 0 pwl({clock(reference, corner.vdd, CYCLE / 2)})
@@ -412,44 +429,45 @@ rref    refsrc ref 1k
 vdiv    divsrc 0 pwl({clock(divided, corner.vdd, CYCLE / 2)})
 rdiv    divsrc div 1k
 
-* detector, pump, and the node held at Vmid
+* detector and pump into the free filter, the pump's current through vprobe
 xbias   VDD 0 ib_cco ib_gm ib_buf bias
 xpfd    VDD 0 en ref div up upb dn dnb pfd
-xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
+xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf pumped vc1 cp
+vprobe  pumped vctrl 0
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
-vhold   vctrl  0 {MID_SHARE * corner.vdd:.4f}
 vfine   fine   0 {corner.vdd - 0.7:.3f}
 xload   ib_cco ib_cco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 cw_up   up     0 4f
 cw_dn   dn     0 4f
 cw_upb  upb    0 4f
 cw_dnb  dnb    0 4f
+.ic v(vctrl)={level:.4f} v(vc1)={level:.4f}
 
 .control
 set num_threads=1
 set wr_singlescale
 tran 5p {stop:.4e} 0 50p
-wrdata {save} v(ref) v(up) v(dn) i(vhold)
+wrdata {save} v(ref) v(up) v(dn) i(vprobe)
 .endc
 .end
 """
 
 
-def detector(corner, folder):
+def detector(corner, folder, trim, level):
     """Charge per cycle at each offset, the up and down pulse widths at zero offset, and the delay."""
     save = folder / "detector.txt"
-    spice(detector_deck(corner, save), folder, "detector")
+    spice(detector_deck(corner, save, trim, level), folder, "detector")
     time, waves = measure.read_wrdata(save, ["ref", "up", "dn", "pump"])
-    starts = [FIRST_EDGE + index * CYCLE - 0.4 * CYCLE for index in range(len(OFFSETS))]
+    _, measured = detector_sequence()
+    starts = [FIRST_EDGE + index * CYCLE - 0.4 * CYCLE for index in measured]
     charges = [loopgain.window_mean(time, waves["pump"], start, start + CYCLE) * CYCLE for start in starts]
     zero = OFFSETS.index(0.0)
     window = (starts[zero], starts[zero] + CYCLE)
     widths = [loopgain.pulse_width(time, waves[name], corner.vdd / 2, *window) for name in ("up", "dn")]
 
     # Reference to up delay, late divided edge
-    late = len(OFFSETS) - 1
-    window = (starts[late], starts[late] + CYCLE)
+    window = (starts[-1], starts[-1] + CYCLE)
     reference = measure.crossings(time, waves["ref"], corner.vdd / 2, "rise")
     up = measure.crossings(time, waves["up"], corner.vdd / 2, "rise")
     reference = reference[(reference >= window[0]) & (reference < window[1])]
@@ -622,8 +640,13 @@ def divider_limit(corner, folder, highest):
     return float(limit)
 
 
-def fit_corner(corner, folder):
-    """Measure every block at the corner, fit, and write folder/model.fit."""
+def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None):
+    """Measure every block at the corner, fit, and write folder/model.fit.
+
+    The detector table is taken at detector_trim with the filter starting
+    from detector_level (Vmid unless given), because the pump's charge
+    depends on its current and on where vctrl sits.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
@@ -646,7 +669,8 @@ def fit_corner(corner, folder):
     pole = loopgain.slowest_pole(frequency, transfers, 0.5e6, 20e6)
 
     # Detector and DAC gate
-    offsets, charges, widths, delay = detector(corner, folder / "detector")
+    level = vmid if detector_level is None else detector_level
+    offsets, charges, widths, delay = detector(corner, folder / "detector", detector_trim, level)
     bias_start, charge_tau, gate_tau = start_up(corner, folder / "start")
 
     # Fit-file values
@@ -672,7 +696,7 @@ def fit_corner(corner, folder):
     })
     for index, (offset, charge) in enumerate(zip(offsets, charges)):
         values[f"detector_error_ns_{index}"] = offset * 1e9
-        values[f"detector_charge_ns_{index}"] = charge / pump[DETECTOR_TRIM] * 1e9
+        values[f"detector_charge_ns_{index}"] = charge / pump[detector_trim] * 1e9
     for code in range(32):
         values[f"pump_current_ua_{code}"] = pump[code] * 1e6
     for index, current in enumerate(table):
@@ -681,7 +705,7 @@ def fit_corner(corner, folder):
     fit = Fit(path=folder / "model.fit", corner=corner.name, vdd=vdd, vlo=vlo, vmid=vmid, vhi=vhi,
               resistance=resistance, c1=c1, c2=c2, pump=list(pump), pump_up=list(up), pump_down=list(down),
               reset_pulse=float(np.mean(widths)), detector_delay=delay,
-              detector_gain=loopgain.detector_gain(offsets * 1e9, charges / pump[DETECTOR_TRIM] * 1e9), gm_pole=pole,
+              detector_gain=loopgain.detector_gain(offsets * 1e9, charges / pump[detector_trim] * 1e9), gm_pole=pole,
               control=list(grid), fine=list(table), mid=[], curves={}, divider_limit=0.0,
               start_time=bias_start + 4 * charge_tau, values=values)
     fit.mid = [fit.frequency(band, vmid) for band in range(32)]

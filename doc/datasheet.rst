@@ -99,7 +99,7 @@ Addr    Register     Bits   Field        Reset   Function
 \                    15     override     0       forces the code, the search is skipped
 4       TRIM         4:0    code         16      trim in use, or the forced code
 \                    15     override     0       forces the code, the trim is skipped
-5       TRIM_TARGET  15:0   target       352     trim constant, 4 fractional bits (22.0)
+5       TRIM_TARGET  15:0   target       440     trim constant, 4 fractional bits (27.5)
 6       COUNT        12:0   count        0       count of the last window
 ======  ===========  =====  ===========  ======  ==============================================
 

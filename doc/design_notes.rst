@@ -430,13 +430,21 @@ The notes below come from the loop bench's settling and ten-cycle runs.
        start run.
    * - The model differed from the settling runs by 25 to 73% at tt and ff
        on the phase and frequency steps.
-     - The model's detector table is measured into a held vctrl. On the
-       real filter the output moves 100 to 290 mV during a pulse, and the
-       pump then delivers 0.80 to 0.87 of the tabled charge, so the
-       transistor loop has less gain than the model. Attempts: the
+     - The model's detector table was measured into a held vctrl at Vmid
+       and trim 6. On the real filter the output moves 100 to 290 mV during
+       a pulse, and the charge of a cycle also depends on the cycle before
+       it, so the transistor loop had less gain than the model. Attempts: the
        frequency step edge aligned in both runs (tt 25.5 to 25.0%), the
        model's use of the table checked (it is used), the table measured
-       again with vctrl free (0.80 to 0.96 of the held value), and both
-       responses taken relative to the error before the step (ff 24.7%
-       offline). Measuring the table into the free filter is the next
-       step. The rows stay open.
+       with vctrl free (0.80 to 0.96 of the held value), and both responses
+       taken relative to the error before the step (ff 24.7% offline). Fix:
+       the loop bench measures the table into the free filter at its own
+       trim and lock vctrl, each offset after two cycles at zero offset.
+       Offline on the CI waveforms of 8ae8bbc the differences fell to 1.4
+       to 6.3% at tt, ss and ff, and the loop bench at tt gave 2.1% and 3.6%.
+   * - With the truer detector table the model's crossover at ff fell to
+       1.68 to 1.78 MHz, under the 1.8 MHz floor.
+     - The detector's gain near lock is 0.99 Icp at ff and 1.48 Icp at ss
+       into the free filter, against 1.3 to 1.7 into a held node. TRIM_TARGET
+       is raised from 22.0 to 27.5, which gives 1.95 to 3.02 MHz over the
+       corners in the model bench with 58.6 degrees of margin or more.

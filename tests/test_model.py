@@ -220,6 +220,14 @@ def test_detector_gain_of_a_kinked_table():
     assert loopgain.detector_gain(errors, errors) == pytest.approx(1.0)
 
 
+def test_detector_sequence_measures_each_offset_after_quiet_cycles():
+    offsets, measured = model.detector_sequence()
+    assert [offsets[index] for index in measured] == list(model.OFFSETS)
+    for index in measured:
+        assert offsets[index - model.QUIET:index] == [0.0] * model.QUIET
+    assert len(offsets) == len(model.OFFSETS) * (model.QUIET + 1)
+
+
 def test_detector_gain_reversed_raises():
     errors = [-3, -1, -0.3, -0.1, 0, 0.1, 0.3, 1, 3]
     with pytest.raises(LoopError):
