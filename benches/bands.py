@@ -43,7 +43,16 @@ WIDE        = (1.4, 0.7)
 SECOND      = (1.15, 0.85)
 NARROW      = (1.04, 0.93)
 RETRY       = (1.3, 0.7)
+LONE        = (1.3, 0.45)
 DRIFT       = (1.15, 0.82)
+
+# Retries. A staircase trend only follows a step of the expected sign and at
+# most LEAP of the last frequency, so a broken band switch cannot drive the
+# guesses negative. A segment that stepped further than its skip allowed for
+# is measured again once the step leaves more than LATE tolerances.
+RETRIES     = 3
+LEAP        = 0.25
+LATE        = 2
 
 # Starting guesses. Later guesses come from the segments measured before them.
 GUESSES       = {"mid_0": 0.55e9, "mid_31": 2.0e9}
@@ -149,27 +158,52 @@ set wr_singlescale
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def estimate(segment, time, wave, level, begin, end):
-    """A new guess for a segment that held too few periods or too few steps a cycle."""
-    edges = measure.crossings(time, wave, level, "rise")
-    edges = edges[(edges >= begin) & (edges < end)]
-    hertz = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else segment.guess / 2
-    return Segment(segment.label, segment.code, segment.volts, hertz)
+def ending(edges):
+    """Frequency over the last periods a segment held, up to WINDOW of them."""
+    count = min(edges.size - 1, WINDOW)
+    return count / (edges[-1] - edges[-1 - count])
+
+
+def estimate(edges, begin, end, before):
+    """A new guess for a segment that held too few periods after a step from before Hz.
+
+    Its last periods are still on the way from the frequency before the
+    step, so that share is taken out at the ring's settling rate.
+    """
+    if edges.size < 2:
+        return (edges.size + 1) / (end - begin)
+    last = ending(edges)
+    if before is None:
+        return last
+    count = min(edges.size - 1, WINDOW)
+    share = math.exp(-(edges.size - 0.5 - count / 2) / SETTLE)
+    return min(max((last - before * share) / (1 - share), last / 2), last * 2)
 
 
 def simulate(includes, run, folder, name, vdd):
     """{label: Hz} of the run's segments that passed their checks, new guesses for the rest, CPU s."""
     _, cpu = spicerun.run(deck(includes, [run], vdd), folder, name)
     time, waves = measure.read_wrdata(folder / "run0.txt", ["fout"])
+    rises = measure.crossings(time, waves["fout"], vdd / 2, "rise")
     times, stop = run.switches()
-    found, again = {}, []
+    found, again, before = {}, [], None
     for segment, skip, begin, end in zip(run.segments, run.skips(), [0.0] + times[1:], times[1:] + [stop]):
+        edges = rises[(rises >= begin) & (rises < end)]
         try:
             hertz = measure.settled_frequency(time, waves["fout"], vdd / 2, begin, end, skip, run.window)
+
+            # A step larger than the guesses promised is measured further on
+            while before and abs(hertz / before - 1) * math.exp(-skip / SETTLE) > LATE * TOLERANCE:
+                skip = math.ceil(SETTLE * math.log(abs(hertz / before - 1) / TOLERANCE))
+                hertz = measure.settled_frequency(time, waves["fout"], vdd / 2, begin, end, skip, run.window)
         except measure.MeasureError as error:
             spicerun.note(f"{name} {segment.label}: {error}, retried")
-            again.append(estimate(segment, time, waves["fout"], vdd / 2, begin, end))
+            guess = estimate(edges, begin, end, before)
+            again.append(Segment(segment.label, segment.code, segment.volts, guess))
+            before = ending(edges) if edges.size >= 2 else guess
             continue
+        before = ending(edges)
+
         if hertz * run.step() * POINTS > 1:
             spicerun.note(f"{name} {segment.label}: {hertz / 1e9:.4g} GHz needs a shorter step, retried")
             again.append(Segment(segment.label, segment.code, segment.volts, hertz))
@@ -178,35 +212,73 @@ def simulate(includes, run, folder, name, vdd):
     return found, again, cpu
 
 
+def trend(history, difference, stride):
+    """Step from the last two bands, or the one before if the curve broke there."""
+    step = history[-1] - history[-2]
+    if 0 < step * math.copysign(1, stride) <= LEAP * history[-1]:
+        return step
+    return difference
+
+
+def groups(segments):
+    """Segments in order of guess, cut into runs that each span at most SPREAD."""
+    runs = []
+    for segment in sorted(segments, key=lambda segment: segment.guess):
+        if runs and len(runs[-1]) < SEGMENTS and segment.guess <= SPREAD * runs[-1][0].guess:
+            runs[-1].append(segment)
+        else:
+            runs.append([segment])
+    return runs
+
+
 class Sweep:
     """Segments measured in order, each run's guesses drawn from the ones before it."""
 
     def __init__(self, includes, folder, vdd):
         self.includes, self.folder, self.vdd = includes, folder, vdd
         self.found, self.cpu, self.runs, self.retries = {}, 0.0, 0, 0
+        self.failed = []
 
-    def measure(self, run):
+    def simulate(self, run):
         self.runs += 1
         found, again, cpu = simulate(self.includes, run, self.folder, f"run{self.runs}", self.vdd)
         self.cpu += cpu
-        for segment in again:
-            self.runs += 1
-            self.retries += 1
-            retry = Run([segment], *RETRY, cold=run.cold, window=run.window)
-            more, still, cpu = simulate(self.includes, retry, self.folder, f"run{self.runs}", self.vdd)
-            self.cpu += cpu
-            if still:
-                raise measure.MeasureError(f"{segment.label}: no settled frequency after a retry")
-            found.update(more)
         self.found.update(found)
-        return found
+        return found, again
+
+    def retry(self, again, cold=COLD_SKIP, window=WINDOW):
+        """Failed segments again, grouped by their new guesses, until every one is measured.
+
+        The last attempt starts each segment cold and alone, with room for
+        a guess well above the band, because a broken band switch can leave
+        a node that settles far slower than the ring after a code step.
+        """
+        for attempt in range(RETRIES):
+            if not again:
+                return
+            self.retries += len(again)
+            still = []
+            if attempt < RETRIES - 1:
+                runs = [Run(segments, *RETRY, cold=cold, window=window) for segments in groups(again)]
+            else:
+                runs = [Run([segment], *LONE, cold=cold, window=window) for segment in again]
+            for run in runs:
+                still += self.simulate(run)[1]
+            again = still
+        if again:
+            raise measure.MeasureError(f"{again[0].label}: no settled frequency after {RETRIES} retries")
+
+    def measure(self, run):
+        self.retry(self.simulate(run)[1], run.cold, run.window)
+        return {segment.label: self.found[segment.label] for segment in run.segments}
 
     def staircase(self, first, jump, stride, labels):
         """first (label, code, volts, guess) alone, then labels stepped in order.
 
         The first follower is guessed as jump times the first segment and
         each one after it stride times the first segment further on. From
-        then on guesses extend the last two measured frequencies linearly.
+        then on guesses extend the last two frequencies linearly, as long as
+        that step keeps the sign of stride and stays within LEAP.
         """
         label, code, volts, guess = first
         self.measure(Run([Segment(label, code, volts, guess)], *WIDE))
@@ -221,10 +293,21 @@ class Sweep:
                     break
                 label, code, volts = pending.pop(0)
                 segments.append(Segment(label, code, volts, guess))
-            found = self.measure(Run(segments, *margins))
-            history += [found[segment.label] for segment in segments]
-            difference = history[-1] - history[-2]
+
+            # Failed segments wait for finish, their new guesses standing in meanwhile
+            found, again = self.simulate(Run(segments, *margins))
+            self.failed += again
+            guesses = {segment.label: segment.guess for segment in again}
+            history += [found[segment.label] if segment.label in found else guesses[segment.label]
+                        for segment in segments]
+
+            difference = trend(history, difference, stride)
             start, limit, margins = history[-1] + difference, SEGMENTS, NARROW
+
+    def finish(self):
+        """Every segment the staircases left behind, retried together."""
+        failed, self.failed = self.failed, []
+        self.retry(failed)
 
 
 def header_at(corner, temp):
@@ -253,6 +336,7 @@ def main():
                     [(f"low_{code}", code, FINE_LOW) for code in CODES])
     sweep.staircase(("mid_31", 31, middle, GUESSES["mid_31"]), *HIGH_FROM_MID,
                     [(f"high_{code}", code, FINE_HIGH) for code in reversed(CODES)])
+    sweep.finish()
     found = sweep.found
 
     low = [found[f"low_{code}"] for code in CODES]

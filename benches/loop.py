@@ -50,7 +50,10 @@ FREQUENCY_AT   = 0.9e-6
 FREQUENCY_STOP = 1.85e-6
 
 # transistor runs started in lock
-RELEASE        = 5e-9
+# The outbuf's AC-coupled slicers settle over the first 10 ns after the
+# ring starts, so the divider is released only after them, as the logic's
+# wake step does.
+RELEASE        = 20e-9
 COUNT_PERIODS  = 10
 OFFSET         = 0.5e-9
 MINIMUM_OFFSET = 0.25e-9

@@ -1,35 +1,22 @@
 # ---------------------------------------------------------------------------
 # loopgain.py   loop gain, lock time and block fits
 # ---------------------------------------------------------------------------
+import sys
+from functools import partial
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
 
 
 class LoopError(ValueError):
     pass
 
 
-def _array(values, name, minimum=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise LoopError(f"{name} is not numeric") from error
-    if array.ndim != 1:
-        raise LoopError(f"{name} must be one-dimensional")
-    if array.size < minimum:
-        raise LoopError(f"{name} needs at least {minimum} values, has {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise LoopError(f"{name} holds nan or inf")
-    return array
-
-
-def _number(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise LoopError(f"{name} is not a number") from error
-    if not np.isfinite(number):
-        raise LoopError(f"{name} is nan or inf")
-    return number
+_array  = partial(measure._array, error=LoopError)
+_number = partial(measure._number, error=LoopError)
 
 
 # ---------------------------------------------------------------------------

@@ -13,27 +13,27 @@ class MeasureError(ValueError):
 # ---------------------------------------------------------------------------
 # Input checks
 # ---------------------------------------------------------------------------
-def _array(values, name, minimum=1):
+def _array(values, name, minimum=1, error=MeasureError):
     try:
         array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric") from error
+    except (TypeError, ValueError) as cause:
+        raise error(f"{name} is not numeric") from cause
     if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional")
+        raise error(f"{name} must be one-dimensional")
     if array.size < minimum:
-        raise MeasureError(f"{name} needs at least {minimum} values, has {array.size}")
+        raise error(f"{name} needs at least {minimum} values, has {array.size}")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds nan or inf")
+        raise error(f"{name} holds nan or inf")
     return array
 
 
-def _number(value, name):
+def _number(value, name, error=MeasureError):
     try:
         number = float(value)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not a number") from error
+    except (TypeError, ValueError) as cause:
+        raise error(f"{name} is not a number") from cause
     if not np.isfinite(number):
-        raise MeasureError(f"{name} is nan or inf")
+        raise error(f"{name} is nan or inf")
     return number
 
 
@@ -340,42 +340,8 @@ def hold_error(errors, cycles=8):
     return float(np.max(np.abs(errors[-cycles:])))
 
 
-def settling_time(times, errors, bound, start):
-    """Time from start after which every later |error| stays within bound.
-
-    Only entries at or after start are judged. The result is the time of
-    the first entry after the last violation, minus start.
-    """
-    times = _array(times, "times")
-    errors = _array(errors, "errors")
-    if times.size != errors.size:
-        raise MeasureError(f"times has {times.size} entries, errors has {errors.size}")
-    _increasing(times, "times")
-    bound = _number(bound, "bound")
-    start = _number(start, "start")
-    if bound <= 0:
-        raise MeasureError("bound must be positive")
-
-    window = times >= start
-    if not np.any(window):
-        raise MeasureError("no entries at or after start")
-    times, errors = times[window], errors[window]
-    outside = np.abs(errors) > bound
-    if outside[-1]:
-        raise MeasureError(f"not settled, last error {errors[-1]:.6g} is outside {bound:.6g}")
-
-    violations = np.flatnonzero(outside)
-    first = violations[-1] + 1 if violations.size else 0
-    return float(times[first] - start)
-
-
-def settling_crossing(times, errors, bound, start):
-    """Time from start at which |error| last falls through bound, interpolated.
-
-    Unlike settling_time, the result is not a whole number of reference
-    periods: the crossing is placed linearly between the last entry outside
-    bound and the next one.
-    """
+def _settling_window(times, errors, bound, start):
+    """Times and |errors| from start on, checked to end within bound."""
     times = _array(times, "times")
     errors = _array(errors, "errors")
     if times.size != errors.size:
@@ -392,6 +358,29 @@ def settling_crossing(times, errors, bound, start):
     times, size = times[window], np.abs(errors[window])
     if size[-1] > bound:
         raise MeasureError(f"not settled, last error {size[-1]:.6g} is outside {bound:.6g}")
+    return times, size, bound, start
+
+
+def settling_time(times, errors, bound, start):
+    """Time from start after which every later |error| stays within bound.
+
+    Only entries at or after start are judged. The result is the time of
+    the first entry after the last violation, minus start.
+    """
+    times, size, bound, start = _settling_window(times, errors, bound, start)
+    violations = np.flatnonzero(size > bound)
+    first = violations[-1] + 1 if violations.size else 0
+    return float(times[first] - start)
+
+
+def settling_crossing(times, errors, bound, start):
+    """Time from start at which |error| last falls through bound, interpolated.
+
+    Unlike settling_time, the result is not a whole number of reference
+    periods: the crossing is placed linearly between the last entry outside
+    bound and the next one.
+    """
+    times, size, bound, start = _settling_window(times, errors, bound, start)
     outside = np.flatnonzero(size > bound)
     if not outside.size:
         return 0.0

@@ -260,6 +260,20 @@ redesigned cco and bias at the five corner and crossing points.
    * - Ring devices stay at minimum length.
      - Twice the minimum length cost 15 to 30% of speed at ss, -40 C and
        missed 1.5 GHz for band 31 at 1.2 V.
+   * - Under the band-switch fault the bands bench stopped at ss with
+       "low_16: no settled frequency after a retry", and band_overlap was
+       not judged at tt and ff.
+     - The staircase guessed each run from the last two bands. Band 16
+       falls back near band 0, so the rest of that run was guessed far too
+       high, and the single retry took its guess from periods still settling
+       from band 15. The trend now follows only a step of the staircase's
+       own sign within 25% of the last band. A failed segment's new guess
+       takes out the settling from the band before it, and a step larger
+       than planned is measured further into the same segment. Failed
+       segments are retried after both staircases, grouped by guess, up to
+       three times, the last time alone from a cold start. Clean runs give
+       the same decks and figures as before, and under the fault the bench
+       ends at every corner and crossing with band_overlap failing.
 
 8. Transconductor, second pass
 ==============================
@@ -440,7 +454,7 @@ The notes below come from the loop bench's settling and ten-cycle runs.
        taken relative to the error before the step (ff 24.7% offline). Fix:
        the loop bench measures the table into the free filter at its own
        trim and lock vctrl, each offset after two cycles at zero offset.
-       Offline on the CI waveforms of 8ae8bbc the differences fell to 1.4
+       Offline on the CI waveforms of 7643f4b the differences fell to 1.4
        to 6.3% at tt, ss and ff, and the loop bench at tt gave 2.1% and 3.6%.
    * - With the truer detector table the model's crossover at ff fell to
        1.68 to 1.78 MHz, under the 1.8 MHz floor.
@@ -448,3 +462,35 @@ The notes below come from the loop bench's settling and ten-cycle runs.
        into the free filter, against 1.3 to 1.7 into a held node. TRIM_TARGET
        is raised from 22.0 to 27.5, which gives 1.95 to 3.02 MHz over the
        corners in the model bench with 58.6 degrees of margin or more.
+
+14. Output buffer, duty
+=======================
+
+The notes below come from scratch runs of the cco, bias, gm and outbuf at
+band 12 and 1.2 V, and from the divider bench at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - fout duty at band 12 and 1.2 V was 0.29 to 0.43 over the corners and
+       crossings.
+     - The cco's output is a current-source pull-up into an LVT NMOS, so its
+       duty and DC level move with the corner, and outbuf sliced it at a
+       fixed 0.87 V trip. Resizing that inverter moved only tt. outbuf now
+       AC-couples the input, turns its edges into ramps of about 0.3 ns, and
+       holds the ramp node at the trip of a replica of the first slicer, so
+       each ramp is cut at its own mean. A second AC-coupled slicer centres
+       the first one's output. Duty is 0.479 to 0.519 at tt, ss and ff, for
+       0.22 mA and about 250 ps more delay to fdiv. Attempts: one slicer
+       with a replica (ff 0.45, ss stalled after start-up), one AC stage with
+       four inverters (band 31 at ss, -40 C stopped swinging), then the two
+       stages with LVT NMOS.
+   * - The loop bench's start run at ff refused its first divided edge,
+       0.404 ns early, with the new outbuf.
+     - The slicers settle over the first 10 ns after the ring starts, and the
+       bench released the divider at 5 ns. The transistor runs release it at
+       20 ns, as the logic's wake step releases it 10 reference cycles after
+       the oscillator starts.

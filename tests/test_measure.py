@@ -164,6 +164,16 @@ def test_band_overlap_backward_step_is_a_gap():
     assert measure.band_overlap([1.0, 1.0], [2.0, 2.5]) == pytest.approx([0.0])
 
 
+def test_band_overlap_band_back_at_band_zero():
+    low = [0.41e9 + 47e6 * code for code in range(32)]
+    high = [frequency + 0.2e9 for frequency in low]
+    low[16], high[16] = low[0], high[0]
+    shares = measure.band_overlap(low, high)
+    assert shares[15] == pytest.approx(-15 * 47e6 / 0.2e9)
+    assert shares[16] == pytest.approx((0.2e9 - 17 * 47e6) / 0.2e9)
+    assert min(shares) == shares[15]
+
+
 @pytest.mark.parametrize("low, high", [
     ([1.0, 1.5], [2.0, 1.5]),
     ([1.0, 1.5], [0.5, 2.5]),

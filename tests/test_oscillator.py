@@ -189,3 +189,121 @@ def test_segments_hold_their_periods():
     assert times[1] - times[0] == pytest.approx((cold + bands.WINDOW + 1 + bands.COLD_SPARE) / 0.5e9)
     assert stop - times[1] == pytest.approx((step + bands.WINDOW + 1) / 1e9)
     assert run.step() == pytest.approx(1 / (bands.POINTS * 2e9))
+
+
+# ---------------------------------------------------------------------------
+# Bands bench retries
+# ---------------------------------------------------------------------------
+def settling(before, after, count, elapsed=0.0):
+    """Durations of count periods moving from before to after Hz at the ring's own rate."""
+    return [1 / (after + (before - after) * math.exp(-(elapsed + period + 1) / bands.SETTLE))
+            for period in range(count)]
+
+
+@pytest.mark.parametrize("before, after", [(2.0e9, 1.0e9), (0.5e9, 1.0e9)])
+def test_estimate_takes_out_the_settling(before, after):
+    time, values = periods(settling(before, after, 5))
+    edges = measure.crossings(time, values, 0.9, "rise")
+    assert abs(bands.ending(edges) / after - 1) > 0.15
+    assert bands.estimate(edges, 0.0, time[-1], before) == pytest.approx(after, rel=0.05)
+
+
+def test_estimate_bounds():
+    time, values = periods([1e-9] * 5)
+    edges = measure.crossings(time, values, 0.9, "rise")
+    assert bands.estimate(edges, 0.0, time[-1], None) == pytest.approx(1e9, rel=1e-6)
+    assert bands.estimate(edges, 0.0, time[-1], 100e9) == pytest.approx(0.5e9, rel=1e-6)
+    assert bands.estimate(edges, 0.0, time[-1], 1e6) == pytest.approx(2e9, rel=1e-6)
+    assert bands.estimate(edges[:1], 0.0, 10e-9, 2e9) == pytest.approx(0.2e9)
+    assert bands.estimate(edges[:0], 0.0, 10e-9, 2e9) == pytest.approx(0.1e9)
+
+
+@pytest.mark.parametrize("history, stride, expected", [
+    ([1.00e9, 1.05e9], 0.1, 0.05e9),
+    ([1.05e9, 1.00e9], -0.1, -0.05e9),
+    ([1.60e9, 0.40e9], 0.1, 0.04e9),
+    ([0.40e9, 0.40e9], 0.1, 0.04e9),
+    ([0.80e9, 1.60e9], 0.1, 0.04e9),
+    ([0.80e9, 1.60e9], -0.1, 0.04e9),
+])
+def test_trend_follows_only_a_sane_step(history, stride, expected):
+    assert bands.trend(history, 0.04e9, stride) == pytest.approx(expected)
+
+
+def test_groups_sort_and_cut_at_the_spread():
+    guesses = [1.6e9, 0.5e9, 1.0e9, 0.7e9, 0.6e9, 1.2e9]
+    segments = [bands.Segment(f"s{number}", 0, 0.5, guess) for number, guess in enumerate(guesses)]
+    runs = bands.groups(segments)
+    assert [[segment.guess for segment in run] for run in runs] == [[0.5e9, 0.6e9, 0.7e9], [1.0e9, 1.2e9], [1.6e9]]
+    many = [bands.Segment(f"s{number}", 0, 0.5, 1e9) for number in range(bands.SEGMENTS + 1)]
+    assert [len(run) for run in bands.groups(many)] == [bands.SEGMENTS, 1]
+
+
+def test_large_step_is_measured_further_on(monkeypatch):
+    run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, 1e9)], 2.0, 0.5)
+    times, stop = run.switches()
+    steady = [1e-9] * int(round(times[1] / 1e-9))
+    time, values = periods(steady + settling(1.0e9, 1.5e9, 60))
+    monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
+    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
+
+    naive = measure.settled_frequency(time, values, 0.9, times[1], stop, run.skips()[1], run.window)
+    found, again, cpu = bands.simulate("", run, Path("."), "run1", HIGH)
+    assert naive < 1.45e9
+    assert not again
+    assert found["a"] == pytest.approx(1.0e9, rel=1e-3)
+    assert found["b"] == pytest.approx(1.5e9, rel=0.01)
+
+
+class Curve:
+    """Stands in for ngspice: a segment passes when its guess is within 10 % of the band."""
+
+    def __init__(self, bands_hz, stubborn=()):
+        self.bands_hz, self.stubborn, self.guesses, self.sizes = bands_hz, stubborn, [], []
+
+    def __call__(self, includes, run, folder, name, vdd):
+        found, again = {}, []
+        for segment in run.segments:
+            self.guesses.append(segment.guess)
+            if segment.label in self.stubborn:
+                self.sizes.append(len(run.segments))
+            true = self.bands_hz[segment.label]
+            if abs(segment.guess / true - 1) < 0.1 and segment.label not in self.stubborn:
+                found[segment.label] = true
+            else:
+                again.append(bands.Segment(segment.label, segment.code, segment.volts, true * 1.08))
+        return found, again, 1.0
+
+
+def broken_curve():
+    """Band 16 back at band 0 and bands 8 to 15 raised, as under a swapped switch label."""
+    shift = {code: code + 10 if 8 <= code < 16 else code - 16 if 16 <= code < 24 else code for code in range(32)}
+    curve = {f"low_{code}": 0.41e9 + 47e6 * shift[code] for code in range(32)}
+    curve["mid_0"] = 0.52e9
+    return curve
+
+
+def test_staircase_survives_a_broken_curve(monkeypatch):
+    curve = Curve(broken_curve())
+    monkeypatch.setattr(bands, "simulate", curve)
+    sweep = bands.Sweep("", Path("."), HIGH)
+    sweep.staircase(("mid_0", 0, 0.85, 0.55e9), *bands.LOW_FROM_MID,
+                    [(f"low_{code}", code, bands.FINE_LOW) for code in bands.CODES])
+    sweep.finish()
+    assert sweep.found == pytest.approx(curve.bands_hz)
+    assert min(curve.guesses) > 0.2e9
+    assert sweep.retries > 0
+
+
+def test_staircase_gives_up_after_the_retries(monkeypatch):
+    curve = Curve(broken_curve(), stubborn={"low_16"})
+    monkeypatch.setattr(bands, "simulate", curve)
+    sweep = bands.Sweep("", Path("."), HIGH)
+    sweep.staircase(("mid_0", 0, 0.85, 0.55e9), *bands.LOW_FROM_MID,
+                    [(f"low_{code}", code, bands.FINE_LOW) for code in bands.CODES])
+    with pytest.raises(MeasureError, match="low_16"):
+        sweep.finish()
+    assert sum(guess == pytest.approx(0.41e9 * 1.08) for guess in curve.guesses) == bands.RETRIES
+    assert len(curve.sizes) == bands.RETRIES + 1
+    assert curve.sizes[-1] == 1
+
