@@ -839,10 +839,22 @@ def power_run(corner, fit, folder):
 # ---------------------------------------------------------------------------
 # Model comparison
 # ---------------------------------------------------------------------------
-def model_fit(corner, fit, folder):
-    """The model's block fits at this corner, its detector table at the loop's trim and vctrl."""
+def model_fit(corner, oscillator, fit, folder):
+    """The model's block fits at this corner, its detector table at the loop's trim and vctrl.
+
+    The band's curve comes from this bench's own oscillator points, and the
+    divider is checked up to the band's top, because the model runs only
+    this band here.
+    """
     import model
-    corner_fit = model.fit_corner(corner, folder, fit.trim, fit.control)
+    middle = round(oscillator.level("mid"), 6)
+    points = [point for point in fit.points if point.band == fit.band]
+    centre = [(point.frequency, point.fine) for point in points if point.control == middle]
+    others = [(point.frequency, point.fine) for point in points if point.control != middle]
+    if len(centre) != 1 or len(others) < 2:
+        raise LoopError(f"band {fit.band} has {len(centre)} points at Vmid and {len(others)} elsewhere")
+    top = MARGIN * max(frequency for frequency, _ in others)
+    corner_fit = model.fit_corner(corner, folder, fit.trim, fit.control, {fit.band: (centre[0], others)}, top)
     CPU["model"] = model.CPU.seconds
     return corner_fit
 
@@ -885,7 +897,7 @@ def main():
         stages = {"preset": (preset_run, corner, oscillator, fit, folder),
                   "locked": (locked_run, corner, oscillator, fit, folder),
                   "count":  (count_run, corner, fit, folder),
-                  "model":  (model_fit, corner, fit, folder / "model")}
+                  "model":  (model_fit, corner, oscillator, fit, folder / "model")}
         if corner.name == "tt":
             stages["power"] = (power_stage, oscillator, folder)
         results = in_parallel(stages)

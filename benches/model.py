@@ -640,12 +640,16 @@ def divider_limit(corner, folder, highest):
     return float(limit)
 
 
-def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None):
+def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None, curves=None, divider_top=None):
     """Measure every block at the corner, fit, and write folder/model.fit.
 
     The detector table is taken at detector_trim with the filter starting
     from detector_level (Vmid unless given), because the pump's charge
-    depends on its current and on where vctrl sits.
+    depends on its current and on where vctrl sits. A bench that has
+    measured some bands over the control range already passes them as
+    curves, {band: (Vmid point, [other points])} with each point a
+    (frequency, fine current) pair, and the divider is then checked up to
+    divider_top alone.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -655,10 +659,14 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None)
     # Oscillator at Vmid, then over the control range near each target
     points = curve_points(corner, folder / "search", SEARCH_BANDS, [vmid], SEARCH_STEP)
     mid = {band: points[(band, vmid)] for band in SEARCH_BANDS}
-    bands = candidate_bands(list(mid), [mid[band][0] for band in mid])
-    points = curve_points(corner, folder / "curves", bands, [CONTROL_LOW, vmid, CONTROL_HIGH])
-    mid.update({band: points[(band, vmid)] for band in bands})
-    curves = {band: [points[(band, CONTROL_LOW)], points[(band, CONTROL_HIGH)]] for band in bands}
+    if curves is None:
+        bands = candidate_bands(list(mid), [mid[band][0] for band in mid])
+        points = curve_points(corner, folder / "curves", bands, [CONTROL_LOW, vmid, CONTROL_HIGH])
+        mid.update({band: points[(band, vmid)] for band in bands})
+        curves = {band: [points[(band, CONTROL_LOW)], points[(band, CONTROL_HIGH)]] for band in bands}
+    else:
+        mid.update({band: centre for band, (centre, _) in curves.items()})
+        curves = {band: list(others) for band, (_, others) in curves.items()}
     values = oscillator_fit(mid, curves)
 
     # Pump, filter node and gm
@@ -711,12 +719,11 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None)
     fit.mid = [fit.frequency(band, vmid) for band in range(32)]
     if np.any(np.diff(fit.mid) <= 0):
         raise loopgain.LoopError("fitted band frequencies at Vmid do not rise with the code")
-    fit.curves = {band: (np.array([CONTROL_LOW, vmid, CONTROL_HIGH]),
-                         np.array([points[(band, CONTROL_LOW)][0], mid[band][0], points[(band, CONTROL_HIGH)][0]]))
-                  for band in bands}
+    fit.curves = {band: [mid[band], *others] for band, others in curves.items()}
 
     # Divider, checked above the highest frequency the search and trim reach
-    fit.divider_limit = divider_limit(corner, folder / "divider", fit.frequency(31, CONTROL_HIGH))
+    top = fit.frequency(31, CONTROL_HIGH) if divider_top is None else divider_top
+    fit.divider_limit = divider_limit(corner, folder / "divider", top)
     values["divider_limit_hz"] = fit.divider_limit
     write_fit(fit, fit.path)
     return fit
