@@ -10,16 +10,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
-from pfdcp import EDGE, PERIOD, SOURCE, TRIM, MeasureError, net_charge
+from pfdcp import EDGE, PERIOD, SOURCE, MeasureError, detector_and_pump, net_charge
 
 # ---------------------------------------------------------------------------
 # Bench constants
 # ---------------------------------------------------------------------------
-SEGMENT     = 25e-9
 FIRST_EDGE  = 2e-9
 RUN_LEAD    = 1.5e-9
-WINDOW_END  = 22.5e-9
-RUN_FALL    = 23.5e-9
+SEGMENT     = 26e-9
+WINDOW_END  = 24.5e-9
+RUN_FALL    = 25.5e-9
 MAX_STEP    = PERIOD / 50
 LEVEL       = 0.85
 DUTY        = {16: 1 / 2, 24: 8 / 24}
@@ -49,12 +49,13 @@ def points():
 
 
 def segments(cases, vdd):
-    """PWL text of run, ref and div, and the measuring windows.
+    """PWL text of run, ref and div, the measuring windows and the stop time.
 
     Each (divide, offset) case gets its own segment: the detector is
     released, sees one edge of each clock (ref first for a positive offset),
-    and is disabled again before the next segment. Every pulse ends before
-    its segment does.
+    and is disabled again before the next segment. The window holds both
+    clocks' falling edges as well as 2 ns after the later rising edge, so a
+    pulse that wrongly ends or starts on a falling edge is counted.
     """
     run, ref, div, spans = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], []
     for index, (divide, offset) in enumerate(cases):
@@ -71,24 +72,14 @@ def segments(cases, vdd):
 
     def text(wave):
         return " ".join(f"{time * 1e9:.5f}n {volts:g}" for time, volts in wave)
-    return text(run), text(ref), text(div), spans
+    return text(run), text(ref), text(div), spans, len(cases) * SEGMENT
 
 
 def deck(corner, folder, cases):
-    stop = len(cases) * SEGMENT
-    run, ref, div, _ = segments(cases, corner.vdd)
-    trim = [f"vtrim{bit} trim{bit} 0 {corner.vdd if TRIM >> bit & 1 else 0}" for bit in range(5)]
+    run, ref, div, _, stop = segments(cases, corner.vdd)
     return f"""detector: net pump charge per cycle against the phase error
 {corner.includes()}
 .option method=trap
-
-* supplies, enables and codes
-vdd     VDD    0 {{vdd}}
-ven     en     0 {{vdd}}
-{chr(10).join(trim)}
-vpreset preset 0 0
-vpsel1  psel1  0 0
-vpsel0  psel0  0 {{vdd}}
 
 * release and clocks through their source impedance
 vruns   runs   0 pwl({run})
@@ -98,25 +89,7 @@ rref    refs   ref {SOURCE:g}
 vdivs   divs   0 pwl({div})
 rdiv    divs   div {SOURCE:g}
 
-* detector, pump and their loads
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
-xpfd    VDD 0 run ref div up upb dn dnb pfd
-xcp     VDD 0 en up upb dn dnb trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 ib_buf pump vc1 cp
-vmeas   pump   vctrl 0
-xlpf    vctrl vc1 0 lpf
-xgm     VDD 0 en vctrl ib_gm ifine gm
-
-* next stages of the bias and gm outputs
-xsum    ifine  ifine  VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4
-xcco    ib_cco ib_cco 0   0   sky130_fd_pr__nfet_01v8 l=1 w=2
-
-* estimated wire loads of the core
-cwup    up     0 4f
-cwupb   upb    0 4f
-cwdn    dn     0 4f
-cwdnb   dnb    0 4f
-cwvc    vctrl  0 10f
-
+{detector_and_pump(corner)}
 .ic v(vctrl)={LEVEL} v(vc1)={LEVEL}
 
 .control
@@ -141,7 +114,7 @@ def main():
     spicerun.note(f"detector at {corner.name}: {cpu:.1f} s of CPU")
 
     time, waves = measure.read_wrdata(folder / "detector.txt", ["current", "vctrl"])
-    _, _, _, spans = segments(cases, corner.vdd)
+    _, _, _, spans, _ = segments(cases, corner.vdd)
     charges = [net_charge(time, waves["current"], start, stop) for start, stop in spans]
     for (divide, offset), charge, (_, stop) in zip(cases, charges, spans):
         spicerun.note(f"divide by {divide}, offset {offset * 1e9:+5.1f} ns: {charge * 1e15:+9.2f} fC, "

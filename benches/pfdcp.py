@@ -17,13 +17,16 @@ import spicerun
 PERIOD      = 20e-9
 EDGE        = 100e-12
 SOURCE      = 1e3
-RELEASE     = 8e-9
-FIRST_EDGE  = 12e-9
-SETTLE      = 2
+RELEASE     = 4e-9
+FIRST_EDGE  = 8e-9
+SETTLE      = 1
 MAX_STEP    = PERIOD / 50
 TRIM        = 16
 LEVELS      = (0.50, 0.85, 1.20)
-OFFSETS     = (-150e-12, -50e-12, 0.0, 50e-12, 150e-12)
+# The pump's own mismatch at 0.50 V puts the crossing up to 70 ps positive,
+# while negative crossings stay above -25 ps, so the offsets reach further
+# on the positive side.
+OFFSETS     = (-50e-12, 0.0, 50e-12, 150e-12)
 
 MeasureError = measure.MeasureError
 
@@ -117,37 +120,16 @@ def schedule(offsets):
     return edges, offsets
 
 
-def deck(corner, folder, offsets, divided_high=PERIOD / 2):
-    edges, shifts = schedule(offsets)
-    stop = edges[-1] + PERIOD / 2 + 1e-9
-    reference = clock(edges, PERIOD / 2, corner.vdd)
-    divided = clock([edge + shift for edge, shift in zip(edges, shifts)], divided_high, corner.vdd)
+def detector_and_pump(corner):
+    """Deck lines shared by the pump benches: supplies, codes, blocks and their loads."""
     trim = [f"vtrim{bit} trim{bit} 0 {corner.vdd if TRIM >> bit & 1 else 0}" for bit in range(5)]
-    runs = []
-    for level in LEVELS:
-        runs += [f"alterparam vstart={level:.3f}", "reset",
-                 f"tran 10p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
-                 f"wrdata {folder}/level_{level:.2f}.txt i(vmeas) v(up) v(dn) v(vctrl)"]
-    return f"""pfdcp: detector and pump into the loop filter and gm, offset sweep
-{corner.includes()}
-.param vstart=0.85
-.option method=trap
-
-* supplies, enables and codes
+    return f"""* supplies, enables and codes
 vdd     VDD    0 {{vdd}}
 ven     en     0 {{vdd}}
-vruns   runs   0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {{vdd}})
-rrun    runs   run {SOURCE:g}
 {chr(10).join(trim)}
 vpreset preset 0 0
 vpsel1  psel1  0 0
 vpsel0  psel0  0 {{vdd}}
-
-* clocks through their source impedance
-vrefs   refs   0 pwl({reference})
-rref    refs   ref {SOURCE:g}
-vdivs   divs   0 pwl({divided})
-rdiv    divs   div {SOURCE:g}
 
 * detector, pump and their loads
 xbias   VDD 0 ib_cco ib_gm ib_buf bias
@@ -158,7 +140,7 @@ xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm ifine gm
 
 * next stages of the bias and gm outputs
-xsum    ifine  ifine  VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4
+xsum    ifine  ifine  VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=4 mult=12 m=12
 xcco    ib_cco ib_cco 0   0   sky130_fd_pr__nfet_01v8 l=1 w=2
 
 * estimated wire loads of the core
@@ -167,7 +149,37 @@ cwupb   upb    0 4f
 cwdn    dn     0 4f
 cwdnb   dnb    0 4f
 cwvc    vctrl  0 10f
+"""
 
+
+def deck(corner, folder, offsets, divided_high=PERIOD / 2):
+    edges, shifts = schedule(offsets)
+    stop = edges[-1] + PERIOD / 2 + 1e-9
+    reference = clock(edges, PERIOD / 2, corner.vdd)
+    divided = clock([edge + shift for edge, shift in zip(edges, shifts)], divided_high, corner.vdd)
+    runs = []
+    for level in LEVELS:
+        runs += [f"alterparam vstart={level:.3f}", "reset",
+                 f"tran 10p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
+                 f"wrdata {folder}/level_{level:.2f}.txt i(vmeas) v(up) v(dn) v(vctrl)"]
+    return f"""pfdcp: detector and pump into the loop filter and gm, offset sweep
+{corner.includes()}
+.param vstart=0.85
+
+* The default trtol lets 400 ps steps cross the reset pulse, which moves its
+* width by up to 15 ps and the zero crossing by up to 10 ps. trtol=1.5 holds
+* both within 3 ps of a run with 5 ps steps, and trtol=2 does not at ss.
+.option method=trap trtol=1.5
+
+* release and clocks through their source impedance
+vruns   runs   0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {{vdd}})
+rrun    runs   run {SOURCE:g}
+vrefs   refs   0 pwl({reference})
+rref    refs   ref {SOURCE:g}
+vdivs   divs   0 pwl({divided})
+rdiv    divs   div {SOURCE:g}
+
+{detector_and_pump(corner)}
 * The filter starts at the level under test and holds it within a few
 * millivolts over the sweep.
 .ic v(vctrl)={{vstart}} v(vc1)={{vstart}}

@@ -258,11 +258,15 @@ The supply-ramp start-up of the bias and oscillator (make startup,
 benches/startup.py) was run once at ss, -40 C and 1.71 V on the same
 circuits, with a 1 us ramp and charge held until 4 us, in 333 s of CPU. The
 bias was running after the ramp, and the ring ran at 0.25 GHz at 1.5 us. The
-DAC gate had reached only 0.995 V by the end of the run at 4.4 us, against
-about 1.14 V settled, and the ring ran at 0.85 GHz just after charge was
-released against 1.15 GHz settled at band 16. The 4 us start step is
-therefore too short at slow and cold from a supply ramp. It is listed in
-signoff/pending.
+DAC gate had reached only 0.995 V by the end of the run at 4.4 us, and the
+ring ran at 0.85 GHz just after charge was released. The same bench was run
+again on the circuits of commit 57ace6d with charge held until 7 us, in
+515 s of CPU. The gate, charged by the bias current alone, slews at about
+0.4 V/us to 0.99 V by 4 us, then settles with a time constant of about
+2.4 us and comes within 1% of its final value only at 6.6 us, when the ring
+runs at 1.075 GHz at band 16. The 4 us start step is therefore too short at
+slow and cold from a supply ramp, and a longer step alone would not fit the
+20 us cold lock. It is listed in signoff/pending.
 
 8. Loop parameters
 ==================

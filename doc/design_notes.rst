@@ -336,6 +336,35 @@ as the detector's load.
        moved the static phase error by 20 ps and pushed ss over 160 ps. The
        row stays open.
 
+   * - The reset pulse was 69.6 to 162.1 ps under mismatch at ss and ff,
+       and 450 to 463 ps at ss, -40 C, where the detector gave the wrong
+       sign at +2 ns and N = 16.
+     - The reset pull-ups were starved near threshold, so their current
+       followed Vth exponentially and collapsed when slow and cold. Every
+       reset gate now swings rail to rail. The reset edge of y charges a
+       fixed MOS load (PMOS-heavy), and a strong NMOS lets u rise late on
+       the falling y (NMOS-heavy), so the pulse is the difference of two
+       paths that spread alike, about 1.35 from ss to ff. Over 16 samples
+       the pulse is 110.9 to 134.2 ps at tt, 108.7 to 150.3 ps at ss and
+       105.5 to 117.4 ps at ff, and 173 to 177 ps at ss, -40 C, with no
+       wrong sign. Making the loop faster than the set path collapses the
+       pulse to a runt at ss. Attempts: a full-swing PMOS ramp chain after
+       the NAND (spread 1.45 to 1.55), a Vth-sensing second stage (1.45),
+       and a larger core for mismatch (1.5 to 1.7).
+   * - The pfdcp bench read pulse widths up to 15 ps off and the static
+       phase error up to 10 ps off.
+     - With the default trtol the 400 ps steps crossed the pulses. The deck
+       runs at trtol = 1.5, within 3 ps of a 5 ps-step run.
+   * - The worst static phase error rose from 47.9 to 69.2 ps (ff, sample 1,
+       0.5 V) with the new reset path.
+     - About 20 ps comes from the stronger output drivers and about 30 ps
+       from the new set and reset timing. No fix yet; the row (80 ps) is met.
+   * - A detector bench whose windows ended 3 ns after the later edge no
+       longer caught the set_node_precharge fault.
+     - A pulse that wrongly ends on a clock's falling edge lay outside the
+       window. Each window holds both clocks' falling edges again (26 ns
+       segments), and the fault gives 1 to 2 wrong signs at every corner.
+
 10. Divider, second pass
 ========================
 

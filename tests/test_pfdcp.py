@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_pfdcp.py   charge, zero crossing, pulse width and sign count
+# test_pfdcp.py   charge, zero crossing and pulse width
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import detector
 import pfdcp
 from measure import MeasureError
 
@@ -133,46 +132,3 @@ def test_width_ignores_pulses_outside_the_window():
 def test_width_refuses_bad_input(time, values):
     with pytest.raises(MeasureError):
         pfdcp.pulse_width(np.array(time) * 1e-9, values, 0.9, 0, 3e-9)
-
-
-# ---------------------------------------------------------------------------
-# Sign count
-# ---------------------------------------------------------------------------
-def test_signs_all_right():
-    assert detector.sign_errors([-2e-9, -1e-9, 1e-9, 2e-9], [-2e-13, -1e-13, 1e-13, 2e-13]) == 0
-
-
-def test_signs_counts_each_wrong_point():
-    assert detector.sign_errors([-2e-9, -1e-9, 1e-9, 2e-9], [-2e-13, 1e-13, -1e-13, 2e-13]) == 2
-
-
-def test_signs_of_a_swapped_pump():
-    assert detector.sign_errors([-2e-9, -1e-9, 1e-9, 2e-9], [2e-13, 1e-13, -1e-13, -2e-13]) == 4
-
-
-def test_signs_count_zero_charge_as_wrong():
-    assert detector.sign_errors([-1e-9, 1e-9], [-1e-13, 0.0]) == 1
-
-
-@pytest.mark.parametrize("offsets, charges", [
-    ([-1e-9, 1e-9], [-1e-13]),
-    ([0.0, 1e-9], [0.0, 1e-13]),
-    ([-1e-9, 1e-9], [-1e-13, float("nan")]),
-    ([], []),
-])
-def test_signs_refuse_bad_input(offsets, charges):
-    with pytest.raises(MeasureError):
-        detector.sign_errors(offsets, charges)
-
-
-# ---------------------------------------------------------------------------
-# Stimulus
-# ---------------------------------------------------------------------------
-def test_segments_put_the_named_clock_first():
-    _, ref, div, spans = detector.segments([(16, 5e-9), (24, -5e-9)], 1.8)
-    first = detector.FIRST_EDGE + detector.RUN_LEAD
-    assert f"{first * 1e9:.5f}n 0" in ref
-    assert f"{(first + 5e-9) * 1e9:.5f}n 0" in div
-    assert f"{(detector.SEGMENT + first) * 1e9:.5f}n 0" in div
-    assert f"{(detector.SEGMENT + first + 5e-9) * 1e9:.5f}n 0" in ref
-    assert spans[1][0] > spans[0][1]

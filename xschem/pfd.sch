@@ -104,12 +104,12 @@ C {lab_pin.sym} 1460 -80 0 0 {name=l42 lab=ref_x}
 C {lab_pin.sym} 1500 -50 0 1 {name=l43 lab=ref_y}
 C {lab_pin.sym} 1500 -80 0 1 {name=l44 lab=VDD}
 T {holds y high after x clears} 1570 -130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -80 0 0 {name=MP_ref15 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -80 0 0 {name=MP_ref15 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -110 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1880 -80 0 0 {name=l46 lab=rstn}
 C {lab_pin.sym} 1920 -50 0 1 {name=l47 lab=ref_y}
 C {lab_pin.sym} 1920 -80 0 1 {name=l48 lab=VDD}
-T {clears y, W=2 for a short loop} 1990 -130 0 0 0.15 0.15 {}
+T {y reset edge into fixed load} 1990 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 140 0 0 {name=MN_ref4 L=0.15 W=1.37 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 110 0 1 {name=l49 lab=ref_y}
 C {lab_pin.sym} -220 140 0 0 {name=l50 lab=ref_ck}
@@ -143,36 +143,30 @@ T {holds y low until reset} 1570 90 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 ref complementary outputs
 ------------------------------------------------------------} -400 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 610 0 0 {name=MP_ref14 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 610 0 0 {name=MP_ref14 L=0.15 W=4.11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 580 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} -220 610 0 0 {name=l62 lab=ref_y}
 C {lab_pin.sym} -180 640 0 1 {name=l63 lab=ref_u}
 C {lab_pin.sym} -180 610 0 1 {name=l64 lab=VDD}
-T {output stage driver} -110 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 610 0 0 {name=MN_ref13 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives v, pass gate and keepers} -110 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 610 0 0 {name=MN_ref13 L=0.15 W=2.87 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 580 0 1 {name=l65 lab=ref_u}
 C {lab_pin.sym} 200 610 0 0 {name=l66 lab=ref_y}
 C {lab_pin.sym} 240 640 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 240 610 0 1 {name=l68 lab=VSS}
-T {output stage driver} 310 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 610 0 0 {name=MP_ref16 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 580 0 1 {name=l69 lab=ref_rs}
+T {strong: u rises late on falling y} 310 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 610 0 0 {name=MP_ref16 L=0.15 W=1.98 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 580 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 620 610 0 0 {name=l70 lab=ref_y}
 C {lab_pin.sym} 660 640 0 1 {name=l71 lab=ref_r}
 C {lab_pin.sym} 660 610 0 1 {name=l72 lab=VDD}
-T {reset tap, starved from above} 730 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1050 0 0 {name=MP_ref18 L=0.3 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 1020 0 0 {name=l305 lab=VDD}
-C {lab_pin.sym} 1460 1050 0 1 {name=l306 lab=vstarve}
-C {lab_pin.sym} 1500 1080 0 0 {name=l307 lab=ref_rs}
-C {lab_pin.sym} 1500 1050 0 0 {name=l308 lab=VDD}
-T {near threshold, sets the pulse} 1570 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 610 0 0 {name=MN_ref15 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset tap, full swing} 730 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 610 0 0 {name=MN_ref15 L=0.15 W=1.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 580 0 1 {name=l73 lab=ref_r}
 C {lab_pin.sym} 1040 610 0 0 {name=l74 lab=ref_y}
 C {lab_pin.sym} 1080 640 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1080 610 0 1 {name=l76 lab=VSS}
-T {reset tap, unloaded by outputs} 1150 560 0 0 0.15 0.15 {}
+T {reset tap, releases reset} 1150 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 610 0 0 {name=MN_ref6 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 580 0 1 {name=l77 lab=ref_t}
 C {lab_pin.sym} 1460 610 0 0 {name=l78 lab=VDD}
@@ -185,42 +179,42 @@ C {lab_pin.sym} 1880 610 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1920 640 0 1 {name=l83 lab=ref_t}
 C {lab_pin.sym} 1920 610 0 1 {name=l84 lab=VDD}
 T {pass gate, aligns upb with up} 1990 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 830 0 0 {name=MP_ref8 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 830 0 0 {name=MP_ref8 L=0.15 W=6.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 800 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} -220 830 0 0 {name=l86 lab=ref_t}
 C {lab_pin.sym} -180 860 0 1 {name=l87 lab=upb}
 C {lab_pin.sym} -180 830 0 1 {name=l88 lab=VDD}
-T {10 fF pump gate plus wire} -110 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 830 0 0 {name=MN_ref7 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pump gate load, steady over vctrl} -110 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 830 0 0 {name=MN_ref7 L=0.15 W=5.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 800 0 1 {name=l89 lab=upb}
 C {lab_pin.sym} 200 830 0 0 {name=l90 lab=ref_t}
 C {lab_pin.sym} 240 860 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 240 830 0 1 {name=l92 lab=VSS}
-T {10 fF pump gate plus wire} 310 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 830 0 0 {name=MP_ref9 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fast fall, meets the up rise} 310 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 830 0 0 {name=MP_ref9 L=0.15 W=3.66 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 800 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 620 830 0 0 {name=l94 lab=ref_u}
 C {lab_pin.sym} 660 860 0 1 {name=l95 lab=ref_v}
 C {lab_pin.sym} 660 830 0 1 {name=l96 lab=VDD}
-T {up path inverter, fast rise} 730 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 830 0 0 {name=MN_ref8 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the wide output stage} 730 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 830 0 0 {name=MN_ref8 L=0.15 W=1.22 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 800 0 1 {name=l97 lab=ref_v}
 C {lab_pin.sym} 1040 830 0 0 {name=l98 lab=ref_u}
 C {lab_pin.sym} 1080 860 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1080 830 0 1 {name=l100 lab=VSS}
-T {up path inverter, fast rise} 1150 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 830 0 0 {name=MP_ref10 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the wide output stage} 1150 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 830 0 0 {name=MP_ref10 L=0.15 W=11.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 800 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1460 830 0 0 {name=l102 lab=ref_v}
 C {lab_pin.sym} 1500 860 0 1 {name=l103 lab=up}
 C {lab_pin.sym} 1500 830 0 1 {name=l104 lab=VDD}
-T {10 fF pump gate plus wire} 1570 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 830 0 0 {name=MN_ref9 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong: up rise steady over vctrl} 1570 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 830 0 0 {name=MN_ref9 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 800 0 1 {name=l105 lab=up}
 C {lab_pin.sym} 1880 830 0 0 {name=l106 lab=ref_v}
 C {lab_pin.sym} 1920 860 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 1920 830 0 1 {name=l108 lab=VSS}
-T {10 fF pump gate plus wire} 1990 780 0 0 0.15 0.15 {}
+T {pump gate load, steady over vctrl} 1990 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 1050 0 0 {name=MP_ref11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1020 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} -220 1050 0 0 {name=l110 lab=upb}
@@ -314,12 +308,12 @@ C {lab_pin.sym} 1460 1740 0 0 {name=l166 lab=div_x}
 C {lab_pin.sym} 1500 1770 0 1 {name=l167 lab=div_y}
 C {lab_pin.sym} 1500 1740 0 1 {name=l168 lab=VDD}
 T {holds y high after x clears} 1570 1690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1740 0 0 {name=MP_div15 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1740 0 0 {name=MP_div15 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1710 0 1 {name=l169 lab=VDD}
 C {lab_pin.sym} 1880 1740 0 0 {name=l170 lab=rstn}
 C {lab_pin.sym} 1920 1770 0 1 {name=l171 lab=div_y}
 C {lab_pin.sym} 1920 1740 0 1 {name=l172 lab=VDD}
-T {clears y, W=2 for a short loop} 1990 1690 0 0 0.15 0.15 {}
+T {y reset edge into fixed load} 1990 1690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1960 0 0 {name=MN_div4 L=0.15 W=1.37 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1930 0 1 {name=l173 lab=div_y}
 C {lab_pin.sym} -220 1960 0 0 {name=l174 lab=div_ck}
@@ -353,36 +347,30 @@ T {holds y low until reset} 1570 1910 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
 div complementary outputs
 ------------------------------------------------------------} -400 2280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 2430 0 0 {name=MP_div14 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 2430 0 0 {name=MP_div14 L=0.15 W=4.11 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 2400 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} -220 2430 0 0 {name=l186 lab=div_y}
 C {lab_pin.sym} -180 2460 0 1 {name=l187 lab=div_u}
 C {lab_pin.sym} -180 2430 0 1 {name=l188 lab=VDD}
-T {output stage driver} -110 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 2430 0 0 {name=MN_div13 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives v, pass gate and keepers} -110 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 2430 0 0 {name=MN_div13 L=0.15 W=2.87 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 2400 0 1 {name=l189 lab=div_u}
 C {lab_pin.sym} 200 2430 0 0 {name=l190 lab=div_y}
 C {lab_pin.sym} 240 2460 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 240 2430 0 1 {name=l192 lab=VSS}
-T {output stage driver} 310 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2430 0 0 {name=MP_div16 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 2400 0 1 {name=l193 lab=div_rs}
+T {strong: u rises late on falling y} 310 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2430 0 0 {name=MP_div16 L=0.15 W=1.98 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2400 0 1 {name=l193 lab=VDD}
 C {lab_pin.sym} 620 2430 0 0 {name=l194 lab=div_y}
 C {lab_pin.sym} 660 2460 0 1 {name=l195 lab=div_r}
 C {lab_pin.sym} 660 2430 0 1 {name=l196 lab=VDD}
-T {reset tap, starved from above} 730 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 2870 0 0 {name=MP_div18 L=0.3 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 2840 0 0 {name=l309 lab=VDD}
-C {lab_pin.sym} 1460 2870 0 1 {name=l310 lab=vstarve}
-C {lab_pin.sym} 1500 2900 0 0 {name=l311 lab=div_rs}
-C {lab_pin.sym} 1500 2870 0 0 {name=l312 lab=VDD}
-T {near threshold, sets the pulse} 1570 2820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2430 0 0 {name=MN_div15 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset tap, full swing} 730 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2430 0 0 {name=MN_div15 L=0.15 W=1.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 2400 0 1 {name=l197 lab=div_r}
 C {lab_pin.sym} 1040 2430 0 0 {name=l198 lab=div_y}
 C {lab_pin.sym} 1080 2460 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1080 2430 0 1 {name=l200 lab=VSS}
-T {reset tap, unloaded by outputs} 1150 2380 0 0 0.15 0.15 {}
+T {reset tap, releases reset} 1150 2380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 2430 0 0 {name=MN_div6 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 2400 0 1 {name=l201 lab=div_t}
 C {lab_pin.sym} 1460 2430 0 0 {name=l202 lab=VDD}
@@ -395,42 +383,42 @@ C {lab_pin.sym} 1880 2430 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 1920 2460 0 1 {name=l207 lab=div_t}
 C {lab_pin.sym} 1920 2430 0 1 {name=l208 lab=VDD}
 T {pass gate, aligns upb with up} 1990 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 2650 0 0 {name=MP_div8 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 2650 0 0 {name=MP_div8 L=0.15 W=6.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 2620 0 1 {name=l209 lab=VDD}
 C {lab_pin.sym} -220 2650 0 0 {name=l210 lab=div_t}
 C {lab_pin.sym} -180 2680 0 1 {name=l211 lab=dnb}
 C {lab_pin.sym} -180 2650 0 1 {name=l212 lab=VDD}
-T {10 fF pump gate plus wire} -110 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 2650 0 0 {name=MN_div7 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pump gate load, steady over vctrl} -110 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 2650 0 0 {name=MN_div7 L=0.15 W=5.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 2620 0 1 {name=l213 lab=dnb}
 C {lab_pin.sym} 200 2650 0 0 {name=l214 lab=div_t}
 C {lab_pin.sym} 240 2680 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 240 2650 0 1 {name=l216 lab=VSS}
-T {10 fF pump gate plus wire} 310 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2650 0 0 {name=MP_div9 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fast fall, meets the dn rise} 310 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2650 0 0 {name=MP_div9 L=0.15 W=3.66 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 2620 0 1 {name=l217 lab=VDD}
 C {lab_pin.sym} 620 2650 0 0 {name=l218 lab=div_u}
 C {lab_pin.sym} 660 2680 0 1 {name=l219 lab=div_v}
 C {lab_pin.sym} 660 2650 0 1 {name=l220 lab=VDD}
-T {up path inverter, fast rise} 730 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2650 0 0 {name=MN_div8 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the wide output stage} 730 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2650 0 0 {name=MN_div8 L=0.15 W=1.22 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 2620 0 1 {name=l221 lab=div_v}
 C {lab_pin.sym} 1040 2650 0 0 {name=l222 lab=div_u}
 C {lab_pin.sym} 1080 2680 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1080 2650 0 1 {name=l224 lab=VSS}
-T {up path inverter, fast rise} 1150 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 2650 0 0 {name=MP_div10 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the wide output stage} 1150 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 2650 0 0 {name=MP_div10 L=0.15 W=12.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 2620 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 1460 2650 0 0 {name=l226 lab=div_v}
 C {lab_pin.sym} 1500 2680 0 1 {name=l227 lab=dn}
 C {lab_pin.sym} 1500 2650 0 1 {name=l228 lab=VDD}
-T {10 fF pump gate plus wire} 1570 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 2650 0 0 {name=MN_div9 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {13% over up: NMOS switch load} 1570 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2650 0 0 {name=MN_div9 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 2620 0 1 {name=l229 lab=dn}
 C {lab_pin.sym} 1880 2650 0 0 {name=l230 lab=div_v}
 C {lab_pin.sym} 1920 2680 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1920 2650 0 1 {name=l232 lab=VSS}
-T {10 fF pump gate plus wire} 1990 2600 0 0 0.15 0.15 {}
+T {pump gate load, steady over vctrl} 1990 2600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 2870 0 0 {name=MP_div11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 2840 0 1 {name=l233 lab=VDD}
 C {lab_pin.sym} -220 2870 0 0 {name=l234 lab=dnb}
@@ -470,18 +458,18 @@ C {lab_pin.sym} 200 3340 0 0 {name=l254 lab=div_r}
 C {lab_pin.sym} 240 3370 0 1 {name=l255 lab=rstn}
 C {lab_pin.sym} 240 3340 0 1 {name=l256 lab=VDD}
 T {reset AND, fast fall} 310 3290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 3340 0 0 {name=MN_r1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3340 0 0 {name=MN_r1 L=0.15 W=3.39 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 3310 0 1 {name=l257 lab=rstn}
 C {lab_pin.sym} 620 3340 0 0 {name=l258 lab=ref_r}
 C {lab_pin.sym} 660 3370 0 1 {name=l259 lab=and_m}
 C {lab_pin.sym} 660 3340 0 1 {name=l260 lab=VSS}
-T {reset NAND, ref on top} 730 3290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 3340 0 0 {name=MN_r2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset NAND, fast fall} 730 3290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 3340 0 0 {name=MN_r2 L=0.15 W=3.39 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 3310 0 1 {name=l261 lab=and_m}
 C {lab_pin.sym} 1040 3340 0 0 {name=l262 lab=div_r}
 C {lab_pin.sym} 1080 3370 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 1080 3340 0 1 {name=l264 lab=VSS}
-T {reset NAND, div at bottom} 1150 3290 0 0 0.15 0.15 {}
+T {reset NAND, fast fall} 1150 3290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 3340 0 0 {name=MP_r3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 3310 0 1 {name=l265 lab=VDD}
 C {lab_pin.sym} 1460 3340 0 0 {name=l266 lab=rstn}
@@ -506,84 +494,33 @@ C {lab_pin.sym} 200 3560 0 0 {name=l278 lab=en}
 C {lab_pin.sym} 240 3590 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 240 3560 0 1 {name=l280 lab=VSS}
 T {enable inverter, not timed} 310 3510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 3560 0 0 {name=MN_r4 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3560 0 0 {name=MN_r4 L=0.15 W=3.39 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 3530 0 0 {name=l297 lab=rstn}
 C {lab_pin.sym} 620 3560 0 1 {name=l298 lab=div_r}
 C {lab_pin.sym} 660 3590 0 0 {name=l299 lab=and_n}
 C {lab_pin.sym} 660 3560 0 0 {name=l300 lab=VSS}
 T {mirror stack, div on top} 730 3510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 3560 0 0 {name=MN_r5 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 3560 0 0 {name=MN_r5 L=0.15 W=3.39 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 3530 0 0 {name=l301 lab=and_n}
 C {lab_pin.sym} 1040 3560 0 1 {name=l302 lab=ref_r}
 C {lab_pin.sym} 1080 3590 0 0 {name=l303 lab=VSS}
 C {lab_pin.sym} 1080 3560 0 0 {name=l304 lab=VSS}
 T {mirror stack, ref at bottom} 1150 3510 0 0 0.15 0.15 {}
-T {------------------------------------------------------------
-reset delay bias
-------------------------------------------------------------} -400 3990 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -200 4140 0 0 {name=RB1 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -200 4110 0 0 {name=l313 lab=vb1}
-C {lab_pin.sym} -200 4170 0 0 {name=l314 lab=VSS}
-C {lab_pin.sym} -220 4140 0 1 {name=l315 lab=VSS}
-T {4 of 11 segments below vstarve, 2% long} -110 4090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 220 4140 0 0 {name=RB2 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 220 4110 0 0 {name=l316 lab=vb2}
-C {lab_pin.sym} 220 4170 0 0 {name=l317 lab=vb1}
-C {lab_pin.sym} 200 4140 0 1 {name=l318 lab=VSS}
-T {18k ladder segment, 2% long} 310 4090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 640 4140 0 0 {name=RB3 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 640 4110 0 0 {name=l319 lab=vb3}
-C {lab_pin.sym} 640 4170 0 0 {name=l320 lab=vb2}
-C {lab_pin.sym} 620 4140 0 1 {name=l321 lab=VSS}
-T {18k ladder segment, 2% long} 730 4090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 4140 0 0 {name=RB4 W=1.41 L=75.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1060 4110 0 0 {name=l322 lab=vstarve}
-C {lab_pin.sym} 1060 4170 0 0 {name=l323 lab=vb3}
-C {lab_pin.sym} 1040 4140 0 1 {name=l324 lab=VSS}
-T {18k ladder segment, 2% long} 1150 4090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 4140 0 0 {name=RB5 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 4110 0 0 {name=l325 lab=vb5}
-C {lab_pin.sym} 1480 4170 0 0 {name=l326 lab=vstarve}
-C {lab_pin.sym} 1460 4140 0 1 {name=l327 lab=VSS}
-T {18k ladder segment} 1570 4090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 4140 0 0 {name=RB6 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 4110 0 0 {name=l328 lab=vb6}
-C {lab_pin.sym} 1900 4170 0 0 {name=l329 lab=vb5}
-C {lab_pin.sym} 1880 4140 0 1 {name=l330 lab=VSS}
-T {18k ladder segment} 1990 4090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -200 4360 0 0 {name=RB7 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -200 4330 0 0 {name=l331 lab=vb7}
-C {lab_pin.sym} -200 4390 0 0 {name=l332 lab=vb6}
-C {lab_pin.sym} -220 4360 0 1 {name=l333 lab=VSS}
-T {18k ladder segment} -110 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 220 4360 0 0 {name=RB8 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 220 4330 0 0 {name=l334 lab=vb8}
-C {lab_pin.sym} 220 4390 0 0 {name=l335 lab=vb7}
-C {lab_pin.sym} 200 4360 0 1 {name=l336 lab=VSS}
-T {18k ladder segment} 310 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 640 4360 0 0 {name=RB9 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 640 4330 0 0 {name=l337 lab=vb9}
-C {lab_pin.sym} 640 4390 0 0 {name=l338 lab=vb8}
-C {lab_pin.sym} 620 4360 0 1 {name=l339 lab=VSS}
-T {18k ladder segment} 730 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1060 4360 0 0 {name=RB10 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1060 4330 0 0 {name=l340 lab=vb10}
-C {lab_pin.sym} 1060 4390 0 0 {name=l341 lab=vb9}
-C {lab_pin.sym} 1040 4360 0 1 {name=l342 lab=VSS}
-T {18k ladder segment} 1150 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 4360 0 0 {name=RB11 W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 4330 0 0 {name=l343 lab=VDD}
-C {lab_pin.sym} 1480 4390 0 0 {name=l344 lab=vb10}
-C {lab_pin.sym} 1460 4360 0 1 {name=l345 lab=VSS}
-T {18k ladder segment} 1570 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 4360 0 0 {name=MN_cap L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 4330 0 0 {name=l346 lab=VSS}
-C {lab_pin.sym} 1880 4360 0 1 {name=l347 lab=vstarve}
-C {lab_pin.sym} 1920 4390 0 0 {name=l348 lab=VSS}
-C {lab_pin.sym} 1920 4360 0 0 {name=l349 lab=VSS}
-T {0.9 pF, holds vstarve against r edges} 1990 4310 0 0 0.15 0.15 {}
-T {x must fall before rstn rises again, or y is set a second time.
-The r pull-ups are starved by PMOS whose gate sits at 4/11 of the supply,
-close to their threshold. Their current rises with temperature and as the
-threshold falls, against the rest of the loop, so the pulse moves by about
-1.2 to 1 from ss to ff instead of 1.7 to 1.} -200 3750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1050 0 0 {name=MN_refc L=0.5 W=1.58 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 1020 0 1 {name=l350 lab=VSS}
+C {lab_pin.sym} 1460 1050 0 0 {name=l351 lab=ref_y}
+C {lab_pin.sym} 1500 1080 0 1 {name=l352 lab=VSS}
+C {lab_pin.sym} 1500 1050 0 1 {name=l353 lab=VSS}
+T {fixed y load, sets the reset edge} 1570 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2870 0 0 {name=MN_divc L=0.5 W=1.58 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 2840 0 1 {name=l360 lab=VSS}
+C {lab_pin.sym} 1460 2870 0 0 {name=l361 lab=div_y}
+C {lab_pin.sym} 1500 2900 0 1 {name=l362 lab=VSS}
+C {lab_pin.sym} 1500 2870 0 1 {name=l363 lab=VSS}
+T {fixed y load, sets the reset edge} 1570 2820 0 0 0.15 0.15 {}
+T {The reset pulse runs through full-swing gates only. u switches late on the falling y,
+so the set path to up is slower than the reset path, and that NMOS-heavy delay is taken
+off a PMOS-heavy loop. This holds the ss to ff ratio near 1.35.
+Resize the tap, reset NAND and y stage together. The pulse is the difference of two long
+paths and collapses to a runt at ss when the loop gets faster than the set path.
+x must fall before rstn rises again, or y is set a second time.} -200 3750 0 0 0.2 0.2 {}
