@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
-from pfdcp import EDGE, PERIOD, SOURCE, MeasureError, detector_and_pump, net_charge
+from pfdcp import EDGE, PERIOD, MeasureError, clock_sources, detector_and_pump, net_charge
 
 # ---------------------------------------------------------------------------
 # Bench constants
@@ -81,14 +81,7 @@ def deck(corner, folder, cases):
 {corner.includes()}
 .option method=trap
 
-* release and clocks through their source impedance
-vruns   runs   0 pwl({run})
-rrun    runs   run {SOURCE:g}
-vrefs   refs   0 pwl({ref})
-rref    refs   ref {SOURCE:g}
-vdivs   divs   0 pwl({div})
-rdiv    divs   div {SOURCE:g}
-
+{clock_sources(run, ref, div)}
 {detector_and_pump(corner)}
 .ic v(vctrl)={LEVEL} v(vc1)={LEVEL}
 

@@ -152,6 +152,18 @@ cwvc    vctrl  0 10f
 """
 
 
+def clock_sources(run, reference, divided):
+    """run, ref and div from their PWL texts, each through its source impedance."""
+    return f"""* release and clocks through their source impedance
+vruns   runs   0 pwl({run})
+rrun    runs   run {SOURCE:g}
+vrefs   refs   0 pwl({reference})
+rref    refs   ref {SOURCE:g}
+vdivs   divs   0 pwl({divided})
+rdiv    divs   div {SOURCE:g}
+"""
+
+
 def deck(corner, folder, offsets, divided_high=PERIOD / 2):
     edges, shifts = schedule(offsets)
     stop = edges[-1] + PERIOD / 2 + 1e-9
@@ -171,14 +183,7 @@ def deck(corner, folder, offsets, divided_high=PERIOD / 2):
 * both within 3 ps of a run with 5 ps steps, and trtol=2 does not at ss.
 .option method=trap trtol=1.5
 
-* release and clocks through their source impedance
-vruns   runs   0 pwl(0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {{vdd}})
-rrun    runs   run {SOURCE:g}
-vrefs   refs   0 pwl({reference})
-rref    refs   ref {SOURCE:g}
-vdivs   divs   0 pwl({divided})
-rdiv    divs   div {SOURCE:g}
-
+{clock_sources(f"0 0 {RELEASE * 1e9:g}n 0 {(RELEASE + EDGE) * 1e9:g}n {{vdd}}", reference, divided)}
 {detector_and_pump(corner)}
 * The filter starts at the level under test and holds it within a few
 * millivolts over the sweep.
