@@ -68,6 +68,8 @@ LIMIT_LOW        = 1.0e9
 LIMIT_HIGH       = 4.0e9
 LIMIT_RESOLUTION = 0.03
 LIMIT_PERIODS    = 2
+# outbuf's AC-coupled slicers settle over about 10 ns after the clock starts
+LIMIT_SETTLE     = 15e-9
 
 
 # ---------------------------------------------------------------------------
@@ -339,7 +341,7 @@ def clock_deck(corner, folder, frequency):
     """The mmd at modulus 16 through outbuf, clocked by a source with ring-like edges."""
     period = 1 / frequency
     rise = period / 5
-    release = 2 * period
+    release = max(2 * period, LIMIT_SETTLE)
     stop = release + (16 * (LIMIT_PERIODS + 1) + MARGIN) * period
     step = period / POINTS
     return f"""divider limit: clock source through outbuf into the mmd

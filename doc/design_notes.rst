@@ -523,3 +523,8 @@ band 12 and 1.2 V, and from the divider bench at tt, ss and ff.
        bench released the divider at 5 ns. The transistor runs release it at
        20 ns, as the logic's wake step releases it 10 reference cycles after
        the oscillator starts.
+   * - The model bench's divider limit search failed at ss, down to
+       1.55 GHz, with the new outbuf.
+     - Its clock source released the divider two periods after the clock
+       started, before the slicers had settled. The release now comes at
+       15 ns at the earliest, and the divider passes 1.98 GHz at ss.
