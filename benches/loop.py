@@ -73,7 +73,7 @@ NEAR_LOCK      = 0.05
 PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
 SEARCH_WINDOW  = 32
 TRIM_WINDOW    = 96
-TRIM_TARGET    = 27.5
+TRIM_TARGET    = 31.0
 PUMP_FIXED     = 4
 
 

@@ -99,7 +99,7 @@ Addr    Register     Bits   Field        Reset   Function
 \                    15     override     0       forces the code, the search is skipped
 4       TRIM         4:0    code         16      trim in use, or the forced code
 \                    15     override     0       forces the code, the trim is skipped
-5       TRIM_TARGET  15:0   target       440     trim constant, 4 fractional bits (27.5)
+5       TRIM_TARGET  15:0   target       496     trim constant, 4 fractional bits (31.0)
 6       COUNT        12:0   count        0       count of the last window
 ======  ===========  =====  ===========  ======  ==============================================
 
@@ -135,7 +135,7 @@ for 10 cycles and releases the divider on a reference edge.
 ==================
 
 The figures below come from the CI run of .ci/run on a fresh clone of
-commit 7643f4b with a copy of the shared folder beside it (signoff run,
+commit 3ec7185 with a copy of the shared folder beside it (signoff run,
 schematics with estimated wire loads, no block drawn yet). The worst value
 over the printed points is given. Mismatch figures are the worst of 16
 samples. The ss cold and ff hot columns are the two temperature crossings,
@@ -144,23 +144,25 @@ run for the rows that hold them.
 =================================  ======  ======  ======  =======  ======  ===============
 Figure                             tt      ss      ff      ss cold  ff hot  Limit
 =================================  ======  ======  ======  =======  ======  ===============
-Band 0 at 0.5 V (GHz)              0.410   0.358   0.526            0.545   at most 0.8
-Band 31 at 1.2 V (GHz)             2.086   1.726   2.603   1.798            at least 1.2
-Band 0 at Vmid (GHz)               0.519   0.441   0.680            0.662   at most 0.8
-Band 31 at Vmid (GHz)              2.013   1.663   2.527   1.729            at least 1.2
-Least band overlap (band)          0.594   0.648   0.579   0.577    0.600   at least 0.25
-Drift, -40 to 125 C (%)                    3.97    4.35                     at most 8
-Supply pushing (%/%)               0.125   0.168   0.150   0.203    0.227   at most 0.25
+Band 0 at 0.5 V (GHz)              0.409   0.359   0.527            0.546   at most 0.8
+Band 31 at 1.2 V (GHz)             2.078   1.715   2.601   1.788            at least 1.2
+Band 0 at Vmid (GHz)               0.519   0.441   0.680            0.665   at most 0.8
+Band 31 at Vmid (GHz)              2.009   1.652   2.526   1.721            at least 1.2
+Least band overlap (band)          0.618   0.619   0.576   0.593    0.575   at least 0.25
+Drift, -40 to 125 C (%)                    4.09    4.21                     at most 8
+Supply pushing (%/%)               0.140   0.166   0.157   0.229    0.231   at most 0.25
 gm lag at 2.5 MHz (deg)            1.82    2.61    1.34    1.77     2.33    at most 4
 Fine span (band units)             3.51    3.59    3.46    3.49     3.47    at least 2.5
 Divider count error (cycles)       0       0       0       0        0       0
-fout duty at band 12, 1.2 V        0.353   0.359   0.358                    0.47 to 0.53
+fout duty at band 12, 1.2 V        0.494   0.519   0.479                    0.47 to 0.53
 Detector wrong signs               0       0       0                        0
-Static phase error (ps)            31.9    32.6    47.9                     at most 80
-Hold error, settling run (ps)      29.5    9.4     70.5                     at most 100
+Reset pulse, shortest (ps)         110.9   108.7   105.5                    at least 100
+Reset pulse, longest (ps)          134.2   150.3   117.4                    at most 160
+Static phase error (ps)            59.0    30.4    69.2                     at most 80
+Hold error, settling run (ps)      41.0    2.1     81.0                     at most 100
 Count error, ten cycles            0       0       0                        0
 Correction sign, ten cycles        1       1       1                        1
-Power at N = 24, 100 fF (mW)       2.53                                     at most 20
+Power at N = 24, 100 fF (mW)       2.89                                     at most 20
 Relock (us)                        1.00    1.26    1.30                     at most 2
 Cold lock (us)                     16.20   16.50   16.16                    at most 20
 Bandwidth (MHz)                    2.45    2.92    2.11                     1.8 to 3.5
@@ -180,10 +182,17 @@ Vmid preset at N = 23 with a 1 ns reference step after lock, and gives the
 peak error over the last 8 reference cycles. The ten-cycle run is the whole
 transistor loop at N = 23 started in lock with an offset of at least
 0.25 ns. Relock, cold lock, bandwidth and phase margin come from the
-real-number model with the real logic, fitted at each corner. The model
-misses its agreement with the settling run at tt and ff, and the output duty
-is missed at every corner. Both stand in signoff/pending with their causes.
-The jitter is not estimated yet.
+real-number model with the real logic, fitted at each corner. The model's
+agreement figure compares a phase step and a 50 to 50.5 MHz reference step
+of the model with a settling run started in lock, by the larger relative
+difference of peak error and settling time. The loop bench fits its model
+with the detector table measured into the free filter at the loop's own
+trim and lock vctrl. The jitter is not estimated yet.
+
+The static phase error and the hold error at ff come close to their limits
+(69.2 of 80 ps and 81.0 of 100 ps). Both grew with the full-swing reset
+path of the detector, which put the reset pulse inside its window at every
+corner.
 
 The whole transistor loop was run once at tt by make loop-full on the
 circuits of commit 7643f4b (2,492 s of ngspice CPU, 46 minutes). At N = 23

@@ -491,6 +491,11 @@ The notes below come from the loop bench's settling and ten-cycle runs.
        into the free filter, against 1.3 to 1.7 into a held node. TRIM_TARGET
        is raised from 22.0 to 27.5, which gives 1.95 to 3.02 MHz over the
        corners in the model bench with 58.6 degrees of margin or more.
+   * - With the full-swing reset path the crossover at ff fell to 1.79 MHz
+       in CI (commit 3ec7185).
+     - The new detector's gain near lock is 0.90 Icp at ff and 1.34 Icp at
+       ss. TRIM_TARGET is raised to 31.0, which centres 1.79 to 2.75 MHz
+       by a factor of 1.13 within 1.8 to 3.5 MHz.
 
 14. Output buffer, duty
 =======================

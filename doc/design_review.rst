@@ -181,8 +181,11 @@ before it was taken. The table below holds cases D1 to D12.
      - Into the real pump the reset pulse left its 100 to 160 ps window, and
        the reset NAND was asymmetric.
      - serious
-     - Symmetric reset gate, window judged into the real pump.
-     - pfdcp bench rows on the up and dn reset pulses at every corner.
+     - Symmetric reset gate, full-swing reset loop, window judged into the
+       real pump.
+     - pfdcp bench rows on the up and dn reset pulses at tt, ss and ff
+       with 16 samples. At ss, -40 C the pulse is 173 to 177 ps, listed in
+       signoff/pending.
    * - D4
      - The margin fell to 52 to 54 degrees once the sampling lag was
        counted, and the gm added up to 13 degrees at ss, -40 C, 0.5 V.
@@ -334,6 +337,9 @@ The table below holds the lesser points of both reviews and what covers them.
      - loop bench, frequency-step hold window.
    * - The 4 us start step has no margin at ss, -40 C.
      - The trim windows were shortened to 96 cycles. Model row cold_lock.
+       The supply-ramp start-up run at ss, -40 C (make startup) shows that
+       the DAC gate needs about 6.6 us, so the case is not covered and
+       stands in signoff/pending.
    * - The preset step into the larger C1 needs 30 to 45 uA.
      - Preset runs of the pump at tt, ss and ff gave 129 to 233 ns for
        the 0.6 V step. The model bench keeps the model's default slew and
