@@ -135,7 +135,7 @@ for 10 cycles and releases the divider on a reference edge.
 ==================
 
 The figures below come from the CI run of .ci/run on a fresh clone of
-commit 3ec7185 with a copy of the shared folder beside it (signoff run,
+commit 017cd4a with a copy of the shared folder beside it (signoff run,
 schematics with estimated wire loads, no block drawn yet). The worst value
 over the printed points is given. Mismatch figures are the worst of 16
 samples. The ss cold and ff hot columns are the two temperature crossings,
@@ -159,17 +159,17 @@ Detector wrong signs               0       0       0                        0
 Reset pulse, shortest (ps)         110.9   108.7   105.5                    at least 100
 Reset pulse, longest (ps)          134.2   150.3   117.4                    at most 160
 Static phase error (ps)            59.0    30.4    69.2                     at most 80
-Hold error, settling run (ps)      41.0    2.1     81.0                     at most 100
+Hold error, settling run (ps)      35.7    3.1     61.7                     at most 100
 Count error, ten cycles            0       0       0                        0
 Correction sign, ten cycles        1       1       1                        1
-Power at N = 24, 100 fF (mW)       2.89                                     at most 20
-Relock (us)                        1.00    1.26    1.30                     at most 2
-Cold lock (us)                     16.20   16.50   16.16                    at most 20
-Bandwidth (MHz)                    2.45    2.92    2.11                     1.8 to 3.5
-Phase margin (deg)                 62.6    59.3    61.7                     at least 55
-Model against settling run,        73.4    15.0    26.3                     at most 20
+Power at N = 24, 100 fF (mW)       2.90                                     at most 20
+Relock (us)                        1.78    1.06    1.42                     at most 2
+Cold lock (us)                     16.16   16.44   16.16                    at most 20
+Bandwidth (MHz)                    2.36    3.10    2.05                     1.8 to 3.5
+Phase margin (deg)                 62.7    58.1    61.7                     at least 55
+Model against settling run,        6.3     8.3     2.5                      at most 20
 phase step (%)
-Model against settling run,        25.0    19.1    26.4                     at most 20
+Model against settling run,        2.9     6.8     5.9                      at most 20
 frequency step (%)
 Logic bench failures, cases        0, 17                                    0, at least 6
 Unknown outputs after reset        0                                        0
@@ -189,17 +189,17 @@ difference of peak error and settling time. The loop bench fits its model
 with the detector table measured into the free filter at the loop's own
 trim and lock vctrl. The jitter is not estimated yet.
 
-The static phase error and the hold error at ff come close to their limits
-(69.2 of 80 ps and 81.0 of 100 ps). Both grew with the full-swing reset
-path of the detector, which put the reset pulse inside its window at every
-corner.
+The static phase error at ff comes close to its limit (69.2 of 80 ps). It
+grew with the full-swing reset path of the detector, which put the reset
+pulse inside its window at every corner.
 
 The whole transistor loop was run once at tt by make loop-full on the
 circuits of commit 7643f4b (2,492 s of ngspice CPU, 46 minutes). At N = 23
 with band 12 and trim 10, started from the Vmid preset with a 1 ns step
 after lock, it held 17.5 ps over the last 8 reference cycles, settled within
 0.16 us, counted exactly 23 output cycles in every divided period of the
-hold window, and drew 2.45 mW.
+hold window, and drew 2.45 mW. It has not been run again on the circuits of
+commit 017cd4a, whose detector, output buffer and trim target differ.
 
 6. Verification status
 ======================
@@ -210,25 +210,27 @@ their ngspice and Icarus CPU time measured per child process.
 ==============  ======  =========  ===============================================
 Bench           Runs    CPU (s)    What it runs
 ==============  ======  =========  ===============================================
-bands           5       1,322      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
-drift           2       128        codes 0, 16, 31 at -40 and 125 C
-pushing         5       571        codes 0, 16, 31 at Vmid, supply stepped by 1%
-transconductor  5       40         gm lag, fine span and headroom
-divider         5       413        band 31 at 1.2 V into the mmd at N = 16 and 23
-detector        3       114        net charge from -19 to +19 ns at N = 16 and 24
-pfdcp           48      1,101      static phase error and reset pulses, 16 samples
-model           3       661        block fits, then the model with the logic
-loop            3       3,185      settling runs, ten-cycle and power runs, model
-logic           1       about 40   logic bench and reset test in Icarus
+bands           5       1,297      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
+drift           2       141        codes 0, 16, 31 at -40 and 125 C
+pushing         5       648        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor  5       42         gm lag, fine span and headroom
+divider         5       454        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector        3       141        net charge from -19 to +19 ns at N = 16 and 24
+pfdcp           48      916        static phase error and reset pulses, 16 samples
+model           3       934        block fits, then the model with the logic
+loop            3       3,883      settling runs, ten-cycle and power runs, model
+logic           1       36         logic bench and reset test in Icarus
 ==============  ======  =========  ===============================================
 
-The benches add up to about 126 CPU minutes, over the 100 minutes
-that keep CI within 120 minutes on two cores with room to spare, and the
-fault reruns add about 40 more. The specification check of that run took
-27 minutes on 8 cores, over the 30-minute aim once the faults are added.
-Both stand in signoff/pending.
-
-
+The benches add up to 142 CPU minutes in that run, over the 100 minutes
+that keep CI within 120 minutes on two cores with room to spare. In the CI
+run of commit 3ec7185, on the same circuits but with the model bench stopped
+at ss, the other runs took 1,019 s for bands and 3,494 s for the loop, so
+part of the sum is contention between processes that ran at once. The loop bench runs its settling, ten-cycle,
+power and model stages at once in worker processes, each measuring the CPU
+of its own children. The specification check took 19 minutes on 8 cores
+and the fault reruns 15 more, so the CI run took 34 minutes, over the
+30-minute aim. Both the CPU sum and the CI time stand in signoff/pending.
 
 7. Crossings
 ============
@@ -291,12 +293,12 @@ Filter R (kOhm)                   26.74             32.25             22.24
 C1, C2 with parasitics (pF)       14.49, 0.273      16.24, 0.308      12.82, 0.244
 Pump unit (uA)                    2.50              1.99              3.15
 Icp at trim 0, 16, 31 (uA)        10.0, 50.0, 87.5  8.0, 39.7, 69.5   12.6, 62.9, 110.1
-Detector gain near lock (Icp)     1.52              1.78              1.27
-Reset pulse (ps)                  131               136               121
+Detector gain near lock (Icp)     1.08              1.34              0.90
+Reset pulse (ps)                  120               125               116
 gm pole with summing node (MHz)   77.8              56.1              106.4
 Kv at N = 16, 24 (MHz/V)          275, 245          221, 193          360, 322
-Band, trim at N = 16              5, 5              8, 8              2, 3
-Band, trim at N = 24              13, 11            18, 16            8, 7
+Band, trim at N = 16              5, 8              8, 13             2, 5
+Band, trim at N = 24              13, 17            18, 24            8, 11
 DAC gate time constant, charge    0.55 us           0.45 us           0.58 us
 held
 DAC gate time constant, free      9.3 us            11.3 us           7.3 us
@@ -307,9 +309,10 @@ The pump delivers (trim + 4) units, and the unit is a ladder tap over a
 res_high_po resistor of 6.42 times the filter R, so Icp R stays a ratio of
 the supply. The trim chooses the code whose (trim + 4) times the count
 difference between Vlo and Vhi lies nearest TRIM_TARGET times N. The
-default TRIM_TARGET of 22.0 places the crossover at 2.1 to 2.9 MHz over the
-corners. The detector's gain near lock lies above one Icp because the pump
-does not switch fully within the reset pulse, and the trim does not see it.
+default TRIM_TARGET of 31.0 places the crossover at 2.05 to 3.10 MHz over
+the corners. The detector's gain near lock is taken from a charge table
+measured into the free filter, each offset after two quiet cycles. It lies
+between 0.90 and 1.34 Icp over the corners, and the trim does not see it.
 The divider limit is the highest frequency that the model bench checked,
 not the divider's own limit (3.3 GHz or more at tt in the divider
 development runs).
