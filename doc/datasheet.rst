@@ -224,11 +224,12 @@ logic           1       36         logic bench and reset test in Icarus
 
 The benches add up to 142 CPU minutes in that run, over the 100 minutes
 that keep CI within 120 minutes on two cores with room to spare. In the CI
-run of commit 3ec7185, on the same circuits but with the model bench stopped
-at ss, the other runs took 1,019 s for bands and 3,494 s for the loop, so
-part of the sum is contention between processes that ran at once. The loop bench runs its settling, ten-cycle,
-power and model stages at once in worker processes, each measuring the CPU
-of its own children. The specification check took 19 minutes on 8 cores
+run of commit 8d40d11, which differs only in the trim target and the
+divider search, and where the model bench stopped at ss, the bands bench
+took 1,019 s and the loop bench 3,494 s, so part of the sum is contention
+between processes that ran at once. The loop bench runs its settling,
+ten-cycle, power and model stages at once in worker processes, each
+measuring the CPU of its own children. The specification check took 19 minutes on 8 cores
 and the fault reruns 15 more, so the CI run took 34 minutes, over the
 30-minute aim. Both the CPU sum and the CI time stand in signoff/pending.
 
