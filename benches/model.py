@@ -567,7 +567,6 @@ class Fit:
     control: list
     fine: list
     mid: list
-    curves: dict
     divider_limit: float
     start_time: float
     values: dict = field(default_factory=dict)
@@ -714,12 +713,11 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
               resistance=resistance, c1=c1, c2=c2, pump=list(pump), pump_up=list(up), pump_down=list(down),
               reset_pulse=float(np.mean(widths)), detector_delay=delay,
               detector_gain=loopgain.detector_gain(offsets * 1e9, charges / pump[detector_trim] * 1e9), gm_pole=pole,
-              control=list(grid), fine=list(table), mid=[], curves={}, divider_limit=0.0,
+              control=list(grid), fine=list(table), mid=[], divider_limit=0.0,
               start_time=bias_start + 4 * charge_tau, values=values)
     fit.mid = [fit.frequency(band, vmid) for band in range(32)]
     if np.any(np.diff(fit.mid) <= 0):
         raise loopgain.LoopError("fitted band frequencies at Vmid do not rise with the code")
-    fit.curves = {band: [mid[band], *others] for band, others in curves.items()}
 
     # Divider, checked above the highest frequency the search and trim reach
     top = fit.frequency(31, CONTROL_HIGH) if divider_top is None else divider_top
@@ -757,7 +755,7 @@ def read_fit(path):
                       [values[f"detector_error_ns_{i}"] for i in range(int(values["detector_points"]))],
                       [values[f"detector_charge_ns_{i}"] for i in range(int(values["detector_points"]))]),
                   gm_pole=values["gm_pole_mhz"] * 1e6,
-                  control=grid, fine=fine, mid=[], curves={}, divider_limit=values["divider_limit_hz"],
+                  control=grid, fine=fine, mid=[], divider_limit=values["divider_limit_hz"],
                   start_time=(values["bias_start_ns"] + 4 * values["dac_charge_tau_ns"]) * 1e-9, values=values)
         fit.mid = [fit.frequency(band, fit.vmid) for band in range(32)]
     except KeyError as missing:
