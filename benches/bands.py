@@ -142,12 +142,14 @@ xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xbuf    VDD 0 osc fout fdiv outbuf
 
 * next stages
+* cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
+* ff, in place of the divider, which costs 40% of a run
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xdiv    VDD 0 VDD fdiv 0 VDD half modout div23_first
+cdiv    fdiv 0 7f
 cload   fout 0 100f
-chalf   half 0 5f
 
 .control
+set num_threads=1
 set wr_singlescale
 {chr(10).join(control)}
 .endc
@@ -182,8 +184,19 @@ def estimate(edges, begin, end, before):
 
 def simulate(includes, run, folder, name, vdd):
     """{label: Hz} of the run's segments that passed their checks, new guesses for the rest, CPU s."""
-    _, cpu = spicerun.run(deck(includes, [run], vdd), folder, name)
-    time, waves = measure.read_wrdata(folder / "run0.txt", ["fout"])
+    [(found, again)], cpu = simulate_runs(includes, [run], folder, name, vdd)
+    return found, again, cpu
+
+
+def simulate_runs(includes, runs, folder, name, vdd):
+    """Runs in one ngspice process: (found, again) of each, as simulate gives them, and the CPU s."""
+    _, cpu = spicerun.run(deck(includes, runs, vdd), folder, name)
+    return [measured(folder / f"run{number}.txt", run, name, vdd) for number, run in enumerate(runs)], cpu
+
+
+def measured(path, run, name, vdd):
+    """{label: Hz} of the run's segments that passed their checks, and new guesses for the rest."""
+    time, waves = measure.read_wrdata(path, ["fout"])
     rises = measure.crossings(time, waves["fout"], vdd / 2, "rise")
     times, stop = run.switches()
     found, again, before = {}, [], None
@@ -209,7 +222,7 @@ def simulate(includes, run, folder, name, vdd):
             again.append(Segment(segment.label, segment.code, segment.volts, hertz))
             continue
         found[segment.label] = hertz
-    return found, again, cpu
+    return found, again
 
 
 def trend(history, difference, stride):
@@ -271,6 +284,22 @@ class Sweep:
     def measure(self, run):
         self.retry(self.simulate(run)[1], run.cold, run.window)
         return {segment.label: self.found[segment.label] for segment in run.segments}
+
+    def measure_runs(self, runs):
+        """Runs that need nothing from each other, in one process, then their failed segments retried.
+
+        One process spares the 2 to 3 s that ngspice takes to read the kit's
+        models for each run. The runs share their cold and window counts.
+        """
+        self.runs += 1
+        results, cpu = simulate_runs(self.includes, runs, self.folder, f"run{self.runs}", self.vdd)
+        self.cpu += cpu
+        again = []
+        for found, failed in results:
+            self.found.update(found)
+            again += failed
+        self.retry(again, runs[0].cold, runs[0].window)
+        return {segment.label: self.found[segment.label] for run in runs for segment in run.segments}
 
     def staircase(self, first, jump, stride, labels):
         """first (label, code, volts, guess) alone, then labels stepped in order.
@@ -370,14 +399,13 @@ def drift():
     folder.mkdir(parents=True, exist_ok=True)
 
     here = Sweep(corner.includes(), folder, vdd)
-    for code in DRIFT_CODES:
-        here.measure(Run([Segment(f"mid_{code}", code, middle, DRIFT_GUESSES[code])], *WIDE))
+    here.measure_runs([Run([Segment(f"mid_{code}", code, middle, DRIFT_GUESSES[code])], *WIDE)
+                       for code in DRIFT_CODES])
     other = ENDS[1] if corner.temp == ENDS[0] else ENDS[0]
     away = Sweep(header_at(corner, other), folder, vdd)
     away.runs = here.runs
-    for code in DRIFT_CODES:
-        label = f"mid_{code}"
-        away.measure(Run([Segment(label, code, middle, here.found[label])], *DRIFT))
+    away.measure_runs([Run([Segment(f"mid_{code}", code, middle, here.found[f"mid_{code}"])], *DRIFT)
+                       for code in DRIFT_CODES])
 
     drifts = {}
     for code in DRIFT_CODES:

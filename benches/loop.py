@@ -69,6 +69,9 @@ CEILING        = 1.6e9
 MARGIN         = 1.25
 NEAR_LOCK      = 0.05
 
+# stages run at once
+WORKERS        = 2
+
 # calibration, as pll_ctrl does it
 PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
 SEARCH_WINDOW  = 32
@@ -95,13 +98,14 @@ def staged(function, *arguments):
 
 
 def in_parallel(stages):
-    """{name: result} of stages run at once, each in its own forked worker.
+    """{name: result} of stages run WORKERS at a time, each in a forked worker.
 
     Every worker measures the CPU of its own ngspice children, so the
-    charges add up as they would one run at a time.
+    charges add up as they would one run at a time. Stages start in the
+    order given, so the longest come first.
     """
     context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(stages), mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
         futures = {name: pool.submit(staged, *stage) for name, stage in stages.items()}
         results = {}
         for name, future in futures.items():
@@ -334,23 +338,27 @@ def logic_input(name, pwl):
 def oscillator_deck(corner, folder, copy, points, divide, step, start=None, settle=RING_SETTLE):
     """Bias, gm and cco with outbuf, one transient per point.
 
-    start is None for free-running points, where the first divider cell
-    alone loads fdiv. Otherwise it is the release time of one run with the
-    whole divider, started as the transistor loop is started.
+    start is None for free-running points, where the first divider cell's
+    clock pin alone loads fdiv. Otherwise it is the release time of one run
+    with the whole divider, started as the transistor loop is started.
     """
+    probes = "v(fout) i(vprobe) i(vmirror)" if start is None else "v(fout) v(divclk) i(vprobe) i(vmirror)"
     runs = []
     for index, point in enumerate(points):
         settings = [f"alterparam b{bit}={corner.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
         settings += [f"alterparam vfine={point.control:.6f}", "reset"]
         stop = settle + POINT_WINDOW if start is None else start + 1.3 * PERIOD + 2e-9
         runs += settings + [f"tran 10p {stop:.4e} 0 {step:.4e}",
-                            f"wrdata {folder}/point{index}.txt v(fout) v(divclk) i(vprobe) i(vmirror)"]
+                            f"wrdata {folder}/point{index}.txt {probes}"]
     nsel = "\n".join(f"v{net:<8} {net:<8} 0 {'{vdd}' if level else '0'}" for net, level in bits("nsel", divide - 16, 4))
     release = "0 0" if start is None else f"0 0 {start:.4e} 0 {start + EDGE:.4e} {{vdd}}"
     if start is None:
-        divider = "xfirst    VDD 0 VDD fdiv 0 VDD divclk modout div23_first"
+        # div23_first's clock pin, 7 fF of charge over swing at tt, ss and
+        # ff, in place of the divider, which costs 40% of a run
+        divider = "cdiv      fdiv     0 7f"
     else:
-        divider = "xmmd      VDD 0 run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd"
+        divider = (f"xmmd      VDD 0 run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd\n"
+                   f"cw_div    divclk   0 5f\ncclock    divclk   0 {CLOCK_PIN:.3g}")
     return f"""loop: oscillator path at fixed control, N = {divide}
 {corner.includes(ROOT / "spice/mmd.spice")}
 .param vfine=0.85 b0=0 b1=0 b2=0 b3=0 b4=0
@@ -380,12 +388,10 @@ xbuf      VDD 0 osc fout fdiv outbuf
 cw_if     ifine    0 8f
 cw_osc    osc      0 5f
 cw_fdiv   fdiv     0 5f
-cw_div    divclk   0 5f
 
 * next stages
 xpump     ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 cload     fout     0 100f
-cclock    divclk   0 {CLOCK_PIN:.3g}
 
 * ring current read on a copy of the input side held at the same voltages
 eifine    copy_if  0 ifine 0 1
@@ -415,7 +421,7 @@ def measure_points(corner, folder, copy, points, name, ceiling, settle, divide=1
     step = maximum_step(ceiling)
     simulate(oscillator_deck(corner, folder, copy, points, divide, step, settle=settle), folder, name, "oscillator")
     for index, point in enumerate(points):
-        time, waves = measure.read_wrdata(folder / f"point{index}.txt", ["fout", "divclk", "fine", "mirrored"])
+        time, waves = measure.read_wrdata(folder / f"point{index}.txt", ["fout", "fine", "mirrored"])
         edges = measure.crossings(time, waves["fout"], corner.vdd / 2, "rise")
         edges = edges[edges >= settle]
         point.frequency = measure.frequency(time, waves["fout"], corner.vdd / 2, settle)
@@ -842,19 +848,23 @@ def power_run(corner, fit, folder):
 def model_fit(corner, oscillator, fit, folder):
     """The model's block fits at this corner, its detector table at the loop's trim and vctrl.
 
-    The band's curve comes from this bench's own oscillator points, and the
-    divider is checked up to the band's top, because the model runs only
-    this band here.
+    The band's curve and the Vmid points of the bands that the search
+    visited come from this bench's own oscillator points, and the divider is
+    checked up to the band's top, because the model runs only this band
+    here. The other bands of its fit are extrapolated and go unused.
     """
     import model
     middle = round(oscillator.level("mid"), 6)
+    searched = {band: (point.frequency, point.fine) for (band, control, settle), point in oscillator.points.items()
+                if control == middle and settle == RING_SETTLE}
     points = [point for point in fit.points if point.band == fit.band]
     centre = [(point.frequency, point.fine) for point in points if point.control == middle]
     others = [(point.frequency, point.fine) for point in points if point.control != middle]
     if len(centre) != 1 or len(others) < 2:
         raise LoopError(f"band {fit.band} has {len(centre)} points at Vmid and {len(others)} elsewhere")
     top = MARGIN * max(frequency for frequency, _ in others)
-    corner_fit = model.fit_corner(corner, folder, fit.trim, fit.control, {fit.band: (centre[0], others)}, top)
+    corner_fit = model.fit_corner(corner, folder, fit.trim, fit.control, {fit.band: (centre[0], others)}, top,
+                                  searched)
     CPU["model"] = model.CPU.seconds
     return corner_fit
 
@@ -862,6 +872,7 @@ def model_fit(corner, oscillator, fit, folder):
 def model_comparison(corner_fit, fit, folder, transistor_phase, transistor_frequency):
     import model
     figures = {}
+    before = model.CPU.seconds
     for name, run, transistor in (("phase_step_error_pct", model.phase_step, transistor_phase),
                                   ("frequency_step_error_pct", model.frequency_step, transistor_frequency)):
         times, errors = run(corner_fit, fit.divide, fit.band, fit.trim, folder)
@@ -869,7 +880,7 @@ def model_comparison(corner_fit, fit, folder, transistor_phase, transistor_frequ
         figures[name] = measure.response_difference(response, transistor) * 100
         spicerun.note(f"{name}: model peak {response[0] * 1e12:.0f} ps, settling {response[1] * 1e6:.3f} us; "
                       f"settling run peak {transistor[0] * 1e12:.0f} ps, settling {transistor[1] * 1e6:.3f} us")
-    CPU["model"] = CPU.get("model", 0.0) + model.CPU.seconds
+    CPU["model"] = CPU.get("model", 0.0) + model.CPU.seconds - before
     return figures
 
 
@@ -891,15 +902,18 @@ def main():
         report({"band": fit.band, "trim": fit.trim, "kv_mhz_v": fit.gain / 1e6, "vctrl_lock_v": fit.control,
                 "divider_delay_ns": fit.delay * 1e9, "release_latency_ns": fit.latency * 1e9})
 
-        # The settling, count, power and model runs are independent, so they
-        # run at once. Power is specified at the typical corner alone, so
-        # only there is the N = 24 run spent.
-        stages = {"preset": (preset_run, corner, oscillator, fit, folder),
-                  "locked": (locked_run, corner, oscillator, fit, folder),
-                  "count":  (count_run, corner, fit, folder),
-                  "model":  (model_fit, corner, oscillator, fit, folder / "model")}
+        # The settling, count, power and model stages are independent. signoff
+        # runs a bench a core, so two workers at a time use the cores that the
+        # shorter benches leave idle without crowding the rest. Power is
+        # specified at the typical corner alone, so only there is the N = 24
+        # run spent. Longest first.
+        stages = {}
         if corner.name == "tt":
             stages["power"] = (power_stage, oscillator, folder)
+        stages.update({"count":  (count_run, corner, fit, folder),
+                       "model":  (model_fit, corner, oscillator, fit, folder / "model"),
+                       "preset": (preset_run, corner, oscillator, fit, folder),
+                       "locked": (locked_run, corner, oscillator, fit, folder)})
         results = in_parallel(stages)
         settled, transistor_phase, transistor_frequency = results["locked"]
         report(results["preset"])

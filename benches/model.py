@@ -126,7 +126,7 @@ def code_sources(prefix, width, parameter):
 
 
 def oscillator_path(band_sources):
-    """Bias, gm and cco with the outbuf and first divider cell as loads.
+    """Bias, gm and cco with the outbuf and the first divider cell's pin as loads.
 
     charge is held high. It changes nothing at DC, and it keeps the DAC gate
     on its diode, so a band step cannot leave a charge on the gate filter
@@ -145,10 +145,11 @@ xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
 xbuf    VDD 0 osc fout fdiv outbuf
 
 * next stages and wire loads as in the core
-xdiv    VDD 0 VDD fdiv 0 VDD half modout div23_first
+* cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
+* ff, in place of the divider, which costs 40% of a run
+cdiv    fdiv  0 7f
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 cload   fout  0 100f
-chalf   half  0 5f
 cw_if   ifine 0 8f
 cw_osc  osc   0 5f
 cw_fdiv fdiv  0 5f
@@ -639,7 +640,8 @@ def divider_limit(corner, folder, highest):
     return float(limit)
 
 
-def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None, curves=None, divider_top=None):
+def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None, curves=None, divider_top=None,
+               mid=None):
     """Measure every block at the corner, fit, and write folder/model.fit.
 
     The detector table is taken at detector_trim with the filter starting
@@ -648,7 +650,8 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     measured some bands over the control range already passes them as
     curves, {band: (Vmid point, [other points])} with each point a
     (frequency, fine current) pair, and the divider is then checked up to
-    divider_top alone.
+    divider_top alone. Its points at Vmid, {band: point} over four bands or
+    more, stand in for the search points as mid.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -656,8 +659,12 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     vlo, vmid, vhi = LOW_SHARE * vdd, MID_SHARE * vdd, HIGH_SHARE * vdd
 
     # Oscillator at Vmid, then over the control range near each target
-    points = curve_points(corner, folder / "search", SEARCH_BANDS, [vmid], SEARCH_STEP)
-    mid = {band: points[(band, vmid)] for band in SEARCH_BANDS}
+    if mid is None:
+        points = curve_points(corner, folder / "search", SEARCH_BANDS, [vmid], SEARCH_STEP)
+        mid = {band: points[(band, vmid)] for band in SEARCH_BANDS}
+    elif len(mid) < 4:
+        raise loopgain.LoopError(f"{len(mid)} bands at Vmid, the code cubic needs four")
+    mid = dict(mid)
     if curves is None:
         bands = candidate_bands(list(mid), [mid[band][0] for band in mid])
         points = curve_points(corner, folder / "curves", bands, [CONTROL_LOW, vmid, CONTROL_HIGH])

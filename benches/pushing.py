@@ -15,8 +15,11 @@ STEP    = 0.01
 GUESSES = {0: 0.55e9, 16: 1.4e9, 31: 2.05e9}
 
 # The three supplies start from the same state and settle alike, so their
-# difference needs fewer periods than the frequency itself. Margins are
-# (time step, run length) factors on the guess.
+# difference needs fewer periods than the frequency itself. They also run
+# with the same time step and windows, taken from a first run at the
+# nominal supply, because the ring's frequency moves with the time step by
+# about as much as a 1% supply step moves it. Margins are (time step, run
+# length) factors on the guess.
 COLD    = 24
 WINDOW  = 6
 FIRST   = (1.35, 0.72)
@@ -34,17 +37,19 @@ def main():
     supplies = {"down": corner.vdd * (1 - STEP), "nominal": corner.vdd, "up": corner.vdd * (1 + STEP)}
     sweeps = {name: bands.Sweep(includes, folder, volts) for name, volts in supplies.items()}
 
-    runs = 0
+    # Each run holds the three codes, each from cold
+    def singles(guesses, margins):
+        return [bands.Run([bands.Segment(f"code_{code}", code, middle, guesses[code])], *margins,
+                          cold=COLD, window=WINDOW) for code in CODES]
+
+    first = bands.Sweep(includes, folder, corner.vdd)
+    first.measure_runs(singles(GUESSES, FIRST))
+    probe = {code: first.found[f"code_{code}"] for code in CODES}
+    runs = first.runs
     for name in ("nominal", "down", "up"):
         sweep = sweeps[name]
         sweep.runs = runs
-        for code in CODES:
-            if name == "nominal":
-                guess, margins = GUESSES[code], FIRST
-            else:
-                guess, margins = sweeps["nominal"].found[f"code_{code}"], CLOSE
-            segment = bands.Segment(f"code_{code}", code, middle, guess)
-            sweep.measure(bands.Run([segment], *margins, cold=COLD, window=WINDOW))
+        sweep.measure_runs(singles(probe, CLOSE))
         runs = sweep.runs
 
     figures = {}
@@ -59,8 +64,8 @@ def main():
             spicerun.figure("pushing_pct", abs(steps[direction]))
 
     (code, direction), value = measure.worst({key: value for key, value in figures.items()})
-    cpu = sum(sweep.cpu for sweep in sweeps.values())
-    retries = sum(sweep.retries for sweep in sweeps.values())
+    cpu = first.cpu + sum(sweep.cpu for sweep in sweeps.values())
+    retries = first.retries + sum(sweep.retries for sweep in sweeps.values())
     spicerun.note(f"pushing: worst {abs(value):.4f} %/% at code {code}, step {direction}")
     spicerun.note(f"pushing at {corner.name}: {runs} runs, {retries} retried, {cpu:.0f} s of CPU")
 

@@ -186,6 +186,7 @@ xpumpu  ib_bufu ib_bufu 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 coscu   oscu 0 5f
 
 .control
+set num_threads=1
 set wr_singlescale
 {chr(10).join(runs)}
 .endc

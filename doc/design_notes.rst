@@ -533,3 +533,48 @@ band 12 and 1.2 V, and from the divider bench at tt, ss and ff.
      - Its clock source released the divider two periods after the clock
        started, before the slicers had settled. The release now comes at
        15 ns at the earliest, and the divider passes 1.98 GHz at ss.
+
+15. Bench cost
+==============
+
+The notes below come from single decks of the CI run of commit 017cd4a
+run again alone, and from the loop, bands and model benches at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - The loop bench's settling run took 234 s of CPU in CI and 96 s
+       alone, and its stages 2.0 to 2.4 times their CPU alone.
+     - The loop bench ran its five stages at once at each corner while
+       signoff ran eight benches, up to 20 processes on 8 cores. Sixteen
+       copies of one deck at once took 2.0 times the CPU of one alone,
+       eight copies 1.27 times. The stages now run two at a time, longest
+       first.
+   * - A bands run took 36 s of CPU for 19 s of wall time.
+     - The bands, pushing, drift and transconductor decks did not set
+       num_threads, and ngspice then runs two OpenMP threads, the second
+       mostly waiting. They set num_threads=1.
+   * - The first divider cell took 40% of each oscillator run.
+     - It is a load only. The bands, pushing, drift and model oscillator
+       decks and the loop bench's free-running points load fdiv with its
+       clock pin's 7 fF of charge over swing, measured at tt, ss and ff.
+       A bands run at tt takes 13 s in place of 36 s. In the bands bench at
+       tt every band frequency moved by 0.41% or less, except codes 30 and
+       31 at 0.5 V (+1.6% and -1.5%), and the least overlap went from 0.618
+       to 0.632 band.
+   * - The pfdcp bench spent a quarter of each sample on resets.
+     - Each vctrl level was set by an .ic parameter, which needs a reset
+       that reads the netlist again. A 10 Mohm resistor from a bench source
+       sets the level at the operating point, and alter moves it. The
+       figures of samples at tt and ss moved by 0.06 ps or less.
+   * - The pushing at code 0 at ss and -40 C read 0.229 %/% in CI and 0.127
+       %/% after the divider's load changed its frequency by 0.013%.
+     - The nominal run took its time step from the 0.55 GHz guess and the
+       stepped runs from the measured 0.42 GHz, 88 against 52 points a
+       cycle, and the ring's frequency moves with the time step by about as
+       much as a 1% supply step moves it. A first run at the nominal supply
+       now finds the frequency, and the three supplies run with the same
+       step and windows. Worst figures on the schematic: 0.150 at ss, 0.136
+       at ss and -40 C, 0.215 at ff, 125 C and 1.71 V, and 0.453 with ss
+       transistors and low R and C, which is still over.

@@ -255,6 +255,25 @@ def test_large_step_is_measured_further_on(monkeypatch):
     assert found["b"] == pytest.approx(1.5e9, rel=0.01)
 
 
+def test_runs_of_one_process_read_their_own_files(monkeypatch):
+    runs = [bands.Run([bands.Segment("slow", 0, 0.5, 0.5e9)], 1.4, 0.7),
+            bands.Run([bands.Segment("fast", 31, 0.5, 1.25e9)], 1.4, 0.7)]
+    waves = {}
+    for number, (run, hertz) in enumerate(zip(runs, (0.5e9, 1.25e9))):
+        _, stop = run.switches()
+        waves[f"run{number}.txt"] = periods([1 / hertz] * int(stop * hertz + 2))
+    calls = []
+    monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: calls.append(deck) or ("", 3.0))
+    monkeypatch.setattr(bands.measure, "read_wrdata",
+                        lambda path, names: (waves[Path(path).name][0], {"fout": waves[Path(path).name][1]}))
+    results, cpu = bands.simulate_runs("", runs, Path("."), "run1", HIGH)
+    assert len(calls) == 1 and calls[0].count("\ntran ") == 2
+    assert cpu == 3.0
+    assert results[0][0]["slow"] == pytest.approx(0.5e9, rel=1e-3)
+    assert results[1][0]["fast"] == pytest.approx(1.25e9, rel=1e-3)
+    assert not results[0][1] and not results[1][1]
+
+
 class Curve:
     """Stands in for ngspice: a segment passes when its guess is within 10 % of the band."""
 
