@@ -345,8 +345,8 @@ def oscillator_deck(corner, folder, copy, points, divide, step, start=None, sett
     probes = "v(fout) i(vprobe) i(vmirror)" if start is None else "v(fout) v(divclk) i(vprobe) i(vmirror)"
     runs = []
     for index, point in enumerate(points):
-        settings = [f"alterparam b{bit}={corner.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
-        settings += [f"alterparam vfine={point.control:.6f}", "reset"]
+        settings = [f"alter vb{bit} dc={corner.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
+        settings += [f"alter vctrl dc={point.control:.6f}"]
         stop = settle + POINT_WINDOW if start is None else start + 1.3 * PERIOD + 2e-9
         runs += settings + [f"tran 10p {stop:.4e} 0 {step:.4e}",
                             f"wrdata {folder}/point{index}.txt {probes}"]
@@ -361,22 +361,21 @@ def oscillator_deck(corner, folder, copy, points, divide, step, start=None, sett
                    f"cw_div    divclk   0 5f\ncclock    divclk   0 {CLOCK_PIN:.3g}")
     return f"""loop: oscillator path at fixed control, N = {divide}
 {corner.includes(ROOT / "spice/mmd.spice")}
-.param vfine=0.85 b0=0 b1=0 b2=0 b3=0 b4=0
 .option method=trap
 {copy}
 
-* supplies and codes
+* supplies and codes, the band and fine input set by alter at each point
 vdd       VDD      0 {{vdd}}
 {logic_input("en", "0 {vdd}")}
 {logic_input("run", release)}
 vcharge   charge   0 0
-vb4       band4    0 {{b4}}
-vb3       band3    0 {{b3}}
-vb2       band2    0 {{b2}}
-vb1       band1    0 {{b1}}
-vb0       band0    0 {{b0}}
+vb4       band4    0 0
+vb3       band3    0 0
+vb2       band2    0 0
+vb1       band1    0 0
+vb0       band0    0 0
 {nsel}
-vctrl     vctrl    0 {{vfine}}
+vctrl     vctrl    0 0.85
 
 * oscillator path with the core's wire loads
 xbias     VDD 0 ib_cco ib_gm ib_buf bias
