@@ -193,13 +193,15 @@ The static phase error at ff comes close to its limit (69.2 of 80 ps). It
 grew with the full-swing reset path of the detector, which put the reset
 pulse inside its window at every corner.
 
-The whole transistor loop was run once at tt by make loop-full on the
-circuits of commit 7643f4b (2,492 s of ngspice CPU, 46 minutes). At N = 23
-with band 12 and trim 10, started from the Vmid preset with a 1 ns step
-after lock, it held 17.5 ps over the last 8 reference cycles, settled within
-0.16 us, counted exactly 23 output cycles in every divided period of the
-hold window, and drew 2.45 mW. It has not been run again on the circuits of
-commit 017cd4a, whose detector, output buffer and trim target differ.
+The whole transistor loop was run once at tt by make loop-full on
+2026-12-21, on the circuits of commit 017cd4a, which later commits leave
+unchanged (1,827 s of ngspice CPU for the loop run and 146 s for the
+oscillator runs that choose its codes, 33 minutes). At N = 23 with band 12
+and trim 16, started from the Vmid preset with a 1 ns step after lock, it
+held 23.5 ps over the last 8 reference cycles, settled within 0.12 us,
+counted exactly 23 output cycles in every divided period of the hold
+window, and drew 2.82 mW. Every hold window was checked against 23 times
+the reference frequency within 0.1% before its figures were taken.
 
 6. Verification status
 ======================

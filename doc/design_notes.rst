@@ -578,3 +578,14 @@ run again alone, and from the loop, bands and model benches at tt.
        step and windows. Worst figures on the schematic: 0.150 at ss, 0.136
        at ss and -40 C, 0.215 at ff, 125 C and 1.71 V, and 0.453 with ss
        transistors and low R and C, which is still over.
+   * - Tried and not kept: the model's detector table at 200 ps steps and
+       trtol=1.5, 50 points a 10 ns cycle.
+     - Against a run with 5 ps steps at tt it put every cycle's charge
+       within 0.18 fC, where the 50 ps steps at the default trtol were up
+       to 0.95 fC out (0.5 fC near lock), in 25 s in place of 60 s. But the
+       model then settled slower than the transistor loop: the loop bench's
+       phase step difference went from 6.2 to 14.0% at tt and the frequency
+       step from 6.8 to 11.3% at ss. A likely cause, not checked, is that
+       the settling runs, at up to 396 ps steps, share the coarser steps'
+       extra detector gain. The table stays at 50 ps until both are
+       checked against fine steps.

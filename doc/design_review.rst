@@ -230,7 +230,10 @@ before it was taken. The table below holds cases D1 to D12.
      - CI took 59 minutes on 8 cores and would not fit 120 minutes on 2.
      - serious
      - The two-run form at every corner, CPU measured per child, the whole
-       transistor loop as a make target.
+       transistor loop as a make target. Later: one ngspice thread a run,
+       the loop bench's stages two at a time, the first divider cell's
+       clock pin as the oscillator runs' load, and no reset between the
+       points of one run.
      - loop bench, the CPU table of the datasheet.
    * - D11
      - The bias start-up pull-up used a model bin that fails its own check
