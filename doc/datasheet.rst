@@ -135,7 +135,7 @@ for 10 cycles and releases the divider on a reference edge.
 ==================
 
 The figures below come from the CI run of .ci/run on a fresh clone of
-commit 017cd4a with a copy of the shared folder beside it (signoff run,
+commit 4a7352c with a copy of the shared folder beside it (signoff run,
 schematics with estimated wire loads, no block drawn yet). The worst value
 over the printed points is given. Mismatch figures are the worst of 16
 samples. The ss cold and ff hot columns are the two temperature crossings,
@@ -146,11 +146,11 @@ Figure                             tt      ss      ff      ss cold  ff hot  Limi
 =================================  ======  ======  ======  =======  ======  ===============
 Band 0 at 0.5 V (GHz)              0.409   0.359   0.527            0.546   at most 0.8
 Band 31 at 1.2 V (GHz)             2.078   1.715   2.601   1.788            at least 1.2
-Band 0 at Vmid (GHz)               0.519   0.441   0.680            0.665   at most 0.8
-Band 31 at Vmid (GHz)              2.009   1.652   2.526   1.721            at least 1.2
-Least band overlap (band)          0.618   0.619   0.576   0.593    0.575   at least 0.25
+Band 0 at Vmid (GHz)               0.519   0.441   0.681            0.665   at most 0.8
+Band 31 at Vmid (GHz)              2.009   1.652   2.526   1.720            at least 1.2
+Least band overlap (band)          0.632   0.670   0.618   0.591    0.575   at least 0.25
 Drift, -40 to 125 C (%)                    4.09    4.21                     at most 8
-Supply pushing (%/%)               0.140   0.166   0.157   0.229    0.231   at most 0.25
+Supply pushing (%/%)               0.146   0.150   0.149   0.136    0.215   at most 0.25
 gm lag at 2.5 MHz (deg)            1.82    2.61    1.34    1.77     2.33    at most 4
 Fine span (band units)             3.51    3.59    3.46    3.49     3.47    at least 2.5
 Divider count error (cycles)       0       0       0       0        0       0
@@ -158,22 +158,30 @@ fout duty at band 12, 1.2 V        0.494   0.519   0.479                    0.47
 Detector wrong signs               0       0       0                        0
 Reset pulse, shortest (ps)         110.9   108.7   105.5                    at least 100
 Reset pulse, longest (ps)          134.2   150.3   117.4                    at most 160
-Static phase error (ps)            59.0    30.4    69.2                     at most 80
-Hold error, settling run (ps)      35.7    3.1     61.7                     at most 100
+Static phase error (ps)            58.9    30.5    69.2                     at most 80
+Hold error, settling run (ps)      35.7    3.1     61.3                     at most 100
 Count error, ten cycles            0       0       0                        0
 Correction sign, ten cycles        1       1       1                        1
 Power at N = 24, 100 fF (mW)       2.90                                     at most 20
 Relock (us)                        1.78    1.06    1.42                     at most 2
-Cold lock (us)                     16.16   16.44   16.16                    at most 20
+Cold lock (us)                     16.16   16.42   16.12                    at most 20
 Bandwidth (MHz)                    2.36    3.10    2.05                     1.8 to 3.5
 Phase margin (deg)                 62.7    58.1    61.7                     at least 55
-Model against settling run,        6.3     8.3     2.5                      at most 20
+Model against settling run,        6.2     8.4     2.1                      at most 20
 phase step (%)
-Model against settling run,        2.9     6.8     5.9                      at most 20
+Model against settling run,        2.8     6.8     5.8                      at most 20
 frequency step (%)
 Logic bench failures, cases        0, 17                                    0, at least 6
 Unknown outputs after reset        0                                        0
 =================================  ======  ======  ======  =======  ======  ===============
+
+The tuning curves below are the bands bench at tt, and the lock transient
+the loop bench's settling run at tt, both from the CI run named above, on
+the schematics. make plots draws them from a finished run.
+
+.. image:: tuning_curves.png
+
+.. image:: lock_transient.png
 
 The hold error, count and correction figures come from the loop bench's
 two-run form. The settling run has transistor detector, pump, filter, gm and
@@ -212,28 +220,41 @@ their ngspice and Icarus CPU time measured per child process.
 ==============  ======  =========  ===============================================
 Bench           Runs    CPU (s)    What it runs
 ==============  ======  =========  ===============================================
-bands           5       1,297      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
-drift           2       141        codes 0, 16, 31 at -40 and 125 C
-pushing         5       648        codes 0, 16, 31 at Vmid, supply stepped by 1%
-transconductor  5       42         gm lag, fine span and headroom
-divider         5       454        band 31 at 1.2 V into the mmd at N = 16 and 23
-detector        3       141        net charge from -19 to +19 ns at N = 16 and 24
-pfdcp           48      916        static phase error and reset pulses, 16 samples
-model           3       934        block fits, then the model with the logic
-loop            3       3,883      settling runs, ten-cycle and power runs, model
-logic           1       36         logic bench and reset test in Icarus
+bands           5       805        every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
+drift           2       77         codes 0, 16, 31 at -40 and 125 C
+pushing         5       452        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor  5       41         gm lag, fine span and headroom
+divider         5       560        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector        3       169        net charge from -19 to +19 ns at N = 16 and 24
+pfdcp           48      1,425      static phase error and reset pulses, 16 samples
+model           3       756        block fits, then the model with the logic
+loop            3       3,579      settling runs, ten-cycle and power runs, model
+logic           1       32         logic bench and reset test in Icarus
 ==============  ======  =========  ===============================================
 
-The benches add up to 142 CPU minutes in that run, over the 100 minutes
-that keep CI within 120 minutes on two cores with room to spare. In the CI
-run of commit 8d40d11, which differs only in the trim target and the
-divider search, and where the model bench stopped at ss, the bands bench
-took 1,019 s and the loop bench 3,494 s, so part of the sum is contention
-between processes that ran at once. The loop bench runs its settling,
-ten-cycle, power and model stages at once in worker processes, each
-measuring the CPU of its own children. The specification check took 19 minutes on 8 cores
-and the fault reruns 15 more, so the CI run took 34 minutes, over the
-30-minute aim. Both the CPU sum and the CI time stand in signoff/pending.
+The benches add up to 131.6 CPU minutes in that run, over the 100 minutes
+that keep CI within 120 minutes on two cores with room to spare, and the
+fault reruns took 29 more. With every vCPU of the machine busy, each run
+took 1.3 to 1.7 times its CPU alone: a pfdcp sample took 26.4 s in CI and
+15.8 s alone after it, and the ten-cycle run at tt 380 s in CI and 244 s
+alone earlier that day. By that ratio the same runs alone would take
+about 80 minutes, an estimate that no run has measured whole. The
+machine also ran slower after the CI run than before it: a reference deck
+took 35.0 s alone after it and 29.5 s in the morning.
+
+The bands, pushing, drift and transconductor decks now run one ngspice
+thread each, the oscillator runs load fdiv with the first divider cell's
+clock pin in place of the cell, the loop bench runs its settling,
+ten-cycle, power and model stages two at a time, and neither the loop
+bench's oscillator runs nor the pfdcp bench read the netlist again between
+the points or levels of one run. In the CI run of commit
+017cd4a the benches took 142 minutes.
+
+The specification check took 20.5 minutes on 8 cores and the fault reruns
+9.4, so the CI run took 30.2 minutes, just over the 30-minute aim. The
+loop bench starts only after the 48 pfdcp samples, 5.4 minutes in, and its
+tt run took 15.3 minutes. Both the CPU sum and the CI time stand in
+signoff/pending.
 
 7. Crossings
 ============
@@ -267,6 +288,13 @@ its reset pull-ups loses current there, so the reset pulse grows to about
 one offset (+2 ns at N = 16) gives the wrong sign. The pushing row is missed
 with ss transistors and low R and C. Both cases are listed in
 signoff/pending.
+
+The pushing bench alone was run again at the four crossings on 2026-12-21,
+by signoff sim of benches/crossings.toml with the bench of commit fa321b3,
+whose three supplies share one time step, on circuits unchanged since
+commit 017cd4a. The worst figures were 0.136 (ss cold), 0.215 (ff hot),
+0.453 (ss RC low) and 0.218 %/% (ff RC high). The ss RC low case is still
+over, at code 31 for both step directions.
 
 The supply-ramp start-up of the bias and oscillator (make startup,
 benches/startup.py) was run once at ss, -40 C and 1.71 V on the same

@@ -23,7 +23,7 @@ all three sources mirror.
 ## 1. Results
 
 The table below holds the worst figures of the CI run of `.ci/run` on a
-fresh clone of commit 017cd4a with a copy of the shared folder beside it.
+fresh clone of commit 4a7352c with a copy of the shared folder beside it.
 Every figure comes from the schematics with estimated wire loads, because no
 block is drawn yet. The datasheet gives each figure at every corner and
 names the bench behind it.
@@ -34,16 +34,16 @@ names the bench behind it.
 | Band 31 at 1.2 V | at least 1.2 GHz | 1.715 GHz | ss | met |
 | Least band overlap | at least 0.25 band | 0.575 band | ff, 125 C, 1.71 V | met |
 | Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.680, 1.652 GHz | ff, ss | met |
-| Supply pushing | at most 0.25 %/% | 0.231 %/% | ff, 125 C, 1.71 V | met |
+| Supply pushing | at most 0.25 %/% | 0.215 %/% | ff, 125 C, 1.71 V | met |
 | Static phase error, 16 samples | at most 80 ps | 69.2 ps | ff | met |
-| Hold error, settling run | at most 100 ps | 61.7 ps | ff | met |
+| Hold error, settling run | at most 100 ps | 61.3 ps | ff | met |
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
 | Power at 1.2 GHz into 100 fF | at most 20 mW | 2.90 mW | tt | met |
 | Relock from standby | at most 2 us | 1.78 us | tt | met, model |
-| Cold lock | at most 20 us | 16.44 us | ss | met, model |
+| Cold lock | at most 20 us | 16.42 us | ss | met, model |
 | Bandwidth after trim | 1.8 to 3.5 MHz | 2.05 to 3.10 MHz | ff, ss | met, model |
 | Phase margin after trim | at least 55 deg | 58.1 deg | ss | met, model |
-| Model against settling run, phase step | at most 20% | 8.3% | ss | met |
+| Model against settling run, phase step | at most 20% | 8.4% | ss | met |
 | Model against settling run, frequency step | at most 20% | 6.8% | ss | met |
 | fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.479 | ff | met |
 | Logic bench, cases, reset test | 0, at least 6, 0 | 0, 17, 0 | Icarus | met |
@@ -84,7 +84,7 @@ The targets below run single benches or longer runs outside CI.
 | `make logic`      | the logic bench and the Icarus reset test                      |
 | `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
 | `make crossings`  | the shortest bench of each block at the crossings of the ranges |
-| `make loop-full`  | the whole transistor loop at the typical corner (about an hour of CPU) |
+| `make loop-full`  | the whole transistor loop at the typical corner (about 35 minutes of CPU) |
 | `make plots`      | the PNG plots of doc/ from a finished run                      |
 
 ## 4. Tree
