@@ -70,7 +70,7 @@ MARGIN         = 1.25
 NEAR_LOCK      = 0.05
 
 # stages run at once
-WORKERS        = 2
+WORKERS        = 3
 
 # calibration, as pll_ctrl does it
 PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
@@ -902,10 +902,11 @@ def main():
                 "divider_delay_ns": fit.delay * 1e9, "release_latency_ns": fit.latency * 1e9})
 
         # The settling, count, power and model stages are independent. signoff
-        # runs a bench a core, so two workers at a time use the cores that the
-        # shorter benches leave idle without crowding the rest. Power is
-        # specified at the typical corner alone, so only there is the N = 24
-        # run spent. Longest first.
+        # runs a bench a core, and the loop bench starts after most of the
+        # others, so three workers at a time use the cores that they leave
+        # idle while the longest chain, the ten-cycle run and one settling
+        # run, sets the bench's time. Power is specified at the typical corner
+        # alone, so only there is the N = 24 run spent. Longest first.
         stages = {}
         if corner.name == "tt":
             stages["power"] = (power_stage, oscillator, folder)

@@ -549,8 +549,8 @@ run again alone, and from the loop, bands and model benches at tt.
      - The loop bench ran its five stages at once at each corner while
        signoff ran eight benches, up to 20 processes on 8 cores. Sixteen
        copies of one deck at once took 2.0 times the CPU of one alone,
-       eight copies 1.27 times. The stages now run two at a time, longest
-       first.
+       eight copies 1.27 times. The stages now run three at a time,
+       longest first.
    * - A bands run took 36 s of CPU for 19 s of wall time.
      - The bands, pushing, drift and transconductor decks did not set
        num_threads, and ngspice then runs two OpenMP threads, the second

@@ -231,7 +231,7 @@ before it was taken. The table below holds cases D1 to D12.
      - serious
      - The two-run form at every corner, CPU measured per child, the whole
        transistor loop as a make target. Later: one ngspice thread a run,
-       the loop bench's stages two at a time, the first divider cell's
+       the loop bench's stages three at a time, the first divider cell's
        clock pin as the oscillator runs' load, and no reset between the
        points of one run.
      - loop bench, the CPU table of the datasheet.
