@@ -585,7 +585,8 @@ run again alone, and from the loop, bands and model benches at tt.
        to 0.95 fC out (0.5 fC near lock), in 25 s in place of 60 s. But the
        model then settled slower than the transistor loop: the loop bench's
        phase step difference went from 6.2 to 14.0% at tt and the frequency
-       step from 6.8 to 11.3% at ss. A likely cause, not checked, is that
-       the settling runs, at up to 396 ps steps, share the coarser steps'
-       extra detector gain. The table stays at 50 ps until both are
-       checked against fine steps.
+       step from 6.8 to 11.3% at ss. The settling runs are not the cause:
+       the tt run from lock at 100 ps steps in place of 396 ps gave the
+       same phase and frequency step responses within 2 ps and 0.001 us.
+       Another part of the model makes up for the coarse table's extra
+       gain, and it is not found yet, so the table stays at 50 ps.
