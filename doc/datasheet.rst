@@ -251,13 +251,13 @@ the points or levels of one run. In the CI run of commit
 017cd4a the benches took 142 minutes.
 
 The specification check took 20.5 minutes on 8 cores and the fault reruns
-9.4, so the CI run took 30.2 minutes, just over the 30-minute aim. The
-loop bench starts only after the 48 pfdcp samples, 5.4 minutes in, and its
-tt run took 15.3 minutes. The loop bench now runs its stages three at a
-time, so that the ten-cycle run and one settling run set its time; alone
-at tt it then took 7.7 minutes, where two at a time took 11.7 with two to
-five other runs beside it. That change has not been through a CI run. Both the
-CPU sum and the CI time stand in signoff/pending.
+9.4, so the CI run took 30.2 minutes, just over the 30-minute aim. The loop
+bench starts only after the 48 pfdcp samples, 5.4 minutes in, and its tt
+run took 15.3 minutes. The loop bench now runs its stages three at a time,
+so that the ten-cycle run and one settling run set its time; alone at tt it
+then took 7.7 minutes, where two at a time took 11.7 with two to five other
+runs beside it. That change has not been through a CI run. Both the CPU sum
+and the CI time stand in signoff/pending.
 
 7. Crossings
 ============
