@@ -850,7 +850,9 @@ def model_fit(corner, oscillator, fit, folder):
     The band's curve and the Vmid points of the bands that the search
     visited come from this bench's own oscillator points, and the divider is
     checked up to the band's top, because the model runs only this band
-    here. The other bands of its fit are extrapolated and go unused.
+    here. The other bands of its fit are extrapolated from the searched
+    ones; only the fit's check that band frequencies rise with the code
+    reads them.
     """
     import model
     middle = round(oscillator.level("mid"), 6)
