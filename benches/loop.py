@@ -26,6 +26,12 @@ STEPPED        = 50.5e6
 EDGE           = 100e-12
 SOURCE         = 1e3
 FIRST_EDGE     = 2e-9
+
+# The reference is a crystal oscillator's output: 1 ns from 10 to 90% (a
+# 1.25 ns linear ramp) centred where a 100 ps edge had its midpoint, high
+# for 40% of each period.
+REFERENCE_RAMP = 1.25e-9
+REFERENCE_DUTY = 0.40
 RELEASE_LAG    = 0.3e-9
 POINTS         = 50
 
@@ -608,11 +614,12 @@ def frequency_step_edges(edges, step_at, stop, stepped_period=1 / STEPPED):
     return np.concatenate((kept, stepped[stepped < stop])), float(first)
 
 
-def reference_pwl(edges, high_time=PERIOD / 2):
+def reference_pwl(edges, high_time=REFERENCE_DUTY * PERIOD):
     points = ["0 0"]
     for time in edges:
-        points += [f"{time:.6e} 0", f"{time + EDGE:.6e} {{vdd}}",
-                   f"{time + high_time:.6e} {{vdd}}", f"{time + high_time + EDGE:.6e} 0"]
+        rise = time + EDGE / 2 - REFERENCE_RAMP / 2
+        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_RAMP:.6e} {{vdd}}",
+                   f"{rise + high_time:.6e} {{vdd}}", f"{rise + high_time + REFERENCE_RAMP:.6e} 0"]
     return " ".join(points)
 
 
@@ -649,7 +656,7 @@ vdd       VDD      0 {{vdd}}
 {code_sources(codes)}
 
 * reference through its source impedance
-vref      refsrc   0 pwl({reference_pwl(edges, 0.5 / high)})
+vref      refsrc   0 pwl({reference_pwl(edges, REFERENCE_DUTY / high)})
 rref      refsrc   ref {SOURCE:g}
 
 * transistor control path
