@@ -9,8 +9,11 @@ ArgonTxClock design notes
 1. Oscillator
 =============
 
-The notes below come from schematic runs of the cco and bias at the five
-corner and crossing points, with the gm first stood in by a current sink.
+The notes below come from schematic runs of the first cco and bias at the
+five corner and crossing points, with the gm first stood in by a current
+sink. That cco had ten fixed DAC units and no stage capacitors. The present
+cco has three fixed units and degenerated DAC units steered between the ring
+and a dump path, as section 7 describes.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +61,12 @@ corner and crossing points, with the gm first stood in by a current sink.
 2. Transconductor
 =================
 
-The notes below come from DC, AC, noise and enable runs of the gm with the
-summing-node diode of the cco.
+The notes below come from DC, AC, noise and enable runs of the first gm, a
+single LVT input stage with an offset diode and a pass device, with the
+summing-node diode of the cco. The present gm has complementary input pairs
+(4/0.5 um NMOS and LVT 8/0.5 um PMOS) folded into a sense resistor to VSS,
+and its output mirror copies a quarter of the sense current, as section 8
+describes.
 
 .. list-table::
    :header-rows: 1
