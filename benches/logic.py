@@ -16,7 +16,7 @@ ROOT        = Path(__file__).resolve().parent.parent
 MODEL       = ["model/pll_core_model.sv", "model/argontxclock_model.sv"]
 LOGIC_BENCH = "model/logic_tb.sv"
 RESET_BENCH = "model/reset_tb.sv"
-RUN_LIMIT   = 300
+RUN_LIMIT   = 600
 
 FAILURES      = re.compile(r"^failures = (.*)$", re.M)
 CASES         = re.compile(r"^cases = (.*)$", re.M)

@@ -22,15 +22,24 @@ module argontxclock_model (
     logic [1:0] psel;
     logic [4:0] band, trim;
     logic [3:0] nsel;
+    logic       divclk_seen;
+    wire        bias_ready;
 
     // =======================================================================
     // Logic and core
     // =======================================================================
 
+    // Bench control. Divided cycles can be hidden from the logic alone, so
+    // its lock monitor sees a slip while the loop itself stays locked.
+    bit hide_divided = 0;
+
+    assign divclk_seen = divclk && !hide_divided;
+
     pll_ctrl control (
         .clk       (\ref ),
         .rst_n     (rst_n),
-        .divclk    (divclk),
+        .divclk    (divclk_seen),
+        .bias_ready(bias_ready),
         .reg_write (reg_write),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
@@ -60,7 +69,8 @@ module argontxclock_model (
         .preset  (preset),
         .psel    (psel),
         .fout    (fout),
-        .divclk  (divclk)
+        .divclk  (divclk),
+        .ready   (bias_ready)
     );
 
     // =======================================================================

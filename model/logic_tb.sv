@@ -47,6 +47,11 @@ module logic_tb;
 
     localparam int TRIM_TARGET_DEFAULT = 496;
     localparam real TIMEOUT_US          = 400 * REFERENCE_NS / 1000.0;
+    localparam int BIAS_WAIT_CYCLES    = 1000;
+    localparam int CHARGE_CYCLES       = 75;
+    localparam int OSC_SETTLE          = 25;
+    localparam int LOCK_WINDOW         = 32;
+    localparam int LOCK_WINDOWS        = 4;
 
     // =======================================================================
     // Model and clocks
@@ -233,6 +238,33 @@ module logic_tb;
         end
     end
 
+    // Reference edges. Each event keeps the number of the edge on which
+    // its flop was set.
+    int edge_count   = 0;
+    int enabled_edge = 0;
+    int search_end_edge;
+    int trim_end_edge;
+    int lock_edge;
+    int lost_edge;
+    int bias_edge;
+    int charge_end_edge;
+    int window_edge;
+    int state_edge [0:15];
+
+    always @(posedge reference) edge_count++;
+
+    always @(posedge dut.control.window_done) begin
+        if (dut.control.searching) search_end_edge = edge_count;
+        if (dut.control.trimming)  trim_end_edge   = edge_count;
+    end
+
+    always @(posedge dut.control.locked)         lock_edge       = edge_count;
+    always @(posedge dut.control.monitor.lost)   lost_edge       = edge_count;
+    always @(posedge dut.control.bias_seen)      bias_edge       = edge_count;
+    always @(negedge dut.control.charge)         charge_end_edge = edge_count;
+    always @(posedge dut.control.window)         window_edge     = edge_count;
+    always @(dut.control.state)                  state_edge[dut.control.state] = edge_count;
+
     // =======================================================================
     // Reference rules
     // =======================================================================
@@ -319,6 +351,7 @@ module logic_tb;
     localparam int UNTIL_STATE  = 2;
     localparam int UNTIL_LOL    = 3;
     localparam int UNTIL_TRIALS = 4;
+    localparam int UNTIL_SEARCH = 5;
 
     function automatic bit holds(input int kind, input int value);
         case (kind)
@@ -327,6 +360,7 @@ module logic_tb;
             UNTIL_STATE:  return state_now() == value;
             UNTIL_LOL:    return lol === 1'b1;
             UNTIL_TRIALS: return search_trials >= value;
+            UNTIL_SEARCH: return search_starts >= value;
             default:      return 1'b0;
         endcase
     endfunction
@@ -380,6 +414,7 @@ module logic_tb;
         write_register(NDIV, 16'(n));
         clear_visits();
         write_register(CTRL, ENABLE | extra);
+        enabled_edge = edge_count;
     endtask
 
     // flags, frequency and residual in lock
@@ -820,6 +855,235 @@ module logic_tb;
     endtask
 
     // =======================================================================
+    // Start step and bias
+    // =======================================================================
+    task automatic case_bias_wait();
+        bit  seen;
+        real waited;
+        int  held;
+
+        begin_case("start_waits_for_bias");
+        reset_all();
+        force dut.bias_ready = 1'b0;
+        start_pll(20, 16'h0000);
+        idle(4.0);
+        check(state_now() == S_START && visits[S_SEARCH] == 0, "start step waits for the bias");
+        check(dut.control.en === 1'b1 && dut.control.charge === 1'b1, "en and charge held while waiting");
+
+        @(negedge reference);
+        release dut.bias_ready;
+        wait_until(UNTIL_STATE, S_SEARCH, 4.0, seen, waited);
+        check(seen, "search after the bias");
+        wait_until(UNTIL_TRIALS, 1, 2.0, seen, waited);
+        check(seen, "first search window");
+
+        // The sequencer takes the synchronised ready one edge after it is set.
+        held = charge_end_edge - bias_edge - 1;
+        check(held == CHARGE_CYCLES, $sformatf("charge held %0d cycles after ready, expected %0d",
+                                              held, CHARGE_CYCLES));
+        check(state_edge[S_SEARCH] - charge_end_edge == OSC_SETTLE,
+              $sformatf("search %0d cycles after charge, expected %0d",
+                        state_edge[S_SEARCH] - charge_end_edge, OSC_SETTLE));
+        $display("TIME start: charge held %0d cycles, search %0d cycles later, first window open %0d cycles after the synchronised ready",
+                 held, state_edge[S_SEARCH] - charge_end_edge, window_edge - bias_edge);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        end_case();
+    endtask
+
+    task automatic case_bias_missing();
+        bit  seen;
+        real waited;
+        int  waited_cycles;
+
+        begin_case("bias_never_ready");
+        reset_all();
+        force dut.bias_ready = 1'b0;
+        start_pll(20, 16'h0000);
+        wait_until(UNTIL_FAIL, 0, 25.0, seen, waited);
+        check(seen, "cal_fail raised");
+        waited_cycles = state_edge[S_FAIL] - state_edge[S_START];
+        check(waited_cycles == BIAS_WAIT_CYCLES,
+              $sformatf("start step failed after %0d cycles, expected %0d", waited_cycles, BIAS_WAIT_CYCLES));
+        check(visits[S_SEARCH] == 0, "no search without the bias");
+        check_failed("no bias");
+
+        release dut.bias_ready;
+        clear_visits();
+        write_register(CTRL, ENABLE | RESTART);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_START] == 1, "restart runs the start step again");
+        check(cal_fail === 1'b0, "restart clears cal_fail");
+        end_case();
+    endtask
+
+    // =======================================================================
+    // Lock rule
+    // =======================================================================
+    // The logic alone misses one divided cycle, so the difference it keeps
+    // moves by one while the loop stays locked.
+    task automatic remove_divided_cycle();
+        @(negedge dut.divclk);
+        dut.hide_divided = 1;
+        @(negedge dut.divclk);
+        #0.1 dut.hide_divided = 0;
+    endtask
+
+    task automatic case_one_slip();
+        logic [15:0] status;
+
+        begin_case("one_slip_kept");
+        reset_all();
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        idle(1.0);
+        clear_visits();
+        remove_divided_cycle();
+        idle(2 * LOCK_WINDOWS * LOCK_WINDOW * REFERENCE_NS / 1000.0);
+        read_register(STATUS, status);
+        check(locked === 1'b1 && lol === 1'b0 && !status[STATUS_LOL_STICKY], "no loss of lock after one slip");
+        check(visits[S_ACQUIRE] == 0, "stays in LOCKED");
+        end_case();
+    endtask
+
+    task automatic case_two_slips();
+        int removed;
+
+        begin_case("two_slips_lost");
+        lost_edge = -1;
+        remove_divided_cycle();
+        removed = edge_count;
+        wait (lol === 1'b1 || edge_count > removed + 4 * LOCK_WINDOW);
+        check(lol === 1'b1 && lost_edge > 0, "loss of lock after the second slip");
+        if (lost_edge < 0) begin
+            end_case();
+            return;
+        end
+        check(lost_edge - removed <= LOCK_WINDOW,
+              $sformatf("loss of lock %0d cycles after the second slip, expected within %0d",
+                        lost_edge - removed, LOCK_WINDOW));
+
+        wait (locked === 1'b1 || edge_count > lost_edge + 8 * LOCK_WINDOW);
+        check(locked === 1'b1, "lock again");
+        check(lock_edge - lost_edge == LOCK_WINDOWS * LOCK_WINDOW,
+              $sformatf("lock %0d cycles after the loss, expected %0d",
+                        lock_edge - lost_edge, LOCK_WINDOWS * LOCK_WINDOW));
+        @(posedge reference);
+        check_locked(20);
+        end_case();
+    endtask
+
+    // A cycle removed in the middle of the second window after a loss of
+    // lock makes that window inexact, and lock comes four exact windows
+    // after it.
+    task automatic case_inexact_window();
+        int removed, window_end;
+
+        begin_case("inexact_window_delays_lock");
+        lost_edge = -1;
+        remove_divided_cycle();
+        remove_divided_cycle();
+        removed = edge_count;
+        wait (lost_edge > 0 || edge_count > removed + 4 * LOCK_WINDOW);
+        check(lost_edge > 0, "loss of lock");
+        if (lost_edge < 0) begin
+            end_case();
+            return;
+        end
+        window_end = lost_edge + 2 * LOCK_WINDOW;
+        while (edge_count < window_end - LOCK_WINDOW / 2) @(posedge reference);
+        remove_divided_cycle();
+        check(edge_count < window_end - 4, "cycle removed inside the second window");
+
+        wait (locked === 1'b1 || edge_count > window_end + 8 * LOCK_WINDOW);
+        check(locked === 1'b1, "lock again");
+        check(lock_edge - window_end == LOCK_WINDOWS * LOCK_WINDOW,
+              $sformatf("lock %0d cycles after the inexact window, expected %0d",
+                        lock_edge - window_end, LOCK_WINDOWS * LOCK_WINDOW));
+        @(posedge reference);
+        check_locked(20);
+        end_case();
+    endtask
+
+    // =======================================================================
+    // Write races
+    // =======================================================================
+    localparam int RACE_SEARCH = 0;
+    localparam int RACE_TRIM   = 1;
+    localparam int RACE_LOCK   = 2;
+
+    function automatic int race_edge(input int kind);
+        case (kind)
+            RACE_SEARCH: return search_end_edge;
+            RACE_TRIM:   return trim_end_edge;
+            default:     return lock_edge;
+        endcase
+    endfunction
+
+    // The bus is driven on the falling edge before the wanted rising edge,
+    // which samples it.
+    task automatic write_on_edge(input int wanted, input logic [2:0] address, input logic [15:0] data);
+        while (edge_count < wanted - 1) begin
+            @(posedge reference);
+            #1;
+        end
+        check(edge_count == wanted - 1, $sformatf("write edge %0d already passed", wanted));
+        @(negedge reference);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge reference);
+        reg_write = 1'b0;
+        check(edge_count == wanted, $sformatf("write sampled on edge %0d, expected %0d", edge_count, wanted));
+    endtask
+
+    // A cold calibration at N = 20 in which a write lands on the edge that
+    // ends the last search window, the last trim window or the lock count,
+    // moved by offset. The event's edge after enable comes from an
+    // undisturbed run, and the model repeats it exactly from reset.
+    task automatic race_write(input string name, input int kind, input int event_edge, input int offset,
+                              input bit ndiv_write, input int n);
+        bit    seen;
+        real   waited;
+        int    searches, wanted;
+        string register_name;
+
+        register_name = ndiv_write ? "ndiv" : "restart";
+        case_name     = $sformatf("%s/%s%+0d", name, register_name, offset);
+        reset_all();
+        start_pll(20, 16'h0000);
+        wanted = enabled_edge + event_edge + offset;
+        if (ndiv_write) write_on_edge(wanted, NDIV, 16'(n));
+        else            write_on_edge(wanted, CTRL, ENABLE | RESTART);
+        searches = search_starts;
+        if (offset >= 0)
+            check(race_edge(kind) - enabled_edge == event_edge,
+                  $sformatf("event on edge %0d after enable, expected %0d",
+                            race_edge(kind) - enabled_edge, event_edge));
+
+        wait_until(UNTIL_SEARCH, searches + 1, 3.0, seen, waited);
+        check(seen, "calibration restarted by the write");
+        if (!seen) return;
+        calibrate_and_lock(n, TRIM_TARGET_DEFAULT, 20.0);
+    endtask
+
+    task automatic case_race(input int kind, input string name);
+        int event_edge;
+
+        begin_case(name);
+        reset_all();
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        event_edge = race_edge(kind) - enabled_edge;
+        $display("TIME %s: event on edge %0d after enable", name, event_edge);
+
+        for (int offset = -3; offset <= 3; offset++)
+            race_write(name, kind, event_edge, offset, 1, 23);
+        race_write(name, kind, event_edge, 0, 0, 20);
+        case_name = name;
+        end_case();
+    endtask
+
+    // =======================================================================
     // Sequence
     // =======================================================================
     initial begin
@@ -848,6 +1112,15 @@ module logic_tb;
         case_standby_calibrating();
         case_reset_search();
         case_override();
+
+        case_bias_wait();
+        case_bias_missing();
+        case_one_slip();
+        case_two_slips();
+        case_inexact_window();
+        case_race(RACE_SEARCH, "restart_race_search");
+        case_race(RACE_TRIM, "restart_race_trim");
+        case_race(RACE_LOCK, "restart_race_lock");
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -16,7 +16,8 @@ module pll_core_model (
     input  logic       preset,
     input  logic [1:0] psel,
     output logic       fout,
-    output logic       divclk
+    output logic       divclk,
+    output logic       ready
 );
 
     // =======================================================================
@@ -60,11 +61,17 @@ module pll_core_model (
     real bias_start;
     real dac_gate_tau;
     real dac_charge_tau;
+    real dac_charge_slew;
 
     // divider
     real    divider_delay;
     real    divider_limit;
     integer divider_high [16:24];
+
+    // names a fit file must give, because their defaults were never measured
+    bit fitted_charge_slew   = 0;
+    bit fitted_divider_delay = 0;
+    bit fitted_divider_high [16:24];
 
     // bench controls
     real freq_scale   = 1.0;
@@ -83,7 +90,7 @@ module pll_core_model (
     real pump_net;
     real phase_error_ns;
 
-    bit         ready = 0;
+    bit         loaded = 0;
     bit         bias_on = 0;
     bit         divider_overrun = 0;
 
@@ -107,9 +114,13 @@ module pll_core_model (
     event detector_reset_start;
     event divider_toggle;
 
-    localparam real two_pi     = 6.283185307179586;
-    localparam real stopped_hz = 10e6;
-    localparam real poll_time  = 20e-9;
+    localparam real two_pi       = 6.283185307179586;
+    localparam real stopped_hz   = 10e6;
+    localparam real poll_time    = 20e-9;
+    localparam real ready_supply = 1.5;
+
+    // bias running and the supply above the ready threshold
+    assign ready = bias_on && supply >= ready_supply;
 
     // =======================================================================
     // Defaults
@@ -135,6 +146,7 @@ module pll_core_model (
         bias_start        = 300e-9;
         dac_gate_tau      = 8e-6;
         dac_charge_tau    = 100e-9;
+        dac_charge_slew   = 2e6;
         divider_delay     = 700e-12;
         divider_limit     = 3.0e9;
 
@@ -188,27 +200,28 @@ module pll_core_model (
         end
 
         if (!indexed) begin
-            if      (base == "supply_v")             supply          = value;
-            else if (base == "detector_delay_ps")    detector_delay  = value * 1e-12;
-            else if (base == "detector_reset_ps")    detector_reset  = value * 1e-12;
-            else if (base == "detector_points")      detector_points = $rtoi(value);
-            else if (base == "pump_mismatch")        pump_mismatch   = value;
-            else if (base == "pump_leakage_na")      pump_leakage    = value * 1e-9;
-            else if (base == "filter_r_ohm")         filter_r        = value;
-            else if (base == "filter_c1_pf")         filter_c1       = value * 1e-12;
-            else if (base == "filter_c2_pf")         filter_c2       = value * 1e-12;
-            else if (base == "preset_slew_ua")       preset_slew     = value * 1e-6;
-            else if (base == "preset_linear_mv")     preset_linear   = value * 1e-3;
-            else if (base == "preset_switch_ns")     preset_switch   = value * 1e-9;
-            else if (base == "gm_points")            gm_points       = $rtoi(value);
-            else if (base == "gm_vctrl_min_v")       gm_vctrl_min    = value;
-            else if (base == "gm_vctrl_step_v")      gm_vctrl_step   = value;
-            else if (base == "gm_pole_mhz")          gm_pole         = value * 1e6;
-            else if (base == "bias_start_ns")        bias_start      = value * 1e-9;
-            else if (base == "dac_gate_tau_ns")      dac_gate_tau    = value * 1e-9;
-            else if (base == "dac_charge_tau_ns")    dac_charge_tau  = value * 1e-9;
-            else if (base == "divider_delay_ps")     divider_delay   = value * 1e-12;
-            else if (base == "divider_limit_hz")     divider_limit   = value;
+            if      (base == "supply_v")               supply          = value;
+            else if (base == "detector_delay_ps")      detector_delay  = value * 1e-12;
+            else if (base == "detector_reset_ps")      detector_reset  = value * 1e-12;
+            else if (base == "detector_points")        detector_points = $rtoi(value);
+            else if (base == "pump_mismatch")          pump_mismatch   = value;
+            else if (base == "pump_leakage_na")        pump_leakage    = value * 1e-9;
+            else if (base == "filter_r_ohm")           filter_r        = value;
+            else if (base == "filter_c1_pf")           filter_c1       = value * 1e-12;
+            else if (base == "filter_c2_pf")           filter_c2       = value * 1e-12;
+            else if (base == "preset_slew_ua")         preset_slew     = value * 1e-6;
+            else if (base == "preset_linear_mv")       preset_linear   = value * 1e-3;
+            else if (base == "preset_switch_ns")       preset_switch   = value * 1e-9;
+            else if (base == "gm_points")              gm_points       = $rtoi(value);
+            else if (base == "gm_vctrl_min_v")         gm_vctrl_min    = value;
+            else if (base == "gm_vctrl_step_v")        gm_vctrl_step   = value;
+            else if (base == "gm_pole_mhz")            gm_pole         = value * 1e6;
+            else if (base == "bias_start_ns")          bias_start      = value * 1e-9;
+            else if (base == "dac_gate_tau_ns")        dac_gate_tau    = value * 1e-9;
+            else if (base == "dac_charge_tau_ns")      dac_charge_tau  = value * 1e-9;
+            else if (base == "dac_charge_slew_per_us") dac_charge_slew = value * 1e6;
+            else if (base == "divider_delay_ps")       divider_delay   = value * 1e-12;
+            else if (base == "divider_limit_hz")       divider_limit   = value;
             else $fatal(1, "pll_core_model: unknown fit name %s", name);
         end else begin
             if      (base == "pump_current_ua"     && index < 32) pump_current[index]    = value * 1e-6;
@@ -219,9 +232,14 @@ module pll_core_model (
             else if (base == "detector_error_ns"   && index < 64) detector_error[index]  = value;
             else if (base == "detector_charge_ns"  && index < 64) detector_charge[index] = value;
             else if (base == "divider_high_cycles" && index >= 16 && index <= 24)
-                divider_high[index] = $rtoi(value);
+                divider_high[index] = $rtoi(value + 0.5);
             else $fatal(1, "pll_core_model: unknown fit name %s", name);
         end
+
+        // required names
+        if      (name == "dac_charge_slew_per_us")  fitted_charge_slew         = 1;
+        else if (name == "divider_delay_ps")        fitted_divider_delay       = 1;
+        else if (base == "divider_high_cycles")     fitted_divider_high[index] = 1;
     endtask
 
     task automatic load_fit(input string path);
@@ -242,6 +260,14 @@ module pll_core_model (
         end
         $fclose(file);
         $display("pll_core_model: %0d values from %s", count, path);
+
+        if (!fitted_charge_slew)
+            $fatal(1, "pll_core_model: fit file %s lacks dac_charge_slew_per_us", path);
+        if (!fitted_divider_delay)
+            $fatal(1, "pll_core_model: fit file %s lacks divider_delay_ps", path);
+        for (int n = 16; n <= 24; n++)
+            if (!fitted_divider_high[n])
+                $fatal(1, "pll_core_model: fit file %s lacks divider_high_cycles_%0d", path, n);
     endtask
 
     task automatic check_fit();
@@ -257,7 +283,7 @@ module pll_core_model (
         for (int n = 16; n <= 24; n++)
             if (divider_high[n] < 1 || divider_high[n] >= n)
                 $fatal(1, "pll_core_model: divider_high_cycles_%0d out of range", n);
-        if (gm_pole <= 0 || dac_gate_tau <= 0 || dac_charge_tau <= 0 || preset_slew <= 0
+        if (gm_pole <= 0 || dac_gate_tau <= 0 || dac_charge_tau <= 0 || dac_charge_slew <= 0 || preset_slew <= 0
             || preset_linear <= 0 || preset_switch <= 0 || detector_reset <= 0)
             $fatal(1, "pll_core_model: time constants and slew must be positive");
     endtask
@@ -310,12 +336,21 @@ module pll_core_model (
         df = scale * dcore + freq_scale * drift_per_us * 1e6 * core;
     endtask
 
+    // Band DAC gate as a share g of its final current. With charge held
+    // dg/dt = min(slew, (target - g) / tau), otherwise (target - g) / tau
+    // with the filter's time constant.
     function automatic real gate_target();
         return bias_on ? 1.0 : 0.0;
     endfunction
 
-    function automatic real gate_tau();
-        return charge_held ? dac_charge_tau : dac_gate_tau;
+    function automatic real gate_rate();
+        real distance, knee;
+        distance = gate_target() - gate;
+        if (!charge_held) return distance / dac_gate_tau;
+        knee = dac_charge_slew * dac_charge_tau;
+        if (distance > knee)  return dac_charge_slew;
+        if (distance < -knee) return -dac_charge_slew;
+        return distance / dac_charge_tau;
     endfunction
 
     function automatic real preset_level();
@@ -332,7 +367,7 @@ module pll_core_model (
         transconductor(vctrl, target, slope);
         if (!en_held) target = 0.0;
         di = (target - ifine_ua) * two_pi * gm_pole;
-        dg = (gate_target() - gate) / gate_tau();
+        dg = gate_rate();
         oscillator(t, ifine_ua, di, gate, dg, frequency_hz, frequency_slope);
     endtask
 
@@ -364,6 +399,32 @@ module pll_core_model (
         // cannot lock parks vctrl at a rail rather than beyond it.
         vctrl = rail(vctrl);
         vc1   = rail(vc1);
+    endtask
+
+    // Gate: with charge held it slews until within slew tau of the target,
+    // then settles with tau.
+    task automatic gate_step(input real h);
+        real target, distance, knee, reach, span;
+
+        target = gate_target();
+        span   = h;
+        if (charge_held) begin
+            distance = target - gate;
+            knee     = dac_charge_slew * dac_charge_tau;
+            if (distance > knee || distance < -knee) begin
+                reach = ((distance > 0 ? distance : -distance) - knee) / dac_charge_slew;
+                if (reach >= span) begin
+                    gate = gate + (distance > 0 ? dac_charge_slew : -dac_charge_slew) * span;
+                    span = 0.0;
+                end else begin
+                    gate = target - (distance > 0 ? knee : -knee);
+                    span = span - reach;
+                end
+            end
+            if (span > 0.0) gate = target + (gate - target) * $exp(-span / dac_charge_tau);
+        end else begin
+            gate = target + (gate - target) * $exp(-span / dac_gate_tau);
+        end
     endtask
 
     function automatic real rail(input real volts);
@@ -445,7 +506,7 @@ module pll_core_model (
     endtask
 
     task automatic integrate(input real h);
-        real t_start, f_start, df_start, v_start, ramp, swing, tau_v, target;
+        real t_start, f_start, df_start, v_start, ramp, swing, tau_v;
 
         t_start  = time_last;
         f_start  = frequency_hz;
@@ -466,8 +527,7 @@ module pll_core_model (
         gm_step(h, v_start, ramp, swing, tau_v);
 
         // band DAC gate
-        target = gate_target();
-        gate   = target + (gate - target) * $exp(-h / gate_tau());
+        gate_step(h);
 
         // phase, trapezoid with end-slope correction
         evaluate(t_start + h);
@@ -569,7 +629,7 @@ module pll_core_model (
     endtask
 
     always @(posedge \ref ) begin
-        wait (ready);
+        wait (loaded);
         if (run === 1'b1) begin
             #(detector_delay * 1e9);
             detector_set(1);
@@ -622,7 +682,7 @@ module pll_core_model (
 
     // The first divided edge comes N output cycles after release.
     always @(run) begin
-        wait (ready);
+        wait (loaded);
         advance();
         divider_count   = 0;
         divider_modulus = 16 + (($isunknown(nsel) || nsel > 8) ? 0 : nsel);
@@ -658,7 +718,7 @@ module pll_core_model (
         real wait_time, half_time;
         bit  edge_due;
 
-        wait (ready);
+        wait (loaded);
         advance();
 
         edge_due  = 0;
@@ -703,7 +763,7 @@ module pll_core_model (
     endtask
 
     always @(en or charge or preset or psel or band or trim) begin
-        wait (ready);
+        wait (loaded);
         advance();
         hold_inputs();
         if (!en_held) begin
@@ -716,7 +776,7 @@ module pll_core_model (
     end
 
     initial begin
-        wait (ready);
+        wait (loaded);
         #(bias_start * 1e9);
         advance();
         bias_on = 1;
@@ -784,7 +844,7 @@ module pll_core_model (
         hold_inputs();
         update_pump();
         evaluate(time_last);
-        ready = 1;
+        loaded = 1;
     end
 
 endmodule

@@ -5,12 +5,13 @@
 
 module reset_tb;
 
-    logic        clk       = 1'b0;
+    logic        clk        = 1'b0;
     logic        rst_n;
-    logic        divclk    = 1'b0;
-    logic        reg_write = 1'b0;
-    logic [2:0]  reg_addr  = 3'd0;
-    logic [15:0] reg_wdata = 16'd0;
+    logic        divclk     = 1'b0;
+    logic        bias_ready = 1'b0;
+    logic        reg_write  = 1'b0;
+    logic [2:0]  reg_addr   = 3'd0;
+    logic [15:0] reg_wdata  = 16'd0;
     logic [15:0] reg_rdata;
     logic        en, run, charge, preset;
     logic [1:0]  psel;
@@ -19,7 +20,7 @@ module reset_tb;
     logic        locked, cal_done, cal_fail, lol;
 
     pll_ctrl dut (
-        .clk, .rst_n, .divclk, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
+        .clk, .rst_n, .divclk, .bias_ready, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
         .en, .run, .charge, .preset, .psel, .band, .trim, .nsel,
         .locked, .cal_done, .cal_fail, .lol
     );
@@ -63,6 +64,10 @@ module reset_tb;
         rst_n = 1'b1;
         repeat (40) #10 clk = ~clk;
         scan("after reset with divclk low");
+
+        bias_ready = 1'b1;
+        repeat (40) #10 clk = ~clk;
+        scan("after reset with the bias ready");
 
         fork
             repeat (40) #10 clk = ~clk;

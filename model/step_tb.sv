@@ -7,7 +7,7 @@ module step_tb;
 
     // Charge is held high so that the DAC gate has settled when the loop
     // closes and no start-up drift remains at the step. In the model it
-    // sets only the gate's time constant.
+    // sets only the gate's slew and time constant.
     logic       reference = 1'b0;
     logic       en        = 1'b1;
     logic       run       = 1'b0;
@@ -16,7 +16,7 @@ module step_tb;
     logic [1:0] psel      = 2'b00;
     logic [4:0] band, trim;
     logic [3:0] nsel;
-    logic       fout, divclk;
+    logic       fout, divclk, ready;
 
     integer divide       = 20;
     integer band_code    = 16;
@@ -29,7 +29,7 @@ module step_tb;
     real    step_ns      = 1.0;
     real    stepped_ns   = 1000.0 / 50.5;
 
-    pll_core_model core (en, run, reference, charge, band, trim, nsel, preset, psel, fout, divclk);
+    pll_core_model core (en, run, reference, charge, band, trim, nsel, preset, psel, fout, divclk, ready);
 
     always @(posedge divclk) $display("DIV %.4f", $realtime);
 

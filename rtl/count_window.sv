@@ -2,32 +2,33 @@
 // count_window.sv   settle, count and read one divclk window
 // ---------------------------------------------------------------------------
 module count_window #(
-    parameter int WIDTH = 12
+    parameter int WIDTH      = 12,
+    parameter int TIMER_BITS = 8
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             start,
-    input  logic             abort,
-    input  logic [7:0]       settle_cycles,
-    input  logic [7:0]       window_cycles,
-    input  logic             busy,
-    input  logic [WIDTH-1:0] rise_count,
-    input  logic [WIDTH-1:0] fall_count,
-    output logic             window,
-    output logic             done,
-    output logic [WIDTH:0]   count
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  start,
+    input  logic                  abort,
+    input  logic [TIMER_BITS-1:0] settle_cycles,
+    input  logic [TIMER_BITS-1:0] window_cycles,
+    input  logic                  busy,
+    input  logic [WIDTH-1:0]      rise_count,
+    input  logic [WIDTH-1:0]      fall_count,
+    output logic                  window,
+    output logic                  done,
+    output logic [WIDTH:0]        count
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, OPEN, DRAIN} phase_t;
 
     localparam logic [4:0] DRAIN_LIMIT = 5'd31;
 
-    phase_t     phase;
-    logic [7:0] timer;
-    logic [4:0] drain_timer;
-    logic [1:0] quiet;
-    logic       alive;
-    logic       busy_seen;
+    phase_t                phase;
+    logic [TIMER_BITS-1:0] timer;
+    logic [4:0]            drain_timer;
+    logic [1:0]            quiet;
+    logic                  alive;
+    logic                  busy_seen;
 
     sync_bit busy_sync (.clk, .rst_n, .d(busy), .q(busy_seen));
 

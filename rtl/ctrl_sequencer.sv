@@ -2,15 +2,17 @@
 // ctrl_sequencer.sv   start-up, calibration, closure and standby sequence
 // ---------------------------------------------------------------------------
 module ctrl_sequencer #(
-    parameter int START_CYCLES  = 200,
-    parameter int CHARGE_CYCLES = 175,
-    parameter int CLOSE_CYCLES  = 10,
-    parameter int WAKE_CYCLES   = 10,
-    parameter int REOPEN_CYCLES = 32
+    parameter int BIAS_WAIT_CYCLES = 1000,
+    parameter int CHARGE_CYCLES    = 75,
+    parameter int OSC_SETTLE       = 25,
+    parameter int CLOSE_CYCLES     = 10,
+    parameter int WAKE_CYCLES      = 10,
+    parameter int REOPEN_CYCLES    = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
 
+    input  logic       bias_ready,
     input  logic       enable,
     input  logic       standby,
     input  logic       auto_recal,
@@ -69,6 +71,25 @@ module ctrl_sequencer #(
     localparam logic [4:0] MID_CODE = 5'd16;
 
     // -----------------------------------------------------------------------
+    // Timer
+    // -----------------------------------------------------------------------
+    function automatic int longer(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
+
+    localparam int START_CYCLES = CHARGE_CYCLES + OSC_SETTLE;
+    localparam int LONGEST      = longer(longer(BIAS_WAIT_CYCLES, START_CYCLES),
+                                         longer(REOPEN_CYCLES, longer(CLOSE_CYCLES, WAKE_CYCLES)));
+    localparam int TIMER_BITS   = $clog2(LONGEST + 1);
+
+    // The timer is loaded with a step's length less one, so a zero length
+    // would wrap to the longest wait.
+    if (BIAS_WAIT_CYCLES < 1 || CHARGE_CYCLES < 1 || OSC_SETTLE < 1 || CLOSE_CYCLES < 1 ||
+        WAKE_CYCLES < 1 || REOPEN_CYCLES < 1) begin : cycles_check
+        $error("ctrl_sequencer: every step must last at least one cycle");
+    end
+
+    // -----------------------------------------------------------------------
     // State groups
     // -----------------------------------------------------------------------
     localparam logic [15:0] RUNNING_SET     = 16'd1 << SEARCH | 16'd1 << TRIM | 16'd1 << CLOSE |
@@ -85,20 +106,25 @@ module ctrl_sequencer #(
     localparam logic [15:0] DIVIDE_SET      = 16'd1 << CLOSE | 16'd1 << WAKE |
                                               16'd1 << ACQUIRE | 16'd1 << LOCKED;
 
-    logic [3:0] next_state;
-    logic [7:0] timer;
-    logic [7:0] next_timer;
-    logic       launch;
-    logic       launching;
-    logic       running;
-    logic       calibrating;
-    logic       closed;
-    logic       recalibrate;
-    logic       entering;
-    logic       search_passed;
-    logic       trim_passed;
-    logic       skip_search;
-    logic       skip_trim;
+    logic [3:0]            next_state;
+    logic [TIMER_BITS-1:0] timer;
+    logic [TIMER_BITS-1:0] next_timer;
+    logic                  biased;
+    logic                  next_biased;
+    logic                  started;
+    logic                  launch;
+    logic                  launching;
+    logic                  running;
+    logic                  calibrating;
+    logic                  closed;
+    logic                  recalibrate;
+    logic                  entering;
+    logic                  search_over;
+    logic                  trim_over;
+    logic                  search_passed;
+    logic                  trim_passed;
+    logic                  skip_search;
+    logic                  skip_trim;
 
     assign running     = RUNNING_SET[state];
     assign calibrating = CALIBRATING_SET[state];
@@ -107,15 +133,22 @@ module ctrl_sequencer #(
     // Commands and loss of lock restart the calibration without the start
     // step, because the bias and the band DAC gate are already settled. The
     // first search window then waits REOPEN_CYCLES longer, because vctrl may
-    // sit at a rail when the loop is reopened.
+    // sit at a rail when the loop is reopened. A start step that never saw
+    // the bias is run again instead.
     assign recalibrate = running && (restart || ndiv_accepted) ||
                          closed && auto_recal && (lost || timeout);
 
-    assign launching     = launch && timer == 0;
-    assign skip_search   = state == SEARCH && launching && band_override;
-    assign skip_trim     = state == TRIM && launching && trim_override;
-    assign search_passed = state == SEARCH && search_done && !search_fail;
-    assign trim_passed   = state == TRIM && trim_done && !trim_fail;
+    assign launching   = launch && timer == 0;
+    assign skip_search = state == SEARCH && launching && band_override;
+    assign skip_trim   = state == TRIM && launching && trim_override;
+
+    // A window that ends on the edge of a restart reports on the next edge,
+    // while abort is high. That result belongs to the aborted step and is
+    // dropped, so every restart runs a whole search.
+    assign search_over   = state == SEARCH && search_done && !abort;
+    assign trim_over     = state == TRIM && trim_done && !abort;
+    assign search_passed = search_over && !search_fail;
+    assign trim_passed   = trim_over && !trim_fail;
 
     // -----------------------------------------------------------------------
     // Next state
@@ -133,14 +166,15 @@ module ctrl_sequencer #(
         end else if (standby) begin
             next_state = STANDBY;
         end else if (recalibrate) begin
-            next_state = SEARCH;
+            next_state = started ? SEARCH : START;
         end else begin
             case (state)
-                START:   if (timer == 0) next_state = SEARCH;
+                START:   if (biased && timer == 0)                      next_state = SEARCH;
+                         else if (!biased && !bias_ready && timer == 0) next_state = FAIL;
                 SEARCH:  if (skip_search || search_passed) next_state = TRIM;
-                         else if (search_done)             next_state = FAIL;
+                         else if (search_over)             next_state = FAIL;
                 TRIM:    if (skip_trim || trim_passed)     next_state = CLOSE;
-                         else if (trim_done)               next_state = FAIL;
+                         else if (trim_over)               next_state = FAIL;
                 CLOSE,
                 WAKE:    if (timer == 0) next_state = ACQUIRE;
                 ACQUIRE: if (locked)  next_state = LOCKED;
@@ -152,16 +186,24 @@ module ctrl_sequencer #(
 
     assign entering = next_state != state || recalibrate;
 
+    // The start step waits up to BIAS_WAIT_CYCLES for the bias, then counts
+    // CHARGE_CYCLES with charge held and OSC_SETTLE more for the ring.
     always_comb begin
-        next_timer = (timer == 0) ? 8'd0 : timer - 1'b1;
-        if (entering)
+        next_timer  = (timer == 0) ? '0 : timer - 1'b1;
+        next_biased = biased;
+        if (entering) begin
+            next_biased = 1'b0;
             case (next_state)
-                START:   next_timer = 8'(START_CYCLES - 1);
-                SEARCH:  next_timer = recalibrate ? 8'(REOPEN_CYCLES - 1) : 8'd0;
-                CLOSE:   next_timer = 8'(CLOSE_CYCLES - 1);
-                WAKE:    next_timer = 8'(WAKE_CYCLES - 1);
-                default: next_timer = 8'd0;
+                START:   next_timer = TIMER_BITS'(BIAS_WAIT_CYCLES - 1);
+                SEARCH:  next_timer = recalibrate ? TIMER_BITS'(REOPEN_CYCLES - 1) : '0;
+                CLOSE:   next_timer = TIMER_BITS'(CLOSE_CYCLES - 1);
+                WAKE:    next_timer = TIMER_BITS'(WAKE_CYCLES - 1);
+                default: next_timer = '0;
             endcase
+        end else if (state == START && !biased && bias_ready) begin
+            next_biased = 1'b1;
+            next_timer  = TIMER_BITS'(START_CYCLES - 1);
+        end
     end
 
     // -----------------------------------------------------------------------
@@ -171,6 +213,8 @@ module ctrl_sequencer #(
         if (!rst_n) begin
             state        <= IDLE;
             timer        <= '0;
+            biased       <= 1'b0;
+            started      <= 1'b0;
             launch       <= 1'b0;
             search_start <= 1'b0;
             trim_start   <= 1'b0;
@@ -184,10 +228,17 @@ module ctrl_sequencer #(
         end else begin
             state        <= next_state;
             timer        <= next_timer;
+            biased       <= next_biased;
             abort        <= entering;
             launch       <= entering ? ENGINE_SET[next_state] : launch && !launching;
             search_start <= state == SEARCH && launching && !band_override && next_state == SEARCH;
             trim_start   <= state == TRIM && launching && !trim_override && next_state == TRIM;
+
+            // start step completed
+            if (entering && next_state == START)
+                started <= 1'b0;
+            else if (state == START && next_state == SEARCH)
+                started <= 1'b1;
 
             // calibration start
             if (entering && FRESH_SET[next_state]) begin
@@ -256,7 +307,7 @@ module ctrl_sequencer #(
         end else begin
             en        <= !OFF_SET[next_state];
             run       <= RUN_SET[next_state];
-            charge    <= next_state == START && next_timer >= 8'(START_CYCLES - CHARGE_CYCLES);
+            charge    <= next_state == START && (!next_biased || next_timer >= TIMER_BITS'(OSC_SETTLE));
             preset    <= !CLOSED_SET[next_state];
             nsel      <= DIVIDE_SET[next_state] ? 4'(ndiv - 5'd16) : 4'd0;
             track     <= CLOSED_SET[next_state];

@@ -16,6 +16,13 @@ module lock_monitor #(
     output logic timeout
 );
 
+    // The counts are 8 bits wide, so a window or a slip limit of 128 cycles
+    // or more would alias.
+    if (WINDOW_CYCLES < 2 || WINDOW_CYCLES > 127 || SLIP_LIMIT < 1 || SLIP_LIMIT > 127 ||
+        LOCK_WINDOWS < 1 || TIMEOUT_CYCLES < 1) begin : parameter_check
+        $error("lock_monitor: a window, slip limit or count out of range");
+    end
+
     // -----------------------------------------------------------------------
     // Divided clock count
     // -----------------------------------------------------------------------

@@ -2,8 +2,9 @@
 // pll_ctrl.sv   control logic of the transmit clock PLL
 // ---------------------------------------------------------------------------
 module pll_ctrl #(
-    parameter int          START_CYCLES      = 200,
-    parameter int          CHARGE_CYCLES     = 175,
+    parameter int          BIAS_WAIT_CYCLES  = 1000,
+    parameter int          CHARGE_CYCLES     = 75,
+    parameter int          OSC_SETTLE        = 25,
     parameter int          SEARCH_SETTLE     = 10,
     parameter int          SEARCH_WINDOW     = 32,
     parameter int          TRIM_SETTLE       = 16,
@@ -19,6 +20,7 @@ module pll_ctrl #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        divclk,
+    input  logic        bias_ready,
     input  logic        reg_write,
     input  logic [2:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -37,7 +39,33 @@ module pll_ctrl #(
     output logic        lol
 );
 
-    localparam int COUNT_BITS = 12;
+    function automatic int longer(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
+
+    localparam int COUNT_BITS        = 12;
+    localparam int WINDOW_TIMER_BITS = $clog2(longer(longer(SEARCH_SETTLE, SEARCH_WINDOW),
+                                                     longer(TRIM_SETTLE, TRIM_WINDOW)) + 1);
+
+    // Each edge counter sees at most 4 divclk edges a reference cycle, which
+    // is a 3.2 GHz output and beyond the divider's limit, so the longest
+    // window must hold 4 counts a cycle.
+    localparam int MOST_EDGES = 4;
+
+    if (SEARCH_WINDOW < 1 || TRIM_WINDOW < 1 || SEARCH_SETTLE < 0 || TRIM_SETTLE < 0) begin : window_check
+        $error("pll_ctrl: a window must last at least one cycle");
+    end
+
+    if (longer(SEARCH_WINDOW, TRIM_WINDOW) * MOST_EDGES >= 2 ** COUNT_BITS) begin : count_check
+        $error("pll_ctrl: a window is longer than the edge counters hold");
+    end
+
+    // -----------------------------------------------------------------------
+    // Bias ready
+    // -----------------------------------------------------------------------
+    logic bias_seen;
+
+    sync_bit bias_sync (.clk, .rst_n, .d(bias_ready), .q(bias_seen));
 
     // -----------------------------------------------------------------------
     // Registers
@@ -94,13 +122,15 @@ module pll_ctrl #(
     logic [1:0] trim_psel;
 
     ctrl_sequencer #(
-        .START_CYCLES (START_CYCLES),
-        .CHARGE_CYCLES(CHARGE_CYCLES),
-        .CLOSE_CYCLES (CLOSE_CYCLES),
-        .WAKE_CYCLES  (WAKE_CYCLES),
-        .REOPEN_CYCLES(REOPEN_CYCLES)
+        .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES),
+        .CHARGE_CYCLES   (CHARGE_CYCLES),
+        .OSC_SETTLE      (OSC_SETTLE),
+        .CLOSE_CYCLES    (CLOSE_CYCLES),
+        .WAKE_CYCLES     (WAKE_CYCLES),
+        .REOPEN_CYCLES   (REOPEN_CYCLES)
     ) sequencer (
         .clk, .rst_n,
+        .bias_ready   (bias_seen),
         .enable, .standby, .auto_recal, .restart, .ndiv_accepted, .ndiv,
         .band_override, .band_override_code, .trim_override, .trim_override_code,
         .search_done, .search_fail, .search_code,
@@ -132,13 +162,14 @@ module pll_ctrl #(
     );
 
     count_window #(
-        .WIDTH(COUNT_BITS)
+        .WIDTH     (COUNT_BITS),
+        .TIMER_BITS(WINDOW_TIMER_BITS)
     ) counter_control (
         .clk, .rst_n,
         .start         (window_start),
         .abort,
-        .settle_cycles (trimming ? 8'(TRIM_SETTLE) : 8'(SEARCH_SETTLE)),
-        .window_cycles (trimming ? 8'(TRIM_WINDOW) : 8'(SEARCH_WINDOW)),
+        .settle_cycles (WINDOW_TIMER_BITS'(trimming ? TRIM_SETTLE : SEARCH_SETTLE)),
+        .window_cycles (WINDOW_TIMER_BITS'(trimming ? TRIM_WINDOW : SEARCH_WINDOW)),
         .busy, .rise_count, .fall_count,
         .window,
         .done          (window_done),

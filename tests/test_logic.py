@@ -28,6 +28,12 @@ def test_logic_counts_failures_cases_and_core_errors():
     assert missed == ["wake_after_cooling"]
 
 
+def test_logic_trial_failures_are_counted():
+    text = "FAIL race/ndiv+0: calibration restarted by the write at 1.000 us\n" \
+           "CASE race FAILED\nfailures = 1\ncases = 1\n"
+    assert logic.parse_logic(text) == (1, 1, ["race"])
+
+
 def test_logic_lock_check_lines_are_not_counted_twice():
     text = bench_output().replace("ERROR pll_core_model", "ERROR argontxclock_model")
     assert logic.parse_logic(text)[0] == 2
