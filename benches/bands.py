@@ -22,8 +22,11 @@ ENDS        = (-40.0, 125.0)
 
 # Windows, in periods of the segment being measured. After a step the ring
 # settles with a time constant of about SETTLE periods, so each segment skips
-# enough of them to bring the step within TOLERANCE.
-COLD_SKIP   = 16
+# enough of them to bring the step within TOLERANCE. From a cold start it
+# overshoots by up to 16% and keeps a slower tail: at ff, 125 C and 1.71 V
+# the first band of a run still read 0.8% high after 16 periods, which
+# turned band 19 below band 20 there, so 26 periods are skipped.
+COLD_SKIP   = 26
 COLD_SPARE  = 14      # the first periods run above what the buffer can pass
 SETTLE      = 4.5
 TOLERANCE   = 0.008
@@ -136,7 +139,7 @@ vctrl   vctrl   0 pwl(0 0.85 1 0.85)
 {codes}
 
 * oscillator path
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xbuf    VDD 0 osc fout fdiv outbuf
