@@ -47,9 +47,9 @@ bands: netlists
 loop-full: netlists
 	$(PYTHON) benches/loop_full.py build/loop_full --corner tt
 
-# supply-ramp start-up at ss and -40 C, outside CI
+# supply-ramp start-up at ss and -40 C, 1 us and 10 us ramps, outside CI
 startup: netlists
-	$(PYTHON) benches/startup.py
+	$(PYTHON) benches/startup.py --ramp ramp_1us --ramp ramp_10us
 
 # block benches at the crossings, outside CI
 CROSSINGS := ss_cold,ff_hot,ss_low_rc,ff_high_rc

@@ -262,7 +262,7 @@ vrun    runs   0 {run}
 rrun    runs   run {DRIVE}
 
 * oscillator path
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xbuf    VDD 0 osc fout fdiv outbuf

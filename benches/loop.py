@@ -384,7 +384,7 @@ vb0       band0    0 0
 vctrl     vctrl    0 0.85
 
 * oscillator path with the core's wire loads
-xbias     VDD 0 ib_cco ib_gm ib_buf bias
+xbias     VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm       VDD 0 en vctrl ib_gm ifine_gm gm
 vprobe    ifine    ifine_gm 0
 xcco      VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
@@ -746,15 +746,10 @@ def locked_run(corner, oscillator, fit, folder):
 
 
 def step_response(times, errors, step_edge):
-    """(peak |error|, settling time to BOUND) from the step edge on.
-
-    The settling time is interpolated between reference edges, because a
-    step settles in a few cycles and one cycle of rounding would alone be a
-    sixth of it.
-    """
+    """Phase-error track from the step edge on, as (times less the step edge, errors)."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
     after = times >= step_edge - PERIOD / 4
-    return (float(np.max(np.abs(errors[after]))),
-            measure.settling_crossing(times, errors, BOUND, step_edge))
+    return times[after] - step_edge, errors[after]
 
 
 # ---------------------------------------------------------------------------
@@ -781,7 +776,7 @@ rref      refsrc   ref {SOURCE:g}
 
 * core, serializer load and the logic's clock pin
 xpll      VDD 0 en run ref charge {" ".join(nets[:5])} {" ".join(nets[5:10])} {" ".join(nets[10:])}
-+         preset psel1 psel0 fout divclk vctrl pll_core
++         preset psel1 psel0 fout divclk vctrl ready pll_core
 cload     fout     0 100f
 cclock    divclk   0 {CLOCK_PIN:.3g}
 
@@ -884,10 +879,13 @@ def model_comparison(corner_fit, fit, folder, transistor_phase, transistor_frequ
     for name, run, transistor in (("phase_step_error_pct", model.phase_step, transistor_phase),
                                   ("frequency_step_error_pct", model.frequency_step, transistor_frequency)):
         times, errors = run(corner_fit, fit.divide, fit.band, fit.trim, folder)
-        response = step_response(np.asarray(times), np.asarray(errors), 0.0)
-        figures[name] = measure.response_difference(response, transistor) * 100
-        spicerun.note(f"{name}: model peak {response[0] * 1e12:.0f} ps, settling {response[1] * 1e6:.3f} us; "
-                      f"settling run peak {transistor[0] * 1e12:.0f} ps, settling {transistor[1] * 1e6:.3f} us")
+        response = step_response(times, errors, 0.0)
+        figures[name] = measure.track_difference(response, transistor, PERIOD) * 100
+
+        # settling to BOUND, interpolated between edges, for the log alone
+        settled = [measure.settling_crossing(*track, BOUND, 0.0) * 1e6 for track in (response, transistor)]
+        spicerun.note(f"{name}: model peak {np.max(np.abs(response[1])) * 1e12:.0f} ps, settling {settled[0]:.3f} us; "
+                      f"settling run peak {np.max(np.abs(transistor[1])) * 1e12:.0f} ps, settling {settled[1]:.3f} us")
     CPU["model"] = CPU.get("model", 0.0) + model.CPU.seconds - before
     return figures
 

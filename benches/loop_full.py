@@ -72,7 +72,7 @@ rref      refsrc   ref {loop.SOURCE:g}
 
 * core, serializer load and the logic's clock pin
 xpll      VDD 0 en run ref charge {" ".join(nets[:5])} {" ".join(nets[5:10])} {" ".join(nets[10:])}
-+         preset psel1 psel0 fout divclk vctrl pll_core
++         preset psel1 psel0 fout divclk vctrl ready pll_core
 cload     fout     0 100f
 cclock    divclk   0 {loop.CLOCK_PIN:.3g}
 

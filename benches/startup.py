@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gatefit
 import measure
 import spicerun
 
@@ -17,19 +18,30 @@ KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 RESCAP  = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}
 CELLS   = ("bias", "gm", "cco", "outbuf", "div23_first")
 
-# Sequence
-RAMP    = 1.0e-6
-CHARGE  = 4.0e-6
-STOP    = 4.4e-6
-EDGE    = 100e-12
+# Supply ramps
+RAMPS   = {"ramp_1us": 1e-6, "ramp_10us": 10e-6}
+
+# START step of the sequencer, in reference cycles after ready rises
+CYCLE       = 20e-9
+HOLD        = 75
+SETTLE      = 25
+PRESET      = 0.2e-6
+TOLERANCE   = 0.01
+
+# Drive
+EDGE    = 1e-9
 DRIVE   = "1k"
 CODE    = 16
 
-# Windows where the ring frequency is taken, each with its own step comb
-WINDOWS = {"after_ramp": (1.5e-6, 1.7e-6), "after_charge": (4.2e-6, 4.4e-6)}
-COARSE  = 50e-12
-POINTS  = 50
-TOP     = 1.6e9
+# The ready time is known only after the run, so the fine step comb spans
+# the window where the search can open, from a ready estimate at the
+# expected threshold. A window opening outside it fails the run.
+THRESHOLD   = 1.55
+READY_SLACK = (-0.4e-6, 0.6e-6)
+MEASURE     = 0.15e-6
+COARSE      = 50e-12
+POINTS      = 50
+TOP         = 1.6e9
 
 
 def header(process, temp, vdd):
@@ -48,33 +60,51 @@ def header(process, temp, vdd):
     return "\n".join(lines)
 
 
-def deck(process, temp, vdd):
+def search_opening(ready):
+    """First search window after ready: charge held, ring settle, then the preset settle."""
+    return ready + (HOLD + SETTLE) * CYCLE + PRESET
+
+
+def window(ramp, vdd):
+    """Span of the step comb and the stop time for one ramp."""
+    estimate = search_opening(ramp * min(THRESHOLD / vdd, 1.0))
+    return estimate + READY_SLACK[0], estimate + READY_SLACK[1]
+
+
+def deck(process, temp, vdd, ramp):
     middle = 0.85 / 1.80 * vdd
     bits = "\n".join(f"vb{bit}     band{bit}  0 {vdd if CODE >> bit & 1 else 0}" for bit in range(5))
+    begin, stop = window(ramp, vdd)
     step = 1 / (POINTS * TOP)
-    combs = "\n".join(f"vcomb{k}  comb{k}  0 pulse(0 1 {begin:.6g} {step:.4g} {step:.4g} 0 {2 * step:.4g} "
-                      f"{math.ceil((end - begin) / (2 * step))})\nrcomb{k}  comb{k}  0 1meg"
-                      for k, (begin, end) in enumerate(WINDOWS.values()))
+    comb = (f"vcomb   comb    0 pulse(0 1 {begin:.6g} {step:.4g} {step:.4g} 0 {2 * step:.4g} "
+            f"{math.ceil((stop - begin) / (2 * step))})\nrcomb   comb    0 1meg")
+    release = HOLD * CYCLE
     cells = "\n".join(f'.include "{ROOT / "build/xschem" / f"{cell}.spice"}"' for cell in CELLS)
-    return f"""startup: bias and cco from a supply ramp, charge held then released
+    return f"""startup: bias and cco from a {ramp * 1e6:g} us supply ramp, charge released from ready
 {header(process, temp, vdd)}
 {cells}
 
-* supply ramp and the start-up sequence through the logic's drive
-vdd     VDD     0 pwl(0 0 {RAMP} {vdd})
-vcharge chd     0 pwl(0 0 {RAMP} {vdd} {CHARGE} {vdd} {CHARGE + EDGE} 0)
-rcharge chd     charge {DRIVE}
-ven     end     0 pwl(0 0 {RAMP} {vdd})
+* supply ramp, en with it
+vdd     VDD     0 pwl(0 0 {ramp:.4g} {vdd})
+ven     end     0 pwl(0 0 {ramp:.4g} {vdd})
 ren     end     en {DRIVE}
 vctrl   vctrl   0 {middle:.4f}
 {bits}
 
-* step combs: every comb edge is a breakpoint, which holds the step to
-* {POINTS} points a cycle of {TOP / 1e9:g} GHz inside the windows and lets it grow elsewhere
-{combs}
+* Sequencer stand-in: a timer starts when ready rises, and charge falls
+* {HOLD} cycles later with a {EDGE * 1e9:g} ns edge through the logic's drive. The
+* synchronizer's two cycles are left out, which moves the release earlier.
+btimer  0       timer   i = 1e-6 * u(v(ready) - {vdd / 2:.4f})
+ctimer  timer   0       1p
+bcharge chd     0       v = v(VDD) * 0.5 * (1 - tanh((v(timer) - {release * 1e6:.4f}) / {EDGE * 1e6:.4g}))
+rcharge chd     charge  {DRIVE}
+
+* step comb: every comb edge is a breakpoint, which holds the step to
+* {POINTS} points a cycle of {TOP / 1e9:g} GHz where the first search window can open
+{comb}
 
 * oscillator path and its next stages
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 en vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xbuf    VDD 0 osc fout fdiv outbuf
@@ -82,15 +112,38 @@ xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xdiv    VDD 0 VDD fdiv 0 VDD half modout div23_first
 cload   fout 0 100f
 chalf   half 0 5f
+cready  ready 0 5f
 
 .control
 set wr_singlescale
-save v(fout) v(VDD) v(ib_cco) v(xcco.ngate) v(ifine) v(xbias.pg) i(vdd)
-tran {COARSE:.4g} {STOP:.4g} 0 {COARSE:.4g}
-wrdata startup.txt v(fout) v(VDD) v(ib_cco) v(xcco.ngate) v(ifine) v(xbias.pg) i(vdd)
+save v(fout) v(VDD) v(ib_cco) v(xcco.ngate) v(ready) v(charge) i(vdd)
+tran {COARSE:.4g} {stop:.4g} 0 {COARSE:.4g}
+wrdata startup.txt v(fout) v(VDD) v(ib_cco) v(xcco.ngate) v(ready) v(charge) i(vdd)
 .endc
 .end
 """
+
+
+def figures(time, waves, vdd, ramp):
+    """Ready, gate settling, search opening and the ring frequency there, all in seconds and hertz."""
+    ready = gatefit.first_rise(time, waves["ready"], vdd / 2)
+    release = gatefit.first_rise(time, vdd - waves["charge"], vdd / 2)
+    opening = search_opening(ready)
+    begin, stop = window(ramp, vdd)
+    if not begin <= opening <= stop - MEASURE:
+        raise measure.MeasureError(f"the search opens at {opening * 1e6:.3f} us, outside the fine window "
+                                   f"{begin * 1e6:.3f} to {(stop - MEASURE) * 1e6:.3f} us")
+
+    # The gate's target is the reference node, which the filter follows once charge is low.
+    target = float(waves["ib_cco"][-1])
+    try:
+        settled = gatefit.settled_at(time, waves["ngate"], target, TOLERANCE)
+    except measure.MeasureError:
+        settled = math.inf
+    error = gatefit.error_at(time, waves["ngate"], target, opening)
+    hertz = measure.settled_frequency(time, waves["fout"], vdd / 2, opening, opening + MEASURE, 0, 40)
+    return {"ready": ready, "release": release, "settled": settled, "opening": opening, "error": error,
+            "target": target, "frequency": hertz}
 
 
 def main():
@@ -98,28 +151,35 @@ def main():
     parser.add_argument("--process", default="ss", choices=sorted(RESCAP))
     parser.add_argument("--temp", type=float, default=-40.0)
     parser.add_argument("--vdd", type=float, default=1.71)
+    parser.add_argument("--ramp", choices=sorted(RAMPS), action="append")
     parser.add_argument("--out", default=str(ROOT / "build/startup"))
     arguments = parser.parse_args()
 
-    folder = Path(arguments.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    _, cpu = spicerun.run(deck(arguments.process, arguments.temp, arguments.vdd), folder, "startup")
-    names = ["fout", "vdd", "ib_cco", "ngate", "ifine", "pg", "idd"]
-    time, waves = measure.read_wrdata(folder / "startup.txt", names)
+    late = []
+    for name in arguments.ramp or list(RAMPS):
+        ramp = RAMPS[name]
+        folder = Path(arguments.out) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        _, cpu = spicerun.run(deck(arguments.process, arguments.temp, arguments.vdd, ramp), folder, "startup")
+        time, waves = measure.read_wrdata(folder / "startup.txt",
+                                          ["fout", "vdd", "ib_cco", "ngate", "ready", "charge", "idd"])
+        found = figures(time, waves, arguments.vdd, ramp)
 
-    # Bias: the time the DAC gate comes within 1 % of its final value
-    final = waves["ngate"][-1]
-    outside = abs(waves["ngate"] - final) > 0.01 * final
-    settled = time[outside.nonzero()[0][-1] + 1] if outside.any() else time[0]
-    spicerun.figure("ngate_final_v", final)
-    spicerun.figure("ngate_settled_us", settled * 1e6)
-    spicerun.figure("pg_final_v", waves["pg"][-1])
+        spicerun.figure(f"{name}_ready_us", found["ready"] * 1e6)
+        spicerun.figure(f"{name}_charge_release_us", found["release"] * 1e6)
+        spicerun.figure(f"{name}_gate_settled_us", found["settled"] * 1e6)
+        spicerun.figure(f"{name}_search_us", found["opening"] * 1e6)
+        spicerun.figure(f"{name}_gate_error_pct", found["error"] * 100)
+        spicerun.figure(f"{name}_frequency_ghz", found["frequency"] / 1e9)
+        spicerun.note(f"{name} at {arguments.process}, {arguments.temp:g} C, {arguments.vdd:g} V: "
+                      f"gate target {found['target']:.4f} V, {cpu:.0f} s of CPU")
+        if found["settled"] >= found["opening"]:
+            late.append(name)
 
-    for name, (begin, end) in WINDOWS.items():
-        hertz = measure.settled_frequency(time, waves["fout"], arguments.vdd / 2, begin, end, 0, 40)
-        spicerun.figure(f"frequency_{name}_ghz", hertz / 1e9)
-    spicerun.note(f"startup at {arguments.process}, {arguments.temp:g} C, {arguments.vdd:g} V: {cpu:.0f} s of CPU")
+    if late:
+        raise measure.MeasureError(f"the DAC gate is not within {TOLERANCE:.0%} when the search opens: "
+                                   + ", ".join(late))
 
 
 if __name__ == "__main__":

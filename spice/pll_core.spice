@@ -5,14 +5,8 @@
 * ---------------------------------------------------------------------------
 * Control path
 * ---------------------------------------------------------------------------
-* Bias, detector, pump, filter and transconductor. The settling run of the
-* loop bench closes this same subcircuit around a fitted oscillator and
-* divider, so both runs share every wire load below.
-.subckt pll_control VDD VSS en run ref trim4 trim3 trim2 trim1 trim0
-+ preset psel1 psel0 divclk ib_cco ifine vctrl
-
-* bias
-xbias   VDD VSS ib_cco ib_gm ib_buf bias
+.subckt pll_path VDD VSS en run ref trim4 trim3 trim2 trim1 trim0
++ preset psel1 psel0 divclk ib_gm ib_buf ifine vctrl
 
 * detector and pump
 xpfd    VDD VSS run ref divclk up upb dn dnb pfd
@@ -31,6 +25,19 @@ cw_dnb  dnb    VSS 4f
 cw_vc   vctrl  VSS 10f
 cw_div  divclk VSS 5f
 
+.ends pll_path
+
+* The settling run of the loop bench closes this subcircuit around a fitted
+* oscillator and divider. That run comes after the start step, so the fast
+* charge path is held off and ready is left open. The core shares pll_path
+* with it, and so every wire load in it.
+.subckt pll_control VDD VSS en run ref trim4 trim3 trim2 trim1 trim0
++ preset psel1 psel0 divclk ib_cco ifine vctrl
+
+xbias   VDD VSS ib_cco ib_gm ib_buf VSS ready bias
+xpath   VDD VSS en run ref trim4 trim3 trim2 trim1 trim0 preset psel1 psel0
++       divclk ib_gm ib_buf ifine vctrl pll_path
+
 .ends pll_control
 
 * ---------------------------------------------------------------------------
@@ -40,10 +47,12 @@ cw_div  divclk VSS 5f
 * which the sequencer raises on a reference edge.
 .subckt pll_core VDD VSS en run ref charge band4 band3 band2 band1 band0
 + trim4 trim3 trim2 trim1 trim0 nsel3 nsel2 nsel1 nsel0 preset psel1 psel0
-+ fout divclk vctrl
++ fout divclk vctrl ready
 
-xctl    VDD VSS en run ref trim4 trim3 trim2 trim1 trim0 preset psel1 psel0
-+       divclk ib_cco ifine vctrl pll_control
+* bias, with the fast charge of the DAC gate while charge is held
+xbias   VDD VSS ib_cco ib_gm ib_buf charge ready bias
+xpath   VDD VSS en run ref trim4 trim3 trim2 trim1 trim0 preset psel1 psel0
++       divclk ib_gm ib_buf ifine vctrl pll_path
 
 * oscillator
 xcco    VDD VSS en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
@@ -56,5 +65,6 @@ xmmd    VDD VSS run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd
 cw_if   ifine  VSS 8f
 cw_osc  osc    VSS 5f
 cw_fdiv fdiv   VSS 5f
+cw_rdy  ready  VSS 5f
 
 .ends pll_core

@@ -12,6 +12,8 @@ C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=ib_cco}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=ib_gm}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=ib_buf}
+C {ipin.sym} -600 -250 0 0 {name=p6 lab=charge}
+C {opin.sym} -600 -220 0 0 {name=p7 lab=ready}
 T {----------------------------------------
 BETA MULTIPLIER AND CASCODE BIAS
 ----------------------------------------} 0 -700 0 0 0.25 0.25 {}
@@ -212,3 +214,172 @@ C {capa.sym} 600 2600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 600 2570 0 0 {name=l121 lab=ib_buf}
 C {lab_pin.sym} 600 2630 0 0 {name=l122 lab=VSS}
 T {estimated wire load} 650 2550 0 0 0.15 0.15 {}
+T {----------------------------------------
+FAST CHARGE SOURCE
+----------------------------------------} 0 2900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3100 0 0 {name=Mp_fast_beta L=2 W=1.23 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3130 0 0 {name=l201 lab=fast_a}
+C {lab_pin.sym} -20 3100 0 0 {name=l202 lab=pg}
+C {lab_pin.sym} 20 3070 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 20 3100 0 0 {name=l204 lab=VDD}
+T {8 copies of Mp_o_cco_beta} 50 3050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3100 0 0 {name=Mp_fast_vgs L=2 W=23.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 3130 0 0 {name=l205 lab=fast_a}
+C {lab_pin.sym} 280 3100 0 0 {name=l206 lab=pc}
+C {lab_pin.sym} 320 3070 0 0 {name=l207 lab=VDD}
+C {lab_pin.sym} 320 3100 0 0 {name=l208 lab=VDD}
+T {8 copies of Mp_o_cco_vgs} 350 3050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3100 0 0 {name=Mp_fast_cas L=1 W=16 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 3130 0 0 {name=l209 lab=fast_b}
+C {lab_pin.sym} 580 3100 0 0 {name=l210 lab=pcas}
+C {lab_pin.sym} 620 3070 0 0 {name=l211 lab=fast_a}
+C {lab_pin.sym} 620 3100 0 0 {name=l212 lab=VDD}
+T {8 copies of Mp_o_ccoc} 650 3050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3100 0 0 {name=Mp_fast_sw L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3130 0 0 {name=l213 lab=ib_cco}
+C {lab_pin.sym} 880 3100 0 0 {name=l214 lab=charge_b}
+C {lab_pin.sym} 920 3070 0 0 {name=l215 lab=fast_b}
+C {lab_pin.sym} 920 3100 0 0 {name=l216 lab=VDD}
+T {wide: 160 uA with the cascode in saturation} 950 3050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3100 0 0 {name=Mp_chb L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3130 0 0 {name=l217 lab=charge_b}
+C {lab_pin.sym} 1180 3100 0 0 {name=l218 lab=charge}
+C {lab_pin.sym} 1220 3070 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 1220 3100 0 0 {name=l220 lab=VDD}
+T {charge complement} 1250 3050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3100 0 0 {name=Mn_chb L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3070 0 0 {name=l221 lab=charge_b}
+C {lab_pin.sym} 1480 3100 0 0 {name=l222 lab=charge}
+C {lab_pin.sym} 1520 3130 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 1520 3100 0 0 {name=l224 lab=VSS}
+T {charge complement} 1550 3050 0 0 0.15 0.15 {}
+T {----------------------------------------
+READY
+----------------------------------------} 0 3400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=Mp_rdy_run L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 0 {name=l225 lab=run_sense}
+C {lab_pin.sym} -20 3600 0 0 {name=l226 lab=pg}
+C {lab_pin.sym} 20 3570 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 20 3600 0 0 {name=l228 lab=VDD}
+T {quarter copy: 5 uA} 50 3550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 3600 0 0 {name=R_rdy_run W=0.35 L=394 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3570 0 0 {name=l229 lab=run_sense}
+C {lab_pin.sym} 300 3630 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 280 3600 0 0 {name=l231 lab=VSS}
+T {360 kOhm: trips near half the nominal current} 350 3550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3600 0 0 {name=Mp_rdy_runinv L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3630 0 0 {name=l232 lab=run_b}
+C {lab_pin.sym} 580 3600 0 0 {name=l233 lab=run_sense}
+C {lab_pin.sym} 620 3570 0 0 {name=l234 lab=VDD}
+C {lab_pin.sym} 620 3600 0 0 {name=l235 lab=VDD}
+T {L=0.5: slow input, low crowbar current} 650 3550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3600 0 0 {name=Mn_rdy_runinv L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3570 0 0 {name=l236 lab=run_b}
+C {lab_pin.sym} 880 3600 0 0 {name=l237 lab=run_sense}
+C {lab_pin.sym} 920 3630 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 920 3600 0 0 {name=l239 lab=VSS}
+T {L=0.5: slow input, low crowbar current} 950 3550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3900 0 0 {name=R_rdy_top W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3870 0 0 {name=l240 lab=VDD}
+C {lab_pin.sym} 0 3930 0 0 {name=l241 lab=supply_tap}
+C {lab_pin.sym} -20 3900 0 0 {name=l242 lab=VSS}
+T {divider: 0.63 of VDD, 5 uA} 50 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 3900 0 0 {name=R_rdy_bottom W=0.35 L=228 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3870 0 0 {name=l243 lab=supply_tap}
+C {lab_pin.sym} 300 3930 0 0 {name=l244 lab=VSS}
+C {lab_pin.sym} 280 3900 0 0 {name=l245 lab=VSS}
+T {divider: 0.63 of VDD, 5 uA} 350 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3900 0 0 {name=Mn_rdy_supply L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3870 0 0 {name=l246 lab=supply_low}
+C {lab_pin.sym} 580 3900 0 0 {name=l247 lab=supply_tap}
+C {lab_pin.sym} 620 3930 0 0 {name=l248 lab=supply_degen}
+C {lab_pin.sym} 620 3900 0 0 {name=l249 lab=VSS}
+T {Vgs plus I R: threshold near flat over temperature} 650 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 3900 0 0 {name=R_rdy_degen W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 3870 0 0 {name=l250 lab=supply_degen}
+C {lab_pin.sym} 900 3930 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 880 3900 0 0 {name=l252 lab=VSS}
+T {48 kOhm: about 0.24 V at 5 uA} 950 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3900 0 0 {name=Mp_rdy_supply L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 3930 0 0 {name=l253 lab=supply_low}
+C {lab_pin.sym} 1180 3900 0 0 {name=l254 lab=pg}
+C {lab_pin.sym} 1220 3870 0 0 {name=l255 lab=VDD}
+C {lab_pin.sym} 1220 3900 0 0 {name=l256 lab=VDD}
+T {quarter copy: 5 uA load} 1250 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4200 0 0 {name=Mp_rdy_nor_a L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4230 0 0 {name=l257 lab=nor_mid}
+C {lab_pin.sym} -20 4200 0 0 {name=l258 lab=run_b}
+C {lab_pin.sym} 20 4170 0 0 {name=l259 lab=VDD}
+C {lab_pin.sym} 20 4200 0 0 {name=l260 lab=VDD}
+T {NOR: running and supply high} 50 4150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 4200 0 0 {name=Mp_rdy_nor_b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 4230 0 0 {name=l261 lab=ready_raw}
+C {lab_pin.sym} 280 4200 0 0 {name=l262 lab=supply_low}
+C {lab_pin.sym} 320 4170 0 0 {name=l263 lab=nor_mid}
+C {lab_pin.sym} 320 4200 0 0 {name=l264 lab=VDD}
+T {NOR: running and supply high} 350 4150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 4200 0 0 {name=Mn_rdy_nor_a L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 4170 0 0 {name=l265 lab=ready_raw}
+C {lab_pin.sym} 580 4200 0 0 {name=l266 lab=run_b}
+C {lab_pin.sym} 620 4230 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 620 4200 0 0 {name=l268 lab=VSS}
+T {NOR: running and supply high} 650 4150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 4200 0 0 {name=Mn_rdy_nor_b L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 4170 0 0 {name=l269 lab=ready_raw}
+C {lab_pin.sym} 880 4200 0 0 {name=l270 lab=supply_low}
+C {lab_pin.sym} 920 4230 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 920 4200 0 0 {name=l272 lab=VSS}
+T {NOR: running and supply high} 950 4150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4500 0 0 {name=Mp_rdy_buf1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 0 {name=l273 lab=ready_b}
+C {lab_pin.sym} -20 4500 0 0 {name=l274 lab=ready_raw}
+C {lab_pin.sym} 20 4470 0 0 {name=l275 lab=VDD}
+C {lab_pin.sym} 20 4500 0 0 {name=l276 lab=VDD}
+T {output buffer} 50 4450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 4500 0 0 {name=Mn_rdy_buf1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 4470 0 0 {name=l277 lab=ready_b}
+C {lab_pin.sym} 280 4500 0 0 {name=l278 lab=ready_raw}
+C {lab_pin.sym} 320 4530 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 320 4500 0 0 {name=l280 lab=VSS}
+T {output buffer} 350 4450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 4500 0 0 {name=Mp_rdy_buf2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 4530 0 0 {name=l281 lab=ready}
+C {lab_pin.sym} 580 4500 0 0 {name=l282 lab=ready_b}
+C {lab_pin.sym} 620 4470 0 0 {name=l283 lab=VDD}
+C {lab_pin.sym} 620 4500 0 0 {name=l284 lab=VDD}
+T {drives the synchronizer and wire} 650 4450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 4500 0 0 {name=Mn_rdy_buf2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 4470 0 0 {name=l285 lab=ready}
+C {lab_pin.sym} 880 4500 0 0 {name=l286 lab=ready_b}
+C {lab_pin.sym} 920 4530 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 920 4500 0 0 {name=l288 lab=VSS}
+T {drives the synchronizer and wire} 950 4450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 4500 0 0 {name=R_rdy_hold W=0.35 L=547 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4470 0 0 {name=l300 lab=ready}
+C {lab_pin.sym} 1200 4530 0 0 {name=l301 lab=VSS}
+C {lab_pin.sym} 1180 4500 0 0 {name=l302 lab=VSS}
+T {500 kOhm: holds ready low while VDD is under the device thresholds} 1250 4450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3600 0 0 {name=C_rdy_run W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 3570 0 0 {name=l303 lab=run_sense}
+C {lab_pin.sym} 1500 3630 0 0 {name=l304 lab=VSS}
+T {about 1.3 pF with R_rdy_run: the supply check settles before run_b falls} 1550 3550 0 0 0.15 0.15 {}
+T {----------------------------------------
+FAST CHARGE SINK
+----------------------------------------} 0 5000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 5400 0 0 {name=Mn_fast_sw L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5370 0 0 {name=l311 lab=ib_cco}
+C {lab_pin.sym} -20 5400 0 0 {name=l312 lab=charge}
+C {lab_pin.sym} 20 5430 0 0 {name=l313 lab=fast_d}
+C {lab_pin.sym} 20 5400 0 0 {name=l314 lab=VSS}
+T {LVT: 160 uA, drop keeps Mn_fast saturated} 50 5350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5400 0 0 {name=Mn_fast L=4 W=2.2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 5370 0 0 {name=l315 lab=fast_d}
+C {lab_pin.sym} 280 5400 0 0 {name=l316 lab=ib_cco}
+C {lab_pin.sym} 320 5430 0 0 {name=l317 lab=r_fast}
+C {lab_pin.sym} 320 5400 0 0 {name=l318 lab=VSS}
+T {8 copies of the cco's Mn_ref: takes the fast current at its Vgs} 350 5350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 5400 0 0 {name=R_deg_fast W=0.35 L=50 model=res_high_po spiceprefix=X mult=32}
+C {lab_pin.sym} 600 5370 0 0 {name=l319 lab=r_fast}
+C {lab_pin.sym} 600 5430 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 580 5400 0 0 {name=l321 lab=VSS}
+T {8 copies of the cco's R_deg_ref} 650 5350 0 0 0.15 0.15 {}

@@ -216,12 +216,12 @@ C {lab_pin.sym} 880 1500 0 0 {name=l120 lab=charge}
 C {lab_pin.sym} 920 1530 0 0 {name=l121 lab=ngate}
 C {lab_pin.sym} 920 1500 0 0 {name=l122 lab=VSS}
 T {LVT, wide: shorts R_filt up to 1.1 V at ss, -40 C} 950 1450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mp_charge L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=Mp_charge L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1530 0 0 {name=l123 lab=ib_cco}
 C {lab_pin.sym} 1180 1500 0 0 {name=l124 lab=charge_b}
 C {lab_pin.sym} 1220 1470 0 0 {name=l125 lab=ngate}
 C {lab_pin.sym} 1220 1500 0 0 {name=l126 lab=VDD}
-T {PMOS half: low ohmic while ngate is low} 1250 1450 0 0 0.15 0.15 {}
+T {LVT, wide: about 1.6 kOhm near the final gate at ss, -40 C} 1250 1450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=Mp_chb L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1530 0 0 {name=l127 lab=charge_b}
 C {lab_pin.sym} 1480 1500 0 0 {name=l128 lab=charge}
