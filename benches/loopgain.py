@@ -323,40 +323,103 @@ def margin(pump, resistance, c1, c2, gain, divide, pole, period, delay):
     return crossover(grid, loop_gain(grid, pump, resistance, c1, c2, gain, divide, pole, period, delay))
 
 
-def step_overshoot(pump, resistance, c1, c2, gain, divide, pole, period, delay, span=4e-6):
-    """Overshoot and peak time of the closed-loop response to a reference phase step.
+# ---------------------------------------------------------------------------
+# Sampled loop
+# ---------------------------------------------------------------------------
+def loop_impulse(times, pump, resistance, c1, c2, gain, divide, pole, delay):
+    """Impulse response (1/s) of the loop gain without its hold, L exp(s T / 2).
 
-    The step response is h(t) = 2 / pi times the integral of Re H(jw) sin(w t)
-    / w over w, with H = L / (1 + L), taken up to 60 times the crossover.
+    That is A (1 + s R C1) exp(-s delay) / (s^2 (1 + s tp) (1 + s tg)) with
+    A = Icp Kv / (N (C1 + C2)), tp = R C1 C2 / (C1 + C2) and tg = 1 / (2 pi
+    pole), inverted by partial fractions. A unit charge of error (one second
+    of it times Icp) at time 0 moves the divided edge by T h(t) seconds.
     """
-    cross, _ = margin(pump, resistance, c1, c2, gain, divide, pole, period, delay)
-    omega = np.linspace(0, 60 * 2 * np.pi * cross, 120001)[1:]
-    loop = loop_gain(omega / (2 * np.pi), pump, resistance, c1, c2, gain, divide, pole, period, delay)
-    real = (loop / (1 + loop)).real
-    times = np.linspace(0, span, 801)[1:]
-    step = omega[1] - omega[0]
-    response = np.array([(real * np.sin(omega * t) / omega).sum() * step + step * t for t in times]) * 2 / np.pi
-    peak = int(np.argmax(response))
-    return float(response[peak] - 1), float(times[peak])
+    times = np.asarray(times, dtype=float)
+    gain_constant = pump * gain / (divide * (c1 + c2))
+    zero = resistance * c1
+    filter_pole = resistance * c1 * c2 / (c1 + c2)
+    gm_pole = 1 / (2 * np.pi * pole)
+
+    # Equal poles would need the double-pole form. Moving one by a part in
+    # a million changes the response by less than that.
+    if abs(filter_pole - gm_pole) < 1e-6 * max(filter_pole, gm_pole):
+        gm_pole *= 1 + 1e-6
+
+    after = np.maximum(times - delay, 0.0)
+    response = gain_constant * (after + zero - filter_pole - gm_pole)
+    for tau, other in ((filter_pole, gm_pole), (gm_pole, filter_pole)):
+        residue = gain_constant * tau * (tau - zero) / (tau - other)
+        response = response + residue * np.exp(-after / tau)
+    return np.where(times > delay, response, 0.0)
 
 
-def check_step(measured, predicted, overshoot_ratio=3.0, peak_ratio=1.5, floor=0.05):
-    """Raise unless the model's phase step agrees with the loop gain's.
+def sampled_step_error(count, impulse, period):
+    """Share of a reference phase step left at each of count edges, the first at the step.
 
-    Each argument is (overshoot, peak time). The overshoots agree within a
-    factor overshoot_ratio, or within floor when both are small. The peak
-    times, which follow the bandwidth, agree within a factor peak_ratio
-    whenever the predicted overshoot reaches floor.
+    The detector turns the error e(k) of edge k into one charge at that
+    edge, so e(n) = 1 - T sum over k < n of e(k) impulse((n - k) T), with
+    e(0) = 1. impulse is the loop's response to that charge, in 1/s.
     """
-    overshoot, peak = _number(measured[0], "overshoot"), _number(measured[1], "peak time")
-    expected, expected_peak = _number(predicted[0], "overshoot"), _number(predicted[1], "peak time")
-    if min(overshoot, expected) < 0 or min(peak, expected_peak) <= 0:
-        raise LoopError("overshoot must not be negative and peak time must be positive")
-    if abs(overshoot - expected) > floor and not expected / overshoot_ratio <= overshoot <= expected * overshoot_ratio:
-        raise LoopError(f"step overshoot {overshoot:.3f} in the model against {expected:.3f} from the loop gain")
-    if expected >= floor and not expected_peak / peak_ratio <= peak <= expected_peak * peak_ratio:
-        raise LoopError(f"step peak at {peak * 1e6:.3f} us in the model against {expected_peak * 1e6:.3f} us "
-                        f"from the loop gain")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+        raise LoopError("count must be an integer of at least 2")
+    if not _number(period, "period") > 0:
+        raise LoopError("period must be positive")
+    response = period * np.asarray(impulse(period * np.arange(1, count)), dtype=float)
+    if response.shape != (count - 1,) or not np.all(np.isfinite(response)):
+        raise LoopError("impulse response must be finite, one value a lag")
+    errors = np.empty(count)
+    errors[0] = 1.0
+    for edge in range(1, count):
+        errors[edge] = 1.0 - np.dot(errors[:edge], response[edge - 1::-1])
+    return errors
+
+
+def loop_step_error(count, pump, resistance, c1, c2, gain, divide, pole, period, delay):
+    """sampled_step_error of the loop with the arguments of loop_gain.
+
+    The charge pump samples once a reference period, and that sampling is
+    taken exactly here, in place of the exp(-s T / 2) that stands for it in
+    the loop gain.
+    """
+    for value, name in ((pump, "pump"), (resistance, "resistance"), (c1, "c1"), (c2, "c2"),
+                        (gain, "gain"), (divide, "divide"), (pole, "pole"), (period, "period")):
+        if not _number(value, name) > 0:
+            raise LoopError(f"{name} must be positive")
+    if _number(delay, "delay") < 0:
+        raise LoopError("delay must not be negative")
+    impulse = partial(loop_impulse, pump=pump, resistance=resistance, c1=c1, c2=c2, gain=gain, divide=divide,
+                      pole=pole, delay=delay)
+    return sampled_step_error(count, impulse, period)
+
+
+def step_track_error(times, errors, step, predicted, period):
+    """Largest gap between a phase-step track and the loop's prediction, as a share of the step.
+
+    times are the reference edges less the step edge and errors the divided
+    minus reference edges, after the reference moved late by step. The mean
+    error of the edges before the step is the static offset. From the step
+    edge on, one period apart, the track less that offset and over step is
+    compared edge by edge with -predicted, the share of the step that the
+    loop leaves at each edge.
+    """
+    times = _array(times, "times", 3)
+    errors = _array(errors, "errors", 3)
+    predicted = _array(predicted, "predicted", 2)
+    step, period = _number(step, "step"), _number(period, "period")
+    if times.size != errors.size:
+        raise LoopError(f"times has {times.size} entries, errors has {errors.size}")
+    if step <= 0 or period <= 0:
+        raise LoopError("step and period must be positive")
+    before, after = times < -period / 4, times >= -period / 4
+    if np.count_nonzero(before) == 0 or np.count_nonzero(after) < 2:
+        raise LoopError("track needs edges before and after the step")
+    edges = times[after]
+    if np.any(np.abs(edges - period * np.arange(edges.size)) > period / 100):
+        raise LoopError("edges after the step are not one period apart from the step edge")
+    if predicted.size != edges.size:
+        raise LoopError(f"{edges.size} edges after the step, {predicted.size} predicted")
+    relative = (errors[after] - np.mean(errors[before])) / step
+    return float(np.max(np.abs(relative + predicted)))
 
 
 # ---------------------------------------------------------------------------
@@ -400,30 +463,6 @@ def lock_time(times, errors, start, bound=100e-12, hold=8):
     if times.size - first < hold:
         raise LoopError(f"only {times.size - first} edges inside the bound at the end, {hold} needed")
     return float(times[first] - start)
-
-
-def track_overshoot(times, errors, step):
-    """Overshoot of a phase-step track as a share of the step, and its time.
-
-    errors are divided minus reference edges after the reference moved late
-    by step, so they start near -step and overshoot above zero. The mean of
-    the edges before time 0 is taken as the static offset.
-    """
-    times = _array(times, "times", 2)
-    errors = _array(errors, "errors", 2)
-    step = _number(step, "step")
-    if times.size != errors.size:
-        raise LoopError(f"times has {times.size} entries, errors has {errors.size}")
-    if step <= 0:
-        raise LoopError("step must be positive")
-    before, after = errors[times < 0], errors[times >= 0]
-    if before.size == 0 or after.size < 2:
-        raise LoopError("track needs edges before and after the step")
-    relative = (after - np.mean(before)) / step
-    if relative[0] > -0.5:
-        raise LoopError(f"first error after the step is {relative[0]:.2f} of the step, near -1 expected")
-    peak = int(np.argmax(relative))
-    return float(max(relative[peak], 0.0)), float(times[times >= 0][peak])
 
 
 # ---------------------------------------------------------------------------

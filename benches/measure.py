@@ -480,19 +480,42 @@ def correction_sign(time, vctrl, reference_edges, divided_edges, before=1e-9, af
     return 1 if np.sign(change) == np.sign(offset) else -1
 
 
-def response_difference(model, transistor):
-    """Larger relative difference of (peak error, settling time), against transistor."""
-    try:
-        pairs = [(_number(a, "model"), _number(b, "transistor")) for a, b in zip(model, transistor, strict=True)]
-    except (TypeError, ValueError) as error:
-        if isinstance(error, MeasureError):
-            raise
-        raise MeasureError("responses must be pairs of peak error and settling time") from error
-    if len(pairs) != 2:
-        raise MeasureError("responses must be pairs of peak error and settling time")
-    if any(b <= 0 or a < 0 for a, b in pairs):
-        raise MeasureError("peak error and settling time of the transistor run must be positive")
-    return max(abs(a - b) / b for a, b in pairs)
+def track_difference(model, transistor, period, least=20):
+    """Largest difference of two phase-error tracks after a step, as a share of the transistor's largest error.
+
+    model and transistor are each (times less the step edge, errors). The
+    edges from a quarter period before the step edge on are paired in
+    order, as many as the shorter track holds and at least least, and the
+    edges of a pair must lie within a tenth of a period. The difference of
+    the errors at each pair, static offsets included, is divided by the
+    largest transistor error over the pairs. For a phase step that error
+    is the step itself.
+    """
+    period = _number(period, "period")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    tracks = []
+    for track, name in ((model, "model"), (transistor, "transistor")):
+        try:
+            times, errors = track
+        except (TypeError, ValueError) as cause:
+            raise MeasureError(f"{name} track must be a pair of times and errors") from cause
+        times, errors = _array(times, f"{name} times", 2), _array(errors, f"{name} errors", 2)
+        if times.size != errors.size:
+            raise MeasureError(f"{name} track has {times.size} times and {errors.size} errors")
+        _increasing(times, f"{name} times")
+        after = times >= -period / 4
+        tracks.append((times[after], errors[after]))
+    count = min(tracks[0][0].size, tracks[1][0].size)
+    if count < least:
+        raise MeasureError(f"{count} edges after the step in the shorter track, at least {least} needed")
+    (model_times, model_errors), (transistor_times, transistor_errors) = ((t[:count], e[:count]) for t, e in tracks)
+    if np.any(np.abs(model_times - transistor_times) > period / 10):
+        raise MeasureError("the edges of the two tracks do not pair after the step")
+    largest = np.max(np.abs(transistor_errors))
+    if largest == 0:
+        raise MeasureError("the transistor track holds no error after the step")
+    return float(np.max(np.abs(model_errors - transistor_errors)) / largest)
 
 
 # ---------------------------------------------------------------------------

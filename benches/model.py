@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gatefit
 import loopgain
 import measure
 import spicerun
@@ -39,7 +40,7 @@ GM_STEP      = 0.05
 
 # oscillator runs
 SEARCH_BANDS = (0, 8, 16, 24, 31)
-FIRST_DWELL  = 25e-9
+FIRST_DWELL  = 35e-9
 DWELL        = 20e-9
 LAST_DWELL   = 35e-9
 POINT_WINDOW = 0.6
@@ -58,11 +59,20 @@ CYCLE         = 10e-9
 # pump codes: zero, each bit alone, all bits
 PUMP_CODES   = (0, 1, 2, 4, 8, 16, 31)
 
-# gate run
-START_STOP   = 6e-6
-CHARGE_OPEN  = 4e-6
-PLAIN_FROM   = 1e-6
-MINIMUM_TAU  = 1e-9
+# divider timing run, clocked from a source at mid-range
+DIVIDER_MODULI = tuple(range(16, 25))
+TIMING_CLOCK   = 1.0e9
+TIMING_STEPS   = 10
+SELECT_AFTER   = 4
+
+# gate runs
+START_STOP     = 6e-6
+CHARGE_OPEN    = 2e-6
+RELEASE_CHECKS = (1e-6, 4e-6)
+PLAIN_FROM     = 1e-6
+MINIMUM_TAU    = 1e-9
+SUPPLY_RAMP    = 1e-6
+READY_STOP     = 2e-6
 
 
 # ---------------------------------------------------------------------------
@@ -138,7 +148,7 @@ vcharge charge 0 {{vdd}}
 vengm   engm   0 {{vdd}}
 
 * oscillator path, gm current sensed into the summing node
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
 xgm     VDD 0 engm vctrl ib_gm fine gm
 vsense  ifine fine 0
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
@@ -160,7 +170,11 @@ cw_fdiv fdiv  0 5f
 # Oscillator
 # ---------------------------------------------------------------------------
 def boundaries(count):
-    """End time of each point: a long first point to start the ring, a longer last one."""
+    """End time of each point: a long first point to start the ring, a longer last one.
+
+    At ss and -40 C the ring overshoots band 31 by 0.5% after its start and
+    takes some 15 ns to settle, so the first point holds 35 ns.
+    """
     ends = [FIRST_DWELL + index * DWELL for index in range(count)]
     if count > 1:
         ends[-1] += LAST_DWELL - DWELL
@@ -270,13 +284,15 @@ vcode   code   0 0
 {bits}
 
 * pump into the filter node held at Vmid
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
 xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vhold   vctrl  0 {MID_SHARE * corner.vdd:.4f}
 vfine   fine   0 {corner.vdd - 0.7:.3f}
-xload   ib_cco ib_cco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+* the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco
+xref    ib_cco ib_cco ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
+xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
 
 .control
 set num_threads=1
@@ -333,7 +349,7 @@ vcharge charge 0 0
 {code_sources("band", 5, 16)}
 
 * the node as in the core: pump, filter, gm and wire
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
@@ -431,14 +447,16 @@ vdiv    divsrc 0 pwl({clock(divided, corner.vdd, CYCLE / 2)})
 rdiv    divsrc div 1k
 
 * detector and pump into the free filter, the pump's current through vprobe
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
 xpfd    VDD 0 en ref div up upb dn dnb pfd
 xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf pumped vc1 cp
 vprobe  pumped vctrl 0
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vfine   fine   0 {corner.vdd - 0.7:.3f}
-xload   ib_cco ib_cco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+* the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco
+xref    ib_cco ib_cco ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
+xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
 cw_up   up     0 4f
 cw_dn   dn     0 4f
 cw_upb  upb    0 4f
@@ -481,23 +499,33 @@ def detector(corner, folder, trim, level):
 # ---------------------------------------------------------------------------
 # DAC gate charging
 # ---------------------------------------------------------------------------
-def start_deck(corner, save, charge):
-    held = f"pwl(0 {{vdd}} {CHARGE_OPEN:.4e} {{vdd}} {CHARGE_OPEN + EDGE:.4e} 0)" if charge else "0"
-    return f"""model: DAC gate charging from empty with the bias running
+def start_deck(corner, save, run):
+    """One gate run: "ready" ramps the supply, "charged" and "plain" start with the bias running."""
+    if run == "ready":
+        supply = f"pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
+        held, stop, initial = "VDD", READY_STOP, ""
+        saved = "v(ready) v(VDD)"
+    else:
+        supply = "{vdd}"
+        held = f"pwl(0 {{vdd}} {CHARGE_OPEN:.4e} {{vdd}} {CHARGE_OPEN + EDGE:.4e} 0)" if run == "charged" else "0"
+        stop, initial = START_STOP, ".ic v(xcco.ngate)=0"
+        saved = "i(vprobe) v(xcco.ngate) v(ib_cco)"
+    return f"""model: DAC gate charging from empty, {run} run
 {corner.includes()}
 .option method=trap
 
-vdd     VDD    0 {{vdd}}
+vdd     VDD    0 {supply}
 ven     en     0 0
 vcharge charge 0 {held}
 {code_sources("band", 5, 16)}
 
 * the ring is held off, so only the DAC gate moves
-xbias   VDD 0 ib_cco ib_gm ib_buf bias
+xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
 xgm     VDD 0 en vctrl ib_gm ifine gm
 vctrl   vctrl  0 {MID_SHARE * corner.vdd:.4f}
 xload   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cready  ready  0 5f
 
 * A replica of one degenerated DAC unit on the gate reads the share of the
 * final current, which does not follow the gate voltage linearly.
@@ -505,43 +533,62 @@ xprobe  probe xcco.ngate probe_source 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 xdegen  0 probe_source 0 sky130_fd_pr__res_high_po w=0.35 l=50
 vprobe  VDD probe 0
 
-* The gate starts empty, as after power-up, while the supply and bias
-* start settled. Start-up of the bias from a supply ramp is not run here.
-.ic v(xcco.ngate)=0
+* The gate runs start with the gate empty, as after power-up, and the
+* supply and bias settled. The ready run ramps the supply from zero.
+{initial}
 
 .control
 set num_threads=1
 set wr_singlescale
-tran 1n {START_STOP:.4e} 0 5n
-wrdata {save} i(vprobe) v(xcco.ngate)
+tran 1n {stop:.4e} 0 2n
+wrdata {save} {saved}
 .endc
 .end
 """
 
 
 def start_up(corner, folder):
-    """Delay and time constant of the DAC gate with charge held, and its time constant without."""
-    found = {}
-    for name, charge in (("start_charged", True), ("start_plain", False)):
-        save = folder / f"{name}.txt"
-        spice(start_deck(corner, save, charge), folder, name)
-        time, waves = measure.read_wrdata(save, ["unit", "gate"])
-        found[name] = (time, waves["unit"], waves["gate"])
+    """Ready delay from a supply ramp, and the DAC gate charge with charge held and without.
 
-    # The unit current settles with charge held. Without it the gate
-    # voltage is fitted, because the current stays under threshold for
-    # most of the run, and near its end it follows the voltage's time
-    # constant.
-    time, unit, gate = found["start_charged"]
+    Returns the fit values bias_start_ns, dac_charge_slew_per_us,
+    dac_charge_tau_ns and dac_gate_tau_ns.
+    """
+    save = folder / "start_ready.txt"
+    spice(start_deck(corner, save, "ready"), folder, "start_ready")
+    time, waves = measure.read_wrdata(save, ["ready", "supply"])
+    ready = gatefit.first_rise(time, waves["ready"], corner.vdd / 2)
+    found = {}
+    for name in ("charged", "plain"):
+        save = folder / f"start_{name}.txt"
+        spice(start_deck(corner, save, name), folder, f"start_{name}")
+        time, waves = measure.read_wrdata(save, ["unit", "gate", "reference"])
+        found[name] = (time, waves["unit"], waves["gate"], waves["reference"])
+
+    # Charge held: the unit current's share slews, then settles. Released,
+    # the gate must stay within 1% of its target, the reference node.
+    time, unit, gate, reference = found["charged"]
     held = time < CHARGE_OPEN
     final_unit = float(np.interp(CHARGE_OPEN - 10e-9, time, unit))
     final_gate = float(np.interp(CHARGE_OPEN - 10e-9, time, gate))
     if final_unit <= 0 or final_gate <= 0:
         raise loopgain.LoopError("the DAC gate does not charge, the bias reference is missing")
-    delay, charge_tau = loopgain.first_order(time[held], unit[held], final_unit, 0.5, 0.98)
-    time, _, gate = found["start_plain"]
+    slew, charge_tau = gatefit.charge_fit(time[held], unit[held], final_unit)
+    target = float(reference[-1])
+    settled = gatefit.settled_at(time[held], gate[held], target)
+    after = [gatefit.error_at(time, gate, target, CHARGE_OPEN + wait) for wait in RELEASE_CHECKS]
+    spicerun.note(f"start: ready {ready * 1e9:.0f} ns from the supply ramp, gate within 1% at "
+                  f"{settled * 1e9:.0f} ns with charge held, "
+                  + ", ".join(f"{error:+.3%} at {wait * 1e6:g} us" for error, wait in zip(after, RELEASE_CHECKS))
+                  + " after release")
+
+    # Without charge the gate voltage is fitted, because the current stays
+    # under threshold for most of the run.
+    time, _, gate, _ = found["plain"]
     gate_tau = loopgain.time_constant(time, gate, final_gate, PLAIN_FROM, START_STOP)
-    return delay, max(charge_tau, MINIMUM_TAU), gate_tau
+    return {"bias_start_ns":          ready * 1e9,
+            "dac_charge_slew_per_us": slew * 1e-6,
+            "dac_charge_tau_ns":      max(charge_tau, MINIMUM_TAU) * 1e9,
+            "dac_gate_tau_ns":        gate_tau * 1e9}
 
 
 # ---------------------------------------------------------------------------
@@ -640,6 +687,117 @@ def divider_limit(corner, folder, highest):
     return float(limit)
 
 
+def timing_deck(corner, save, moduli):
+    """The mmd from a clock source through outbuf, released once, one divided period at each modulus.
+
+    A new modulus is selected a few cycles into the high time of the period
+    that is to use it, before the cells take their selects for that period.
+    """
+    import divider
+    period = 1 / TIMING_CLOCK
+    release = divider.LIMIT_SETTLE
+
+    # The first period runs from the release, so the first modulus is held
+    # for two periods. launches are the nominal divided rises.
+    sequence = (moduli[0],) + tuple(moduli)
+    launches = release + period * np.cumsum(sequence)
+    stop = launches[-1] + SELECT_AFTER * period
+    selects = []
+    for bit in range(4):
+        levels = [corner.vdd * ((modulus - 16) >> bit & 1) for modulus in sequence]
+        points = [f"0 {levels[0]:g}"]
+        for launch, before, after in zip(launches, levels[:-1], levels[1:]):
+            change = launch + SELECT_AFTER * period
+            points += [f"{change:.5e} {before:g}", f"{change + EDGE:.5e} {after:g}"]
+        selects.append(f"vn{bit}     nsel{bit}s 0 pwl({' '.join(points)})\n"
+                       f"rn{bit}     nsel{bit}s nsel{bit} {divider.DRIVE}")
+    selects = "\n".join(selects)
+    waves = " ".join(f"v({name})" for name in ["fout"] + divider.CHAIN)
+    rise = period / 5
+    step = period / TIMING_STEPS
+    return f"""model: divider delay and high time, clock source through outbuf into the mmd
+{corner.includes(divider.MMD)}
+.option method=trap
+
+vdd     VDD    0 {{vdd}}
+vclock  clocks 0 pulse(0 {{vdd}} {period / 4:.4g} {rise:.4g} {rise:.4g} {period / 2 - rise:.4g} {period:.6g})
+rclock  clocks osc {divider.CLOCK_R}
+vrun    runs   0 pwl(0 0 {release:.5e} 0 {release + EDGE:.5e} {{vdd}})
+rrun    runs   run {divider.DRIVE}
+{selects}
+
+* outbuf loaded as in the core, one logic flip-flop's clock pin on divclk
+xbuf    VDD 0 osc fout fdiv outbuf
+cload   fout   0 {divider.LOAD}
+xdiv    VDD 0 run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd
+cflop   divclk 0 {divider.FLOP_CLOCK}
+
+.control
+set num_threads=1
+set wr_singlescale
+tran {step:.4e} {stop:.5e} 0 {step:.4e}
+wrdata {save} {waves}
+.endc
+.end
+"""
+
+
+def divider_timing(corner, folder, moduli=DIVIDER_MODULI):
+    """Divider delay (s) and the high time of each modulus (output cycles), from one run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    save = folder / "timing.txt"
+    spice(timing_deck(corner, save, moduli), folder, "timing")
+    import divider
+    names = ["fout"] + divider.CHAIN
+    time, waves = measure.read_wrdata(save, names)
+    rises = [measure.crossings(time, waves[name], corner.vdd / 2, "rise") for name in names]
+    falls = measure.crossings(time, waves["divclk"], corner.vdd / 2, "fall")
+    return divider_periods(rises[0], rises[1:-1], rises[-1], falls, moduli)
+
+
+def divider_periods(output, stages, rises, falls, moduli):
+    """Delay and high times from the edges of a run with one divided period at each modulus.
+
+    output holds the rising edges of fout, stages those of fdiv and each
+    cell's clock up to the last (divider.CHAIN), rises and falls the
+    divided clock's. The divided rises after the first must hold exactly
+    the moduli in turn. The delay runs from the fout rise before the fdiv
+    edge that launched a divided rise, because the model counts fout rises,
+    and is the mean over the moduli. A high time is the divided fall less
+    the rise, over the mean output period, and must lie within a quarter
+    cycle of a whole number.
+    """
+    import divider
+    try:
+        output = divider._edges(output, "output", 3)
+        rises = divider._edges(rises, "divided rises", len(moduli) + 1)
+        falls = divider._edges(falls, "divided falls", len(moduli))
+        launched = divider.launch_edges(rises, stages)
+        counts = divider.cycles_per_period(output, launched)
+    except measure.MeasureError as error:
+        raise loopgain.LoopError(f"divider timing: {error}") from None
+    found = list(counts[-len(moduli):])
+    if found != list(moduli):
+        raise loopgain.LoopError(f"divided periods hold {found} output cycles, {list(moduli)} expected")
+    cycle = float(np.mean(np.diff(output)))
+    delays, highs = [], {}
+    for modulus, rise, launch, following in zip(moduli, rises[-len(moduli) - 1:-1], launched[-len(moduli) - 1:-1],
+                                              rises[-len(moduli):]):
+        before = output[output <= launch]
+        if before.size == 0:
+            raise loopgain.LoopError(f"no output edge before the launch of the divided edge at N = {modulus}")
+        delays.append(rise - before[-1])
+        fall = falls[(falls > rise) & (falls < following)]
+        if fall.size != 1:
+            raise loopgain.LoopError(f"{fall.size} divided falls in the period at N = {modulus}, one expected")
+        cycles = (fall[0] - rise) / cycle
+        if abs(cycles - round(cycles)) > 0.25 or not 1 <= round(cycles) < modulus:
+            raise loopgain.LoopError(f"divided clock high for {cycles:.2f} output cycles at N = {modulus}")
+        highs[modulus] = int(round(cycles))
+    return float(np.mean(delays)), highs
+
+
 def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None, curves=None, divider_top=None,
                mid=None):
     """Measure every block at the corner, fit, and write folder/model.fit.
@@ -685,7 +843,7 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     # Detector and DAC gate
     level = vmid if detector_level is None else detector_level
     offsets, charges, widths, delay = detector(corner, folder / "detector", detector_trim, level)
-    bias_start, charge_tau, gate_tau = start_up(corner, folder / "start")
+    start = start_up(corner, folder / "start")
 
     # Fit-file values
     grid = CONTROL_LOW + GM_STEP * np.arange(GM_POINTS)
@@ -704,9 +862,7 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
         "gm_vctrl_min_v":    CONTROL_LOW,
         "gm_vctrl_step_v":   GM_STEP,
         "gm_pole_mhz":       pole / 1e6,
-        "bias_start_ns":     bias_start * 1e9,
-        "dac_gate_tau_ns":   gate_tau * 1e9,
-        "dac_charge_tau_ns": charge_tau * 1e9,
+        **start,
     })
     for index, (offset, charge) in enumerate(zip(offsets, charges)):
         values[f"detector_error_ns_{index}"] = offset * 1e9
@@ -721,7 +877,7 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
               reset_pulse=float(np.mean(widths)), detector_delay=delay,
               detector_gain=loopgain.detector_gain(offsets * 1e9, charges / pump[detector_trim] * 1e9), gm_pole=pole,
               control=list(grid), fine=list(table), mid=[], divider_limit=0.0,
-              start_time=bias_start + 4 * charge_tau, values=values)
+              start_time=(start["bias_start_ns"] + 4 * start["dac_charge_tau_ns"]) * 1e-9, values=values)
     fit.mid = [fit.frequency(band, vmid) for band in range(32)]
     if np.any(np.diff(fit.mid) <= 0):
         raise loopgain.LoopError("fitted band frequencies at Vmid do not rise with the code")
@@ -730,6 +886,10 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     top = fit.frequency(31, CONTROL_HIGH) if divider_top is None else divider_top
     fit.divider_limit = divider_limit(corner, folder / "divider", top)
     values["divider_limit_hz"] = fit.divider_limit
+    delay, highs = divider_timing(corner, folder / "timing")
+    values["divider_delay_ps"] = delay * 1e12
+    for modulus, cycles in highs.items():
+        values[f"divider_high_cycles_{modulus}"] = cycles
     write_fit(fit, fit.path)
     return fit
 
@@ -880,9 +1040,12 @@ def loop_values(fit, divide, band, trim, vctrl):
     """Loop-gain arguments at these codes: Icp, R, C1, C2, Kv, N, pole, T, delay.
 
     Icp is scaled by the detector's small-signal gain from the measured
-    charge table, which the model itself follows near lock.
+    charge table, which the model itself follows near lock. The loop delay
+    is the detector's and the divider's, both from the fit.
     """
-    delay = fit.detector_delay + fit.values.get("divider_delay_ps", 700.0) * 1e-12
+    if "divider_delay_ps" not in fit.values:
+        raise loopgain.LoopError(f"{fit.path}: the fit holds no divider_delay_ps")
+    delay = fit.detector_delay + fit.values["divider_delay_ps"] * 1e-12
     return (fit.pump[trim] * fit.detector_gain, fit.resistance, fit.c1, fit.c2, tuning_gain(fit, band, vctrl), divide,
             fit.gm_pole, PERIOD, delay)
 
@@ -902,7 +1065,10 @@ def main():
     spicerun.note(f"fit at {corner.name}: R {fit.resistance / 1e3:.2f} kOhm, C1 {fit.c1 * 1e12:.2f} pF, "
                   f"C2 {fit.c2 * 1e12:.3f} pF, gm pole {fit.gm_pole / 1e6:.1f} MHz, "
                   f"Icp(16) {fit.pump[16] * 1e6:.1f} uA, reset {fit.reset_pulse * 1e12:.0f} ps, "
-                  f"divider limit {fit.divider_limit / 1e9:.2f} GHz")
+                  f"divider limit {fit.divider_limit / 1e9:.2f} GHz, divider delay "
+                  f"{fit.values['divider_delay_ps']:.0f} ps, high for "
+                  + ", ".join(f"{fit.values[f'divider_high_cycles_{modulus}']:.0f}" for modulus in DIVIDER_MODULI)
+                  + " output cycles at N = 16 to 24")
 
     # Cold lock and relock with the real logic
     runs = {divide: lock_run(fit, divide, folder / "icarus", relock=divide in (16, 24)) for divide in DIVIDES}
@@ -911,23 +1077,23 @@ def main():
     for divide in DIVIDES:
         spicerun.figure("cold_lock_us", runs[divide]["cold_lock"] * 1e6)
 
-    # Loop gain at the chosen codes, checked against the model's own step
+    # Loop gain at the chosen codes, and the model's own step against the sampled loop
     for divide in (16, 24):
         run = runs[divide]
         values = loop_values(fit, divide, run["band"], run["trim"], run["vctrl"])
         crossover, margin = loopgain.margin(*values)
-        predicted = loopgain.step_overshoot(*values)
+
         # The step stays inside the span over which the detector gain was
         # taken, so model and loop gain see the same gain.
         times, errors = phase_step(fit, divide, run["band"], run["trim"], folder / "icarus", size=CHECK_STEP)
-        measured = loopgain.track_overshoot(times, errors, CHECK_STEP)
+        predicted = loopgain.loop_step_error(int(np.count_nonzero(times >= -PERIOD / 4)), *values)
+        gap = loopgain.step_track_error(times, errors, CHECK_STEP, predicted, PERIOD)
         spicerun.note(f"loop at N {divide}: band {run['band']}, trim {run['trim']}, vctrl {run['vctrl']:.3f} V, "
-                      f"Kv {values[4] / 1e6:.1f} MHz/V, detector gain {fit.detector_gain:.2f}, step overshoot {measured[0]:.3f} at "
-                      f"{measured[1] * 1e6:.2f} us in the model, {predicted[0]:.3f} at {predicted[1] * 1e6:.2f} us "
-                      f"from the loop gain")
-        loopgain.check_step(measured, predicted)
+                      f"Kv {values[4] / 1e6:.1f} MHz/V, detector gain {fit.detector_gain:.2f}, loop delay "
+                      f"{values[8] * 1e9:.2f} ns, phase step track within {gap:.1%} of the step of the sampled loop")
         spicerun.figure("bandwidth_mhz", crossover / 1e6)
         spicerun.figure("phase_margin_deg", margin)
+        spicerun.figure("step_track_error_pct", gap * 100)
 
     spicerun.note(f"model bench at {corner.name}: {CPU.seconds:.1f} s of CPU in "
                   + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.runs))

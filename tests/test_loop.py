@@ -196,28 +196,88 @@ def test_settling_crossing_reject(errors, bound, start):
 
 
 # ---------------------------------------------------------------------------
-# response_difference
+# track_difference
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("model, transistor, share", [
-    ((1.1e-9, 0.5e-6), (1.0e-9, 0.5e-6), 0.1),
-    ((1.0e-9, 0.6e-6), (1.0e-9, 0.5e-6), 0.2),
-    ((0.9e-9, 0.55e-6), (1.0e-9, 0.5e-6), 0.1),
-    ((1.05e-9, 0.4e-6), (1.0e-9, 0.5e-6), 0.2),
-])
-def test_response_difference_takes_larger(model, transistor, share):
-    assert measure.response_difference(model, transistor) == pytest.approx(share, rel=1e-9)
+def step_tracks(count=40, lead=0.36e-9):
+    """A 1 ns phase step decaying with some ringing, model and transistor alike.
+
+    The transistor's edges come lead later, as its reference crosses
+    mid-supply after the ideal edge.
+    """
+    times = np.arange(-3, count) * REFERENCE
+    errors = np.where(times < 0, 30 * PS, -1e-9 * np.exp(-times / 0.1e-6) * np.cos(times / 0.12e-6) + 30 * PS)
+    return (times, errors.copy()), (times + lead, errors.copy())
 
 
-@pytest.mark.parametrize("model, transistor", [
-    ((1e-9,), (1e-9, 0.5e-6)),
-    ((1e-9, 0.5e-6), (1e-9, 0.0)),
-    ((1e-9, np.nan), (1e-9, 0.5e-6)),
-    (None, (1e-9, 0.5e-6)),
-    (("a", 0.5e-6), (1e-9, 0.5e-6)),
-])
-def test_response_difference_reject(model, transistor):
+def test_track_difference_of_equal_tracks_is_zero():
+    model, transistor = step_tracks()
+    assert measure.track_difference(model, transistor, REFERENCE) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("index, shift", [(5, 52 * PS), (5, -52 * PS), (20, 52 * PS)])
+def test_track_difference_takes_the_largest_gap_over_the_step(index, shift):
+    model, transistor = step_tracks()
+    model[1][3 + index] += shift
+    model[1][3 + 30] += shift / 2
+    # the largest transistor error is the step's first edge, 1 ns less the 30 ps offset
+    assert measure.track_difference(model, transistor, REFERENCE) == pytest.approx(52 / 970)
+
+
+def test_track_difference_counts_a_static_offset():
+    model, transistor = step_tracks()
+    offset = (model[0], model[1] + 40 * PS)
+    assert measure.track_difference(offset, transistor, REFERENCE) == pytest.approx(40 / 970)
+
+
+def test_track_difference_ignores_edges_before_the_step():
+    model, transistor = step_tracks()
+    model[1][0] += 500 * PS
+    assert measure.track_difference(model, transistor, REFERENCE) == pytest.approx(0, abs=1e-12)
+
+
+def test_track_difference_of_a_response_off_by_two():
+    model, transistor = step_tracks()
+    slow = np.where(model[0] < 0, 30 * PS,
+                    -1e-9 * np.exp(-model[0] / 0.2e-6) * np.cos(model[0] / 0.24e-6) + 30 * PS)
+    assert measure.track_difference((model[0], slow), transistor, REFERENCE) > 0.2
+
+
+def test_track_difference_scale_is_the_transistor_track():
+    model, transistor = step_tracks()
+    half = (model[0], model[1] / 2)
+    forward = measure.track_difference(half, transistor, REFERENCE)
+    backward = measure.track_difference(transistor, half, REFERENCE)
+    assert backward == pytest.approx(2 * forward)
+
+
+@pytest.mark.parametrize("change", ["short", "skipped", "nan", "sizes", "garbled", "flat", "period"])
+def test_track_difference_reject(change):
+    model, transistor = step_tracks()
+    period = REFERENCE
+    if change == "short":
+        model = (model[0][:15], model[1][:15])
+    elif change == "skipped":
+        model = (np.delete(model[0], 10), np.delete(model[1], 10))
+    elif change == "nan":
+        transistor[1][12] = np.nan
+    elif change == "sizes":
+        model = (model[0], model[1][:-1])
+    elif change == "garbled":
+        model = "model"
+    elif change == "flat":
+        transistor = (transistor[0], np.zeros(transistor[0].size))
+    else:
+        period = 0.0
     with pytest.raises(MeasureError):
-        measure.response_difference(model, transistor)
+        measure.track_difference(model, transistor, period)
+
+
+def test_step_response_starts_at_the_step_edge():
+    times = np.arange(10) * REFERENCE + 0.36e-9
+    errors = np.arange(10) * PS
+    found_times, found_errors = loop.step_response(times, errors, 4 * REFERENCE)
+    assert found_times[0] == pytest.approx(0.36e-9)
+    assert found_errors.tolist() == pytest.approx(list(np.arange(4, 10) * PS))
 
 
 # ---------------------------------------------------------------------------

@@ -33,17 +33,18 @@ def type_two(pump=PUMP, gain=GAIN):
     return omega / (2 * np.pi), np.degrees(np.arctan(omega * rc))
 
 
-def second_order_step(zeta, omega, stop=40.0, step=1e-3):
-    """Overshoot and peak time of (2 zeta w s + w^2) / (s^2 + 2 zeta w s + w^2), by small steps."""
-    x1 = x2 = 0.0
-    peak, when = 0.0, 0.0
-    dt = step / omega
-    for index in range(int(stop / step)):
-        x1, x2 = x1 + dt * x2, x2 + dt * (-omega ** 2 * x1 - 2 * zeta * omega * x2 + 1)
-        output = omega ** 2 * x1 + 2 * zeta * omega * x2
-        if output > peak:
-            peak, when = output, (index + 1) * dt
-    return peak - 1, when
+def type_two_step_error(zeta, omega, times):
+    """Step error of the continuous loop L = (2 zeta w s + w^2) / s^2, that is s / (s^2 + 2 zeta w s + w^2)."""
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    return np.exp(-zeta * omega * times) * (np.cos(damped * times)
+                                            - zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * times))
+
+
+def type_two_values(zeta, omega, period, c1=10e-12):
+    """Loop-gain arguments that give that continuous loop, no C2, pole or delay."""
+    resistance = 2 * zeta / omega / c1
+    pump = omega ** 2 * DIVIDE * c1 / GAIN
+    return pump, resistance, c1, 1e-18, GAIN, DIVIDE, 1e15, period, 0.0
 
 
 # ---------------------------------------------------------------------------
@@ -292,33 +293,113 @@ def test_negative_pump_raises():
         loopgain.margin(-PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9)
 
 
-def test_step_overshoot_of_second_order_loop():
-    omega = 2 * np.pi * 1e6
-    for zeta in (0.5, 1.0):
-        # L = (2 zeta w s + w^2) / s^2 with R C1 = 2 zeta / w and Icp Kv / (N C1) = w^2
-        c1 = 10e-12
-        resistance = 2 * zeta / omega / c1
-        pump = omega ** 2 * DIVIDE * c1 / GAIN
-        found, peak = loopgain.step_overshoot(pump, resistance, c1, 1e-18, GAIN, DIVIDE, 1e15, 0, 0, span=6e-6)
-        expected, expected_peak = second_order_step(zeta, omega)
-        assert found == pytest.approx(expected, abs=0.01)
-        assert peak == pytest.approx(expected_peak, rel=0.03)
+# ---------------------------------------------------------------------------
+# Sampled loop
+# ---------------------------------------------------------------------------
+def test_sampled_first_order_loop_decays_exponentially():
+    # L = K / s: each charge moves the divided edge by K T of the error
+    period, tau = 20e-9, 0.15e-6
+    rate = (1 - np.exp(-period / tau)) / period
+    found = loopgain.sampled_step_error(40, lambda times: np.full(np.shape(times), rate), period)
+    assert found == pytest.approx(np.exp(-np.arange(40) * period / tau), abs=1e-12)
 
 
-@pytest.mark.parametrize("measured, predicted", [((0.08, 0.3e-6), (0.20, 0.36e-6)),
-                                                 ((0.20, 0.36e-6), (0.08, 0.3e-6)),
-                                                 ((0.02, 2e-6), (0.04, 0.4e-6))])
-def test_steps_that_agree(measured, predicted):
-    loopgain.check_step(measured, predicted)
+@pytest.mark.parametrize("zeta", [0.5, 0.8])
+def test_fast_sampled_loop_follows_the_continuous_one(zeta):
+    omega, period = 2 * np.pi * 1e6, 2e-9
+    found = loopgain.loop_step_error(1500, *type_two_values(zeta, omega, period))
+    expected = type_two_step_error(zeta, omega, np.arange(1500) * period)
+    assert np.max(np.abs(found - expected)) < 0.01
 
 
-@pytest.mark.parametrize("measured, predicted", [((0.08, 0.3e-6), (0.26, 0.3e-6)),
-                                                 ((0.26, 0.3e-6), (0.08, 0.3e-6)),
-                                                 ((0.12, 0.3e-6), (0.12, 0.6e-6)),
-                                                 ((0.12, 0.6e-6), (0.12, 0.3e-6))])
-def test_steps_that_disagree_raise(measured, predicted):
+def test_sampled_loop_with_twice_the_gain_is_far_off():
+    omega, period = 2 * np.pi * 1e6, 2e-9
+    values = list(type_two_values(0.5, omega, period))
+    values[0] *= 2
+    found = loopgain.loop_step_error(1500, *values)
+    assert np.max(np.abs(found - type_two_step_error(0.5, omega, np.arange(1500) * period))) > 0.1
+
+
+def test_loop_impulse_transforms_to_the_loop_gain():
+    # Laplace transform at a real s, numerically, against the formula
+    s, delay = 1 / 50e-9, 1e-9
+    times = np.linspace(0, 3e-6, 300001)
+    impulse = loopgain.loop_impulse(times, PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, delay)
+    found = np.trapezoid(impulse * np.exp(-s * times), times)
+    tp, tg = RESISTANCE * C1 * C2 / (C1 + C2), 1 / (2 * np.pi * 40e6)
+    expected = (PUMP * GAIN / (DIVIDE * (C1 + C2)) * (1 + s * RESISTANCE * C1) * np.exp(-s * delay)
+                / (s ** 2 * (1 + s * tp) * (1 + s * tg)))
+    assert found == pytest.approx(expected, rel=1e-4)
+    assert np.all(impulse[times <= delay] == 0)
+
+
+def test_loop_impulse_with_equal_poles_stays_finite():
+    pole = 1 / (2 * np.pi * RESISTANCE * C1 * C2 / (C1 + C2))
+    impulse = loopgain.loop_impulse(np.linspace(0, 1e-6, 11), PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, pole, 0)
+    assert np.all(np.isfinite(impulse))
+
+
+@pytest.mark.parametrize("change", [{"count": 1}, {"count": 2.5}, {"period": 0}, {"delay": -1e-9}, {"pole": 0},
+                                    {"c2": np.nan}])
+def test_loop_step_error_rejects(change):
+    values = dict(count=20, pump=PUMP, resistance=RESISTANCE, c1=C1, c2=C2, gain=GAIN, divide=DIVIDE, pole=40e6,
+                  period=20e-9, delay=1e-9)
+    values.update(change)
     with pytest.raises(LoopError):
-        loopgain.check_step(measured, predicted)
+        loopgain.loop_step_error(**values)
+
+
+def test_sampled_step_error_rejects_a_short_impulse():
+    with pytest.raises(LoopError):
+        loopgain.sampled_step_error(10, lambda times: np.ones(3), 20e-9)
+
+
+def step_track(predicted, step=0.3e-9, offset=24e-12, before=5):
+    """Model-like track: before edges at the offset, then -step x predicted on top of it."""
+    times = np.arange(-before, predicted.size) * 20e-9
+    errors = np.concatenate([np.full(before, offset), offset - step * predicted])
+    return times, errors
+
+
+def test_step_track_error_finds_the_gap():
+    predicted = loopgain.loop_step_error(60, PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9)
+    times, errors = step_track(predicted)
+    assert loopgain.step_track_error(times, errors, 0.3e-9, predicted, 20e-9) == pytest.approx(0, abs=1e-9)
+    errors[12] += 0.3e-9 * 0.07
+    errors[30] -= 0.3e-9 * 0.04
+    assert loopgain.step_track_error(times, errors, 0.3e-9, predicted, 20e-9) == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_step_track_error_of_a_gain_off_by_two(scale):
+    values = [PUMP, RESISTANCE, C1, C2, GAIN, DIVIDE, 40e6, 20e-9, 1e-9]
+    times, errors = step_track(loopgain.loop_step_error(60, *values))
+    values[0] *= scale
+    wrong = loopgain.loop_step_error(60, *values)
+    assert loopgain.step_track_error(times, errors, 0.3e-9, wrong, 20e-9) > 0.1
+
+
+@pytest.mark.parametrize("change", ["short", "no before", "uneven", "nan", "step", "sizes"])
+def test_step_track_error_rejects(change):
+    predicted = np.exp(-np.arange(30) / 5.0)
+    times, errors = step_track(predicted)
+    step = 0.3e-9
+    if change == "short":
+        predicted = predicted[:-1]
+    elif change == "no before":
+        times, errors = times[5:], errors[5:]
+    elif change == "uneven":
+        times = times.copy()
+        times[12] += 2e-9
+    elif change == "nan":
+        errors = errors.copy()
+        errors[8] = np.nan
+    elif change == "step":
+        step = -step
+    else:
+        errors = errors[:-1]
+    with pytest.raises(LoopError):
+        loopgain.step_track_error(times, errors, step, predicted, 20e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -364,19 +445,86 @@ def test_lock_time_unsettled_raises():
         loopgain.lock_time(times, errors, 0.0)
 
 
-def test_track_overshoot():
-    times = np.arange(-5, 100) * 20e-9
-    relative = np.where(times < 0, 0.0, -np.exp(-times / 0.3e-6) * np.cos(times / 0.2e-6))
-    found, peak = loopgain.track_overshoot(times, 20e-12 + 1e-9 * relative, 1e-9)
-    assert found == pytest.approx(np.max(relative), abs=1e-3)
-    assert peak == pytest.approx(times[np.argmax(relative)])
+# ---------------------------------------------------------------------------
+# Divider timing
+# ---------------------------------------------------------------------------
+def divider_edges(moduli, highs, chain=0.8e-9, last=0.6e-9, cycle=1e-9, start=20e-9):
+    """fout every cycle, fdiv half a cycle later, one slow stage and divclk behind it.
+
+    The first divided period runs from the release at the first modulus.
+    Returns (output, stages, rises, falls).
+    """
+    sequence = [moduli[0]] + list(moduli)
+    output = start + cycle * np.arange(sum(sequence) + 12)
+    fdiv = output + cycle / 2
+    launches = fdiv[np.cumsum(sequence)]
+    slow = launches + chain
+    rises = slow + last
+    falls = rises[:-1] + cycle * np.array([highs[modulus] for modulus in moduli])
+    return output, [fdiv, slow], rises, falls
 
 
-def test_track_overshoot_wrong_direction_raises():
-    times = np.arange(-5, 100) * 20e-9
-    errors = np.where(times < 0, 0.0, 1e-9 * np.exp(-times / 0.3e-6))
+def test_divider_periods_traces_the_delay_past_one_cycle():
+    moduli = (16, 17, 24)
+    highs = {16: 8, 17: 9, 24: 7}
+    delay, found = model.divider_periods(*divider_edges(moduli, highs), moduli)
+    # fout rise, half a cycle to the fdiv edge, then 0.8 and 0.6 ns
+    assert delay == pytest.approx(1.9e-9)
+    assert found == highs
+
+
+def test_divider_periods_order_of_the_moduli():
+    moduli = (24, 16)
+    delay, found = model.divider_periods(*divider_edges(moduli, {24: 8, 16: 6}), moduli)
+    assert found == {24: 8, 16: 6}
+
+
+@pytest.mark.parametrize("change", ["count", "fall", "half", "rises"])
+def test_divider_periods_rejects(change):
+    moduli = (16, 17, 18)
+    output, stages, rises, falls = divider_edges(moduli, {16: 8, 17: 8, 18: 8})
+    if change == "count":
+        moduli = (16, 18, 17)
+    elif change == "fall":
+        falls = np.delete(falls, 1)
+    elif change == "half":
+        falls = falls + 0.5e-9
+    else:
+        rises = rises[:-2]
     with pytest.raises(LoopError):
-        loopgain.track_overshoot(times, errors, 1e-9)
+        model.divider_periods(output, stages, rises, falls, moduli)
+
+
+class Corner:
+    name, vdd = "tt", 1.8
+
+    def includes(self, *more):
+        return "* includes"
+
+
+def test_timing_deck_selects_each_modulus_in_turn():
+    deck = model.timing_deck(Corner(), Path("timing.txt"), (16, 17, 24))
+    levels = {}
+    for bit in range(4):
+        line = next(line for line in deck.splitlines() if line.startswith(f"vn{bit} "))
+        points = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+        levels[bit] = points[1::2]
+    # two periods at 16, then one at each modulus
+    codes = [sum(int(levels[bit][index] > 0.9) << bit for bit in range(4)) for index in range(len(levels[0]))]
+    assert [16 + code for code in dict.fromkeys(codes)] == [16, 17, 24]
+    assert "tran" in deck and "xdiv" in deck and "set num_threads=1" in deck
+
+
+def test_loop_values_needs_the_divider_delay():
+    fit = model.Fit(path=Path("model.fit"), corner="tt", vdd=1.8, vlo=0.55, vmid=0.85, vhi=1.15, resistance=RESISTANCE,
+                    c1=C1, c2=C2, pump=[PUMP] * 32, pump_up=[PUMP] * 32, pump_down=[PUMP] * 32, reset_pulse=120e-12,
+                    detector_delay=340e-12, detector_gain=1.0, gm_pole=40e6, control=[0.5, 1.2], fine=[0, 17.5e-6],
+                    mid=[], divider_limit=2e9, start_time=1e-6,
+                    values={"osc_f0_hz_16": 0.9e9, "osc_f1_hz_per_ua_16": 6e6, "osc_f2_hz_per_ua2_16": 0.0})
+    with pytest.raises(LoopError):
+        model.loop_values(fit, 20, 16, 16, 0.85)
+    fit.values["divider_delay_ps"] = 1300.0
+    assert model.loop_values(fit, 20, 16, 16, 0.85)[8] == pytest.approx(1.64e-9)
 
 
 # ---------------------------------------------------------------------------
