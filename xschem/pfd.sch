@@ -36,32 +36,32 @@ C {lab_pin.sym} 780 -670 0 0 {name=lw4a lab=rst}
 C {lab_pin.sym} 780 -610 0 0 {name=lw4b lab=VSS}
 T {estimated wire load} 810 -660 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
-ref input buffer and reset flip-flop
+ref receiver and reset flip-flop
 ------------------------------------------------------------} -400 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MP_ref1 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MP_ref1 L=0.35 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 lab=ref_ckb}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
-T {3x min: input skew under mismatch} -110 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -300 0 0 {name=MN_ref1 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {LVT, wide: fast on slow edges} -110 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -300 0 0 {name=MN_ref1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 1 {name=l5 lab=ref_ckb}
 C {lab_pin.sym} 200 -300 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 240 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 240 -300 0 1 {name=l8 lab=VSS}
-T {3x min: input skew under mismatch} 310 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=MP_ref2 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {LVT, half width: trip near mid-supply} 310 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=MP_ref2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 -300 0 0 {name=l10 lab=ref_ckb}
 C {lab_pin.sym} 660 -270 0 1 {name=l11 lab=ref_ck}
 C {lab_pin.sym} 660 -300 0 1 {name=l12 lab=VDD}
-T {sharp clock into flip-flop} 730 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -300 0 0 {name=MN_ref2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {light load on the first stage} 730 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -300 0 0 {name=MN_ref2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -330 0 1 {name=l13 lab=ref_ck}
 C {lab_pin.sym} 1040 -300 0 0 {name=l14 lab=ref_ckb}
 C {lab_pin.sym} 1080 -270 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1080 -300 0 1 {name=l16 lab=VSS}
-T {sharp clock into flip-flop} 1150 -350 0 0 0.15 0.15 {}
+T {light load on the first stage} 1150 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -300 0 0 {name=MP_ref3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1460 -300 0 0 {name=l18 lab=enb}
@@ -240,32 +240,32 @@ C {lab_pin.sym} 1080 1080 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1080 1050 0 1 {name=l124 lab=VSS}
 T {weak cross-couple aligns edges} 1150 1000 0 0 0.15 0.15 {}
 T {------------------------------------------------------------
-div input buffer and reset flip-flop
+div replica receiver and reset flip-flop
 ------------------------------------------------------------} -400 1370 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1520 0 0 {name=MP_div1 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 1520 0 0 {name=MP_div1 L=0.35 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 1490 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} -220 1520 0 0 {name=l126 lab=div}
 C {lab_pin.sym} -180 1550 0 1 {name=l127 lab=div_ckb}
 C {lab_pin.sym} -180 1520 0 1 {name=l128 lab=VDD}
-T {3x min: input skew under mismatch} -110 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 1520 0 0 {name=MN_div1 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {LVT, wide: fast on slow edges} -110 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1520 0 0 {name=MN_div1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 1490 0 1 {name=l129 lab=div_ckb}
 C {lab_pin.sym} 200 1520 0 0 {name=l130 lab=div}
 C {lab_pin.sym} 240 1550 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 240 1520 0 1 {name=l132 lab=VSS}
-T {3x min: input skew under mismatch} 310 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1520 0 0 {name=MP_div2 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {LVT, half width: trip near mid-supply} 310 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1520 0 0 {name=MP_div2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1490 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 620 1520 0 0 {name=l134 lab=div_ckb}
 C {lab_pin.sym} 660 1550 0 1 {name=l135 lab=div_ck}
 C {lab_pin.sym} 660 1520 0 1 {name=l136 lab=VDD}
-T {sharp clock into flip-flop} 730 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1520 0 0 {name=MN_div2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {light load on the first stage} 730 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1520 0 0 {name=MN_div2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 1490 0 1 {name=l137 lab=div_ck}
 C {lab_pin.sym} 1040 1520 0 0 {name=l138 lab=div_ckb}
 C {lab_pin.sym} 1080 1550 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1080 1520 0 1 {name=l140 lab=VSS}
-T {sharp clock into flip-flop} 1150 1470 0 0 0.15 0.15 {}
+T {light load on the first stage} 1150 1470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1520 0 0 {name=MP_div3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 1490 0 1 {name=l141 lab=VDD}
 C {lab_pin.sym} 1460 1520 0 0 {name=l142 lab=enb}
@@ -523,4 +523,7 @@ so the set path to up is slower than the reset path, and that NMOS-heavy delay i
 off a PMOS-heavy loop. This holds the ss to ff ratio near 1.35.
 Resize the tap, reset NAND and y stage together. The pulse is the difference of two long
 paths and collapses to a runt at ss when the loop gets faster than the set path.
-x must fall before rstn rises again, or y is set a second time.} -200 3750 0 0 0.2 0.2 {}
+x must fall before rstn rises again, or y is set a second time.
+ref and div enter through identical receivers that trip near mid-supply. A 1 ns reference
+edge still fires the flip-flop up to 30 ps later than a sharp one, because the first stage
+is slew-limited.} -200 3750 0 0 0.2 0.2 {}
