@@ -147,7 +147,7 @@ xbuf    VDD 0 osc fout fdiv outbuf
 * next stages
 * cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
 * ff, in place of the divider, which costs 40% of a run
-xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cdiv    fdiv 0 7f
 cload   fout 0 100f
 

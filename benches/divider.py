@@ -266,7 +266,7 @@ xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xbuf    VDD 0 osc fout fdiv outbuf
-xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload   fout 0 {LOAD}
 
 {load}

@@ -395,7 +395,7 @@ cw_osc    osc      0 5f
 cw_fdiv   fdiv     0 5f
 
 * next stages
-xpump     ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xpump     ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload     fout     0 100f
 
 * ring current read on a copy of the input side held at the same voltages

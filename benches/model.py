@@ -158,7 +158,7 @@ xbuf    VDD 0 osc fout fdiv outbuf
 * cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
 * ff, in place of the divider, which costs 40% of a run
 cdiv    fdiv  0 7f
-xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload   fout  0 100f
 cw_if   ifine 0 8f
 cw_osc  osc   0 5f
@@ -524,7 +524,7 @@ xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
 xgm     VDD 0 en vctrl ib_gm ifine gm
 vctrl   vctrl  0 {MID_SHARE * corner.vdd:.4f}
-xload   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cready  ready  0 5f
 
 * A replica of one degenerated DAC unit on the gate reads the share of the

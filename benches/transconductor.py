@@ -173,7 +173,7 @@ xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 en vctrl ib_gm drain gm
 vsense  drain ifine 0
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cosc    osc 0 5f
 
 * DAC unit: a second cco with its own bias and its summing node held at half
