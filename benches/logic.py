@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # logic.py   logic bench and reset test in Icarus
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import os
 import re
 import resource
@@ -17,6 +18,9 @@ MODEL       = ["model/pll_core_model.sv", "model/argontxclock_model.sv"]
 LOGIC_BENCH = "model/logic_tb.sv"
 RESET_BENCH = "model/reset_tb.sv"
 RUN_LIMIT   = 600
+
+# case groups of the logic bench, each run as its own vvp
+PARTS       = ("main", "race_search", "race_trim", "race_lock")
 
 FAILURES      = re.compile(r"^failures = (.*)$", re.M)
 CASES         = re.compile(r"^cases = (.*)$", re.M)
@@ -93,6 +97,46 @@ def simulate(folder, name, sources):
     return text
 
 
+def simulate_parts(folder, name, sources):
+    """{part: output} of the bench's case groups, compiled once and run at once."""
+    image = folder / f"{name}.vvp"
+    _, compile_cpu = child(["iverilog", "-g2012", "-o", str(image), *sources], folder / f"{name}_compile.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        runs = {part: pool.submit(subprocess.run, ["vvp", "-n", str(image), f"+part={part}"], cwd=ROOT,
+                                  capture_output=True, text=True, timeout=RUN_LIMIT)
+                for part in PARTS}
+        outputs = {}
+        for part, run in runs.items():
+            log = folder / f"{name}_{part}.log"
+            try:
+                done = run.result()
+            except subprocess.TimeoutExpired:
+                raise LogicError(f"vvp {part} ran over {RUN_LIMIT} s") from None
+            log.write_text(done.stdout + done.stderr)
+            if done.returncode != 0:
+                raise LogicError(f"vvp {part} exited with {done.returncode}, see {log}")
+            outputs[part] = done.stdout + done.stderr
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spicerun.note(f"{name}: {compile_cpu:.1f} s of CPU to compile, {run_cpu:.1f} s to run {len(PARTS)} parts at once")
+    return outputs
+
+
+def combine(outputs):
+    """(failures, cases, missed case names) summed over every part's output."""
+    missing = [part for part in PARTS if part not in outputs]
+    if missing:
+        raise LogicError(f"no output from part {missing[0]}")
+    failures, cases, missed = 0, 0, []
+    for part in PARTS:
+        found = parse_logic(outputs[part])
+        if found[1] == 0:
+            raise LogicError(f"part {part} ran no case")
+        failures, cases, missed = failures + found[0], cases + found[1], missed + found[2]
+    return failures, cases, missed
+
+
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise LogicError("SIGNOFF_DIR is not set: run this bench through signoff")
@@ -102,7 +146,7 @@ def main():
     if not rtl:
         raise LogicError("no rtl/*.sv sources")
 
-    failures, cases, missed = parse_logic(simulate(folder, "logic_tb", MODEL + rtl + [LOGIC_BENCH]))
+    failures, cases, missed = combine(simulate_parts(folder, "logic_tb", MODEL + rtl + [LOGIC_BENCH]))
     unknown = parse_reset(simulate(folder, "reset_tb", rtl + [RESET_BENCH]))
 
     for name in missed:

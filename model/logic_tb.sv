@@ -1069,7 +1069,11 @@ module logic_tb;
     task automatic case_race(input int kind, input string name);
         int event_edge;
 
+        // Run alone, the sweep starts at power-up, where the start step
+        // waits for the bias. Every write run starts with the bias up, so
+        // the undisturbed run does too.
         begin_case(name);
+        wait (dut.bias_ready === 1'b1);
         reset_all();
         start_pll(20, 16'h0000);
         calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
@@ -1086,41 +1090,55 @@ module logic_tb;
     // =======================================================================
     // Sequence
     // =======================================================================
+    // The race sweeps take most of the run and each starts from reset, so
+    // +part=NAME runs one group alone and the bench runs the groups at once.
+    string part;
+
+    function automatic bit runs(input string group);
+        return part == "all" || part == group;
+    endfunction
+
     initial begin
         verbose = $test$plusargs("verbose");
+        if (!$value$plusargs("part=%s", part)) part = "all";
+        if (!(runs("main") || runs("race_search") || runs("race_trim") || runs("race_lock")))
+            $fatal(1, "logic_tb: unknown +part=%s", part);
         for (int i = 0; i < 16; i++) begin
             visits[i]     = 0;
             entered_us[i] = 0.0;
         end
 
-        case_cold_lock(20);
-        case_relock_standby();
-        case_ndiv_standby();
+        if (runs("main")) begin
+            case_cold_lock(20);
+            case_relock_standby();
+            case_ndiv_standby();
 
-        case_cold_lock(16);
-        case_ndiv_range();
-        case_ndiv_running();
+            case_cold_lock(16);
+            case_ndiv_range();
+            case_ndiv_running();
 
-        case_cold_lock(24);
-        case_one_off();
-        case_search_top();
-        case_search_bottom();
-        case_trim_saturated();
-        case_drift();
-        case_wake_cooled();
-        case_ndiv_calibrating();
-        case_standby_calibrating();
-        case_reset_search();
-        case_override();
+            case_cold_lock(24);
+            case_one_off();
+            case_search_top();
+            case_search_bottom();
+            case_trim_saturated();
+            case_drift();
+            case_wake_cooled();
+            case_ndiv_calibrating();
+            case_standby_calibrating();
+            case_reset_search();
+            case_override();
 
-        case_bias_wait();
-        case_bias_missing();
-        case_one_slip();
-        case_two_slips();
-        case_inexact_window();
-        case_race(RACE_SEARCH, "restart_race_search");
-        case_race(RACE_TRIM, "restart_race_trim");
-        case_race(RACE_LOCK, "restart_race_lock");
+            case_bias_wait();
+            case_bias_missing();
+            case_one_slip();
+            case_two_slips();
+            case_inexact_window();
+        end
+
+        if (runs("race_search")) case_race(RACE_SEARCH, "restart_race_search");
+        if (runs("race_trim"))   case_race(RACE_TRIM, "restart_race_trim");
+        if (runs("race_lock"))   case_race(RACE_LOCK, "restart_race_lock");
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

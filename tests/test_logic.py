@@ -99,3 +99,38 @@ def test_reset_garbled():
 def test_reset_without_checks():
     with pytest.raises(LogicError):
         logic.parse_reset("reset_checks = 0\nreset_unknown = 0\n")
+
+
+# ---------------------------------------------------------------------------
+# Case groups
+# ---------------------------------------------------------------------------
+def part_output(failures, cases):
+    lines = [f"FAIL case_{index}: wrong" for index in range(failures)]
+    return "\n".join(lines + [f"failures = {failures}", f"cases = {cases}", ""])
+
+
+def test_parts_are_summed():
+    outputs = {"main": part_output(0, 22), "race_search": part_output(2, 1),
+               "race_trim": part_output(0, 1), "race_lock": part_output(1, 1)}
+    failures, cases, _ = logic.combine(outputs)
+    assert (failures, cases) == (3, 25)
+
+
+def test_missing_part_fails():
+    outputs = {"main": part_output(0, 22), "race_search": part_output(0, 1), "race_trim": part_output(0, 1)}
+    with pytest.raises(LogicError, match="race_lock"):
+        logic.combine(outputs)
+
+
+def test_part_without_cases_fails():
+    outputs = {part: part_output(0, 1) for part in logic.PARTS}
+    outputs["race_trim"] = part_output(0, 0)
+    with pytest.raises(LogicError, match="race_trim"):
+        logic.combine(outputs)
+
+
+def test_garbled_part_fails():
+    outputs = {part: part_output(0, 1) for part in logic.PARTS}
+    outputs["main"] = "failures = x\ncases = 3\n"
+    with pytest.raises(LogicError):
+        logic.combine(outputs)
