@@ -90,9 +90,13 @@ plots:
 test: packages
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs a bench a core, and the loop bench runs two stages of its
+# own at once, so a quarter of the cores are left to those stages.
+JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n * 3 / 4 : 1 )))
+
 check: netlists logic-lint test
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "------------------------------------------------------------------"; \
 	echo "signoff/pending"; \
 	echo "------------------------------------------------------------------"; \

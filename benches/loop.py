@@ -76,7 +76,7 @@ MARGIN         = 1.25
 NEAR_LOCK      = 0.05
 
 # stages run at once
-WORKERS        = 3
+WORKERS        = 2
 
 # calibration, as pll_ctrl does it
 PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
@@ -908,12 +908,13 @@ def main():
         report({"band": fit.band, "trim": fit.trim, "kv_mhz_v": fit.gain / 1e6, "vctrl_lock_v": fit.control,
                 "divider_delay_ns": fit.delay * 1e9, "release_latency_ns": fit.latency * 1e9})
 
-        # The settling, count, power and model stages are independent. signoff
-        # runs a bench a core, and the loop bench starts after most of the
-        # others, so three workers at a time use the cores that they leave
-        # idle while the longest chain, the ten-cycle run and one settling
-        # run, sets the bench's time. Power is specified at the typical corner
-        # alone, so only there is the N = 24 run spent. Longest first.
+        # The settling, count, power and model stages are independent, and
+        # two run at a time. make check leaves signoff a quarter of the cores
+        # fewer than the machine has, for the second stage of each loop
+        # corner, because a pfdcp sample among eleven other runs on eight
+        # cores took 1.27 times its CPU alone. Power is specified at the
+        # typical corner alone, so only
+        # there is the N = 24 run spent. Longest first.
         stages = {}
         if corner.name == "tt":
             stages["power"] = (power_stage, oscillator, folder)
