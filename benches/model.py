@@ -2,6 +2,8 @@
 # ---------------------------------------------------------------------------
 # model.py   block fits and the loop model with the real logic
 # ---------------------------------------------------------------------------
+import concurrent.futures
+import multiprocessing
 import resource
 import subprocess
 import sys
@@ -29,6 +31,9 @@ HIGH_SHARE   = 1.15 / 1.80
 CONTROL_LOW  = 0.50
 CONTROL_HIGH = 1.20
 DIVIDES      = (16, 20, 24)
+
+# block runs at once, as the loop bench's stages
+WORKERS      = 2
 EDGE         = 100e-12
 BOUND        = 100e-12
 HOLD         = 8
@@ -91,6 +96,32 @@ class Clock:
 
 
 CPU = Clock()
+
+
+def measured(function, *arguments):
+    """One measurement in a worker: its result and the CPU its children took."""
+    CPU.seconds, CPU.runs = 0.0, []
+    result = function(*arguments)
+    return result, list(CPU.runs)
+
+
+def in_parallel(tasks, workers):
+    """{name: result} of independent measurements, workers at a time in forked workers.
+
+    Each worker charges its own children, and the charges are added here in
+    the order given. With one worker the tasks run here in that order.
+    """
+    if workers <= 1:
+        return {name: function(*arguments) for name, (function, *arguments) in tasks.items()}
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        futures = {name: pool.submit(measured, *task) for name, task in tasks.items()}
+        results = {}
+        for name, future in futures.items():
+            results[name], runs = future.result()
+            for run, seconds in runs:
+                CPU.charge(run, seconds)
+    return results
 
 
 def child(command, folder, name):
@@ -798,25 +829,9 @@ def divider_periods(output, stages, rises, falls, moduli):
     return float(np.mean(delays)), highs
 
 
-def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None, curves=None, divider_top=None,
-               mid=None):
-    """Measure every block at the corner, fit, and write folder/model.fit.
-
-    The detector table is taken at detector_trim with the filter starting
-    from detector_level (Vmid unless given), because the pump's charge
-    depends on its current and on where vctrl sits. A bench that has
-    measured some bands over the control range already passes them as
-    curves, {band: (Vmid point, [other points])} with each point a
-    (frequency, fine current) pair, and the divider is then checked up to
-    divider_top alone. Its points at Vmid, {band: point} over four bands or
-    more, stand in for the search points as mid.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = corner.vdd
-    vlo, vmid, vhi = LOW_SHARE * vdd, MID_SHARE * vdd, HIGH_SHARE * vdd
-
-    # Oscillator at Vmid, then over the control range near each target
+def oscillator_points(corner, folder, mid, curves):
+    """Band frequencies at Vmid and the curves of the bands near each target, as fit_corner takes them."""
+    vmid = MID_SHARE * corner.vdd
     if mid is None:
         points = curve_points(corner, folder / "search", SEARCH_BANDS, [vmid], SEARCH_STEP)
         mid = {band: points[(band, vmid)] for band in SEARCH_BANDS}
@@ -831,19 +846,51 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     else:
         mid.update({band: centre for band, (centre, _) in curves.items()})
         curves = {band: list(others) for band, (_, others) in curves.items()}
+    return mid, curves
+
+
+def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None, curves=None, divider_top=None,
+               mid=None, workers=1):
+    """Measure every block at the corner, fit, and write folder/model.fit.
+
+    The detector table is taken at detector_trim with the filter starting
+    from detector_level (Vmid unless given), because the pump's charge
+    depends on its current and on where vctrl sits. A bench that has
+    measured some bands over the control range already passes them as
+    curves, {band: (Vmid point, [other points])} with each point a
+    (frequency, fine current) pair, and the divider is then checked up to
+    divider_top alone. Its points at Vmid, {band: point} over four bands or
+    more, stand in for the search points as mid. The block runs other than
+    the divider limit are independent, and run workers at a time.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    vlo, vmid, vhi = LOW_SHARE * vdd, MID_SHARE * vdd, HIGH_SHARE * vdd
+    level = vmid if detector_level is None else detector_level
+
+    # Block runs, longest first
+    found = in_parallel({"detector":   (detector, corner, folder / "detector", detector_trim, level),
+                         "oscillator": (oscillator_points, corner, folder, mid, curves),
+                         "timing":     (divider_timing, corner, folder / "timing"),
+                         "filter":     (filter_and_gm, corner, folder / "filter"),
+                         "pump":       (pump_currents, corner, folder / "pump"),
+                         "start":      (start_up, corner, folder / "start")}, workers)
+
+    # Oscillator at Vmid, then over the control range near each target
+    mid, curves = found["oscillator"]
     values = oscillator_fit(mid, curves)
 
     # Pump, filter node and gm
-    up, down, leakage = pump_currents(corner, folder / "pump")
+    up, down, leakage = found["pump"]
     pump = (up + down) / 2
-    control, fine, frequency, impedance, transfers = filter_and_gm(corner, folder / "filter")
+    control, fine, frequency, impedance, transfers = found["filter"]
     resistance, c1, c2 = loopgain.filter_fit(frequency, impedance)
     pole = loopgain.slowest_pole(frequency, transfers, 0.5e6, 20e6)
 
     # Detector and DAC gate
-    level = vmid if detector_level is None else detector_level
-    offsets, charges, widths, delay = detector(corner, folder / "detector", detector_trim, level)
-    start = start_up(corner, folder / "start")
+    offsets, charges, widths, delay = found["detector"]
+    start = found["start"]
 
     # Fit-file values
     grid = CONTROL_LOW + GM_STEP * np.arange(GM_POINTS)
@@ -886,7 +933,7 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     top = fit.frequency(31, CONTROL_HIGH) if divider_top is None else divider_top
     fit.divider_limit = divider_limit(corner, folder / "divider", top)
     values["divider_limit_hz"] = fit.divider_limit
-    delay, highs = divider_timing(corner, folder / "timing")
+    delay, highs = found["timing"]
     values["divider_delay_ps"] = delay * 1e12
     for modulus, cycles in highs.items():
         values[f"divider_high_cycles_{modulus}"] = cycles
@@ -1061,7 +1108,7 @@ def loop_margin(fit, divide, band, trim, vctrl):
 def main():
     corner = spicerun.Corner()
     folder = corner.folder / "model"
-    fit = fit_corner(corner, folder)
+    fit = fit_corner(corner, folder, workers=WORKERS)
     spicerun.note(f"fit at {corner.name}: R {fit.resistance / 1e3:.2f} kOhm, C1 {fit.c1 * 1e12:.2f} pF, "
                   f"C2 {fit.c2 * 1e12:.3f} pF, gm pole {fit.gm_pole / 1e6:.1f} MHz, "
                   f"Icp(16) {fit.pump[16] * 1e6:.1f} uA, reset {fit.reset_pulse * 1e12:.0f} ps, "
