@@ -962,14 +962,19 @@ module logic_tb;
               $sformatf("loss of lock %0d cycles after the second slip, expected within %0d",
                         lost_edge - removed, LOCK_WINDOW));
 
-        wait (locked === 1'b1 || edge_count > lost_edge + 8 * LOCK_WINDOW);
+        check_relock(lost_edge, "the loss");
+        end_case();
+    endtask
+
+    // Lock again exactly LOCK_WINDOWS exact windows after from_edge
+    task automatic check_relock(input int from_edge, input string after);
+        wait (locked === 1'b1 || edge_count > from_edge + 8 * LOCK_WINDOW);
         check(locked === 1'b1, "lock again");
-        check(lock_edge - lost_edge == LOCK_WINDOWS * LOCK_WINDOW,
-              $sformatf("lock %0d cycles after the loss, expected %0d",
-                        lock_edge - lost_edge, LOCK_WINDOWS * LOCK_WINDOW));
+        check(lock_edge - from_edge == LOCK_WINDOWS * LOCK_WINDOW,
+              $sformatf("lock %0d cycles after %s, expected %0d",
+                        lock_edge - from_edge, after, LOCK_WINDOWS * LOCK_WINDOW));
         @(posedge reference);
         check_locked(20);
-        end_case();
     endtask
 
     // A cycle removed in the middle of the second window after a loss of
@@ -994,13 +999,7 @@ module logic_tb;
         remove_divided_cycle();
         check(edge_count < window_end - 4, "cycle removed inside the second window");
 
-        wait (locked === 1'b1 || edge_count > window_end + 8 * LOCK_WINDOW);
-        check(locked === 1'b1, "lock again");
-        check(lock_edge - window_end == LOCK_WINDOWS * LOCK_WINDOW,
-              $sformatf("lock %0d cycles after the inexact window, expected %0d",
-                        lock_edge - window_end, LOCK_WINDOWS * LOCK_WINDOW));
-        @(posedge reference);
-        check_locked(20);
+        check_relock(window_end, "the inexact window");
         end_case();
     endtask
 
