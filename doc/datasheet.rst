@@ -58,7 +58,8 @@ VDD, VSS                   supply     1.8 V supply and ground
 en                         in         enables bias-fed blocks (cco, gm, cp)
 run                        in         releases the divider and the detector
 ref                        in         50 MHz reference
-charge                     in         shorts the band-DAC gate filter resistor
+charge                     in         shorts the band-DAC gate filter resistor and
+                                      turns on the fast gate charge path
 band4 to band0             in         band code, 0 to 31
 trim4 to trim0             in         pump current (trim + 4) x 2.5 uA
 nsel3 to nsel0             in         N - 16, 0 to 8
@@ -66,6 +67,7 @@ preset, psel1, psel0       in         filter preset to Vmid (00), Vlo (01), Vhi 
 fout                       out        serializer clock into 100 fF
 divclk                     out        divided clock to the logic
 vctrl                      out        control voltage, for test
+ready                      out        bias running and VDD above 1.50 to 1.57 V
 =========================  =========  ==============================================
 
 The preset levels are fixed shares of the supply: Vmid 0.85 V, Vlo 0.55 V and
@@ -113,8 +115,10 @@ modulus is 16, so divclk is f/16 with even duty.
 =========  ================================================  ==============
 Step       Action                                            Reference cycles
 =========  ================================================  ==============
-Start      bias and DAC gate, charge held for 175 cycles     200
-Search     5 binary steps and one neighbour window at Vmid,  309
+Start      en and charge high until the bias reports ready,  wait, then 100
+           then charge held for 75 cycles with the fast
+           gate charge path on, then 25 cycles of ring settle
+Search     5 binary steps and one neighbour window at Vmid,  308 to 311
            32-cycle windows, the nearer count kept
 Trim       counts at Vlo and Vhi over 96-cycle windows,      252
            then the code whose (trim + 4) x difference lies
@@ -122,6 +126,11 @@ Trim       counts at Vlo and Vhi over 96-cycle windows,      252
 Close      N set, filter back at Vmid, divider released      10
            on a reference edge
 =========  ================================================  ==============
+
+The bias ready input is synchronised by two flip-flops, so the first search
+window opens 115 cycles after ready is taken, about 2.3 us after it rises.
+If ready does not come within 1000 cycles (20 us), the sequencer sets
+cal_fail and stops, and a later restart runs the start step again.
 
 Lock is declared after four 32-cycle windows whose divided count equals the
 reference count exactly. After lock the difference of divided and reference
@@ -187,13 +196,20 @@ The hold error, count and correction figures come from the loop bench's
 two-run form. The settling run has transistor detector, pump, filter, gm and
 bias with an oscillator and divider fitted at the corner, starts from the
 Vmid preset at N = 23 with a 1 ns reference step after lock, and gives the
-peak error over the last 8 reference cycles. The ten-cycle run is the whole
+peak error over the last 8 reference cycles. The reference of every
+settling and ten-cycle run is that of a crystal oscillator, with 1 ns edges
+(10 to 90%) and 40% duty through 1 kOhm, and both detector inputs pass
+through matched receivers. The ten-cycle run is the whole
 transistor loop at N = 23 started in lock with an offset of at least
 0.25 ns. Relock, cold lock, bandwidth and phase margin come from the
 real-number model with the real logic, fitted at each corner. The model's
 agreement figure compares a phase step and a 50 to 50.5 MHz reference step
-of the model with a settling run started in lock, by the larger relative
-difference of peak error and settling time. The loop bench fits its model
+of the model with a settling run started in lock, edge by edge from the
+step on, as the largest difference of the two phase-error tracks over the
+largest error of the settling run (the 1 ns step itself for the phase
+step). The model bench also compares the model's own 0.3 ns phase step
+with the sampled closed loop of the loop gain that gives its bandwidth and
+phase margin, edge by edge, as a share of the step. The loop bench fits its model
 with the detector table measured into the free filter at the loop's own
 trim and lock vctrl. The jitter is not estimated yet.
 
@@ -300,18 +316,32 @@ commit 017cd4a. The worst figures were 0.136 (ss cold), 0.215 (ff hot),
 over, at code 31 for both step directions.
 
 The supply-ramp start-up of the bias and oscillator (make startup,
-benches/startup.py) was run once at ss, -40 C and 1.71 V on the same
-circuits, with a 1 us ramp and charge held until 4 us, in 333 s of CPU. The
-bias was running after the ramp, and the ring ran at 0.25 GHz at 1.5 us. The
-DAC gate had reached only 0.995 V by the end of the run at 4.4 us, and the
-ring ran at 0.85 GHz just after charge was released. The same bench was run
-again on the circuits of commit 57ace6d with charge held until 7 us, in
-515 s of CPU. The gate, charged by the bias current alone, slews at about
-0.4 V/us to 0.99 V by 4 us, then settles with a time constant of about
-2.4 us and comes within 1% of its final value only at 6.6 us, when the ring
-runs at 1.075 GHz at band 16. The 4 us start step is therefore too short at
-slow and cold from a supply ramp, and a longer step alone would not fit the
-20 us cold lock. It is listed in signoff/pending.
+benches/startup.py) was run at ss, -40 C and 1.71 V on the circuits of
+commit 5ca30e9, with a 1 us and a 10 us supply ramp. en rises with the
+supply, and charge is held from the start until 75 reference cycles after
+the simulated ready rises, as the logic holds it (the two cycles of the
+ready synchroniser are left out, which releases charge slightly early). The
+table below gives the times from the start of each ramp.
+
+=================================  ==========  ==========
+Figure                             1 us ramp   10 us ramp
+=================================  ==========  ==========
+ready rises (us)                   1.092       8.999
+DAC gate within 1% of final (us)   1.564       9.450
+charge released (us)               2.592       10.499
+first search window opens (us)     3.292       11.199
+gate error at the search           -0.21%      -0.21%
+ring frequency at the search       1.134 GHz   1.135 GHz
+CPU (s)                            456         921
+=================================  ==========  ==========
+
+The gate is within 1% of its final value well before the first search
+window opens on both ramps, and the bench fails if it is not. With the bias
+running, the fast charge path brings the empty gate within 1% in 607 ns at
+tt, 853 ns at ss, 433 ns at ff and 723 ns at ss and -40 C, and 1 us after
+charge is released the gate stays within 0.32% of its final value at those
+corners (0.64% at ff, 125 C and 1.71 V). These gate runs come from the
+model bench's own start runs on the same circuits.
 
 8. Loop parameters
 ==================

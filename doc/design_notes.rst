@@ -570,6 +570,16 @@ run again alone, and from the loop, bands and model benches at tt.
        tt every band frequency moved by 0.41% or less, except codes 30 and
        31 at 0.5 V (+1.6% and -1.5%), and the least overlap went from 0.618
        to 0.632 band.
+   * - A CI run took 38.8 minutes on 8 cores and 208 CPU minutes.
+     - Each fault reran its row at all three corners, the loop bench started
+       after the pfdcp samples, and the loop bench's three stages at a time
+       with signoff's eight benches put up to 14 runs on 8 cores, where a
+       pfdcp sample among eleven other runs took 1.27 times its CPU alone.
+       The faults now aim at one-corner crossing rows of the bands and model
+       benches, the loop bench comes first, make check gives signoff three
+       quarters of the cores and the loop and model benches run two of
+       their own runs at a time, and the logic bench runs its four case
+       groups as four processes at once.
    * - The pfdcp bench spent a quarter of each sample on resets.
      - Each vctrl level was set by an .ic parameter, which needs a reset
        that reads the netlist again. A 10 Mohm resistor from a bench source
@@ -597,3 +607,170 @@ run again alone, and from the loop, bands and model benches at tt.
        same phase and frequency step responses within 2 ps and 0.001 us.
        Another part of the model makes up for the coarse table's extra
        gain, and it is not found yet, so the table stays at 50 ps.
+
+16. Logic after the third review
+================================
+
+The notes below come from the logic bench, Icarus and Verilator runs, and
+mutants of the logic run once each on a copy of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - A cold calibration at N = 20 with NDIV = 23 or RESTART written on
+       the cycle that ended the last search window kept band 10, chosen for
+       N = 20, and never locked at N = 23.
+     - The engines' abort is registered one cycle after the restart, so a
+       window ending on the restart edge reported done on the next edge,
+       which was taken as a pass. The sequencer now ignores search and trim
+       results while abort is high, the first cycle of every step.
+   * - A restart after a bias time-out went straight to the search, with
+       the DAC gate never charged.
+     - A restart from FAIL always entered SEARCH. A flag that the start step
+       completed now sends it to START otherwise.
+   * - A start step of 330 cycles ran for 74.
+     - The sequencer timer was 8 bits with an explicit cast. Every timer is
+       now sized from its largest parameter, and an elaboration check
+       refuses a parameter that does not fit (tried in Icarus, Verilator and
+       Yosys with BIAS_WAIT_CYCLES = 0, TRIM_WINDOW = 1100 and
+       LOCK_WINDOW = 200).
+   * - The logic bench passed with three exact windows in place of four and
+       with a slip limit of 4 in place of 2.
+     - No case sat at either edge. Cases with exactly one removed divided
+       cycle, a second one, and one inexact window before lock now fail
+       both mutants: three windows give lock 96 cycles after the loss and
+       after the inexact window where 128 are expected, and a slip limit of
+       4 gives no loss of lock after the second slip.
+   * - The model cut the divided clock's fitted high time down to a whole
+       cycle.
+     - It is rounded to the nearest cycle.
+   * - Icarus elaboration tasks printed no parameter values, a forced port
+       net could not be shared with its driver, and a ternary of unequal
+       string literals padded case names with spaces.
+     - Icarus takes one string in an elaboration task, so the messages name
+       the parameter. The net is declared as a wire. Case names are built in
+       a string variable.
+
+17. Model cross-check and divider timing
+========================================
+
+The notes below come from the model bench at tt and ff and from the saved
+phase tracks of the loop bench at tt, compared offline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - The step cross-check passed loop gains without the sampling lag,
+       without lag, delay and gm pole, without C2, and with R times 0.7.
+     - It compared overshoot within broad ratios. The model's phase-step
+       track is now compared edge by edge with the exact sampled closed loop
+       of the same loop gain. The continuous 1/(1 + L) itself lies 23 to 24%
+       from the model's track at tt with a correct L, because the model
+       delivers one charge a reference period, so it cannot be the
+       reference. Lags shorter than a period move the sampled track by
+       under 1.2% of the step, so the mutants without lag, delay, gm pole or
+       C2 stay at 4.4 to 6.0%, the correct loop gain at 5.2 to 5.9%, while
+       R times 0.7 gives 18.7 to 19.5% and Icp or Kv times 2 about 30 to
+       37%.
+   * - The model's loop delay used a divider delay of 700 ps, a default.
+     - The chain delay is 1.35 ns at tt. The model bench measures it with
+       the divided clock's high time in one run of outbuf and mmd at every
+       modulus, and a fit without them stops the model.
+   * - The model's detector and pump decks loaded ib_cco with an nfet of
+       L = 1 um, W = 2 um.
+     - The load is the cco's reference diode, L = 4 um, W = 2.2 um, four
+       units with their degeneration resistors. The pfdcp and detector
+       decks take the same load.
+
+18. Detector inputs and pump mismatch
+=====================================
+
+The notes below come from DC sweeps and transient runs of the pfd into the
+real pump at tt, ss, ff and ss at -40 C, with ref driven by a 1.25 ns ramp
+through 1 kOhm and div by a 100 ps edge, and from the pfdcp bench with its
+16 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - A slow reference edge arrived 69 ps late at tt and 135 ps at ss and
+       -40 C, relative to its 50% point.
+     - The first input stage could not follow a 1 ns edge, which cost 40 to
+       55 ps even with its trip point exactly at mid-supply. Both inputs now
+       pass through the same lightly loaded receiver with an LVT first
+       stage, which gives -18 to +30 ps over the corners. A Schmitt stage
+       gave +142 ps at tt.
+   * - With the old pump, a new draw of the 16 mismatch samples at ff put
+       one static phase error at 81.6 ps (vctrl 0.5 V).
+     - The receivers' LVT devices changed the random draws of the pump, and
+       the new set held a sample whose DN sink ran 10% above UP. The
+       difference flowed into the dump node, the buffer's finite gain left
+       its hold node 29 mV below vctrl, and the switch nodes shared that
+       offset onto vctrl at every pulse, about 1.2 ps a millivolt. The DN
+       reference branch and sinks now have four times the area, the buffer
+       input pairs four times the area and twice the tail current. The
+       worst sample at ff is 54.1 ps.
+   * - A pump sample copied out of its run gave another draw.
+     - ngspice run by hand lacked the run's .spiceinit (ngbehavior=hsa).
+       SPICE_USERINIT_DIR pointed at the run's spice folder reproduces it.
+   * - The reset pulse at ss and -40 C stays at 175 to 180 ps, over 160 ps.
+     - Every gate of the reset loop is 1.4 to 2.0 times slower at ss than
+       at ff, also cold. An LVT PMOS reset device gave 78 ps at ff, 118 at
+       ss and 120 at ss and -40 C, and a standard and an LVT device in
+       parallel 75, 90 and 119 ps, both under the 100 ps floor at ff. A kit
+       RC delay spreads as much as the gates. Not mended, and listed.
+
+19. Start-up after the third review
+===================================
+
+The notes below come from gate-charge runs of the bias and cco with the
+bias running, from supply-ramp runs at ss and -40 C, and from the bands and
+model benches at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - With the fast charge current in, the gate still took 0.6 to 0.9 us
+       at ss and -40 C.
+     - The charge switch's PMOS (2/0.15 um) limited it. It is an LVT PMOS
+       of 32/0.35 um.
+   * - ready rose during a fast supply ramp while the bias current was
+       still small.
+     - The supply check settled before the current check. A 1.3 pF MIM
+       filters the current sense, so the supply check leads.
+   * - ready floated to about 0.6 VDD below the device thresholds.
+     - It coupled from the ramp. A 500 kOhm pull-down holds it low.
+   * - The supply threshold reached 1.67 V at ff and 125 C.
+     - The I R term of the comparator was too large. A 35 um degeneration
+       resistor and a 0.58 VDD divider give 1.50 to 1.57 V over the corners.
+   * - A bench that held the cco's charge high switched on the fast sink
+       without its source.
+     - The sink was first drawn in the cco. It is now in the bias, so only
+       the bias's charge pin turns the fast path on.
+   * - The bands bench at ff, 125 C and 1.71 V read band 19 below band 20
+       at 0.5 V.
+     - The first band of each run is measured after a cold start of the
+       ring, which overshoots by up to 16% and keeps a slow tail. After 16
+       periods band 19 still read 0.8% high. 26 periods are skipped now,
+       and the least overlap there is 0.642 band.
+   * - The model bench stopped in its search run at ss and -40 C with the
+       oscillator not settling.
+     - Band 31, the first point, had 25 ns from the ring's start, and its
+       overshoot had not decayed. The first point holds 35 ns. The run
+       failed the same way on the tree before the start-up changes.
+   * - The model's relock at ss and -40 C takes 3.0 us.
+     - The model settles to a steady phase error of about 93 ps there,
+       close to the 100 ps bound, because the cold reset pulse of 175 ps
+       leaves a static offset. It is listed with the cold reset pulse.

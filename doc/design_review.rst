@@ -15,7 +15,8 @@ carries. Cases R1 to R11 come from a first reading of the plan and cases S1 to
 S3 from a second one. Cases D1 to D12 come from a reading of the first
 transistor loop and cases P1 to P5 from a reading of the revised plan. The
 last column names the bench or run that covers the case in this tree, or
-says plainly that nothing covers it yet. A part named as not built is listed
+says plainly that nothing covers it yet. Cases E1 to E8 come from a
+reading of the self-calibrating loop. A part named as not built is listed
 in signoff/pending.
 
 2. Findings
@@ -300,10 +301,120 @@ resistor and capacitor corner values. The table below holds cases P1 to P5.
      - divider rows divider_count, divider_count_cold and
        divider_count_hot. The model stops on a count above divider_limit_hz.
 
-5. Lesser points
+5. Review of the self-calibrating loop
+=====================================
+
+The self-calibrating loop was read for the analog blocks, for the logic and
+the model, and in closed-loop runs at an odd modulus with a slow reference.
+Each case was traced in the netlist or the code, or reproduced, before it
+was taken. The table below holds cases E1 to E8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss and -40 C the band DAC gate charged from the bias current
+       alone and came within 1% only 6.6 us after a 1 us supply ramp, while
+       the search started at 4 us. The start step counted from en with no
+       condition on the bias, the model's gate charge was a small-signal
+       time constant, and an 8-bit timer cut a start of 330 cycles to 74.
+     - serious
+     - The bias gives a ready output (bias running and VDD above about
+       1.5 V). The start step waits for it, then holds charge for 75
+       cycles, during which matched eight-fold source and sink copies of the
+       reference bring the gate within 1% in 0.43 to 0.85 us. Timers are
+       sized from their largest parameter with an elaboration check. The
+       model fits a slew and a settling time constant from a large-signal
+       start run.
+     - make startup at ss, -40 C, 1.71 V with 1 us and 10 us ramps (gate
+       within 1% at 1.56 and 9.45 us, the first search window at 3.29 and
+       11.20 us), model bench row cold_lock_cold, logic bench cases of the
+       bias wait and its time-out.
+   * - E2
+     - A NDIV or RESTART write on the cycle that ended the last search
+       window was lost, and the loop never locked at the new N.
+     - serious
+     - The sequencer ignores search and trim results on the first cycle of
+       every step, so the write always restarts the calibration.
+     - logic bench cases restart_race_search, restart_race_trim and
+       restart_race_lock, writes from three cycles before to three after
+       each event. The search case failed on the earlier logic.
+   * - E3
+     - The logic bench passed with three exact windows for lock and with a
+       slip limit of 4.
+     - serious
+     - Cases with one removed divided cycle, a second one, and one inexact
+       window before lock.
+     - logic bench cases one_slip_kept, two_slips_lost and
+       inexact_window_delays_lock, which fail both mutants, and the fault
+       logic_slip_limit.
+   * - E4
+     - The step cross-check passed loop gains with the sampling lag, delay,
+       gm pole or C2 left out, or with R times 0.7, and the loop bench
+       compared only the first peak of a 1 ns step.
+     - serious
+     - The model's phase-step track is compared edge by edge with the
+       exact sampled closed loop of its loop gain. The continuous
+       1/(1 + L) lies 23% from the model's own track with a correct L, so it
+       cannot serve. Lags shorter than a period move the sampled track by
+       under 1.2% of the step and are not separated by this check, while R
+       times 0.7 reads 19% and a gain off by two 30 to 37%. The loop bench
+       compares the error tracks edge by edge. The divider delay and high
+       time are measured into the fit, and a fit without them stops the
+       model.
+     - model bench row model_step_track (at most 10% at every corner),
+       loop rows model_phase_step and model_frequency_step.
+   * - E5
+     - A 50 MHz reference with slow edges moved the lock point by 74 ps at
+       tt, so the hold error reached 105 ps.
+     - serious
+     - Both detector inputs pass through the same receiver, whose LVT first
+       stage follows a 1 ns edge. The settling and ten-cycle runs use a
+       reference of 1 ns edges (10 to 90%) and 40% duty through 1 kOhm.
+     - loop rows lock_typical and lock_corners at every corner, pfd
+       transient runs (offset -18 to +30 ps over the corners against 26 to
+       135 ps before).
+   * - E6
+     - At ss with low R and C the summing mirror was in triode at band 31
+       and 1.2 V, and the pushing reached 0.45 %/% at code 31.
+     - moderate
+     - Not mended. Three attempts were made on a copy of the tree. The last,
+       a wider summing mirror and sources with a standard-Vt cascode on a
+       tap of the reference degeneration and a 13% smaller DAC unit, keeps
+       every mirror and unit saturated and gives 0.206 %/% there, but it is
+       not merged, because the fast gate-charge sink in the bias copies the
+       reference diode, and the loop and model benches were not run on it.
+     - Listed in signoff/pending as pushing_low_rc, with the attempts.
+   * - E7
+     - At ss and -40 C the reset pulse into the pump was 173 to 177 ps and
+       the nominal static phase error 55 ps.
+     - moderate
+     - Not mended. An LVT reset device, a standard and an LVT device in
+       parallel, and a resistor setting the reset edge were tried. Each
+       one broke the 100 ps floor at ff or the 160 ps ceiling at ss and
+       125 C, because every gate of the loop is 1.4 to 2.0 times slower at
+       ss than at ff.
+     - pfdcp rows reset_pulse_up_cold, reset_pulse_dn_cold (listed as not
+       met) and static_phase_error_cold at ss and -40 C, nominal sample.
+   * - E8
+     - CI took 38.8 minutes on 8 cores, and the documents gave figures of
+       earlier runs and circuits.
+     - moderate
+     - Faults aimed at one-corner rows of short benches, the longest
+       benches first, and figures remade from the final CI run.
+     - The wall and CPU time of the CI run named in the datasheet, section
+       6, which .ci/run prints.
+
+6. Lesser points
 ================
 
-The table below holds the lesser points of both reviews and what covers them.
+The table below holds the lesser points of the reviews and what covers them.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +460,19 @@ The table below holds the lesser points of both reviews and what covers them.
        does not fit it.
    * - The lock transient plot and several development figures named no run.
      - Every figure in the README and datasheet names its run.
+   * - The model took the divider delay (700 ps) and the divided clock's
+       high time from defaults, and fell back silently when the fit lacked
+       them.
+     - The model bench measures both, and the model stops on a fit without
+       them. The delay is 1.35 ns at tt.
+   * - The bandwidth follows the detector's gain near lock, which the trim
+       cannot see.
+     - Not covered by the trim. The model bench fits the gain from the
+       detector table at each corner (0.94 at ss and -40 C), and the
+       bandwidth rows judge the result.
+   * - P4 was met with three fixed DAC units rather than seven.
+     - bands rows; the span from band 0 at Vmid to band 31 at 1.2 V is 5.3
+       to 1 at tt.
+   * - The model's search run read band 31 before the ring had settled from
+       its start at ss and -40 C.
+     - The first point holds 35 ns. Model bench row cold_lock_cold.
