@@ -47,7 +47,7 @@ GM_STEP      = 0.05
 SEARCH_BANDS = (0, 8, 16, 24, 31)
 FIRST_DWELL  = 35e-9
 DWELL        = 20e-9
-LAST_DWELL   = 35e-9
+LAST_DWELL   = 70e-9
 POINT_WINDOW = 0.6
 FINE_WINDOW  = 4e-9
 SEARCH_STEP  = 7e-12
@@ -204,7 +204,9 @@ def boundaries(count):
     """End time of each point: a long first point to start the ring, a longer last one.
 
     At ss and -40 C the ring overshoots band 31 by 0.5% after its start and
-    takes some 15 ns to settle, so the first point holds 35 ns.
+    takes some 15 ns to settle, so the first point holds 35 ns. The last,
+    band 0 after band 8 at ss, falls from 0.75 to 0.44 GHz with a time
+    constant of about 9 ns, so it holds 70 ns.
     """
     ends = [FIRST_DWELL + index * DWELL for index in range(count)]
     if count > 1:
