@@ -107,7 +107,10 @@ Addr    Register     Bits   Field        Reset   Function
 
 Every accepted NDIV write marks the codes invalid. While running it starts a
 cold calibration, during calibration it restarts it, and in standby the next
-wake runs a cold calibration. Standby during calibration aborts it.
+wake runs a cold calibration. Standby during calibration aborts it. A write
+of NDIV or of restart restarts the calibration on whatever cycle it lands,
+including the cycles on which a search window, a trim window or the lock
+count ends.
 
 A cold calibration runs the steps below. During the search and the trim the
 modulus is 16, so divclk is f/16 with even duty.
@@ -280,40 +283,34 @@ and the CI time stand in signoff/pending.
 
 The shortest bench of each block was run once outside CI at the crossings
 that the ranges allow, by make crossings (benches/crossings.toml) on the
-circuits of commit a706f32, with nominal devices. The table below gives the
-worst figure of each bench there. The divider bench was not part of that
-run, because it was being repaired. Its two temperature crossings run in
-CI as rows.
+circuits of commit 133cbfe, with nominal devices, in 1,707 s of CPU. The
+table below gives the worst figure of each bench there.
 
 ===============================  =========  =========  ==========  ==========  ============
 Figure                           ss cold    ff hot     ss RC low   ff RC high  Limit
 ===============================  =========  =========  ==========  ==========  ============
-Band 0 at 0.5 V (GHz)            0.347      0.545      0.467       0.403       at most 0.8
-Band 31 at 1.2 V (GHz)           1.798      2.458      2.193       2.029       at least 1.2
-Band 0 at Vmid (GHz)             0.429      0.662      0.569       0.526       at most 0.8
-Band 31 at Vmid (GHz)            1.729      2.377      2.125       1.965       at least 1.2
-Least band overlap (band)        0.577      0.600      0.618       0.650       at least 0.25
-Pushing, worst (%/%)             0.203      0.227      0.453       0.236       at most 0.25
+Band 0 at 0.5 V (GHz)            0.338      0.545      0.467       0.401       at most 0.8
+Band 31 at 1.2 V (GHz)           1.787      2.441      2.163       2.018       at least 1.2
+Band 0 at Vmid (GHz)             0.419      0.662      0.568       0.523       at most 0.8
+Band 31 at Vmid (GHz)            1.718      2.360      2.100       1.954       at least 1.2
+Least band overlap (band)        0.599      0.632      0.642       0.686       at least 0.25
+Pushing, worst (%/%)             0.198      0.224      0.452       0.115       at most 0.25
 gm lag at 2.5 MHz (deg)          1.77       2.33       2.07        1.70        at most 4
-Fine span (band units)           3.49       3.47       3.23        3.67        at least 2.5
-Detector wrong signs             1          0          0           0           0
-Static phase error (ps)          79.8       18.6       19.1        33.4        at most 80
-Reset pulse, up and dn (ps)      450-463    107-118    130-145     103-114     100 to 160
+Fine span (band units)           3.49       3.46       3.23        3.67        at least 2.5
+gm output margin (mV)            269.8      215.2      96.7        493.1       at least 100
+Divider count error (cycles)     0          0          2           0           0
+fout duty at band 12, 1.2 V      0.457      0.513      0.519       0.478       0.47 to 0.53
+Detector wrong signs             0          0          0           0           0
+Static phase error (ps)          57.7       20.9       13.6        42.0        at most 80
+Reset pulse, up and dn (ps)      175-180    111-114    135-140     110-113     100 to 160
 ===============================  =========  =========  ==========  ==========  ============
 
-Slow and cold is where the detector suffers. The near-threshold starving of
-its reset pull-ups loses current there, so the reset pulse grows to about
-460 ps, the static phase error of the nominal sample reaches 79.8 ps, and
-one offset (+2 ns at N = 16) gives the wrong sign. The pushing row is missed
-with ss transistors and low R and C. Both cases are listed in
-signoff/pending.
-
-The pushing bench alone was run again at the four crossings on 2026-12-21,
-by signoff sim of benches/crossings.toml with the bench of commit fa321b3,
-whose three supplies share one time step, on circuits unchanged since
-commit 017cd4a. The worst figures were 0.136 (ss cold), 0.215 (ff hot),
-0.453 (ss RC low) and 0.218 %/% (ff RC high). The ss RC low case is still
-over, at code 31 for both step directions.
+Slow and cold is where the detector's reset pulse leaves its window, at
+175 to 180 ps, with a static phase error of 57.7 ps. With ss transistors
+and low R and C the top band runs at 2.16 GHz, the divider miscounts there,
+the gm output keeps only 96.7 mV of margin and the pushing reaches 0.452
+%/% at code 31. The fout duty at slow and cold is 0.457. Each of these
+cases is listed in signoff/pending.
 
 The supply-ramp start-up of the bias and oscillator (make startup,
 benches/startup.py) was run at ss, -40 C and 1.71 V on the circuits of

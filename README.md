@@ -74,7 +74,7 @@ Two commands do all the set-up on a fresh machine.
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
 | `make`       | Netlists every leaf, then runs the model bench and the loop bench at the typical corner and prints their figures |
-| `make check` | Netlists, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | Netlists, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on three quarters of the cores, and prints `signoff/pending` |
 
 The targets below run single benches or longer runs outside CI.
 
@@ -84,6 +84,7 @@ The targets below run single benches or longer runs outside CI.
 | `make logic`      | the logic bench and the Icarus reset test                      |
 | `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
 | `make crossings`  | the shortest bench of each block at the crossings of the ranges |
+| `make startup`    | supply-ramp start-up at ss, -40 C and 1.71 V with 1 us and 10 us ramps |
 | `make loop-full`  | the whole transistor loop at the typical corner (about 35 minutes of CPU) |
 | `make plots`      | the PNG plots of doc/ from a finished run                      |
 
