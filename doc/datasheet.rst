@@ -147,45 +147,54 @@ for 10 cycles and releases the divider on a reference edge.
 ==================
 
 The figures below come from the CI run of .ci/run on a fresh clone of
-commit 4a7352c with a copy of the shared folder beside it (signoff run,
+commit 601fb12 with a copy of the shared folder beside it (signoff run,
 schematics with estimated wire loads, no block drawn yet). The worst value
 over the printed points is given. Mismatch figures are the worst of 16
 samples. The ss cold and ff hot columns are the two temperature crossings,
-run for the rows that hold them.
+run for the rows that hold them, with the nominal sample.
 
-=================================  ======  ======  ======  =======  ======  ===============
-Figure                             tt      ss      ff      ss cold  ff hot  Limit
-=================================  ======  ======  ======  =======  ======  ===============
-Band 0 at 0.5 V (GHz)              0.409   0.359   0.527            0.546   at most 0.8
-Band 31 at 1.2 V (GHz)             2.078   1.715   2.601   1.788            at least 1.2
-Band 0 at Vmid (GHz)               0.519   0.441   0.681            0.665   at most 0.8
-Band 31 at Vmid (GHz)              2.009   1.652   2.526   1.720            at least 1.2
-Least band overlap (band)          0.632   0.670   0.618   0.591    0.575   at least 0.25
-Drift, -40 to 125 C (%)                    4.09    4.21                     at most 8
-Supply pushing (%/%)               0.146   0.150   0.149   0.136    0.215   at most 0.25
-gm lag at 2.5 MHz (deg)            1.82    2.61    1.34    1.77     2.33    at most 4
-Fine span (band units)             3.51    3.59    3.46    3.49     3.47    at least 2.5
-Divider count error (cycles)       0       0       0       0        0       0
-fout duty at band 12, 1.2 V        0.494   0.519   0.479                    0.47 to 0.53
-Detector wrong signs               0       0       0                        0
-Reset pulse, shortest (ps)         110.9   108.7   105.5                    at least 100
-Reset pulse, longest (ps)          134.2   150.3   117.4                    at most 160
-Static phase error (ps)            58.9    30.5    69.2                     at most 80
-Hold error, settling run (ps)      35.7    3.1     61.3                     at most 100
-Count error, ten cycles            0       0       0                        0
-Correction sign, ten cycles        1       1       1                        1
-Power at N = 24, 100 fF (mW)       2.90                                     at most 20
-Relock (us)                        1.78    1.06    1.42                     at most 2
-Cold lock (us)                     16.16   16.42   16.12                    at most 20
-Bandwidth (MHz)                    2.36    3.10    2.05                     1.8 to 3.5
-Phase margin (deg)                 62.7    58.1    61.7                     at least 55
-Model against settling run,        6.2     8.4     2.1                      at most 20
+=================================  =========  =========  =========  =======  ======  ===============
+Figure                             tt         ss         ff         ss cold  ff hot  Limit
+=================================  =========  =========  =========  =======  ======  ===============
+Band 0 at 0.5 V (GHz)              0.409      0.358      0.524               0.545   at most 0.8
+Band 31 at 1.2 V (GHz)             2.073      1.713      2.588      1.787            at least 1.2
+Band 0 at Vmid (GHz)               0.518      0.440      0.677               0.662   at most 0.8
+Band 31 at Vmid (GHz)              2.003      1.650      2.513      1.718            at least 1.2
+Least band overlap (band)          0.666      0.665      0.666      0.599    0.632   at least 0.25
+Drift, -40 to 125 C (%)                       4.84       4.14                        at most 8
+Supply pushing (%/%)               0.134      0.150      0.138      0.198    0.224   at most 0.25
+gm lag at 2.5 MHz (deg)            1.82       2.61       1.34       1.77     2.33    at most 4
+Fine span (band units)             3.51       3.59       3.46       3.49     3.46    at least 2.5
+Divider count error (cycles)       0          0          0          0        0       0
+fout duty at band 12, 1.2 V        0.494      0.519      0.479                       0.47 to 0.53
+Detector wrong signs               0          0          0                           0
+Reset pulse, shortest (ps)         111.8      108.4      103.8      175.2            at least 100
+Reset pulse, longest (ps)          131.7      152.6      115.6      179.7            at most 160
+Static phase error (ps)            53.7       42.5       54.2       57.7             at most 80
+Hold error, settling run (ps)      46.3       32.6       41.8                        at most 100
+Count error, ten cycles            0          0          0                           0
+Correction sign, ten cycles        1          1          1                           1
+Power at N = 24, 100 fF (mW)       3.07                                              at most 20
+Relock (us)                        1.82       0.92       1.44                        at most 2
+Cold lock (us)                     15.74      16.20      14.96      16.40            at most 20
+Bandwidth (MHz)                    2.17-2.26  2.81       1.94-1.96                   1.8 to 3.5
+Phase margin (deg)                 62.1       57.8       61.0       62.6             at least 55
+Model step against sampled loop    6.9        4.5        5.9                         at most 10
+(% of the step)
+Model against settling run,        3.4        13.2       4.2                         at most 20
 phase step (%)
-Model against settling run,        2.8     6.8     5.8                      at most 20
+Model against settling run,        4.9        14.2       8.3                         at most 20
 frequency step (%)
-Logic bench failures, cases        0, 17                                    0, at least 6
-Unknown outputs after reset        0                                        0
-=================================  ======  ======  ======  =======  ======  ===============
+Logic bench failures, cases        0, 25                                             0, at least 6
+Unknown outputs after reset        0                                                 0
+=================================  =========  =========  =========  =======  ======  ===============
+
+The reset pulse at ss and -40 C lies above its window, which the pending
+list holds with three attempts. The model bench at that crossing also gives
+a relock of 3.16 to 3.20 us, over 2 us, because the model settles there to a
+steady phase error of about 93 ps, close to the 100 ps bound. The
+specification's relock row is judged at tt, ss and ff, and the case is
+listed.
 
 The tuning curves below are the bands bench at tt, and the lock transient
 the loop bench's settling run at tt, both from the CI run named above, on
@@ -216,14 +225,16 @@ phase margin, edge by edge, as a share of the step. The loop bench fits its mode
 with the detector table measured into the free filter at the loop's own
 trim and lock vctrl. The jitter is not estimated yet.
 
-The static phase error at ff comes close to its limit (69.2 of 80 ps). It
-grew with the full-swing reset path of the detector, which put the reset
-pulse inside its window at every corner.
+The static phase error's worst sample is 54.2 ps at ff. The pump's DN
+reference and sinks, and its buffer's input pairs, have four times the area
+of the earlier pump, whose worst sample reached 81.6 ps with the input
+receivers in.
 
 The whole transistor loop was run once at tt by make loop-full on
-2026-12-21, on the circuits of commit 017cd4a, which later commits leave
-unchanged (1,827 s of ngspice CPU for the loop run and 146 s for the
-oscillator runs that choose its codes, 33 minutes). At N = 23 with band 12
+2026-12-21, on the circuits of commit 017cd4a (1,827 s of ngspice CPU for
+the loop run and 146 s for the oscillator runs that choose its codes, 33
+minutes). The detector, pump, bias and cco have changed since, and the run
+has not been repeated on the present circuits or with the slow reference. At N = 23 with band 12
 and trim 16, started from the Vmid preset with a 1 ns step after lock, it
 held 23.5 ps over the last 8 reference cycles, settled within 0.12 us,
 counted exactly 23 output cycles in every divided period of the hold
@@ -234,49 +245,36 @@ the reference frequency within 0.1% before its figures were taken.
 ======================
 
 The table below gives the benches of the CI run named in section 5, with
-their ngspice and Icarus CPU time measured per child process.
+their ngspice and Icarus CPU time measured per child process. The loop and
+model benches run two of their own runs at a time, and the logic bench its
+four case groups at once.
 
 ==============  ======  =========  ===============================================
 Bench           Runs    CPU (s)    What it runs
 ==============  ======  =========  ===============================================
-bands           5       805        every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
-drift           2       77         codes 0, 16, 31 at -40 and 125 C
-pushing         5       452        codes 0, 16, 31 at Vmid, supply stepped by 1%
-transconductor  5       41         gm lag, fine span and headroom
-divider         5       560        band 31 at 1.2 V into the mmd at N = 16 and 23
-detector        3       169        net charge from -19 to +19 ns at N = 16 and 24
-pfdcp           48      1,425      static phase error and reset pulses, 16 samples
-model           3       756        block fits, then the model with the logic
-loop            3       3,579      settling runs, ten-cycle and power runs, model
-logic           1       32         logic bench and reset test in Icarus
+bands           5       807        every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
+drift           2       102        codes 0, 16, 31 at -40 and 125 C
+pushing         5       396        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor  5       45         gm lag, fine span and headroom
+divider         5       456        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector        3       164        net charge from -19 to +19 ns at N = 16 and 24
+pfdcp           49      1,056      static phase error and reset pulses, 16 samples,
+                                   and the nominal sample at ss and -40 C
+model           4       1,372      block fits, then the model with the logic, also
+                                   at ss and -40 C
+loop            3       3,929      settling runs, ten-cycle and power runs, model
+logic           1       95         logic bench and reset test in Icarus
 ==============  ======  =========  ===============================================
 
-The benches add up to 131.6 CPU minutes in that run, over the 100 minutes
-that keep CI within 120 minutes on two cores with room to spare, and the
-fault reruns took 29 more. With every vCPU of the machine busy, each run
-took 1.3 to 1.7 times its CPU alone: a pfdcp sample took 26.4 s in CI and
-15.8 s alone after it, and the ten-cycle run at tt 380 s in CI and 244 s
-alone earlier that day. By that ratio the same runs alone would take
-about 80 minutes, an estimate that no run has measured whole. The
-machine also ran slower after the CI run than before it: a reference deck
-took 35.0 s alone after it and 29.5 s in the morning.
-
-The bands, pushing, drift and transconductor decks now run one ngspice
-thread each, the oscillator runs load fdiv with the first divider cell's
-clock pin in place of the cell, the loop bench runs its settling,
-ten-cycle, power and model stages two at a time, and neither the loop
-bench's oscillator runs nor the pfdcp bench read the netlist again between
-the points or levels of one run. In the CI run of commit
-017cd4a the benches took 142 minutes.
-
-The specification check took 20.5 minutes on 8 cores and the fault reruns
-9.4, so the CI run took 30.2 minutes, just over the 30-minute aim. The loop
-bench starts only after the 48 pfdcp samples, 5.4 minutes in, and its tt
-run took 15.3 minutes. The loop bench now runs its stages three at a time,
-so that the ten-cycle run and one settling run set its time; alone at tt it
-then took 7.7 minutes, where two at a time took 11.7 with two to five other
-runs beside it. That change has not been through a CI run. Both the CPU sum
-and the CI time stand in signoff/pending.
+The benches add up to 140.4 CPU minutes. The five faults ran at once, each
+at the one corner of its row, in 458 s and 1,313 s of CPU: band_switch_label
+(bands at ss and -40 C, 445 s), filter_capacitor_units (model at ss and
+-40 C, 365 s), logic_search_half (198 s), logic_slip_limit (145 s) and
+set_node_precharge (detector at tt, ss and ff, 160 s). Each was caught. The
+specification check took 21.5 minutes on 8 cores with signoff given 6 of
+them, and the whole .ci/run took 29.3 minutes and 163.3 CPU minutes (user
+plus system time of /usr/bin/time), within the 30 minutes and 180 CPU
+minutes that keep CI inside 120 minutes on a machine of 2 cores.
 
 7. Crossings
 ============
@@ -347,33 +345,40 @@ The loop is set from the oscillator gain that the trim measures. The table
 below gives the values that the model bench fitted at each corner in the CI
 run named in section 5, and the codes that the logic chose there.
 
-================================  ================  ================  ================
-Parameter                         tt                ss                ff
-================================  ================  ================  ================
-Filter R (kOhm)                   26.74             32.25             22.24
-C1, C2 with parasitics (pF)       14.49, 0.273      16.24, 0.308      12.82, 0.244
-Pump unit (uA)                    2.50              1.99              3.15
-Icp at trim 0, 16, 31 (uA)        10.0, 50.0, 87.5  8.0, 39.7, 69.5   12.6, 62.9, 110.1
-Detector gain near lock (Icp)     1.08              1.34              0.90
-Reset pulse (ps)                  120               125               116
-gm pole with summing node (MHz)   77.8              56.1              106.4
-Kv at N = 16, 24 (MHz/V)          275, 245          221, 193          360, 322
-Band, trim at N = 16              5, 8              8, 13             2, 5
-Band, trim at N = 24              13, 17            18, 24            8, 11
-DAC gate time constant, charge    0.55 us           0.45 us           0.58 us
-held
-DAC gate time constant, free      9.3 us            11.3 us           7.3 us
-Divider limit checked (GHz)       2.40              1.98              3.00
-================================  ================  ================  ================
+================================  ================  ================  ================  ================
+Parameter                         tt                ss                ff                ss cold
+================================  ================  ================  ================  ================
+Filter R (kOhm)                   27.18             32.99             22.53             28.64
+C1, C2 with parasitics (pF)       14.49, 0.304      16.24, 0.343      12.82, 0.272      16.24, 0.341
+Icp at trim 0, 16, 31 (uA)        10.0, 50.0, 87.6  8.0, 39.7, 69.5   12.6, 62.9, 110.1 8.7, 43.2, 75.6
+Detector gain near lock (Icp)     0.99              1.24              0.85              0.95
+Reset pulse (ps)                  119               136               118               174
+gm pole with summing node (MHz)   77.8              56.1              106.4             80.3
+Loop delay (ns)                   1.67              2.06              1.41              1.98
+Kv at N = 16, 24 (MHz/V)          274, 245          211, 193          361, 321          223, 203
+Band, trim at N = 16              5, 8              8, 13             2, 5              8, 13
+Band, trim at N = 24              13, 17            18, 24            8, 11             17, 22
+Bias ready after a 1 us ramp (ns) 900               966               847               1092
+DAC gate slew, charge held        4.33              3.08              6.04              3.56
+(share of final current a us)
+DAC gate settling, charge held    115 ns            160 ns            83 ns             131 ns
+DAC gate time constant, free      9.73 us           12.75 us          7.39 us           11.51 us
+Divider delay (ps)                1352              1633              1167              1592
+Divider limit checked (GHz)       2.40              1.98              3.00              2.07
+================================  ================  ================  ================  ================
+
+The divided clock is high for 8 output cycles at every modulus from 16 to
+24 at every corner, so the extra cycles of a larger N fall in its low
+phase. The loop delay is the detector's delay and the divider delay.
 
 The pump delivers (trim + 4) units, and the unit is a ladder tap over a
 res_high_po resistor of 6.42 times the filter R, so Icp R stays a ratio of
 the supply. The trim chooses the code whose (trim + 4) times the count
 difference between Vlo and Vhi lies nearest TRIM_TARGET times N. The
-default TRIM_TARGET of 31.0 places the crossover at 2.05 to 3.10 MHz over
+default TRIM_TARGET of 31.0 places the crossover at 1.94 to 2.81 MHz over
 the corners. The detector's gain near lock is taken from a charge table
 measured into the free filter, each offset after two quiet cycles. It lies
-between 0.90 and 1.34 Icp over the corners, and the trim does not see it.
+between 0.85 and 1.24 Icp over the corners, and the trim does not see it.
 The divider limit is the highest frequency that the model bench checked,
 not the divider's own limit (3.3 GHz or more at tt in the divider
 development runs).

@@ -576,10 +576,14 @@ run again alone, and from the loop, bands and model benches at tt.
        with signoff's eight benches put up to 14 runs on 8 cores, where a
        pfdcp sample among eleven other runs took 1.27 times its CPU alone.
        The faults now aim at one-corner crossing rows of the bands and model
-       benches, the loop bench comes first, make check gives signoff three
-       quarters of the cores and the loop and model benches run two of
-       their own runs at a time, and the logic bench runs its four case
-       groups as four processes at once.
+       benches, make check gives signoff three quarters of the cores, the
+       loop and model benches run two of their own runs at a time, and the
+       logic bench runs its four case groups as four processes at once.
+       Putting the loop bench's part first in the configuration did not
+       start it first, because signoff starts the benches in the order of
+       the specification's rows, so the parts are back in block order.
+       The CI run of commit 601fb12 took 29.3 minutes and 163.3 CPU
+       minutes, with the faults at once in 7.6 minutes.
    * - The pfdcp bench spent a quarter of each sample on resets.
      - Each vctrl level was set by an .ic parameter, which needs a reset
        that reads the netlist again. A 10 Mohm resistor from a bench source
@@ -770,7 +774,7 @@ model benches at the crossings.
      - Band 31, the first point, had 25 ns from the ring's start, and its
        overshoot had not decayed. The first point holds 35 ns. The run
        failed the same way on the tree before the start-up changes.
-   * - The model's relock at ss and -40 C takes 3.0 us.
+   * - The model's relock at ss and -40 C takes 3.0 to 3.2 us.
      - The model settles to a steady phase error of about 93 ps there,
        close to the 100 ps bound, because the cold reset pulse of 175 ps
        leaves a static offset. It is listed with the cold reset pulse.

@@ -17,43 +17,46 @@ all three sources mirror.
                  | divclk       | preset                   CCO --> OUTBUF --> fout (100 fF)
                  |              |                 ib_cco -> ^ band[4:0]   +--> fdiv
                 MMD <-----------+---------------------------+-----------------+
-      nsel[3:0] ^               BIAS --> ib_cco, ib_gm, ib_buf
+      nsel[3:0] ^               BIAS --> ib_cco, ib_gm, ib_buf, ready
 ```
 
 ## 1. Results
 
 The table below holds the worst figures of the CI run of `.ci/run` on a
-fresh clone of commit 4a7352c with a copy of the shared folder beside it.
+fresh clone of commit 601fb12 with a copy of the shared folder beside it.
 Every figure comes from the schematics with estimated wire loads, because no
 block is drawn yet. The datasheet gives each figure at every corner and
 names the bench behind it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Band 0 at 0.5 V | at most 0.8 GHz | 0.546 GHz | ff, 125 C, 1.71 V | met |
-| Band 31 at 1.2 V | at least 1.2 GHz | 1.715 GHz | ss | met |
-| Least band overlap | at least 0.25 band | 0.575 band | ff, 125 C, 1.71 V | met |
-| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.680, 1.652 GHz | ff, ss | met |
-| Supply pushing | at most 0.25 %/% | 0.215 %/% | ff, 125 C, 1.71 V | met |
-| Static phase error, 16 samples | at most 80 ps | 69.2 ps | ff | met |
-| Hold error, settling run | at most 100 ps | 61.3 ps | ff | met |
+| Band 0 at 0.5 V | at most 0.8 GHz | 0.545 GHz | ff, 125 C, 1.71 V | met |
+| Band 31 at 1.2 V | at least 1.2 GHz | 1.713 GHz | ss | met |
+| Least band overlap | at least 0.25 band | 0.599 band | ss, -40 C | met |
+| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.677, 1.650 GHz | ff, ss | met |
+| Supply pushing | at most 0.25 %/% | 0.224 %/% | ff, 125 C, 1.71 V | met |
+| Static phase error, 16 samples | at most 80 ps | 54.2 ps | ff | met |
+| Hold error, settling run, 1 ns reference edges | at most 100 ps | 46.3 ps | tt | met |
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
-| Power at 1.2 GHz into 100 fF | at most 20 mW | 2.90 mW | tt | met |
-| Relock from standby | at most 2 us | 1.78 us | tt | met, model |
-| Cold lock | at most 20 us | 16.42 us | ss | met, model |
-| Bandwidth after trim | 1.8 to 3.5 MHz | 2.05 to 3.10 MHz | ff, ss | met, model |
-| Phase margin after trim | at least 55 deg | 58.1 deg | ss | met, model |
-| Model against settling run, phase step | at most 20% | 8.4% | ss | met |
-| Model against settling run, frequency step | at most 20% | 6.8% | ss | met |
+| Power at 1.2 GHz into 100 fF | at most 20 mW | 3.07 mW | tt | met |
+| Relock from standby | at most 2 us | 1.82 us | tt | met, model |
+| Cold lock | at most 20 us | 16.40 us | ss, -40 C | met, model |
+| Bandwidth after trim | 1.8 to 3.5 MHz | 1.94 to 2.81 MHz | ff, ss | met, model |
+| Phase margin after trim | at least 55 deg | 57.8 deg | ss | met, model |
+| Model against settling run, phase step | at most 20% | 13.2% | ss | met |
+| Model against settling run, frequency step | at most 20% | 14.2% | ss | met |
 | fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.479 | ff | met |
-| Logic bench, cases, reset test | 0, at least 6, 0 | 0, 17, 0 | Icarus | met |
+| Logic bench, cases, reset test | 0, at least 6, 0 | 0, 25, 0 | Icarus | met |
 | Integrated jitter | at most 12 ps | | | not built |
 | Flow violations and slack | | | | not built |
 
-The project's own rows (top band at ss and -40 C, drift at fixed codes, gm
-lag, fine span, divider count and release, detector sign, reset pulse) are
-in the datasheet. The open items, with the design targets that the
-crossing runs missed, stand in `signoff/pending` with their reasons.
+The project's own rows (top band, cold lock, phase margin and static phase
+error at ss and -40 C, drift at fixed codes, gm lag, fine span, divider
+count and release, detector sign, reset pulse, the model's step against its
+sampled loop gain) are in the datasheet. The reset pulse at ss and -40 C is
+175 to 180 ps against its 100 to 160 ps window and is listed. The open
+items, with the design targets that the crossing runs missed, stand in
+`signoff/pending` with their reasons.
 
 ## 2. Tools
 
