@@ -857,15 +857,20 @@ module logic_tb;
     // =======================================================================
     // Start step and bias
     // =======================================================================
+    // Calibration at N = 20 started with the bias held not ready
+    task automatic start_without_bias(input string name);
+        begin_case(name);
+        reset_all();
+        force dut.bias_ready = 1'b0;
+        start_pll(20, 16'h0000);
+    endtask
+
     task automatic case_bias_wait();
         bit  seen;
         real waited;
         int  held;
 
-        begin_case("start_waits_for_bias");
-        reset_all();
-        force dut.bias_ready = 1'b0;
-        start_pll(20, 16'h0000);
+        start_without_bias("start_waits_for_bias");
         idle(4.0);
         check(state_now() == S_START && visits[S_SEARCH] == 0, "start step waits for the bias");
         check(dut.control.en === 1'b1 && dut.control.charge === 1'b1, "en and charge held while waiting");
@@ -895,10 +900,7 @@ module logic_tb;
         real waited;
         int  waited_cycles;
 
-        begin_case("bias_never_ready");
-        reset_all();
-        force dut.bias_ready = 1'b0;
-        start_pll(20, 16'h0000);
+        start_without_bias("bias_never_ready");
         wait_until(UNTIL_FAIL, 0, 25.0, seen, waited);
         check(seen, "cal_fail raised");
         waited_cycles = state_edge[S_FAIL] - state_edge[S_START];
