@@ -120,7 +120,8 @@ Step       Action                                            Reference cycles
 =========  ================================================  ==============
 Start      en and charge high until the bias reports ready,  wait, then 100
            then charge held for 75 cycles with the fast
-           gate charge path on, then 25 cycles of ring settle
+           gate charge path on, then 25 cycles of ring
+           settle
 Search     5 binary steps and one neighbour window at Vmid,  308 to 311
            32-cycle windows, the nearer count kept
 Trim       counts at Vlo and Vhi over 96-cycle windows,      252
@@ -345,27 +346,27 @@ The loop is set from the oscillator gain that the trim measures. The table
 below gives the values that the model bench fitted at each corner in the CI
 run named in section 5, and the codes that the logic chose there.
 
-================================  ================  ================  ================  ================
-Parameter                         tt                ss                ff                ss cold
-================================  ================  ================  ================  ================
-Filter R (kOhm)                   27.18             32.99             22.53             28.64
-C1, C2 with parasitics (pF)       14.49, 0.304      16.24, 0.343      12.82, 0.272      16.24, 0.341
-Icp at trim 0, 16, 31 (uA)        10.0, 50.0, 87.6  8.0, 39.7, 69.5   12.6, 62.9, 110.1 8.7, 43.2, 75.6
-Detector gain near lock (Icp)     0.99              1.24              0.85              0.95
-Reset pulse (ps)                  119               136               118               174
-gm pole with summing node (MHz)   77.8              56.1              106.4             80.3
-Loop delay (ns)                   1.67              2.06              1.41              1.98
-Kv at N = 16, 24 (MHz/V)          274, 245          211, 193          361, 321          223, 203
-Band, trim at N = 16              5, 8              8, 13             2, 5              8, 13
-Band, trim at N = 24              13, 17            18, 24            8, 11             17, 22
-Bias ready after a 1 us ramp (ns) 900               966               847               1092
-DAC gate slew, charge held        4.33              3.08              6.04              3.56
+=================================  ================  ===============  =================  ===============
+Parameter                          tt                ss               ff                 ss cold
+=================================  ================  ===============  =================  ===============
+Filter R (kOhm)                    27.18             32.99            22.53              28.64
+C1, C2 with parasitics (pF)        14.49, 0.304      16.24, 0.343     12.82, 0.272       16.24, 0.341
+Icp at trim 0, 16, 31 (uA)         10.0, 50.0, 87.6  8.0, 39.7, 69.5  12.6, 62.9, 110.1  8.7, 43.2, 75.6
+Detector gain near lock (Icp)      0.99              1.24             0.85               0.95
+Reset pulse (ps)                   119               136              118                174
+gm pole with summing node (MHz)    77.8              56.1             106.4              80.3
+Loop delay (ns)                    1.67              2.06             1.41               1.98
+Kv at N = 16, 24 (MHz/V)           274, 245          211, 193         361, 321           223, 203
+Band, trim at N = 16               5, 8              8, 13            2, 5               8, 13
+Band, trim at N = 24               13, 17            18, 24           8, 11              17, 22
+Bias ready after a 1 us ramp (ns)  900               966              847                1092
+DAC gate slew, charge held         4.33              3.08             6.04               3.56
 (share of final current a us)
-DAC gate settling, charge held    115 ns            160 ns            83 ns             131 ns
-DAC gate time constant, free      9.73 us           12.75 us          7.39 us           11.51 us
-Divider delay (ps)                1352              1633              1167              1592
-Divider limit checked (GHz)       2.40              1.98              3.00              2.07
-================================  ================  ================  ================  ================
+DAC gate settling, charge held     115 ns            160 ns           83 ns              131 ns
+DAC gate time constant, free       9.73 us           12.75 us         7.39 us            11.51 us
+Divider delay (ps)                 1352              1633             1167               1592
+Divider limit checked (GHz)        2.40              1.98             3.00               2.07
+=================================  ================  ===============  =================  ===============
 
 The divided clock is high for 8 output cycles at every modulus from 16 to
 24 at every corner, so the extra cycles of a larger N fall in its low

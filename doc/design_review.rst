@@ -302,7 +302,7 @@ resistor and capacitor corner values. The table below holds cases P1 to P5.
        divider_count_hot. The model stops on a count above divider_limit_hz.
 
 5. Review of the self-calibrating loop
-=====================================
+======================================
 
 The self-calibrating loop was read for the analog blocks, for the logic and
 the model, and in closed-loop runs at an odd modulus with a slow reference.
