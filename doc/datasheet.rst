@@ -275,7 +275,11 @@ set_node_precharge (detector at tt, ss and ff, 160 s). Each was caught. The
 specification check took 21.5 minutes on 8 cores with signoff given 6 of
 them, and the whole .ci/run took 29.3 minutes and 163.3 CPU minutes (user
 plus system time of /usr/bin/time), within the 30 minutes and 180 CPU
-minutes that keep CI inside 120 minutes on a machine of 2 cores.
+minutes that keep CI inside 120 minutes on a machine of 2 cores. The CI run
+of commit 394256e on the same machine an hour later, with the same benches
+and settings, took 36.7 minutes and 215.2 CPU minutes, because every bench
+took 35 to 50% more CPU there (the loop bench 5,043 s, pfdcp 1,458 s). The
+CPU sum and the CI time are therefore listed in signoff/pending.
 
 7. Crossings
 ============

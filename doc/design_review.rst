@@ -408,8 +408,10 @@ was taken. The table below holds cases E1 to E8.
      - moderate
      - Faults aimed at one-corner rows of short benches, the longest
        benches first, and figures remade from the final CI run.
-     - The wall and CPU time of the CI run named in the datasheet, section
-       6, which .ci/run prints.
+     - The wall and CPU time that .ci/run prints: 29.3 minutes and 163.3
+       CPU minutes in the CI run of commit 601fb12, but 36.7 minutes and
+       215.2 CPU minutes in a later run on a slower-running machine, so the
+       case stands in signoff/pending.
 
 6. Lesser points
 ================

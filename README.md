@@ -56,7 +56,9 @@ count and release, detector sign, reset pulse, the model's step against its
 sampled loop gain) are in the datasheet. The reset pulse at ss and -40 C is
 175 to 180 ps against its 100 to 160 ps window and is listed. The open
 items, with the design targets that the crossing runs missed, stand in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. That run took 29.3 minutes and 163.3
+CPU minutes, and a run an hour later on the same machine 36.7 minutes and
+215.2 CPU minutes, so the CI time and CPU sum are listed there too.
 
 ## 2. Tools
 
