@@ -583,7 +583,10 @@ run again alone, and from the loop, bands and model benches at tt.
        start it first, because signoff starts the benches in the order of
        the specification's rows, so the parts are back in block order.
        The CI run of commit 601fb12 took 29.3 minutes and 163.3 CPU
-       minutes, with the faults at once in 7.6 minutes.
+       minutes, with the faults at once in 7.6 minutes. A run of commit
+       394256e an hour later on the same machine took 36.7 minutes and
+       215.2 CPU minutes, every bench 35 to 50% more, so the machine's own
+       speed varies by more than the margin. Not mended, and listed.
    * - The pfdcp bench spent a quarter of each sample on resets.
      - Each vctrl level was set by an .ic parameter, which needs a reset
        that reads the netlist again. A 10 Mohm resistor from a bench source
