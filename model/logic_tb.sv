@@ -1028,12 +1028,7 @@ module logic_tb;
             #1;
         end
         check(edge_count == wanted - 1, $sformatf("write edge %0d already passed", wanted));
-        @(negedge reference);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_write = 1'b1;
-        @(negedge reference);
-        reg_write = 1'b0;
+        write_register(address, data);
         check(edge_count == wanted, $sformatf("write sampled on edge %0d, expected %0d", edge_count, wanted));
     endtask
 
