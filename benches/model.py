@@ -34,6 +34,11 @@ DIVIDES      = (16, 20, 24)
 
 # block runs at once, as the loop bench's stages
 WORKERS      = 2
+
+# ib_cco's next stage in the pump and detector decks
+REFERENCE_LOAD = """* the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco
+xref    ib_cco ib_cco ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
+xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4"""
 EDGE         = 100e-12
 BOUND        = 100e-12
 HOLD         = 8
@@ -323,9 +328,7 @@ xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vhold   vctrl  0 {MID_SHARE * corner.vdd:.4f}
 vfine   fine   0 {corner.vdd - 0.7:.3f}
-* the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco
-xref    ib_cco ib_cco ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
-xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
+{REFERENCE_LOAD}
 
 .control
 set num_threads=1
@@ -487,9 +490,7 @@ vprobe  pumped vctrl 0
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vfine   fine   0 {corner.vdd - 0.7:.3f}
-* the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco
-xref    ib_cco ib_cco ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
-xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
+{REFERENCE_LOAD}
 cw_up   up     0 4f
 cw_dn   dn     0 4f
 cw_upb  upb    0 4f
