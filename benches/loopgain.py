@@ -88,33 +88,6 @@ def pulse_width(time, values, level, start, stop):
     return float(cross(falls[0]) - cross(rises[0]))
 
 
-def first_order(time, values, final, low=0.1, high=0.5):
-    """Delay and time constant of a first-order rise toward final.
-
-    The rise is taken as zero until the delay and final (1 - exp(-(t - delay)
-    / tau)) after it, from the times at which it crosses low and high shares
-    of final.
-    """
-    time = _array(time, "time", 2)
-    values = _array(values, "values", 2)
-    final = _number(final, "final")
-    if final == 0:
-        raise LoopError("final value is zero")
-    if not 0 < low < high < 1:
-        raise LoopError("shares must satisfy 0 < low < high < 1")
-    share = values / final
-    times = []
-    for level in (low, high):
-        index = np.flatnonzero((share[:-1] < level) & (share[1:] >= level))
-        if index.size == 0:
-            raise LoopError(f"the rise never crosses {level:.0%} of its final value")
-        i = index[0]
-        times.append(time[i] + (level - share[i]) / (share[i + 1] - share[i]) * (time[i + 1] - time[i]))
-    tau = (times[1] - times[0]) / np.log((1 - low) / (1 - high))
-    delay = times[0] + tau * np.log(1 - low)
-    return float(max(delay, 0.0)), float(tau)
-
-
 def time_constant(time, values, final, start, stop):
     """Time constant of an exponential approach to final, from the slope of ln(final - v)."""
     time = _array(time, "time", 2)

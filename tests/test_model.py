@@ -98,19 +98,6 @@ def test_pulse_width_two_pulses_raise():
         loopgain.pulse_width(time, values, 0.9, 0, 8e-9)
 
 
-def test_first_order_recovers_delay_and_time_constant():
-    time = np.linspace(0, 6e-6, 6001)
-    values = np.where(time > 0.3e-6, 0.84 * (1 - np.exp(-(time - 0.3e-6) / 0.5e-6)), 0.0)
-    delay, tau = loopgain.first_order(time, values, 0.84, 0.5, 0.98)
-    assert delay == pytest.approx(0.3e-6, rel=0.02)
-    assert tau == pytest.approx(0.5e-6, rel=0.02)
-
-
-def test_first_order_without_rise_raises():
-    with pytest.raises(LoopError):
-        loopgain.first_order(np.linspace(0, 1, 11), np.zeros(11), 1.0)
-
-
 def test_time_constant_of_a_slow_rc():
     time = np.linspace(0, 6e-6, 601)
     values = 0.84 * (1 - np.exp(-time / 9e-6))
