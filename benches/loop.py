@@ -636,7 +636,7 @@ def settling_deck(corner, oscillator, fit, title, edges, release, stop, save, ce
     band_nets = " ".join(net for net, _ in codes[:5])
     trim_nets = " ".join(net for net, _ in codes[5:10])
     preset = "0 0" if locked else f"0 {{vdd}} {release:.4e} {{vdd}} {release + EDGE:.4e} 0"
-    start = f".ic v(vctrl)={fit.curve_control:.6f} v(xctl.vc1)={fit.curve_control:.6f}" if locked else ""
+    start = f".ic v(vctrl)={fit.curve_control:.6f} v(xctl.xpath.vc1)={fit.curve_control:.6f}" if locked else ""
     high = max(REFERENCE, STEPPED)
     return f"""loop: {title}, N = {fit.divide}, band {fit.band}, trim {fit.trim}
 {corner.includes(ROOT / "spice/pll_core.spice", ROOT / "spice/behavioural.spice")}
@@ -782,7 +782,7 @@ cclock    divclk   0 {CLOCK_PIN:.3g}
 
 * Started in lock: the filter holds the fitted vctrl and the ring is kicked
 * off its balanced point.
-.ic v(vctrl)={fit.control:.6f} v(xpll.xctl.vc1)={fit.control:.6f} v(xpll.osc)=0
+.ic v(vctrl)={fit.control:.6f} v(xpll.xpath.vc1)={fit.control:.6f} v(xpll.osc)=0
 
 .control
 {control_lines()}
