@@ -9,7 +9,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists model loop loop-full startup bands logic logic-lint crossings behavioural plots test check clean
+.PHONY: all packages netlists model loop loop-full startup bands logic logic-lint crossings behavioural plots layout extracted layout-plot test check clean
 
 all: packages netlists model loop
 
@@ -34,27 +34,27 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # ---------------------------------------------------------------------------
 # Typical corner runs
 # ---------------------------------------------------------------------------
-model: netlists
+model: netlists extracted
 	signoff sim signoff/argontxclock.toml model --corner tt --out build/sim/model
 
-loop: netlists
+loop: netlists extracted
 	signoff sim signoff/argontxclock.toml loop --corner tt --out build/sim/loop
 
-bands: netlists
+bands: netlists extracted
 	signoff sim signoff/argontxclock.toml bands --corner tt --out build/sim/bands
 
 # whole transistor loop at the typical corner, outside CI
-loop-full: netlists
+loop-full: netlists extracted
 	$(PYTHON) benches/loop_full.py build/loop_full --corner tt
 
 # supply-ramp start-up at ss and -40 C, 1 us and 10 us ramps, outside CI
-startup: netlists
+startup: netlists extracted
 	$(PYTHON) benches/startup.py --ramp ramp_1us --ramp ramp_10us
 
 # block benches at the crossings, outside CI
 CROSSINGS := ss_cold,ff_hot,ss_low_rc,ff_high_rc
 
-crossings: netlists
+crossings: netlists extracted
 	signoff sim benches/crossings.toml bands pushing transconductor divider detector pfdcp \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
@@ -85,6 +85,27 @@ plots:
 	$(PYTHON) benches/plot_loop.py $(RUN)/loop/tt/loop doc/lock_transient.png 1.8
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# Magic in batch mode can exit 0 after a script error, so the log is
+# searched and a fresh GDS is required.
+layout: layout/cco.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/cco.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/cco.tcl < /dev/null > build/layout/cco.log 2>&1 || \
+	    { tail -20 build/layout/cco.log; exit 1; }
+	@! grep -E '^(Error|.*invalid command|.*can.t read)' build/layout/cco.log || { echo "magic failed, see build/layout/cco.log"; exit 1; }
+	@test -s build/layout/cco.gds || { echo "no build/layout/cco.gds"; exit 1; }
+
+# the drawn cco as the models configuration simulates it, parallel devices merged
+extracted: netlists layout
+	signoff extract signoff/cco.toml cco
+	$(PYTHON) layout/merge.py build/extracted/cco.spice build/extracted/cco_merged.spice
+
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot_layout.py build/layout/cco.gds doc/cco_layout.png
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 test: packages
@@ -94,7 +115,7 @@ test: packages
 # own at once, so a quarter of the cores are left to those stages.
 JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n * 3 / 4 : 1 )))
 
-check: netlists logic-lint test
+check: netlists extracted logic-lint test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "------------------------------------------------------------------"; \

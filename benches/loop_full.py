@@ -38,9 +38,9 @@ def corner_files(name, folder):
     netlist = folder / "cells.spice"
     texts = []
     for leaf in LEAVES:
-        path = ROOT / "build/xschem" / f"{leaf}.spice"
+        path = spicerun.leaf_path(ROOT, leaf)
         if not path.is_file():
-            raise spicerun.SimulationError(f"{path} does not exist, run make netlists")
+            raise spicerun.SimulationError(f"{path} does not exist, run make netlists extracted")
         texts.append(path.read_text())
     netlist.write_text("\n".join(texts))
     os.environ.update(SIGNOFF_CORNER=name, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="1",

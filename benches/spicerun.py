@@ -11,8 +11,17 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
                    r"Unable to open|no such vector|Could not find include file|doAnalyses: ", re.M)
 
 
+# leaves simulated from their layout, as the models configuration lists them
+DRAWN = {"cco": "build/extracted/cco_merged.spice"}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def leaf_path(root, cell):
+    """Netlist of a leaf for a run outside signoff: extracted where drawn."""
+    return Path(root) / DRAWN.get(cell, f"build/xschem/{cell}.spice")
 
 
 class Corner:

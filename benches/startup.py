@@ -79,7 +79,7 @@ def deck(process, temp, vdd, ramp):
     comb = (f"vcomb   comb    0 pulse(0 1 {begin:.6g} {step:.4g} {step:.4g} 0 {2 * step:.4g} "
             f"{math.ceil((stop - begin) / (2 * step))})\nrcomb   comb    0 1meg")
     release = HOLD * CYCLE
-    cells = "\n".join(f'.include "{ROOT / "build/xschem" / f"{cell}.spice"}"' for cell in CELLS)
+    cells = "\n".join(f'.include "{spicerun.leaf_path(ROOT, cell)}"' for cell in CELLS)
     return f"""startup: bias and cco from a {ramp * 1e6:g} us supply ramp, charge released from ready
 {header(process, temp, vdd)}
 {cells}

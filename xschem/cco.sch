@@ -124,18 +124,6 @@ C {lab_pin.sym} 580 300 0 0 {name=l66 lab=en}
 C {lab_pin.sym} 620 330 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l68 lab=VSS}
 T {same pull-down in every stage} 650 250 0 0 0.15 0.15 {}
-C {capa.sym} 900 300 0 0 {name=Cw1 m=1 value=7f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 270 0 0 {name=l69 lab=n1}
-C {lab_pin.sym} 900 330 0 0 {name=l70 lab=VSS}
-T {estimated wire load} 950 250 0 0 0.15 0.15 {}
-C {capa.sym} 1200 300 0 0 {name=Cw2 m=1 value=7f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 270 0 0 {name=l71 lab=n2}
-C {lab_pin.sym} 1200 330 0 0 {name=l72 lab=VSS}
-T {estimated wire load} 1250 250 0 0 0.15 0.15 {}
-C {capa.sym} 1500 300 0 0 {name=Cw3 m=1 value=7f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 270 0 0 {name=l73 lab=n3}
-C {lab_pin.sym} 1500 330 0 0 {name=l74 lab=VSS}
-T {estimated wire load} 1550 250 0 0 0.15 0.15 {}
 T {----------------------------------------
 ENABLE AND OUTPUT
 ----------------------------------------} 0 600 0 0 0.25 0.25 {}
@@ -163,10 +151,6 @@ C {lab_pin.sym} 880 800 0 0 {name=l88 lab=en}
 C {lab_pin.sym} 920 830 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 920 800 0 0 {name=l90 lab=VSS}
 T {en complement} 950 750 0 0 0.15 0.15 {}
-C {capa.sym} 1200 800 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 770 0 0 {name=l91 lab=ifine}
-C {lab_pin.sym} 1200 830 0 0 {name=l92 lab=VSS}
-T {estimated wire load} 1250 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=Mp_buf1 L=2 W=4 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l93 lab=ob}
 C {lab_pin.sym} -20 1000 0 0 {name=l94 lab=ifine}
