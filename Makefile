@@ -83,6 +83,7 @@ RUN ?= build/signoff/argontxclock/spec
 plots:
 	$(PYTHON) benches/plot_bands.py $(RUN)/bands/tt doc/tuning_curves.png
 	$(PYTHON) benches/plot_loop.py $(RUN)/loop/tt/loop doc/lock_transient.png 1.8
+	$(PYTHON) budget/plot_noise.py $(RUN)/model/tt/model/budget doc/phase_noise.png
 
 # ---------------------------------------------------------------------------
 # Layout

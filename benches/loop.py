@@ -267,6 +267,13 @@ def elements(body):
     return found
 
 
+def swapped(parameter):
+    """A drain parameter as the source's, and the other way round."""
+    name, _, value = parameter.partition("=")
+    pairs = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+    return f"{pairs[name.lower()]}={value}" if value and name.lower() in pairs else parameter
+
+
 def cco_copy(text):
     """The oscillator's input side in kit devices, with the ring cut away.
 
@@ -284,12 +291,14 @@ def cco_copy(text):
     found = elements(body)
 
     # Input side
+    # A capacitor does not carry the search, because the extraction couples
+    # every net to its neighbours and would reach the ring through them.
     reached, taken = {"ifine"}, set()
     grown = True
     while grown:
         grown = False
         for name, words, terminals, gate in found:
-            if name in taken or not reached & set(terminals):
+            if name in taken or not reached & set(terminals) or words[0][0].upper() == "C":
                 continue
             taken.add(name)
             for node in terminals + ([gate] if gate else []):
@@ -301,20 +310,28 @@ def cco_copy(text):
     if not any("ib_cco" in terminals for name, _, terminals, _ in found if name in taken):
         raise LoopError("nothing on ib_cco is reached from ifine")
 
-    # Mirror outputs
+    # Mirror outputs, and the wiring capacitance among the copied nets
     lines, mirrors = [], 0
+    kept = reached | boundary - {"out"}
     for name, words, terminals, gate in found:
         if name in taken:
             lines.append(" ".join(words))
+        elif words[0][0].upper() == "C":
+            if set(terminals) <= kept:
+                lines.append(" ".join(words))
         elif gate == "ifine":
+            # an extraction names drain and source in either order
             drain, source = terminals[0], terminals[1]
+            if drain in rails and source not in rails:
+                drain, source = source, drain
+                words = words[:5] + [swapped(word) for word in words[5:]]
             if source not in rails:
                 raise LoopError(f"{name}: a mirror on ifine with its source on {source}")
             if drain != source:
                 pfet = "pfet" in " ".join(words)
                 drain = "mirrored" if pfet else ("VSS" if source == "VDD" else "VDD")
                 mirrors += pfet
-            lines.append(" ".join([name, drain] + words[2:]))
+            lines.append(" ".join([name, drain, gate, source] + words[4:]))
     if not mirrors:
         raise LoopError("no mirror from ifine feeds the ring")
     header = " ".join(port for port in ports if port != "out") + " mirrored"

@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent.parent))
+import budget
 import gatefit
 import loopgain
 import measure
@@ -1144,6 +1146,16 @@ def main():
         spicerun.figure("bandwidth_mhz", crossover / 1e6)
         spicerun.figure("phase_margin_deg", margin)
         spicerun.figure("step_track_error_pct", gap * 100)
+
+    # Noise budget at N = 20 with the codes that the logic picked
+    run = runs[20]
+    estimate = budget.estimate(corner, folder / "budget", fit, run["band"], run["trim"], run["vctrl"],
+                               loop_values(fit, 20, run["band"], run["trim"], run["vctrl"]),
+                               oscillator_path(code_sources("band", 5, run["band"])), REFERENCE_LOAD)
+    CPU.charge("budget", estimate.seconds)
+    spicerun.note(f"noise budget at N 20, band {run['band']}, trim {run['trim']}, cco {estimate.details['cco']}, "
+                  f"estimated from .noise and the impulse sensitivity: {estimate.note()}")
+    spicerun.figure("jitter_ps", estimate.total)
 
     spicerun.note(f"model bench at {corner.name}: {CPU.seconds:.1f} s of CPU in "
                   + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.runs))

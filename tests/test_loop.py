@@ -394,6 +394,19 @@ def test_cco_copy_keeps_input_side_and_cuts_ring():
     assert body["XMp_dec"][1:5] == ["VDD", "ifine", "VDD", "VDD"]
 
 
+def test_cco_copy_of_an_extraction():
+    # Magic names a mirror's source first, and couples the ring to ifine
+    extracted = CCO.replace("XMp_src1 vs1 ifine VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 mult=6 m=6",
+                            "XMp_src1 VDD ifine vs1 VDD sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.58 as=0.58 ps=4.29 "
+                            "w=4 l=2 mult=6 m=6\nCw9 ifine vs1 2f\nCw10 n1 ifine 1f\nCw11 ifine VDD 3f\nCw12 out ifine 1f")
+    text = loop.cco_copy(extracted)
+    body = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
+    assert body["XMp_src1"][1:5] == ["mirrored", "ifine", "VDD", "VDD"]
+    assert "as=1.16" in body["XMp_src1"] and "ad=0.58" in body["XMp_src1"]
+    assert "Cw11" in body and not {"Cw9", "Cw10", "Cw12"} & set(body)
+    assert not {"XMp_inv1", "XMn_inv1", "XMn_vs1", "Cw1"} & set(body)
+
+
 @pytest.mark.parametrize("change", [
     lambda text: text.replace(".subckt cco ", ".subckt osc "),
     lambda text: text.replace("XMp_sum sumd ifine", "XMp_sum sumd r_ref"),
