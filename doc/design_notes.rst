@@ -781,3 +781,58 @@ model benches at the crossings.
      - The model settles to a steady phase error of about 93 ps there,
        close to the 100 ps bound, because the cold reset pulse of 175 ps
        leaves a static offset. It is listed with the cold reset pulse.
+
+20. Drawn oscillator and noise budget
+=====================================
+
+The notes below come from the cco's layout runs (make layout, signoff run
+on signoff/cco.toml), from single benches on the extracted cco at one corner
+at a time, and from the noise budget's development runs in the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - The first drawn cco oscillated, but its output never switched, and
+       the ring bench found no frequency.
+     - ob, pulled up by the 4-finger current source Mp_buf1 alone, had a
+       long route of 32 fF. The output stage and the hold devices sit in a
+       row beside the first two stages now, and ob carries 8 fF of wiring.
+   * - The gate filter resistor drawn as the generator's snake extracted
+       as 211.4 um against 215 um and failed the size match.
+     - R_filt is five straight 43 um segments joined in metal 1, which
+       the match merges in series.
+   * - The extracted netlist gives every finger and unit its own instance,
+       250 against about 80 in the schematic, and the bands bench at ss
+       and -40 C took 385 s of CPU against 187 s.
+     - layout/merge.py merges devices whose nets, model and parameters are
+       all equal into one instance with m set, and keeps every capacitor.
+       The models configuration simulates that netlist. The same bench
+       gave the same band 31 (1.6408 GHz) on both.
+   * - The loop bench's copy of the cco input side reached the ring and
+       then found no mirror.
+     - The copy followed every element from ifine, and the extraction's
+       coupling capacitors lead everywhere. Capacitors no longer carry the
+       search. Magic also names a mirror's source first, which the copy
+       now accepts.
+   * - The settling run's oscillator points read two edges in 5 ns with the
+       extracted cco, and ngspice warned of a singular node.
+     - The copy had kept coupling capacitors to the cco's out port, which
+       the copy does not have, so a floating node formed. They are dropped.
+   * - Mp_buf1 at twice the width, tried so that ob would rise faster,
+       left ob high and out low at every band at ss.
+     - The wider source doubled its own drain capacitance and pulled
+       against the LVT pull-down, whose drive is set by n1's low swing.
+       The change was taken back. The output stage is ratioed, and its
+       two devices move only together.
+   * - The ring bench on fout found nothing at ss and -40 C.
+     - The outbuf stops following near 2.3 GHz there, above every band
+       the loop uses at that corner. The bench measures the cco's output,
+       loaded by the outbuf's input stage drawn in the deck.
+   * - The first noise estimate counted the ring PMOS twice.
+     - A charge taken from a stage's supply node comes back as that
+       stage's source current. The ring PMOS counts the n-node
+       sensitivity less the vs-node one, measured by a current step into
+       vs1 in the same run (8.7 ps against 5.0 ps at tt before the fix).

@@ -86,8 +86,8 @@ The table below holds every finding, its severity, its fix and its cover.
      - serious
      - A 200 kOhm and 40 pF low-pass on the DAC reference gate, shorted
        while the bias starts.
-     - Built in the cco schematic. Not covered yet: the jitter budget is
-       not built.
+     - Built in the cco and drawn. Model bench jitter_ps with the DAC's
+       share by source at every corner (noise budget).
    * - R8
      - The static phase error line used the typical reset pulse, so the total
        reached 96 ps at ss.
@@ -118,8 +118,9 @@ The table below holds every finding, its severity, its fix and its cover.
      - serious
      - Wire loads on the ring nodes, band 31 at 1.5 GHz on the schematic at
        the lowest-current crossing.
-     - bands rows range_high_cold and top_band_cold on the schematic. Not
-       covered yet on a layout, which is not drawn.
+     - The drawn cco's ring_top_band row (its own analog configuration),
+       and bands rows range_high_cold and top_band_cold on the extracted
+       cco in every bench.
    * - S1
      - A 1.0 us start step cannot charge the 40 pF DAC gate, so the first
        search count runs on a stopped oscillator and ends at band 16.
@@ -213,7 +214,7 @@ before it was taken. The table below holds cases D1 to D12.
      - serious
      - The D6 capacitors, then band 31 at 1.5 GHz or more on the schematic
        at ss, -40 C.
-     - bands row top_band_cold.
+     - bands row top_band_cold, on the extracted cco.
    * - D8
      - At fixed codes the frequency moved 13.8 to 15.7% over -40 to 125 C
        at ss.
@@ -249,7 +250,10 @@ before it was taken. The table below holds cases D1 to D12.
      - serious
      - Degenerated DAC units, higher overdrive in the summing mirrors,
        longer ring devices where speed allows.
-     - Not covered yet. The noise budget is not built.
+     - Model bench jitter_ps by source at every corner. The DAC units are
+       degenerated and the summing mirrors run at L = 2; the ring devices
+       stay at minimum length for the top band. The gm's output mirror is
+       now the largest source (see the datasheet's jitter table).
 
 4. Review of the revised plan
 =============================
