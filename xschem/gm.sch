@@ -176,29 +176,39 @@ C {lab_pin.sym} 2860 250 0 0 {name=l93 lab=drive}
 C {lab_pin.sym} 2900 280 0 0 {name=l94 lab=sense}
 C {lab_pin.sym} 2900 250 0 0 {name=l95 lab=VDD}
 T {8 units: saturated at 1.2 V from 1.71 V} 2920 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 250 0 0 {name=M21 L=1 W=6 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 250 0 0 {name=M21 L=1 W=6 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3260 220 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} 3220 250 0 0 {name=l97 lab=drive}
 C {lab_pin.sym} 3260 280 0 0 {name=l98 lab=mirror}
 C {lab_pin.sym} 3260 250 0 0 {name=l99 lab=VDD}
-T {2 units: quarter copy of M20} 3280 180 0 0 0.15 0.15 {}
+T {8 units: full copy of M20, 4:1 in the sink mirror} 3280 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2880 750 0 0 {name=R1 W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2880 720 0 0 {name=l100 lab=sense}
 C {lab_pin.sym} 2880 780 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 2860 750 0 0 {name=l102 lab=VSS}
 T {about 10 kOhm to VSS: no offset node, linear to 0.5 V} 2920 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 750 0 0 {name=M23 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 750 0 0 {name=M23 L=2 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3260 720 0 0 {name=l103 lab=mirror}
 C {lab_pin.sym} 3220 750 0 0 {name=l104 lab=mirror}
-C {lab_pin.sym} 3260 780 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 3260 780 0 0 {name=l105 lab=diode_source}
 C {lab_pin.sym} 3260 750 0 0 {name=l106 lab=VSS}
-T {2/2: low flicker, pole near 200 MHz} 3280 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 750 0 0 {name=M24 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 units of M24: wide for a low vdsat over R5} 3280 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 750 0 0 {name=M24 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 720 0 0 {name=l107 lab=ifine}
 C {lab_pin.sym} 3580 750 0 0 {name=l108 lab=mirror}
-C {lab_pin.sym} 3620 780 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 3620 780 0 0 {name=l109 lab=output_source}
 C {lab_pin.sym} 3620 750 0 0 {name=l110 lab=VSS}
-T {matches M23, leaves M21 0.3 V of margin at 1.71 V} 3640 680 0 0 0.15 0.15 {}
+T {8/2 over R6: low vdsat keeps the ifine margin} 3640 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 1000 0 0 {name=R5 W=0.69 L=12 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 3240 970 0 0 {name=l151 lab=diode_source}
+C {lab_pin.sym} 3240 1030 0 0 {name=l152 lab=VSS}
+C {lab_pin.sym} 3220 1000 0 0 {name=l153 lab=VSS}
+T {4 units of R6} 3280 930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 1000 0 0 {name=R6 W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 970 0 0 {name=l154 lab=output_source}
+C {lab_pin.sym} 3600 1030 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 3580 1000 0 0 {name=l156 lab=VSS}
+T {about 6.2 kOhm: lowers M24 noise at ifine} 3640 930 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} -20 1400 0 0 {name=l112 lab=en}
