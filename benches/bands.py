@@ -22,13 +22,16 @@ ENDS        = (-40.0, 125.0)
 
 # Windows, in periods of the segment being measured. After a step the ring
 # settles with a time constant of about SETTLE periods, so each segment skips
-# enough of them to bring the step within TOLERANCE. From a cold start it
+# enough of them to bring the step within TOLERANCE. The extracted cco
+# settles slower than its schematic: at ff a band still read 1% low 8 to 17
+# periods after a one-band step, and with 4.5 periods taken for SETTLE a band
+# read below the one under it. From a cold start it
 # overshoots by up to 16% and keeps a slower tail: at ff, 125 C and 1.71 V
 # the first band of a run still read 0.8% high after 16 periods, which
 # turned band 19 below band 20 there, so 26 periods are skipped.
 COLD_SKIP   = 26
 COLD_SPARE  = 14      # the first periods run above what the buffer can pass
-SETTLE      = 4.5
+SETTLE      = 9.0
 TOLERANCE   = 0.008
 FEWEST      = 6
 WINDOW      = 3

@@ -34,6 +34,9 @@ FILTER          = ("xlpf.",)
 
 ORDER = ("ring", "sources", "dac", "gm", "mirror", "bias", "pump", "resistor", "reference", "detector")
 
+# devices whose channel noise ngspice gave as not a number, per estimate
+UNNUMBERED = set()
+
 
 @dataclass
 class Estimate:
@@ -45,7 +48,11 @@ class Estimate:
 
     def note(self):
         split = ", ".join(f"{name} {self.sources[name]:.2f}" for name in ORDER)
-        return f"jitter by source (ps rms, 10 kHz to 25 MHz): {split}; largest {phase.dominant(self.sources)}"
+        text = f"jitter by source (ps rms, 10 kHz to 25 MHz): {split}; largest {phase.dominant(self.sources)}"
+        missing = self.details.get("unnumbered_channel_noise", [])
+        if missing:
+            text += f"; channel noise not a number in ngspice, so left out, for {', '.join(missing)}"
+        return text
 
 
 def on_frequency(spectra, power):
@@ -92,6 +99,7 @@ def stage_sensitivities(tuning, ratio, first):
 def ring_noise(folder, count):
     """Devices' white and flicker power into n1 at each frozen phase, {device: array (phase, frequency)}."""
     spectra = [rawfile.read_noise(Path(folder) / f"ring_{index:02d}.raw") for index in range(count)]
+    UNNUMBERED.update(*(item.unnumbered for item in spectra))
     names = sorted(set().union(*(set(item.devices) for item in spectra)))
     white = {name: np.zeros((count, FREQUENCY.size)) for name in names}
     flicker = {name: np.zeros((count, FREQUENCY.size)) for name in names}
@@ -113,6 +121,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     """
     folder = Path(folder).resolve()
     divide = loop[5]
+    UNNUMBERED.clear()
     carrier = divide * REFERENCE
 
     # Ring impulse sensitivity from one kick run
@@ -167,6 +176,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     summing = rawfile.read_noise(folder / "noise" / "summing.raw")
     groups = summing_groups(summing, devices)
     sources = rawfile.read_noise(folder / "noise" / "sources.raw")
+    UNNUMBERED.update(summing.unnumbered, sources.unnumbered)
     source_noise = np.zeros_like(FREQUENCY)
     for index, stage in enumerate(stages, start=1):
         members = [path for path, _ in devices.sources[index] if path in sources.devices]
@@ -180,6 +190,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
 
     # Pump, gated by the reset overlap, and the filter's own noise
     pump = rawfile.read_noise(folder / "noise" / "pump.raw")
+    UNNUMBERED.update(pump.unnumbered)
     duty = fit.reset_pulse * REFERENCE
     names = [name for name in pump.devices if not name.startswith(FILTER)]
     levels, slow = split_power(pump, names)
@@ -222,6 +233,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
         "summing_pa_per_rthz_1mhz": float(np.sqrt(sum(groups.values())[at]) * 1e12),
         "oscillator_dbc_1mhz": float(10 * np.log10(sum(oscillator.values())[at] / 2)),
         "pump_duty": duty, "resistor_4ktr_ps": thermal_ps,
+        "unnumbered_channel_noise": sorted(UNNUMBERED),
     }
     result = Estimate(total=total, sources=split, density=density, seconds=seconds, details=details)
     write(result, folder / "budget.json")

@@ -31,6 +31,7 @@ class Spectra:
     total: np.ndarray
     devices: dict
     flicker: dict
+    unnumbered: tuple = ()
 
     def group(self, prefixes):
         """Summed power spectrum (V^2/Hz) of the instances that start with any prefix."""
@@ -98,10 +99,26 @@ def read_noise(path):
     if len(numbers) != count * points or points < 2:
         raise NoiseFileError(f"{path}: {len(numbers)} values, {count} x {points} expected")
     table = np.array(numbers).reshape(points, count)
-    # inoise may be infinite where the input has no path to the output
+
+    # inoise may be infinite where the input has no path to the output.
+    # ngspice gives a MOS channel noise that is not a number at a few mV of
+    # drain voltage with some of the kit's corner models (nfet_01v8 at ff and
+    # -40 C), and leaves it out of the device's and the output's totals;
+    # such a part is named in unnumbered, and any other one fails the file.
     output = [0] + [column for column, name in enumerate(names) if name.startswith("onoise")]
-    if not np.all(np.isfinite(table[:, output])) or np.any(table[:, output] < 0):
-        raise NoiseFileError(f"{path}: output noise is negative or not finite")
+    unnumbered = []
+    for column in output[1:]:
+        values = table[:, column]
+        if np.all(np.isnan(values)) and names[column].startswith("onoise."):
+            device, part = instance(names[column][len("onoise."):])
+            if part == "id":
+                unnumbered.append(device)
+                table[:, column] = 0.0
+                continue
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise NoiseFileError(f"{path}: output noise is negative or not finite")
+    if not np.all(np.isfinite(table[:, 0])):
+        raise NoiseFileError(f"{path}: frequency is not finite")
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise NoiseFileError(f"{path}: frequency does not rise")
@@ -131,4 +148,5 @@ def read_noise(path):
         raise NoiseFileError(f"{path}: flicker of {sorted(unknown)[0]} without its total")
     return Spectra(frequency=frequency, total=total,
                    devices={name: np.sqrt(power) for name, power in devices.items()},
-                   flicker={name: np.sqrt(power) for name, power in flicker.items()})
+                   flicker={name: np.sqrt(power) for name, power in flicker.items()},
+                   unnumbered=tuple(sorted(unnumbered)))

@@ -286,23 +286,27 @@ CPU sum and the CI time are therefore listed in signoff/pending.
 
 The shortest bench of each block was run once outside CI at the crossings
 that the ranges allow, by make crossings (benches/crossings.toml) on the
-circuits of commit 133cbfe, with nominal devices, in 1,707 s of CPU. The
+circuits of commit 9810628 with the extracted cco, with nominal devices, in
+1,941 s of CPU (user and system time of the run). The gm was changed after
+that run, so its rows come from the transconductor bench at the same
+crossings on commit 45ee11b. The other benches were not run again at the
+crossings on the new gm, whose sunk current moved by less than 1%. The
 table below gives the worst figure of each bench there.
 
 ===============================  =========  =========  ==========  ==========  ============
 Figure                           ss cold    ff hot     ss RC low   ff RC high  Limit
 ===============================  =========  =========  ==========  ==========  ============
-Band 0 at 0.5 V (GHz)            0.338      0.545      0.467       0.401       at most 0.8
-Band 31 at 1.2 V (GHz)           1.787      2.441      2.163       2.018       at least 1.2
-Band 0 at Vmid (GHz)             0.419      0.662      0.568       0.523       at most 0.8
-Band 31 at Vmid (GHz)            1.718      2.360      2.100       1.954       at least 1.2
-Least band overlap (band)        0.599      0.632      0.642       0.686       at least 0.25
-Pushing, worst (%/%)             0.198      0.224      0.452       0.115       at most 0.25
-gm lag at 2.5 MHz (deg)          1.77       2.33       2.07        1.70        at most 4
-Fine span (band units)           3.49       3.46       3.23        3.67        at least 2.5
-gm output margin (mV)            269.8      215.2      96.7        493.1       at least 100
+Band 0 at 0.5 V (GHz)            0.302      0.498      0.425       0.360       at most 0.8
+Band 31 at 1.2 V (GHz)           1.641      2.272      2.015       1.855       at least 1.2
+Band 0 at Vmid (GHz)             0.376      0.606      0.517       0.472       at most 0.8
+Band 31 at Vmid (GHz)            1.575      2.194      1.954       1.796       at least 1.2
+Least band overlap (band)        0.532      0.618      0.544       0.567       at least 0.25
+Pushing, worst (%/%)             0.114      0.205      0.436       0.176       at most 0.25
+gm lag at 2.5 MHz (deg)          2.47       3.01       2.64        2.39        at most 4
+Fine span (band units)           3.54       3.54       3.40        3.67        at least 2.5
+gm output margin (mV)            250.8      215.2      169.6       493.1       at least 100
 Divider count error (cycles)     0          0          2           0           0
-fout duty at band 12, 1.2 V      0.457      0.513      0.519       0.478       0.47 to 0.53
+fout duty at band 12, 1.2 V      0.465      0.502      0.516       0.457       0.47 to 0.53
 Detector wrong signs             0          0          0           0           0
 Static phase error (ps)          57.7       20.9       13.6        42.0        at most 80
 Reset pulse, up and dn (ps)      175-180    111-114    135-140     110-113     100 to 160
@@ -310,10 +314,11 @@ Reset pulse, up and dn (ps)      175-180    111-114    135-140     110-113     1
 
 Slow and cold is where the detector's reset pulse leaves its window, at
 175 to 180 ps, with a static phase error of 57.7 ps. With ss transistors
-and low R and C the top band runs at 2.16 GHz, the divider miscounts there,
-the gm output keeps only 96.7 mV of margin and the pushing reaches 0.452
-%/% at code 31. The fout duty at slow and cold is 0.457. Each of these
-cases is listed in signoff/pending.
+and low R and C the top band runs at 2.02 GHz, the divider miscounts there,
+and the pushing reaches 0.436 %/% at code 31. The fout duty is 0.465 at
+slow and cold and 0.457 at ff with high R and C. Each of these cases is
+listed in signoff/pending. The gm's degenerated output mirror raised its
+margin at ss with low R and C from 96.7 mV to 169.6 mV.
 
 The supply-ramp start-up of the bias and oscillator (make startup,
 benches/startup.py) was run at ss, -40 C and 1.71 V on the circuits of
@@ -387,4 +392,87 @@ between 0.85 and 1.24 Icp over the corners, and the trim does not see it.
 The divider limit is the highest frequency that the model bench checked,
 not the divider's own limit (3.3 GHz or more at tt in the divider
 development runs).
+
+
+9. Oscillator layout
+====================
+
+The cco is drawn by one Magic Tcl script, layout/cco.tcl, which places the
+kit's own device generators and draws every wire by coordinates. make
+layout writes its GDS under build/. The cell measures 222.5 by 280.0 um
+(62,294 um2), of which the 40 pF MIM array of the DAC gate filter takes
+about 27,000 um2. The area is reported and does not bind.
+
+.. image:: cco_layout.png
+
+The 34 DAC units and the 4 reference units stand in one row, mirrored about
+its centre so that every binary group and the fixed group share a centroid,
+with each unit's 50 um degeneration resistor below it. The three ring
+stages stand in columns at 3.6 um pitch beside their stage capacitors, each
+ring PMOS in its own n-well tied to its stage supply node. The output
+stage, the hold devices and the enable inverter sit in a row beside the
+first two stages, so that the weakly driven ob node carries 8 fF of wiring.
+The gate filter resistor is five straight 43 um segments in series.
+
+The configuration signoff/cco.toml judges the drawn cco alone: zero errors
+in the kit's KLayout deck and in Magic's full rules, an LVS match against
+the schematic, a capacitance extraction, and the ring bench. The ring bench
+(benches/ring.sp) runs the cco at band 31 from bench currents of 20.4 uA
+into ib_cco and 29.2 uA out of ifine, the bias block's and the gm's values
+at vctrl = 1.2 V and tt, loaded by the outbuf's input stage. The models
+configuration simulates the same extraction, capacitance only, in every
+bench, after layout/merge.py has merged its identical parallel devices (250
+instances into 81). The bands bench gave the same band 31 at ss and -40 C
+from Magic's netlist and from the merged one (1.6408 GHz).
+
+The table below gives the ring bench on the extracted cco (the CI run named
+in section 5) and on the bare schematic, which has no wire loads
+(signoff sim of the same bench with --schematic on commit 97d3001).
+
+=========================  ==========  ==========  ==========
+Ring bench, band 31        tt          ss          ff
+=========================  ==========  ==========  ==========
+Extracted (GHz)            1.950       1.869       2.113
+Schematic (GHz)            2.522       2.385       2.747
+Extracted to schematic     0.773       0.784       0.769
+=========================  ==========  ==========  ==========
+
+Against the schematic with its former estimated wire loads (7 fF on each
+ring node), the extracted cco in the bands bench runs at 0.918 of it for
+band 31 at 1.2 V at ss and -40 C (1.641 against 1.787 GHz), which keeps the
+top_band_cold row at 1.5 GHz met there.
+
+10. Jitter estimate
+===================
+
+The integrated jitter is an estimate. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the model bench builds
+the figure at each corner from simulated sensitivities and device noise, at
+N = 20 (1.0 GHz) with the band, trim and control voltage that the logic
+picked in its cold lock run there. The steps are these:
+
+- The ring's impulse sensitivity comes from one transient of the bias, gm,
+  cco and outbuf with 20 charge kicks of 0.75 fC into n1, 6.118 cycles
+  apart, fitted together with the ring's slow drift. n2 and n3 take n1's
+  sensitivity. A 0.5 uA step into vs1 at the end of the same run gives
+  stage 1's own frequency change per current.
+- .noise of the same path (Sparse solver) gives every device's current
+  noise, thermal and flicker, into n1 to n3 and vs1 to vs3 held at 16
+  phases of the cycle, and into the summing node held at its own level.
+- Current into the summing node becomes frequency noise through the
+  fitted tuning curve. The ring devices' noise is weighted by the
+  sensitivity at each phase (white in power, flicker in amplitude).
+- The pump's noise comes from a .noise run with both switches on at the
+  picked trim, scaled by the reset pulse's share of the period. The filter
+  resistor's noise comes from the kit's own model.
+- The reference is taken as a crystal oscillator's floor of -150 dBc/Hz,
+  and the detector and divider as 0.2 ps rms at each reference edge. Both
+  are assumed, not simulated.
+- The loop gain of the fitted model shapes each source: 1/(1+L) for the
+  oscillator's, N L/(1+L) for the reference, detector and divider, and the
+  forward gain over 1+L for the pump and resistor. The phase noise is
+  integrated from 10 kHz to 25 MHz.
+
+The table below gives the estimate by source (ps rms) from the CI run named
+in section 5.
 

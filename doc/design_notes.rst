@@ -836,3 +836,21 @@ at a time, and from the noise budget's development runs in the model bench.
        stage's source current. The ring PMOS counts the n-node
        sensitivity less the vs-node one, measured by a current step into
        vs1 in the same run (8.7 ps against 5.0 ps at tt before the fix).
+   * - The bands bench at ff on the extracted cco read band 30 at 0.5 V
+       below band 29 (overlap -0.009 band).
+     - Within a run each band read about 2% low, because the extracted
+       ring settled more slowly after a one-band step than the 4.5 periods
+       that the bench assumed (1% low 8 to 17 periods after the step). The
+       first band of the next run, after its cold skip, read true, so the
+       pair reversed. The bench now takes 9 periods, and the least overlap
+       there is 0.615 band for 20% more CPU.
+   * - The noise budget stopped at ff with channel noise that was not a
+       number in the three enable devices.
+     - ngspice gives nfet_01v8 (12/0.15 um) at ff and -40 C a channel
+       noise that is not a number below about 8 mV of drain voltage, as
+       the enable devices have in a frozen ring, and leaves it out of the
+       device's and the output's totals. The budget accepts such a part
+       alone, names the devices in its note, and fails on any other value
+       that is not a number. Drain and source of a merged device are also
+       put in the schematic's order, source on the rail, which did not
+       change this.

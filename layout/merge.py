@@ -66,6 +66,21 @@ def device_key(fields):
     return model, tuple(nets), tuple(sorted(values.items()))
 
 
+def oriented(key):
+    """A MOS key with its source on the body's rail where one side is on it.
+
+    Magic names drain and source in either order. A device reversed against
+    its schematic reads the same at any bias, but its channel noise is not a
+    number in ngspice at exactly zero drain voltage, as in a frozen ring.
+    """
+    model, nets, parameters = key
+    if "fet" not in model or nets[0] != nets[3] or nets[2] == nets[3]:
+        return key
+    values = dict(parameters)
+    values.update(ad=values["as"], pd=values["ps"], **{"as": values["ad"]}, ps=values["pd"])
+    return model, (nets[2], nets[1], nets[0], nets[3]), tuple(sorted(values.items()))
+
+
 def merged(text):
     """The merged netlist text, and the instance counts before and after."""
     groups, order, out, inside, before = {}, [], [], False, 0
@@ -81,7 +96,7 @@ def merged(text):
             if not inside:
                 raise NetlistError(".ends without .subckt")
             for key in order:
-                model, nets, parameters = key
+                model, nets, parameters = oriented(key)
                 count = groups[key]
                 name = f"Xm{len(out)}"
                 text_parameters = " ".join(f"{name_}={value}" for name_, value in parameters)

@@ -288,6 +288,35 @@ def test_bad_noise_files_fail(name):
         rawfile.read_noise(CASES / name)
 
 
+def with_column(path, column, text):
+    """The raw file's text with every value of one column replaced."""
+    lines = path.read_text().splitlines()
+    values = lines.index("Values:")
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    body = [line for line in lines[values + 1:] if line.strip()]
+    for point in range(len(body) // count):
+        index = point * count + column
+        body[index] = body[index].rsplit(None, 1)[0] + "\t" + text if column == 0 else "\t" + text
+    return "\n".join(lines[:values + 1] + body) + "\n"
+
+
+def test_channel_noise_that_is_not_a_number_is_named(tmp_path):
+    path = tmp_path / "nan_id.raw"
+    path.write_text(with_column(CASES / "budget_noise_device.raw", 4, "nan"))
+    spectra = rawfile.read_noise(path)
+    assert spectra.unnumbered == ("xcco.xmn_inv1",)
+    assert spectra.devices["xcco.xmn_inv1"][0] == pytest.approx(5e-12, rel=1e-12)
+    assert rawfile.read_noise(CASES / "budget_noise_device.raw").unnumbered == ()
+
+
+@pytest.mark.parametrize("column", [2, 3, 6, 8])
+def test_other_noise_that_is_not_a_number_fails(tmp_path, column):
+    path = tmp_path / "nan.raw"
+    path.write_text(with_column(CASES / "budget_noise_device.raw", column, "nan"))
+    with pytest.raises(rawfile.NoiseFileError):
+        rawfile.read_noise(path)
+
+
 def test_noise_names():
     assert rawfile.instance("m.xcco.xmp_src1.msky130_fd_pr__pfet_01v8_lvt") == ("xcco.xmp_src1", "")
     assert rawfile.instance("m.xcco.xmp_src1.msky130_fd_pr__pfet_01v8_lvt.1overf") == ("xcco.xmp_src1", "1overf")
@@ -354,3 +383,18 @@ def test_printed_value_must_be_there_once():
         decks.printed("nothing here\n", "i(vhold_sum)")
     with pytest.raises(BudgetError):
         decks.printed("i(vhold_sum) = nan-ish\n", "i(vhold_sum)")
+
+
+def test_frozen_states_sample_the_last_cycle():
+    time = np.linspace(0.0, 4e-9, 4001)
+    edges = np.array([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])
+    waves = {node: np.full_like(time, 0.9) for node in decks.RING_NODES}
+    waves["n1"] = 0.5 + 0.8 * np.sin(2 * np.pi * (time - 1.5e-9) / 1e-9)
+    phases, states = decks.frozen_states(time, waves, edges, 2.6e-9, count=4)
+    assert phases == pytest.approx([0.125, 0.375, 0.625, 0.875])
+    assert states["n1"][0] == pytest.approx(0.5 + 0.8 * np.sin(2 * np.pi * 0.125), abs=1e-3)
+    assert states["n1"][1] == pytest.approx(0.5 + 0.8 * np.sin(2 * np.pi * 0.375), abs=1e-3)
+    assert states["n1"][2] == pytest.approx(0.5 + 0.8 * np.sin(2 * np.pi * 0.625), abs=1e-3)
+    assert states["vs1"] == pytest.approx([0.9] * 4)
+    with pytest.raises(phase.BudgetError):
+        decks.frozen_states(time, waves, edges, 1.0e-9, count=4)

@@ -26,9 +26,18 @@ def instances(text):
 def test_fingers_in_either_order_merge():
     text, before, after = merge.merged(CASE)
     assert (before, after) == (7, 4)
-    fingers = [fields for fields in instances(text) if "l=0.5" in fields and "ps=4.58" in fields]
+    fingers = [fields for fields in instances(text) if "l=0.5" in fields and "pd=4.58" in fields]
     assert len(fingers) == 1 and fingers[0][-2:] == ["mult=3", "m=3"]
-    assert fingers[0][1:5] == ["VSS", "in", "out", "VSS"]
+    assert fingers[0][1:5] == ["out", "in", "VSS", "VSS"]
+
+
+def test_source_on_the_rail():
+    text, _, _ = merge.merged(CASE)
+    for fields in instances(text):
+        if "fet" in fields[5]:
+            assert fields[3] == fields[4] and fields[1] != fields[4]
+    fingers = [fields for fields in instances(text) if "mult=3" in fields][0]
+    assert "ad=0.58" in fingers and "as=0.29" in fingers and "pd=4.58" in fingers
 
 
 def test_unequal_area_stays_apart():

@@ -243,16 +243,16 @@ def test_large_step_is_measured_further_on(monkeypatch):
     run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, 1e9)], 2.0, 0.5)
     times, stop = run.switches()
     steady = [1e-9] * int(round(times[1] / 1e-9))
-    time, values = periods(steady + settling(1.0e9, 1.5e9, 60))
+    time, values = periods(steady + settling(1.0e9, 1.05e9, 60))
     monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
     monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
 
     naive = measure.settled_frequency(time, values, 0.9, times[1], stop, run.skips()[1], run.window)
     found, again, cpu = bands.simulate("", run, Path("."), "run1", HIGH)
-    assert naive < 1.45e9
+    assert naive < 1.04e9
     assert not again
     assert found["a"] == pytest.approx(1.0e9, rel=1e-3)
-    assert found["b"] == pytest.approx(1.5e9, rel=0.01)
+    assert found["b"] == pytest.approx(1.05e9, rel=0.01)
 
 
 def test_runs_of_one_process_read_their_own_files(monkeypatch):
