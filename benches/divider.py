@@ -31,7 +31,9 @@ POINTS           = 50
 # ---------------------------------------------------------------------------
 # The cco starts up to 12 ns after enable and runs fast for its first few
 # cycles, so a probe run finds its first edge and its period some cycles later,
-# and every count is taken from there on.
+# and every count is taken from there on. The duty point's run is sized for
+# band 12 at 1.2 V no slower than DUTY_LOWEST, which the extracted cco reaches
+# only just at ss (about 1 GHz).
 ENABLE           = 0.5e-9
 START_LATEST     = 13e-9
 TOP_LOWEST       = 1.6e9
@@ -44,7 +46,7 @@ MARGIN           = 4
 STRETCH          = 1.04
 DUTY_SETTLE      = 12
 DUTY_CYCLES      = 6
-DUTY_LOWEST      = 1.0e9
+DUTY_LOWEST      = 0.8e9
 DUTY_HIGHEST     = 1.6e9
 
 # ---------------------------------------------------------------------------

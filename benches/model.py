@@ -53,7 +53,7 @@ GM_STEP      = 0.05
 # oscillator runs
 SEARCH_BANDS = (0, 8, 16, 24, 31)
 FIRST_DWELL  = 35e-9
-DWELL        = 20e-9
+DWELL        = 30e-9
 LAST_DWELL   = 70e-9
 POINT_WINDOW = 0.6
 FINE_WINDOW  = 4e-9

@@ -36,7 +36,7 @@ xr_ramp x     u    0 sky130_fd_pr__res_high_po w=0.35 l=10
 xc_ramp x     0    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xr_bias u     r    0 sky130_fd_pr__res_high_po w=0.35 l=38
 xmp_rep r     r    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn_rep r     r    0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_rep r     r    0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xc_rep  r     0    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmp1    a     x    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn1    a     x    0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -854,3 +854,25 @@ at a time, and from the noise budget's development runs in the model bench.
        that is not a number. Drain and source of a merged device are also
        put in the schematic's order, source on the rail, which did not
        change this.
+   * - In the first CI run with the drawn cco the model bench stopped at ss
+       with a curve point still 7% above its settled frequency.
+     - The extracted ring follows a band or vctrl step more slowly, as in
+       the bands bench. The middle points of the model's oscillator runs
+       hold 30 ns in place of 20 ns.
+   * - The divider bench at ss found too few edges at its duty point.
+     - Band 12 at 1.2 V runs at 0.97 GHz at ss on the extracted cco, and
+       the duty run was sized for 1.0 GHz or more. It is sized for 0.8 GHz.
+   * - fout duty at band 12 and 1.2 V fell to 0.457 at ff with the drawn
+       cco, under the 0.47 of the output_duty row, while tt gave 0.480.
+     - The outbuf's replica NMOS, which sets the slicers' bias, is 1.5 um
+       wide in place of the slicers' 1.0 um, so the slicers trip slightly
+       above the input's mean. The divider bench gives 0.497, 0.520 and
+       0.474 at tt, ss and ff (1.1, 1.25 and 1.3 um gave 0.462, 0.468 and
+       0.470 at ff). The fast, hot crossing moved from 0.503 to 0.460 and
+       is listed.
+   * - The band_switch_label fault was no longer caught: signoff refused
+       the drawn cco's extraction as not matching the patched schematic,
+       which is an error, not a failing row.
+     - The benches simulate the extraction, so a schematic slip in the
+       cco now shows in the drawn cell's LVS. The same patch is a fault of
+       the cco's own configuration, where lvs fails.

@@ -39,12 +39,12 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l12 lab=r}
 C {lab_pin.sym} 1220 -370 0 0 {name=l13 lab=r}
 C {lab_pin.sym} 1220 -400 0 0 {name=l14 lab=VDD}
 T {copy of MP1: trip reference} 1250 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=MN_rep L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=MN_rep L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l15 lab=r}
 C {lab_pin.sym} 1480 -400 0 0 {name=l16 lab=r}
 C {lab_pin.sym} 1520 -370 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 1520 -400 0 0 {name=l18 lab=VSS}
-T {copy of MN1: trip reference} 1550 -460 0 0 0.15 0.15 {}
+T {1.5 x MN1: trip set below the slicers for even duty of the drawn cco} 1550 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C_rep W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 0 {name=l19 lab=r}
 C {lab_pin.sym} 1800 -370 0 0 {name=l20 lab=VSS}
