@@ -6,8 +6,9 @@
 ArgonTxClock transmit clock PLL datasheet
 ==========================================
 
-This datasheet is a draft. It covers the self-calibrating loop on
-schematics with estimated wire loads. Figures not yet measured are listed in
+This datasheet is a draft. It covers the self-calibrating loop with the
+oscillator drawn and extracted, and the other blocks on schematics with
+estimated wire loads. Figures not yet measured are listed in
 signoff/pending.
 
 1. Description
@@ -28,7 +29,9 @@ of four TSPC 2/3 cells divides by N = 16 to 24. An inverter buffer restores
 rail-to-rail swing into the 100 fF serializer load. Control logic on the
 reference clock starts the bias, searches the band, trims the pump current
 to the measured oscillator gain, detects lock and loss of lock, and puts the
-core into standby and out of it without a new search.
+core into standby and out of it without a new search. The oscillator with
+its band DAC is drawn in Magic by a Tcl script, and every bench simulates
+its extraction.
 
 2. Operating conditions
 =======================
@@ -148,58 +151,68 @@ for 10 cycles and releases the divider on a reference edge.
 ==================
 
 The figures below come from the CI run of .ci/run on a fresh clone of
-commit 601fb12 with a copy of the shared folder beside it (signoff run,
-schematics with estimated wire loads, no block drawn yet). The worst value
-over the printed points is given. Mismatch figures are the worst of 16
-samples. The ss cold and ff hot columns are the two temperature crossings,
-run for the rows that hold them, with the nominal sample.
+commit 44a813e with a copy of the shared folder beside it (signoff run).
+Every bench simulates the drawn cco's extraction, capacitance only, and the
+other blocks as schematics with estimated wire loads. The worst value over
+the printed points is given. Mismatch figures are the worst of 16 samples.
+The ss cold and ff hot columns are the two temperature crossings, run for
+the rows that hold them, with the nominal sample. The jitter is an estimate
+(section 10).
 
 =================================  =========  =========  =========  =======  ======  ===============
 Figure                             tt         ss         ff         ss cold  ff hot  Limit
 =================================  =========  =========  =========  =======  ======  ===============
-Band 0 at 0.5 V (GHz)              0.409      0.358      0.524               0.545   at most 0.8
-Band 31 at 1.2 V (GHz)             2.073      1.713      2.588      1.787            at least 1.2
-Band 0 at Vmid (GHz)               0.518      0.440      0.677               0.662   at most 0.8
-Band 31 at Vmid (GHz)              2.003      1.650      2.513      1.718            at least 1.2
-Least band overlap (band)          0.666      0.665      0.666      0.599    0.632   at least 0.25
-Drift, -40 to 125 C (%)                       4.84       4.14                        at most 8
-Supply pushing (%/%)               0.134      0.150      0.138      0.198    0.224   at most 0.25
-gm lag at 2.5 MHz (deg)            1.82       2.61       1.34       1.77     2.33    at most 4
-Fine span (band units)             3.51       3.59       3.46       3.49     3.46    at least 2.5
+Band 0 at 0.5 V (GHz)              0.370      0.325      0.472               0.498   at most 0.8
+Band 31 at 1.2 V (GHz)             1.914      1.587      2.392      1.643            at least 1.2
+Band 0 at Vmid (GHz)               0.470      0.401      0.612               0.607   at most 0.8
+Band 31 at Vmid (GHz)              1.847      1.525      2.321      1.577            at least 1.2
+Band 31 of the cco alone (GHz)     1.950      1.869      2.113                       at least 1.2
+Least band overlap (band)          0.630      0.709      0.615      0.639    0.655   at least 0.25
+Drift, -40 to 125 C (%)                       6.45       5.15                        at most 8
+Supply pushing (%/%)               0.104      0.153      0.102      0.141    0.201   at most 0.25
+gm lag at 2.5 MHz (deg)            2.46       3.39       1.88       2.47     3.01    at most 4
+Fine span (band units)             3.55       3.67       3.48       3.54     3.54    at least 2.5
 Divider count error (cycles)       0          0          0          0        0       0
-fout duty at band 12, 1.2 V        0.494      0.519      0.479                       0.47 to 0.53
+fout duty at band 12, 1.2 V        0.497      0.520      0.474                       0.47 to 0.53
 Detector wrong signs               0          0          0                           0
 Reset pulse, shortest (ps)         111.8      108.4      103.8      175.2            at least 100
 Reset pulse, longest (ps)          131.7      152.6      115.6      179.7            at most 160
 Static phase error (ps)            53.7       42.5       54.2       57.7             at most 80
-Hold error, settling run (ps)      46.3       32.6       41.8                        at most 100
+Hold error, settling run (ps)      45.1       44.1       51.9                        at most 100
 Count error, ten cycles            0          0          0                           0
 Correction sign, ten cycles        1          1          1                           1
-Power at N = 24, 100 fF (mW)       3.07                                              at most 20
-Relock (us)                        1.82       0.92       1.44                        at most 2
-Cold lock (us)                     15.74      16.20      14.96      16.40            at most 20
-Bandwidth (MHz)                    2.17-2.26  2.81       1.94-1.96                   1.8 to 3.5
-Phase margin (deg)                 62.1       57.8       61.0       62.6             at least 55
-Model step against sampled loop    6.9        4.5        5.9                         at most 10
+Power at N = 24, 100 fF (mW)       3.26                                              at most 20
+Relock (us)                        1.82       1.32       1.38                        at most 2
+Cold lock (us)                     15.18      15.42      14.82      16.20            at most 20
+Bandwidth (MHz)                    2.24-2.32  2.82-2.83  1.98-2.02                   1.8 to 3.5
+Phase margin (deg)                 61.3       56.7       60.6       62.3             at least 55
+Integrated jitter, estimate (ps)   8.63       9.34       10.42      8.56             at most 12
+                                                                                     (9 stretch)
+Model step against sampled loop    6.7        4.5        5.9                         at most 10
 (% of the step)
-Model against settling run,        3.4        13.2       4.2                         at most 20
+Model against settling run,        3.6        12.5       4.3                         at most 20
 phase step (%)
-Model against settling run,        4.9        14.2       8.3                         at most 20
+Model against settling run,        3.8        14.4       7.6                         at most 20
 frequency step (%)
 Logic bench failures, cases        0, 25                                             0, at least 6
 Unknown outputs after reset        0                                                 0
 =================================  =========  =========  =========  =======  ======  ===============
 
+The band 31 figure of the cco alone comes from the ring bench of the drawn
+cco's own configuration (section 9), and is judged there. The jitter's
+stretch row of 9 ps is missed at ss and ff and listed. The jitter at ss
+and -40 C is printed by the model bench there and is not a row.
+
 The reset pulse at ss and -40 C lies above its window, which the pending
 list holds with three attempts. The model bench at that crossing also gives
-a relock of 3.16 to 3.20 us, over 2 us, because the model settles there to a
+a relock of 3.18 to 3.26 us, over 2 us, because the model settles there to a
 steady phase error of about 93 ps, close to the 100 ps bound. The
 specification's relock row is judged at tt, ss and ff, and the case is
 listed.
 
 The tuning curves below are the bands bench at tt, and the lock transient
-the loop bench's settling run at tt, both from the CI run named above, on
-the schematics. make plots draws them from a finished run.
+the loop bench's settling run at tt, both from the CI run named above, with
+the extracted cco. make plots draws them from a finished run.
 
 .. image:: tuning_curves.png
 
@@ -224,7 +237,7 @@ step). The model bench also compares the model's own 0.3 ns phase step
 with the sampled closed loop of the loop gain that gives its bandwidth and
 phase margin, edge by edge, as a share of the step. The loop bench fits its model
 with the detector table measured into the free filter at the loop's own
-trim and lock vctrl. The jitter is not estimated yet.
+trim and lock vctrl. Section 10 gives the jitter estimate.
 
 The static phase error's worst sample is 54.2 ps at ff. The pump's DN
 reference and sinks, and its buffer's input pairs, have four times the area
@@ -253,33 +266,35 @@ four case groups at once.
 ==============  ======  =========  ===============================================
 Bench           Runs    CPU (s)    What it runs
 ==============  ======  =========  ===============================================
-bands           5       807        every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
-drift           2       102        codes 0, 16, 31 at -40 and 125 C
-pushing         5       396        codes 0, 16, 31 at Vmid, supply stepped by 1%
-transconductor  5       45         gm lag, fine span and headroom
-divider         5       456        band 31 at 1.2 V into the mmd at N = 16 and 23
-detector        3       164        net charge from -19 to +19 ns at N = 16 and 24
-pfdcp           49      1,056      static phase error and reset pulses, 16 samples,
+bands           5       1,171      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
+drift           2       112        codes 0, 16, 31 at -40 and 125 C
+pushing         5       479        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor  5       58         gm lag, fine span and headroom
+divider         5       390        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector        3       106        net charge from -19 to +19 ns at N = 16 and 24
+pfdcp           49      1,031      static phase error and reset pulses, 16 samples,
                                    and the nominal sample at ss and -40 C
-model           4       1,372      block fits, then the model with the logic, also
-                                   at ss and -40 C
-loop            3       3,929      settling runs, ten-cycle and power runs, model
-logic           1       95         logic bench and reset test in Icarus
+model           4       1,585      block fits, the model with the logic and the
+                                   noise budget (59 to 82 s a corner), also at ss
+                                   and -40 C
+loop            3       3,126      settling runs, ten-cycle and power runs, model
+logic           1       79         logic bench and reset test in Icarus
+ring            3       about 10   the drawn cco alone at band 31 (cco.toml), 3 to
+                                   4 s a corner in runs outside CI
 ==============  ======  =========  ===============================================
 
-The benches add up to 140.4 CPU minutes. The five faults ran at once, each
-at the one corner of its row, in 458 s and 1,313 s of CPU: band_switch_label
-(bands at ss and -40 C, 445 s), filter_capacitor_units (model at ss and
--40 C, 365 s), logic_search_half (198 s), logic_slip_limit (145 s) and
-set_node_precharge (detector at tt, ss and ff, 160 s). Each was caught. The
-specification check took 21.5 minutes on 8 cores with signoff given 6 of
-them, and the whole .ci/run took 29.3 minutes and 163.3 CPU minutes (user
-plus system time of /usr/bin/time), within the 30 minutes and 180 CPU
-minutes that keep CI inside 120 minutes on a machine of 2 cores. The CI run
-of commit 394256e on the same machine an hour later, with the same benches
-and settings, took 36.7 minutes and 215.2 CPU minutes, because every bench
-took 35 to 50% more CPU there (the loop bench 5,043 s, pfdcp 1,458 s). The
-CPU sum and the CI time are therefore listed in signoff/pending.
+The benches of the models configuration add up to about 136 CPU minutes.
+The four faults of that configuration ran at once, each at the one corner
+of its row, in 236 s, and each was caught. The cco's configuration took
+about half a minute with DRC, LVS, extraction, the ring bench and its two
+faults (the joined ring nodes and the band switch label), both caught by
+LVS. The specification check took 20.9 minutes on 8 cores with signoff
+given 6 of them, and the whole .ci/run took 25.9 minutes and 149.3 CPU
+minutes (user plus system time of /usr/bin/time), within the 30 minutes and
+180 CPU minutes that keep CI inside 120 minutes on a machine of 2 cores.
+Earlier runs of the same kind took 29.3 minutes and 163.3 CPU minutes, and
+36.7 minutes and 215.2 CPU minutes on the same machine an hour apart, so
+the margin depends on the machine's own speed.
 
 7. Crossings
 ============
@@ -353,7 +368,9 @@ model bench's own start runs on the same circuits.
 
 The loop is set from the oscillator gain that the trim measures. The table
 below gives the values that the model bench fitted at each corner in the CI
-run named in section 5, and the codes that the logic chose there.
+run of commit 601fb12, on the schematics before the cco was drawn, and the
+codes that the logic chose there. It has not been made again from the run
+of section 5, whose bandwidth and phase margin are in section 5.
 
 =================================  ================  ===============  =================  ===============
 Parameter                          tt                ss               ff                 ss cold
@@ -426,8 +443,8 @@ instances into 81). The bands bench gave the same band 31 at ss and -40 C
 from Magic's netlist and from the merged one (1.6408 GHz).
 
 The table below gives the ring bench on the extracted cco (the CI run named
-in section 5) and on the bare schematic, which has no wire loads
-(signoff sim of the same bench with --schematic on commit 97d3001).
+in section 5) and on the bare schematic, which has no wire loads (signoff
+sim of the same bench with --schematic on the tree of commit 44a813e).
 
 =========================  ==========  ==========  ==========
 Ring bench, band 31        tt          ss          ff
@@ -439,8 +456,10 @@ Extracted to schematic     0.773       0.784       0.769
 
 Against the schematic with its former estimated wire loads (7 fF on each
 ring node), the extracted cco in the bands bench runs at 0.918 of it for
-band 31 at 1.2 V at ss and -40 C (1.641 against 1.787 GHz), which keeps the
-top_band_cold row at 1.5 GHz met there.
+band 31 at 1.2 V at ss and -40 C (1.641 GHz in a single bands run on commit
+97d3001, against 1.787 GHz in the CI run of commit 601fb12), which keeps
+the top_band_cold row at 1.5 GHz met there (1.643 GHz in the run of
+section 5).
 
 10. Jitter estimate
 ===================
@@ -475,4 +494,36 @@ picked in its cold lock run there. The steps are these:
 
 The table below gives the estimate by source (ps rms) from the CI run named
 in section 5.
+
+=================  ======  ======  ======  =======
+Source             tt      ss      ff      ss cold
+=================  ======  ======  ======  =======
+Ring devices       4.15    5.96    5.96    4.92
+Ring sources       3.34    3.16    3.48    3.01
+Band DAC           2.23    2.46    2.10    2.01
+gm                 4.39    3.80    5.77    3.73
+Summing mirror     3.91    3.71    4.11    3.52
+Bias               2.13    2.22    2.05    2.16
+Pump               1.16    1.41    1.14    2.17
+Filter resistor    0.76    0.69    0.84    0.56
+Reference          0.33    0.38    0.31    0.31
+Detector, divider  0.09    0.11    0.09    0.09
+Total              8.63    9.34    10.42   8.56
+Band, trim         10, 14  15, 21  6, 9
+=================  ======  ======  ======  =======
+
+The estimate meets the specification's 12 ps at every corner and misses
+its 9 ps stretch row at ss and ff. The ring's own devices and the gm lead.
+The gm's output mirror was degenerated and made a 4:1 copy for this run,
+which took the gm's share at tt from about 7.6 ps to 4.4 ps. The ring's
+share needs more stage current or longer ring devices, which the top band
+at ss and -40 C leaves no room for. The budget's sensitivities move by
+about 10% from run to run with the lock point the logic picks, so the
+figures carry that spread (9.40 ps at tt in a single run of the model bench
+on the same circuits). At ff ngspice gives the channel noise of the three
+enable devices (nfet_01v8, 12/0.15 um) as not a number at their few mV of
+drain voltage and leaves it out of its totals, so the ff figure lacks that
+part. The phase noise by source at tt below comes from the same run.
+
+.. image:: phase_noise.png
 

@@ -394,7 +394,12 @@ was taken. The table below holds cases E1 to E8.
        every mirror and unit saturated and gives 0.206 %/% there, but it is
        not merged, because the fast gate-charge sink in the bias copies the
        reference diode, and the loop and model benches were not run on it.
+       With the drawn cco the pushing there is 0.436 %/%. The gm output's
+       margin there rose from 96.7 to 169.6 mV with its degenerated output
+       mirror.
      - Listed in signoff/pending as pushing_low_rc, with the attempts.
+       The gm margin: transconductor bench at the crossing (datasheet,
+       crossings).
    * - E7
      - At ss and -40 C the reset pulse into the pump was 173 to 177 ps and
        the nominal static phase error 55 ps.

@@ -23,48 +23,55 @@ all three sources mirror.
 ## 1. Results
 
 The table below holds the worst figures of the CI run of `.ci/run` on a
-fresh clone of commit 601fb12 with a copy of the shared folder beside it.
-Every figure comes from the schematics with estimated wire loads, because no
-block is drawn yet. The datasheet gives each figure at every corner and
-names the bench behind it.
+fresh clone of commit 44a813e with a copy of the shared folder beside it.
+The oscillator is drawn, and every bench simulates its extraction
+(capacitance only); the other blocks are schematics with estimated wire
+loads. The integrated jitter is an estimate from .noise and the impulse
+sensitivity function, made by the model bench at each corner. The
+datasheet gives each figure at every corner and names the bench behind it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Band 0 at 0.5 V | at most 0.8 GHz | 0.545 GHz | ff, 125 C, 1.71 V | met |
-| Band 31 at 1.2 V | at least 1.2 GHz | 1.713 GHz | ss | met |
-| Least band overlap | at least 0.25 band | 0.599 band | ss, -40 C | met |
-| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.677, 1.650 GHz | ff, ss | met |
-| Supply pushing | at most 0.25 %/% | 0.224 %/% | ff, 125 C, 1.71 V | met |
+| Band 0 at 0.5 V | at most 0.8 GHz | 0.498 GHz | ff, 125 C, 1.71 V | met |
+| Band 31 at 1.2 V | at least 1.2 GHz | 1.587 GHz | ss | met |
+| Least band overlap | at least 0.25 band | 0.615 band | ff | met |
+| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.612, 1.525 GHz | ff, ss | met |
+| Band 31 of the drawn cco alone | at least 1.2 GHz | 1.869 GHz | ss | met, extracted |
+| Supply pushing | at most 0.25 %/% | 0.201 %/% | ff, 125 C, 1.71 V | met |
 | Static phase error, 16 samples | at most 80 ps | 54.2 ps | ff | met |
-| Hold error, settling run, 1 ns reference edges | at most 100 ps | 46.3 ps | tt | met |
+| Hold error, settling run, 1 ns reference edges | at most 100 ps | 51.9 ps | ff | met |
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
-| Power at 1.2 GHz into 100 fF | at most 20 mW | 3.07 mW | tt | met |
+| Power at 1.2 GHz into 100 fF | at most 20 mW | 3.26 mW | tt | met |
 | Relock from standby | at most 2 us | 1.82 us | tt | met, model |
-| Cold lock | at most 20 us | 16.40 us | ss, -40 C | met, model |
-| Bandwidth after trim | 1.8 to 3.5 MHz | 1.94 to 2.81 MHz | ff, ss | met, model |
-| Phase margin after trim | at least 55 deg | 57.8 deg | ss | met, model |
-| Model against settling run, phase step | at most 20% | 13.2% | ss | met |
-| Model against settling run, frequency step | at most 20% | 14.2% | ss | met |
-| fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.479 | ff | met |
+| Cold lock | at most 20 us | 16.20 us | ss, -40 C | met, model |
+| Bandwidth after trim | 1.8 to 3.5 MHz | 1.98 to 2.83 MHz | ff, ss | met, model |
+| Phase margin after trim | at least 55 deg | 56.7 deg | ss | met, model |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 10.42 ps | ff | met, model, estimate; stretch missed at ss and ff |
+| Model against settling run, phase step | at most 20% | 12.5% | ss | met |
+| Model against settling run, frequency step | at most 20% | 14.4% | ss | met |
+| fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.474 | ff | met |
 | Logic bench, cases, reset test | 0, at least 6, 0 | 0, 25, 0 | Icarus | met |
-| Integrated jitter | at most 12 ps | | | not built |
 | Flow violations and slack | | | | not built |
 
-The project's own rows (top band, cold lock, phase margin and static phase
-error at ss and -40 C, drift at fixed codes, gm lag, fine span, divider
-count and release, detector sign, reset pulse, the model's step against its
-sampled loop gain) are in the datasheet. The reset pulse at ss and -40 C is
-175 to 180 ps against its 100 to 160 ps window and is listed. The open
-items, with the design targets that the crossing runs missed, stand in
-`signoff/pending` with their reasons. That run took 29.3 minutes and 163.3
-CPU minutes, and a run an hour later on the same machine 36.7 minutes and
-215.2 CPU minutes, so the CI time and CPU sum are listed there too.
+The drawn cco has its own configuration, signoff/cco.toml, with zero DRC
+errors, an LVS match and a capacitance extraction; its last line in that
+run was SIGNOFF PASS. The models configuration ended SIGNOFF OPEN, with
+only the three flow rows and the two cold reset pulse rows failing, all of
+them in `signoff/pending`. The project's own rows (top band, cold lock, phase
+margin and static phase error at ss and -40 C, drift at fixed codes, gm
+lag, fine span, divider count and release, detector sign, reset pulse, the
+model's step against its sampled loop gain) are in the datasheet. The reset
+pulse at ss and -40 C is 175 to 180 ps against its 100 to 160 ps window and
+is listed. The open items, with the design targets that the crossing runs
+missed, stand in `signoff/pending` with their reasons. The run took 25.9
+minutes and 149.3 CPU minutes; earlier runs of the same kind took 29.3 and
+36.7 minutes on the same machine.
 
 ## 2. Tools
 
 The project needs these tools of the chip machine, which no package registry
-serves: `signoff` (the sign-off command), ngspice, xschem, Icarus Verilog,
-Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a `signoff run` whose
+serves: `signoff` (the sign-off command), ngspice, xschem, Magic, Netgen,
+KLayout, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending` with its reason. The
 Python scripts use numpy, pytest and matplotlib from the Debian packages
@@ -79,19 +86,22 @@ Two commands do all the set-up on a fresh machine.
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
 | `make`       | Netlists every leaf, then runs the model bench and the loop bench at the typical corner and prints their figures |
-| `make check` | Netlists, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on three quarters of the cores, and prints `signoff/pending` |
+| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on three quarters of the cores, and prints `signoff/pending` |
 
 The targets below run single benches or longer runs outside CI.
 
 | Target            | What it runs                                                   |
 |-------------------|----------------------------------------------------------------|
+| `make layout`     | the cco's GDS from layout/cco.tcl, under build/layout          |
+| `make extracted`  | the cco's extraction with its parallel devices merged, as the benches simulate it |
+| `make layout-plot`| doc/cco_layout.png from the GDS                                |
 | `make bands`      | tuning curves at the typical corner                            |
 | `make logic`      | the logic bench and the Icarus reset test                      |
 | `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
 | `make crossings`  | the shortest bench of each block at the crossings of the ranges |
 | `make startup`    | supply-ramp start-up at ss, -40 C and 1.71 V with 1 us and 10 us ramps |
 | `make loop-full`  | the whole transistor loop at the typical corner (about 35 minutes of CPU) |
-| `make plots`      | the PNG plots of doc/ from a finished run                      |
+| `make plots`      | the tuning, lock and phase noise plots of doc/ from a finished run |
 
 ## 4. Tree
 
@@ -103,6 +113,8 @@ The tree is laid out as follows.
 | spice/     | levels above the leaves (mmd, pll_core) and the behavioural oscillator of the settling run |
 | rtl/       | control logic                                                 |
 | model/     | real-number loop model and its testbenches                    |
+| layout/    | Magic Tcl script of the cco, its plot, the merge of the extraction |
+| budget/    | Python noise budget                                           |
 | benches/   | bench drivers, measurement code, development loop             |
 | signoff/   | configuration, locked limits copies, part files, pending list |
 | doc/       | datasheet, design review table, design notes, plots           |
