@@ -34,9 +34,6 @@ FILTER          = ("xlpf.",)
 
 ORDER = ("ring", "sources", "dac", "gm", "mirror", "bias", "pump", "resistor", "reference", "detector")
 
-# devices whose channel noise ngspice gave as not a number, per estimate
-UNNUMBERED = set()
-
 
 @dataclass
 class Estimate:
@@ -97,9 +94,10 @@ def stage_sensitivities(tuning, ratio, first):
 
 
 def ring_noise(folder, count):
-    """Devices' white and flicker power into n1 at each frozen phase, {device: array (phase, frequency)}."""
+    """Devices' white and flicker power into n1 at each frozen phase, {device: array (phase, frequency)},
+    and the devices whose channel noise ngspice gave as not a number."""
     spectra = [rawfile.read_noise(Path(folder) / f"ring_{index:02d}.raw") for index in range(count)]
-    UNNUMBERED.update(*(item.unnumbered for item in spectra))
+    unnumbered = set().union(*(item.unnumbered for item in spectra))
     names = sorted(set().union(*(set(item.devices) for item in spectra)))
     white = {name: np.zeros((count, FREQUENCY.size)) for name in names}
     flicker = {name: np.zeros((count, FREQUENCY.size)) for name in names}
@@ -109,7 +107,7 @@ def ring_noise(folder, count):
         for name in present:
             white[name][index] = levels[name]
             flicker[name][index] = slow[name]
-    return white, flicker
+    return white, flicker, unnumbered
 
 
 def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
@@ -121,7 +119,6 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     """
     folder = Path(folder).resolve()
     divide = loop[5]
-    UNNUMBERED.clear()
     carrier = divide * REFERENCE
 
     # Ring impulse sensitivity from one kick run
@@ -168,7 +165,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     # output tap, so stages 2 and 3 share the rest of the summing node's
     # df/dI equally, and every node takes n1's impulse sensitivity.
     stages = stage_sensitivities(tuning, ratio, stage_tuning)
-    white, flicker = ring_noise(folder / "noise", noise_phases.size)
+    white, flicker, unnumbered = ring_noise(folder / "noise", noise_phases.size)
     ring = np.zeros_like(FREQUENCY)
     for stage in stages:
         reservoir = {name: 2 * np.pi * stage for name in white if name in devices.supplied}
@@ -176,7 +173,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     summing = rawfile.read_noise(folder / "noise" / "summing.raw")
     groups = summing_groups(summing, devices)
     sources = rawfile.read_noise(folder / "noise" / "sources.raw")
-    UNNUMBERED.update(summing.unnumbered, sources.unnumbered)
+    unnumbered.update(summing.unnumbered, sources.unnumbered)
     source_noise = np.zeros_like(FREQUENCY)
     for index, stage in enumerate(stages, start=1):
         members = [path for path, _ in devices.sources[index] if path in sources.devices]
@@ -190,7 +187,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
 
     # Pump, gated by the reset overlap, and the filter's own noise
     pump = rawfile.read_noise(folder / "noise" / "pump.raw")
-    UNNUMBERED.update(pump.unnumbered)
+    unnumbered.update(pump.unnumbered)
     duty = fit.reset_pulse * REFERENCE
     names = [name for name in pump.devices if not name.startswith(FILTER)]
     levels, slow = split_power(pump, names)
@@ -233,7 +230,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
         "summing_pa_per_rthz_1mhz": float(np.sqrt(sum(groups.values())[at]) * 1e12),
         "oscillator_dbc_1mhz": float(10 * np.log10(sum(oscillator.values())[at] / 2)),
         "pump_duty": duty, "resistor_4ktr_ps": thermal_ps,
-        "unnumbered_channel_noise": sorted(UNNUMBERED),
+        "unnumbered_channel_noise": sorted(unnumbered),
     }
     result = Estimate(total=total, sources=split, density=density, seconds=seconds, details=details)
     write(result, folder / "budget.json")
