@@ -29,13 +29,14 @@ POINTS           = 50
 # ---------------------------------------------------------------------------
 # Run lengths
 # ---------------------------------------------------------------------------
-# The cco starts up to 12 ns after enable and runs fast for its first few
+# fout starts up to 14 ns after enable (band 31 at ss, the outbuf's slicers
+# following the cco's settling output) and runs fast for its first few
 # cycles, so a probe run finds its first edge and its period some cycles later,
 # and every count is taken from there on. The duty point's run is sized for
 # band 12 at 1.2 V no slower than DUTY_LOWEST, which the extracted cco reaches
 # only just at ss (about 1 GHz).
 ENABLE           = 0.5e-9
-START_LATEST     = 13e-9
+START_LATEST     = 16e-9
 TOP_LOWEST       = 1.6e9
 PROBE_STEP       = 6e-12
 SETTLE_CYCLES    = 12
@@ -267,7 +268,7 @@ rrun    runs   run {DRIVE}
 xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD 0 osc fout fdiv outbuf
+xbuf    VDD 0 en osc fout fdiv outbuf
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload   fout 0 {LOAD}
 
@@ -359,7 +360,8 @@ rrun    runs   run {DRIVE}
 vclock  clocks 0 pulse(0 {{vdd}} {period / 4:.4g} {rise:.4g} {rise:.4g} {period / 2 - rise:.4g} {period:.6g})
 rclock  clocks osc {CLOCK_R}
 
-xbuf    VDD 0 osc fout fdiv outbuf
+* outbuf awake from the operating point
+xbuf    VDD 0 VDD osc fout fdiv outbuf
 cload   fout 0 {LOAD}
 {divider_load(16)}
 .control

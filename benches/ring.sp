@@ -31,12 +31,17 @@ xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 * outbuf's input stage as drawn in its schematic, the cco's load
 * The outbuf itself is not drawn, and this configuration holds drawn cells
 * only, so its coupling capacitor, bias network and first slicer stand here.
+* The wake clamp on u is held open, because the bench reads the ring long
+* after the outbuf's wake.
 xc_in   u     osc  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xr_ramp x     u    0 sky130_fd_pr__res_high_po w=0.35 l=10
 xc_ramp x     0    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xr_bias u     r    0 sky130_fd_pr__res_high_po w=0.35 l=38
 xmp_rep r     r    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn_rep r     r    0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn_rep r     r    rs 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn_en  rs    en   0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_off r     en   VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_cl  u     VDD  r VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc_rep  r     0    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmp1    a     x    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn1    a     x    0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

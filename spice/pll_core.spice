@@ -56,7 +56,7 @@ xpath   VDD VSS en run ref trim4 trim3 trim2 trim1 trim0 preset psel1 psel0
 
 * oscillator
 xcco    VDD VSS en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD VSS osc fout fdiv outbuf
+xbuf    VDD VSS en osc fout fdiv outbuf
 
 * feedback divider
 xmmd    VDD VSS run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd

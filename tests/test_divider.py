@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_divider.py   known-answer tests of the divider counts and duty
 # ---------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -169,6 +170,53 @@ def test_duty_known_and_inverted():
 def test_duty_even():
     time, values = trapezoid(0.5)
     assert divider.duty(time, values, 0.9, 0.0) == pytest.approx(0.5, abs=0.005)
+
+
+# ---------------------------------------------------------------------------
+# Deck wiring
+# ---------------------------------------------------------------------------
+class StubCorner:
+    vdd = 1.8
+
+    def includes(self, *more):
+        return ""
+
+
+def schematic_ports(cell):
+    """Port labels of an xschem leaf, in the order its netlist lists them."""
+    text = (Path(__file__).resolve().parents[1] / "xschem" / f"{cell}.sch").read_text()
+    return re.findall(r"^C \{(?:i|o|io)pin\.sym\} .*lab=(\w+)\}", text, re.M)
+
+
+def outbuf_nodes(deck):
+    lines = [line.split() for line in deck.splitlines() if line.startswith("xbuf ")]
+    assert len(lines) == 1
+    assert lines[0][-1] == "outbuf"
+    return lines[0][1:-1]
+
+
+def test_outbuf_ports_match_schematic():
+    ports = schematic_ports("outbuf")
+    assert ports == ["VDD", "VSS", "en", "in", "fout", "fdiv"]
+    decks = [divider.probe_deck(StubCorner(), "run"),
+             divider.count_deck(StubCorner(), "run", 4e-9, 0.5e-9, 10e-12),
+             divider.clock_deck(StubCorner(), "run", 1.5e9)]
+    for deck in decks:
+        assert len(outbuf_nodes(deck)) == len(ports)
+
+
+def test_outbuf_enable_follows_the_cco():
+    ports = schematic_ports("outbuf")
+    chain = outbuf_nodes(divider.probe_deck(StubCorner(), "run"))
+    clocked = outbuf_nodes(divider.clock_deck(StubCorner(), "run", 1.5e9))
+    assert chain[ports.index("en")] == "en"
+    assert chain[ports.index("in")] == "osc"
+    assert clocked[ports.index("en")] == "VDD"
+
+
+def test_missing_schematic_raises():
+    with pytest.raises(FileNotFoundError):
+        schematic_ports("no_such_cell")
 
 
 # ---------------------------------------------------------------------------

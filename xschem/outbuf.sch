@@ -9,9 +9,10 @@ outbuf.sch   duty-correcting ring output buffer
 ------------------------------------------------------------} -400 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -760 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -720 0 0 {name=p3 lab=in}
-C {opin.sym} -300 -680 0 0 {name=p4 lab=fout}
-C {opin.sym} -300 -640 0 0 {name=p5 lab=fdiv}
+C {ipin.sym} -300 -720 0 0 {name=p3 lab=en}
+C {ipin.sym} -300 -680 0 0 {name=p4 lab=in}
+C {opin.sym} -300 -640 0 0 {name=p5 lab=fout}
+C {opin.sym} -300 -600 0 0 {name=p6 lab=fdiv}
 T {----------------------------------------
 INPUT RAMP AND TRIP REFERENCE
 ----------------------------------------} 0 -600 0 0 0.25 0.25 {}
@@ -42,7 +43,7 @@ T {copy of MP1: trip reference} 1250 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=MN_rep L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l15 lab=r}
 C {lab_pin.sym} 1480 -400 0 0 {name=l16 lab=r}
-C {lab_pin.sym} 1520 -370 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 1520 -370 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 1520 -400 0 0 {name=l18 lab=VSS}
 T {1.5 x MN1: trip set below the slicers for even duty of the drawn cco} 1550 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C_rep W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -136,3 +137,55 @@ C {lab_pin.sym} 2080 600 0 0 {name=l71 lab=d}
 C {lab_pin.sym} 2120 630 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 2120 600 0 0 {name=l73 lab=VSS}
 T {drives first divider cell} 2150 540 0 0 0.15 0.15 {}
+T {----------------------------------------
+STANDBY AND WAKE
+----------------------------------------} 0 900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MN_en L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l80a lab=rs}
+C {lab_pin.sym} -20 1100 0 0 {name=l80b lab=en}
+C {lab_pin.sym} 20 1130 0 0 {name=l80c lab=VSS}
+C {lab_pin.sym} 20 1100 0 0 {name=l80d lab=VSS}
+T {cuts the replica current in standby} 50 1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MP_off L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l81a lab=VDD}
+C {lab_pin.sym} 280 1100 0 0 {name=l81b lab=en}
+C {lab_pin.sym} 320 1130 0 0 {name=l81c lab=r}
+C {lab_pin.sym} 320 1100 0 0 {name=l81d lab=VDD}
+T {r, u, x and x2 rest at VDD in standby} 350 1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MP_hold L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 0 {name=l82a lab=VDD}
+C {lab_pin.sym} 580 1100 0 0 {name=l82b lab=en}
+C {lab_pin.sym} 620 1130 0 0 {name=l82c lab=hold}
+C {lab_pin.sym} 620 1100 0 0 {name=l82d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=MN_hold L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 0 {name=l83a lab=hold}
+C {lab_pin.sym} 880 1100 0 0 {name=l83b lab=en}
+C {lab_pin.sym} 920 1130 0 0 {name=l83c lab=VSS}
+C {lab_pin.sym} 920 1100 0 0 {name=l83d lab=VSS}
+T {weak: hold falls 1 to 3 ns after en} 950 1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=C_hold W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 1070 0 0 {name=l84a lab=hold}
+C {lab_pin.sym} 1200 1130 0 0 {name=l84b lab=VSS}
+T {13 fF} 1250 1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MP_holdb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 0 {name=l85a lab=VDD}
+C {lab_pin.sym} 1480 1100 0 0 {name=l85b lab=hold}
+C {lab_pin.sym} 1520 1130 0 0 {name=l85c lab=hold_b}
+C {lab_pin.sym} 1520 1100 0 0 {name=l85d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MN_holdb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 0 {name=l86a lab=hold_b}
+C {lab_pin.sym} 1780 1100 0 0 {name=l86b lab=hold}
+C {lab_pin.sym} 1820 1130 0 0 {name=l86c lab=VSS}
+C {lab_pin.sym} 1820 1100 0 0 {name=l86d lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1100 0 0 {name=MP_clamp_u L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 1070 0 0 {name=l87a lab=r}
+C {lab_pin.sym} 2080 1100 0 0 {name=l87b lab=hold_b}
+C {lab_pin.sym} 2120 1130 0 0 {name=l87c lab=u}
+C {lab_pin.sym} 2120 1100 0 0 {name=l87d lab=VDD}
+T {pulls u down to r until hold falls} 2150 1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1100 0 0 {name=MP_clamp_x2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 0 {name=l88a lab=r}
+C {lab_pin.sym} 2380 1100 0 0 {name=l88b lab=hold_b}
+C {lab_pin.sym} 2420 1130 0 0 {name=l88c lab=x2}
+C {lab_pin.sym} 2420 1100 0 0 {name=l88d lab=VDD}
+T {pulls x2 down to r until hold falls} 2450 1040 0 0 0.15 0.15 {}

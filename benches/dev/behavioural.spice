@@ -215,7 +215,7 @@ Bout   divclk VSS V = V(divclk_a) * V(VDD, VSS)
 
 
 * ---- output buffer ----------------------------------------------------------
-.subckt beh_outbuf VDD VSS in fout fdiv
+.subckt beh_outbuf VDD VSS en in fout fdiv
 Cin    in VSS 10f
 Bslice sliced VSS V = V(VDD, VSS) * logic(V(in, VSS), V(VDD, VSS))
 Rfout  sliced fout 250

@@ -124,7 +124,7 @@ xcp       VDD 0 en up upb dn dnb {trim_nets} preset psel1 psel0 ib_buf vctrl vc1
 xlpf      vctrl vc1 0 {cell("lpf")}
 xgm       VDD 0 en vctrl ib_gm ifine {cell("gm")}
 xcco      VDD 0 en charge {band_nets} ib_cco ifine osc {cell("cco")}{centre}
-xbuf      VDD 0 osc fout fdiv {cell("outbuf")}
+xbuf      VDD 0 en osc fout fdiv {cell("outbuf")}
 xmmd      VDD 0 en fdiv {nsel_nets} div {cell("mmd")}
 cload     fout     0 100f
 {".ic v(osc)=0" if "cco" in transistor else ""}
