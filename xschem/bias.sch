@@ -124,30 +124,30 @@ T {opens the PMOS cascodes to start} 950 750 0 0 0.15 0.15 {}
 T {----------------------------------------
 VGS OVER R BRANCH
 ----------------------------------------} 0 1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Mp_c_feed L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Mp_c_feed L=4 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=l68 lab=cy}
 C {lab_pin.sym} -20 1300 0 0 {name=l69 lab=pg}
 C {lab_pin.sym} 20 1270 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 20 1300 0 0 {name=l71 lab=VDD}
-T {copy of the beta current} 50 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1300 0 0 {name=Mp_c_diode L=2 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=4: beta copy with less Vsd error} 50 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1300 0 0 {name=Mp_c_diode L=2 W=96 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1330 0 0 {name=l72 lab=pc}
 C {lab_pin.sym} 280 1300 0 0 {name=l73 lab=pc}
 C {lab_pin.sym} 320 1270 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 320 1300 0 0 {name=l75 lab=VDD}
-T {L=2: matched to Mp_o_cco_vgs} 350 1250 0 0 0.15 0.15 {}
+T {wide: low Vsat for the output pair} 350 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Mn_c_vgs L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l76 lab=cy}
 C {lab_pin.sym} -20 1500 0 0 {name=l77 lab=cx}
 C {lab_pin.sym} 20 1530 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 20 1500 0 0 {name=l79 lab=VSS}
 T {LVT: stack fits 1.71 V at ss, -40 C} 50 1450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=Mn_c_fol L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=Mn_c_fol L=1 W=96 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l80 lab=pc}
 C {lab_pin.sym} 280 1500 0 0 {name=l81 lab=cy}
 C {lab_pin.sym} 320 1530 0 0 {name=l82 lab=cx}
 C {lab_pin.sym} 320 1500 0 0 {name=l83 lab=VSS}
-T {LVT follower closes the loop} 350 1450 0 0 0.15 0.15 {}
+T {wide LVT follower: Mp_c_feed stays saturated} 350 1450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C_comp W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 1470 0 0 {name=l84 lab=cy}
 C {lab_pin.sym} 600 1530 0 0 {name=l85 lab=VSS}
@@ -172,18 +172,18 @@ C {lab_pin.sym} 280 2200 0 0 {name=l94 lab=pg}
 C {lab_pin.sym} 320 2170 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 320 2200 0 0 {name=l96 lab=VDD}
 T {20 uA, beta copy} 350 2150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2200 0 0 {name=Mp_o_cco_beta L=2 W=1.23 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 2230 0 0 {name=l97 lab=oc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2200 0 0 {name=Mp_o_cco_beta L=2 W=2.12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 2230 0 0 {name=l97 lab=beta_a}
 C {lab_pin.sym} 580 2200 0 0 {name=l98 lab=pg}
 C {lab_pin.sym} 620 2170 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 620 2200 0 0 {name=l100 lab=VDD}
-T {rising share of ib_cco} 650 2150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=Mp_o_cco_vgs L=2 W=23.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {rising share, folded into pc} 650 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=Mp_o_cco_vgs L=2 W=90.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 2230 0 0 {name=l101 lab=oc}
 C {lab_pin.sym} 880 2200 0 0 {name=l102 lab=pc}
 C {lab_pin.sym} 920 2170 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 920 2200 0 0 {name=l104 lab=VDD}
-T {falling share of ib_cco} 950 2150 0 0 0.15 0.15 {}
+T {ib_cco: Vgs over R and the folded beta share} 950 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=Mp_o_gmc L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l105 lab=ib_gm}
 C {lab_pin.sym} -20 2400 0 0 {name=l106 lab=pcas}
@@ -196,12 +196,12 @@ C {lab_pin.sym} 280 2400 0 0 {name=l110 lab=pcas}
 C {lab_pin.sym} 320 2370 0 0 {name=l111 lab=ob}
 C {lab_pin.sym} 320 2400 0 0 {name=l112 lab=VDD}
 T {cascode: supply rejection} 350 2350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2400 0 0 {name=Mp_o_ccoc L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2400 0 0 {name=Mp_o_ccoc L=1 W=192 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 2430 0 0 {name=l113 lab=ib_cco}
-C {lab_pin.sym} 580 2400 0 0 {name=l114 lab=pcas}
+C {lab_pin.sym} 580 2400 0 0 {name=l114 lab=pcas_cco}
 C {lab_pin.sym} 620 2370 0 0 {name=l115 lab=oc}
 C {lab_pin.sym} 620 2400 0 0 {name=l116 lab=VDD}
-T {cascode: supply rejection} 650 2350 0 0 0.15 0.15 {}
+T {cascode on its own gate bias} 650 2350 0 0 0.15 0.15 {}
 C {capa.sym} 0 2600 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 2570 0 0 {name=l117 lab=ib_cco}
 C {lab_pin.sym} 0 2630 0 0 {name=l118 lab=VSS}
@@ -217,30 +217,24 @@ T {estimated wire load} 650 2550 0 0 0.15 0.15 {}
 T {----------------------------------------
 FAST CHARGE SOURCE
 ----------------------------------------} 0 2900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3100 0 0 {name=Mp_fast_beta L=2 W=1.23 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3130 0 0 {name=l201 lab=fast_a}
-C {lab_pin.sym} -20 3100 0 0 {name=l202 lab=pg}
-C {lab_pin.sym} 20 3070 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 20 3100 0 0 {name=l204 lab=VDD}
-T {8 copies of Mp_o_cco_beta} 50 3050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3100 0 0 {name=Mp_fast_vgs L=2 W=23.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3100 0 0 {name=Mp_fast_vgs L=2 W=90.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 3130 0 0 {name=l205 lab=fast_a}
 C {lab_pin.sym} 280 3100 0 0 {name=l206 lab=pc}
 C {lab_pin.sym} 320 3070 0 0 {name=l207 lab=VDD}
 C {lab_pin.sym} 320 3100 0 0 {name=l208 lab=VDD}
-T {8 copies of Mp_o_cco_vgs} 350 3050 0 0 0.15 0.15 {}
+T {8 copies of Mp_o_cco_vgs, beta share included} 350 3050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3100 0 0 {name=Mp_fast_cas L=1 W=16 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 3130 0 0 {name=l209 lab=fast_b}
 C {lab_pin.sym} 580 3100 0 0 {name=l210 lab=pcas}
 C {lab_pin.sym} 620 3070 0 0 {name=l211 lab=fast_a}
 C {lab_pin.sym} 620 3100 0 0 {name=l212 lab=VDD}
 T {8 copies of Mp_o_ccoc} 650 3050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 3100 0 0 {name=Mp_fast_sw L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3100 0 0 {name=Mp_fast_sw L=0.3 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 3130 0 0 {name=l213 lab=ib_cco}
 C {lab_pin.sym} 880 3100 0 0 {name=l214 lab=charge_b}
 C {lab_pin.sym} 920 3070 0 0 {name=l215 lab=fast_b}
 C {lab_pin.sym} 920 3100 0 0 {name=l216 lab=VDD}
-T {wide: 160 uA with the cascode in saturation} 950 3050 0 0 0.15 0.15 {}
+T {L=0.3: low off leakage into ib_cco when hot} 950 3050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3100 0 0 {name=Mp_chb L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 3130 0 0 {name=l217 lab=charge_b}
 C {lab_pin.sym} 1180 3100 0 0 {name=l218 lab=charge}
@@ -283,12 +277,12 @@ C {sky130_fd_pr/res_high_po.sym} 0 3900 0 0 {name=R_rdy_top W=0.35 L=165 model=r
 C {lab_pin.sym} 0 3870 0 0 {name=l240 lab=VDD}
 C {lab_pin.sym} 0 3930 0 0 {name=l241 lab=supply_tap}
 C {lab_pin.sym} -20 3900 0 0 {name=l242 lab=VSS}
-T {divider: 0.63 of VDD, 5 uA} 50 3850 0 0 0.15 0.15 {}
+T {divider: 0.58 of VDD, 5 uA} 50 3850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 3900 0 0 {name=R_rdy_bottom W=0.35 L=228 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 3870 0 0 {name=l243 lab=supply_tap}
-C {lab_pin.sym} 300 3930 0 0 {name=l244 lab=VSS}
+C {lab_pin.sym} 300 3930 0 0 {name=l244 lab=hyst}
 C {lab_pin.sym} 280 3900 0 0 {name=l245 lab=VSS}
-T {divider: 0.63 of VDD, 5 uA} 350 3850 0 0 0.15 0.15 {}
+T {divider: 0.58 of VDD, 5 uA} 350 3850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 3900 0 0 {name=Mn_rdy_supply L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 3870 0 0 {name=l246 lab=supply_low}
 C {lab_pin.sym} 580 3900 0 0 {name=l247 lab=supply_tap}
@@ -306,6 +300,17 @@ C {lab_pin.sym} 1180 3900 0 0 {name=l254 lab=pg}
 C {lab_pin.sym} 1220 3870 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 1220 3900 0 0 {name=l256 lab=VDD}
 T {quarter copy: 5 uA load} 1250 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 3900 0 0 {name=R_rdy_hyst W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3870 0 0 {name=l322 lab=hyst}
+C {lab_pin.sym} 1500 3930 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 1480 3900 0 0 {name=l324 lab=VSS}
+T {bottom leg while ready is high: tap 4% higher} 1550 3850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3900 0 0 {name=Mn_rdy_hyst L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3870 0 0 {name=l325 lab=hyst}
+C {lab_pin.sym} 1780 3900 0 0 {name=l326 lab=ready_b}
+C {lab_pin.sym} 1820 3930 0 0 {name=l327 lab=VSS}
+C {lab_pin.sym} 1820 3900 0 0 {name=l328 lab=VSS}
+T {shorts R_rdy_hyst while ready is low: about 55 mV of hysteresis} 1850 3850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4200 0 0 {name=Mp_rdy_nor_a L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4230 0 0 {name=l257 lab=nor_mid}
 C {lab_pin.sym} -20 4200 0 0 {name=l258 lab=run_b}
@@ -383,3 +388,56 @@ C {lab_pin.sym} 600 5370 0 0 {name=l319 lab=r_fast}
 C {lab_pin.sym} 600 5430 0 0 {name=l320 lab=VSS}
 C {lab_pin.sym} 580 5400 0 0 {name=l321 lab=VSS}
 T {8 copies of the cco's R_deg_ref} 650 5350 0 0 0.15 0.15 {}
+T {----------------------------------------
+OUTPUT CASCODE BIAS
+----------------------------------------} 0 5700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5900 0 0 {name=Mp_cas_copy L=2 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5930 0 0 {name=l330 lab=cas_copy}
+C {lab_pin.sym} -20 5900 0 0 {name=l331 lab=pc}
+C {lab_pin.sym} 20 5870 0 0 {name=l332 lab=VDD}
+C {lab_pin.sym} 20 5900 0 0 {name=l333 lab=VDD}
+T {an eighth of the pc diode} 50 5850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5900 0 0 {name=Mn_cas_mirror L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 5870 0 0 {name=l334 lab=cas_copy}
+C {lab_pin.sym} 280 5900 0 0 {name=l335 lab=cas_copy}
+C {lab_pin.sym} 320 5930 0 0 {name=l336 lab=VSS}
+C {lab_pin.sym} 320 5900 0 0 {name=l337 lab=VSS}
+T {mirror diode} 350 5850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 5900 0 0 {name=Mn_cas_sink L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 5870 0 0 {name=l338 lab=pcas_cco}
+C {lab_pin.sym} 580 5900 0 0 {name=l339 lab=cas_copy}
+C {lab_pin.sym} 620 5930 0 0 {name=l340 lab=VSS}
+C {lab_pin.sym} 620 5900 0 0 {name=l341 lab=VSS}
+T {sinks the replica current} 650 5850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 5900 0 0 {name=Mp_cas_replica L=1 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 5930 0 0 {name=l342 lab=pcas_cco}
+C {lab_pin.sym} 880 5900 0 0 {name=l343 lab=pcas_cco}
+C {lab_pin.sym} 920 5870 0 0 {name=l344 lab=cas_top}
+C {lab_pin.sym} 920 5900 0 0 {name=l345 lab=VDD}
+T {an eighth of Mp_o_ccoc at its current density} 950 5850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 5900 0 0 {name=R_cas_drop W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 5870 0 0 {name=l346 lab=VDD}
+C {lab_pin.sym} 1200 5930 0 0 {name=l347 lab=cas_top}
+C {lab_pin.sym} 1180 5900 0 0 {name=l348 lab=VSS}
+T {sets the output pair's Vsd: about 0.3 V} 1250 5850 0 0 0.15 0.15 {}
+T {----------------------------------------
+BETA SHARE FOLD
+----------------------------------------} 0 6200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6400 0 0 {name=Mp_o_cco_betac L=1 W=2.12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 6430 0 0 {name=l350 lab=fold}
+C {lab_pin.sym} -20 6400 0 0 {name=l351 lab=pcas}
+C {lab_pin.sym} 20 6370 0 0 {name=l352 lab=beta_a}
+C {lab_pin.sym} 20 6400 0 0 {name=l353 lab=VDD}
+T {cascode: Mp_o_cco_beta at the beta mirror's Vsd} 50 6350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 6400 0 0 {name=Mn_fold_diode L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 6370 0 0 {name=l354 lab=fold}
+C {lab_pin.sym} 280 6400 0 0 {name=l355 lab=fold}
+C {lab_pin.sym} 320 6430 0 0 {name=l356 lab=VSS}
+C {lab_pin.sym} 320 6400 0 0 {name=l357 lab=VSS}
+T {L=8: low drain sensitivity} 350 6350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 6400 0 0 {name=Mn_fold L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 6370 0 0 {name=l358 lab=pc}
+C {lab_pin.sym} 580 6400 0 0 {name=l359 lab=fold}
+C {lab_pin.sym} 620 6430 0 0 {name=l360 lab=VSS}
+C {lab_pin.sym} 620 6400 0 0 {name=l361 lab=VSS}
+T {adds the beta share to the pc diode} 650 6350 0 0 0.15 0.15 {}
