@@ -27,19 +27,19 @@ C {lab_pin.sym} 420 -400 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 460 -370 0 0 {name=l7 lab=ckb}
 C {lab_pin.sym} 460 -400 0 0 {name=l8 lab=VDD}
 T {clock NAND: fo1 to mod2 path} 500 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -400 0 0 {name=MNC1 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -400 0 0 {name=MNC1 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l9 lab=ckb}
 C {lab_pin.sym} 760 -400 0 0 {name=l10 lab=fin}
 C {lab_pin.sym} 800 -370 0 0 {name=l11 lab=c_n}
 C {lab_pin.sym} 800 -400 0 0 {name=l12 lab=VSS}
-T {2-stack: 1.5x} 840 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -400 0 0 {name=MNC2 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2-stack: fo1 to mod2 path} 840 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -400 0 0 {name=MNC2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 -430 0 0 {name=l13 lab=c_n}
 C {lab_pin.sym} 1100 -400 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 1140 -370 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1140 -400 0 0 {name=l16 lab=VSS}
-T {2-stack: 1.5x} 1180 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -400 0 0 {name=MPC3 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2-stack: fo1 to mod2 path} 1180 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -400 0 0 {name=MPC3 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -430 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1440 -400 0 0 {name=l18 lab=ckb}
 C {lab_pin.sym} 1480 -370 0 0 {name=l19 lab=ck}
@@ -273,19 +273,19 @@ C {lab_pin.sym} 80 1140 0 0 {name=l170 lab=ck}
 C {lab_pin.sym} 120 1170 0 0 {name=l171 lab=yM}
 C {lab_pin.sym} 120 1140 0 0 {name=l172 lab=VDD}
 T {mod2 must reach cell 1 in one fin period} 160 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1140 0 0 {name=MNM3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1140 0 0 {name=MNM3 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 1110 0 0 {name=l173 lab=yM}
 C {lab_pin.sym} 420 1140 0 0 {name=l174 lab=xM}
 C {lab_pin.sym} 460 1170 0 0 {name=l175 lab=M_n2}
 C {lab_pin.sym} 460 1140 0 0 {name=l176 lab=VSS}
 T {mod2 must reach cell 1 in one fin period} 500 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1140 0 0 {name=MNM4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1140 0 0 {name=MNM4 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1110 0 0 {name=l177 lab=M_n2}
 C {lab_pin.sym} 760 1140 0 0 {name=l178 lab=ck}
 C {lab_pin.sym} 800 1170 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 800 1140 0 0 {name=l180 lab=VSS}
 T {mod2 must reach cell 1 in one fin period} 840 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 1140 0 0 {name=MPM5 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1140 0 0 {name=MPM5 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1110 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 1100 1140 0 0 {name=l182 lab=yM}
 C {lab_pin.sym} 1140 1170 0 0 {name=l183 lab=qbm}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 1100 1360 0 0 {name=l206 lab=qbm}
 C {lab_pin.sym} 1140 1390 0 0 {name=l207 lab=modout}
 C {lab_pin.sym} 1140 1360 0 0 {name=l208 lab=VDD}
 T {drives the fast cell's swallow gate} 1180 1300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1360 0 0 {name=MNO2 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1360 0 0 {name=MNO2 L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1330 0 0 {name=l209 lab=modout}
 C {lab_pin.sym} 1440 1360 0 0 {name=l210 lab=qbm}
 C {lab_pin.sym} 1480 1390 0 0 {name=l211 lab=VSS}

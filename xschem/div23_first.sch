@@ -153,13 +153,13 @@ C {lab_pin.sym} 1440 260 0 0 {name=l90 lab=yA}
 C {lab_pin.sym} 1480 290 0 0 {name=l91 lab=qba}
 C {lab_pin.sym} 1480 260 0 0 {name=l92 lab=VDD}
 T {fo loop path} 1520 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 260 0 0 {name=MNA5 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 260 0 0 {name=MNA5 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l93 lab=qba}
 C {lab_pin.sym} 1780 260 0 0 {name=l94 lab=yA}
 C {lab_pin.sym} 1820 290 0 0 {name=l95 lab=A_n3}
 C {lab_pin.sym} 1820 260 0 0 {name=l96 lab=VSS}
 T {fo loop path} 1860 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 480 0 0 {name=MNA6 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 480 0 0 {name=MNA6 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 450 0 0 {name=l97 lab=A_n3}
 C {lab_pin.sym} 80 480 0 0 {name=l98 lab=ck}
 C {lab_pin.sym} 120 510 0 0 {name=l99 lab=VSS}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 760 480 0 0 {name=l106 lab=fo}
 C {lab_pin.sym} 800 510 0 0 {name=l107 lab=B_u}
 C {lab_pin.sym} 800 480 0 0 {name=l108 lab=VDD}
 T {xB must rise in a short ck low at ss -40 C} 840 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 480 0 0 {name=MPB2 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 480 0 0 {name=MPB2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 450 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 1100 480 0 0 {name=l110 lab=modin}
 C {lab_pin.sym} 1140 510 0 0 {name=l111 lab=B_u}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1440 480 0 0 {name=l114 lab=p}
 C {lab_pin.sym} 1480 510 0 0 {name=l115 lab=B_u}
 C {lab_pin.sym} 1480 480 0 0 {name=l116 lab=VDD}
 T {xB must rise in a short ck low at ss -40 C} 1520 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=MPB3 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=MPB3 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 0 {name=l117 lab=B_u}
 C {lab_pin.sym} 1780 480 0 0 {name=l118 lab=ck}
 C {lab_pin.sym} 1820 510 0 0 {name=l119 lab=xB}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 1100 920 0 0 {name=l158 lab=enb}
 C {lab_pin.sym} 1140 950 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 1140 920 0 0 {name=l160 lab=VSS}
 T {min: en low clears qbb} 1180 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 920 0 0 {name=MPO1 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 920 0 0 {name=MPO1 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 890 0 0 {name=l161 lab=VDD}
 C {lab_pin.sym} 1440 920 0 0 {name=l162 lab=qba}
 C {lab_pin.sym} 1480 950 0 0 {name=l163 lab=fo}
