@@ -52,6 +52,9 @@ module logic_tb;
     localparam int OSC_SETTLE          = 25;
     localparam int LOCK_WINDOW         = 32;
     localparam int LOCK_WINDOWS        = 4;
+    localparam int SYNC_EDGES          = 3;     // two synchroniser flops and the state
+    localparam int BROWN_OUT_CYCLES    = 40;
+    localparam int STANDBY_DROP_CYCLES = 500;
 
     // =======================================================================
     // Model and clocks
@@ -919,6 +922,154 @@ module logic_tb;
     endtask
 
     // =======================================================================
+    // Brown-out
+    // =======================================================================
+    int bias_off_edge;
+
+    // Ready low for a number of reference cycles, with the gate share
+    // reached at its end
+    task automatic brown_out(input int cycles, output real gate);
+        @(negedge reference);
+        dut.core.set_bias(1'b0);
+        bias_off_edge = edge_count;
+        repeat (cycles) @(negedge reference);
+        gate = dut.core.gate;
+        dut.core.set_bias(1'b1);
+    endtask
+
+    task automatic check_lol_sticky_clears();
+        logic [15:0] status;
+        write_register(STATUS, 16'd1 << STATUS_LOL_STICKY);
+        read_register(STATUS, status);
+        check(!status[STATUS_LOL_STICKY], "lol_sticky cleared by writing 1");
+    endtask
+
+    // Brown-out after lock at N = 20, then a cold calibration
+    task automatic case_brown_out_locked(input logic [15:0] extra);
+        bit  seen;
+        real waited, gate_low, gate_search;
+        int  held;
+        logic [15:0] status;
+
+        begin_case(extra[3] ? "brown_out_locked_auto_recal" : "brown_out_locked");
+        reset_all();
+        start_pll(20, extra);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        idle(1.0);
+        read_register(STATUS, status);
+        check(!status[STATUS_LOL_STICKY], "lol_sticky clear before the brown-out");
+
+        clear_visits();
+        fork
+            brown_out(BROWN_OUT_CYCLES, gate_low);
+            begin
+                wait_until(UNTIL_STATE, S_START, 1.0, seen, waited);
+                check(seen, "brown-out returns to START");
+                check(state_edge[S_START] - bias_off_edge == SYNC_EDGES,
+                      $sformatf("START %0d edges after ready fell, expected %0d",
+                                state_edge[S_START] - bias_off_edge, SYNC_EDGES));
+                settle();
+                read_register(STATUS, status);
+                check(!status[STATUS_CODES_VALID] && !status[STATUS_CAL_DONE], "codes invalid");
+                check(status[STATUS_LOL_STICKY] && lol === 1'b1, "lol_sticky and lol raised");
+                check(locked === 1'b0 && dut.control.run === 1'b0 && dut.control.charge === 1'b1,
+                      "loop open with charge held");
+            end
+        join
+        check(state_now() == S_START && visits[S_SEARCH] == 0, "start step waits for the bias");
+        check(gate_low < 0.1, $sformatf("band DAC gate at %.2f after the brown-out", gate_low));
+
+        wait_until(UNTIL_STATE, S_SEARCH, 4.0, seen, waited);
+        check(seen, "search after the bias returns");
+        gate_search = dut.core.gate;
+        held = charge_end_edge - bias_edge - 1;
+        check(held == CHARGE_CYCLES, $sformatf("charge held %0d cycles after ready, expected %0d",
+                                              held, CHARGE_CYCLES));
+        check(gate_search > 0.98, $sformatf("band DAC gate at %.3f when the search starts", gate_search));
+        check(lol === 1'b1, "lol held through the calibration");
+        $display("TIME %s: gate %.2f after %0d cycles without bias, %.3f at the search",
+                 case_name, gate_low, BROWN_OUT_CYCLES, gate_search);
+
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_START] == 1 && visits[S_SEARCH] == 1 && visits[S_TRIM] == 1,
+              "one start step, one search, one trim");
+        read_register(STATUS, status);
+        check(status[STATUS_LOL_STICKY], "lol_sticky kept after lock");
+        check_lol_sticky_clears();
+        end_case();
+    endtask
+
+    // The bias stays on in standby, so a brown-out there drops the codes
+    // and the wake calibrates cold.
+    task automatic case_brown_out_standby();
+        bit  seen;
+        real waited, gate_low;
+        int  held;
+        logic [15:0] status;
+
+        begin_case("brown_out_in_standby");
+        reset_all();
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        write_register(CTRL, ENABLE | STANDBY);
+        idle(1.0);
+        read_register(STATUS, status);
+        check(status[STATUS_CODES_VALID] && status[11:8] == S_STANDBY, "codes valid in standby");
+
+        clear_visits();
+        brown_out(STANDBY_DROP_CYCLES, gate_low);
+        read_register(STATUS, status);
+        check(status[11:8] == S_STANDBY && dut.control.en === 1'b0, "still in standby");
+        check(!status[STATUS_CODES_VALID], "codes invalid");
+        check(status[STATUS_LOL_STICKY] && lol === 1'b0, "lol_sticky raised, lol low");
+        idle(2.0);
+        read_register(STATUS, status);
+        check(!status[STATUS_CODES_VALID] && visits[S_START] == 0, "codes stay invalid with the bias back");
+
+        write_register(CTRL, ENABLE);
+        wait_until(UNTIL_STATE, S_START, 1.0, seen, waited);
+        check(seen, "wake runs the start step");
+        wait_until(UNTIL_STATE, S_SEARCH, 4.0, seen, waited);
+        check(seen, "search after the start step");
+        held = charge_end_edge - state_edge[S_START] - 1;
+        check(held == CHARGE_CYCLES, $sformatf("charge held %0d cycles after the wake, expected %0d",
+                                              held, CHARGE_CYCLES));
+        $display("TIME %s: gate %.2f after %0d cycles without bias, %.3f at the search",
+                 case_name, gate_low, STANDBY_DROP_CYCLES, dut.core.gate);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_WAKE] == 0 && visits[S_START] == 1 && visits[S_SEARCH] == 1,
+              "cold calibration instead of a wake");
+        check_lol_sticky_clears();
+        end_case();
+    endtask
+
+    // A brown-out in FAIL is not flagged, but the restart runs the start step.
+    task automatic case_brown_out_fail();
+        bit  seen;
+        real waited, gate_low;
+        logic [15:0] status;
+
+        begin_case("brown_out_in_fail");
+        reset_all();
+        set_scale(0.5);
+        start_pll(24, 16'h0000);
+        wait_until(UNTIL_FAIL, 0, 15.0, seen, waited);
+        check(seen, "cal_fail raised");
+        brown_out(BROWN_OUT_CYCLES, gate_low);
+        settle();
+        read_register(STATUS, status);
+        check(status[11:8] == S_FAIL && status[STATUS_CAL_FAIL], "stays in FAIL");
+        check(!status[STATUS_LOL_STICKY] && lol === 1'b0, "no loss of lock flagged");
+
+        set_scale(1.0);
+        clear_visits();
+        write_register(CTRL, ENABLE | RESTART);
+        calibrate_and_lock(24, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_START] == 1, "restart runs the start step");
+        end_case();
+    endtask
+
+    // =======================================================================
     // Lock rule
     // =======================================================================
     // The logic alone misses one divided cycle, so the difference it keeps
@@ -1130,6 +1281,11 @@ module logic_tb;
             case_one_slip();
             case_two_slips();
             case_inexact_window();
+
+            case_brown_out_locked(16'h0000);
+            case_brown_out_locked(AUTO_RECAL);
+            case_brown_out_standby();
+            case_brown_out_fail();
         end
 
         if (runs("race_search")) case_race(RACE_SEARCH, "restart_race_search");

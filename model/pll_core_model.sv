@@ -778,11 +778,17 @@ module pll_core_model (
     initial begin
         wait (loaded);
         #(bias_start * 1e9);
+        set_bias(1);
+    end
+
+    // Bench control. A brown-out stops the bias, so ready falls and the band
+    // DAC gate discharges until the bias is set running again.
+    task automatic set_bias(input bit on);
         advance();
-        bias_on = 1;
+        bias_on = on;
         evaluate(time_last);
         -> reschedule;
-    end
+    endtask
 
     // =======================================================================
     // Range checks

@@ -51,6 +51,7 @@ module ctrl_sequencer #(
     output logic       cal_done,
     output logic       cal_fail,
     output logic       lol,
+    output logic       brown_out,
     output logic [3:0] state
 );
 
@@ -105,6 +106,8 @@ module ctrl_sequencer #(
                                               16'd1 << ACQUIRE | 16'd1 << LOCKED;
     localparam logic [15:0] DIVIDE_SET      = 16'd1 << CLOSE | 16'd1 << WAKE |
                                               16'd1 << ACQUIRE | 16'd1 << LOCKED;
+    localparam logic [15:0] BIASED_SET      = 16'd1 << SEARCH | 16'd1 << TRIM | 16'd1 << CLOSE |
+                                              16'd1 << ACQUIRE | 16'd1 << LOCKED | 16'd1 << WAKE;
 
     logic [3:0]            next_state;
     logic [TIMER_BITS-1:0] timer;
@@ -125,6 +128,8 @@ module ctrl_sequencer #(
     logic                  trim_passed;
     logic                  skip_search;
     logic                  skip_trim;
+    logic                  bias_lost;
+    logic                  bias_restart;
 
     assign running     = RUNNING_SET[state];
     assign calibrating = CALIBRATING_SET[state];
@@ -137,6 +142,16 @@ module ctrl_sequencer #(
     // the bias is run again instead.
     assign recalibrate = running && (restart || ndiv_accepted) ||
                          closed && auto_recal && (lost || timeout);
+
+    // A fall of ready after the start step means the band DAC gate has
+    // collapsed with the bias, so every running state returns to START and
+    // calibrates cold, whatever auto_recal says. Standby only drops the
+    // codes, and the wake then runs the start step. IDLE and FAIL hold no
+    // codes and flag nothing, but a restart from FAIL runs the start step.
+    // A fall during the start step's own count starts its wait again.
+    assign bias_lost    = !bias_ready && BIASED_SET[state];
+    assign bias_restart = bias_lost || state == START && biased && !bias_ready;
+    assign brown_out    = bias_lost || state == STANDBY && codes_valid && !bias_ready;
 
     assign launching   = launch && timer == 0;
     assign skip_search = state == SEARCH && launching && band_override;
@@ -163,6 +178,8 @@ module ctrl_sequencer #(
         end else if (state == STANDBY) begin
             if (!standby)
                 next_state = (codes_valid && !restart && !ndiv_accepted) ? WAKE : START;
+        end else if (bias_restart) begin
+            next_state = START;
         end else if (standby) begin
             next_state = STANDBY;
         end else if (recalibrate) begin
@@ -184,7 +201,7 @@ module ctrl_sequencer #(
         end
     end
 
-    assign entering = next_state != state || recalibrate;
+    assign entering = next_state != state || recalibrate || bias_restart;
 
     // The start step waits up to BIAS_WAIT_CYCLES for the bias, then counts
     // CHARGE_CYCLES with charge held and OSC_SETTLE more for the ring.
@@ -235,7 +252,7 @@ module ctrl_sequencer #(
             trim_start   <= state == TRIM && launching && !trim_override && next_state == TRIM;
 
             // start step completed
-            if (entering && next_state == START)
+            if (entering && next_state == START || !bias_ready)
                 started <= 1'b0;
             else if (state == START && next_state == SEARCH)
                 started <= 1'b1;
@@ -277,13 +294,13 @@ module ctrl_sequencer #(
             end
 
             // invalidation
-            if (ndiv_accepted || next_state == IDLE ||
+            if (ndiv_accepted || next_state == IDLE || brown_out ||
                 (state == STANDBY && restart) ||
                 (calibrating && next_state == STANDBY))
                 codes_valid <= 1'b0;
 
             // loss of lock
-            if (closed && (lost || timeout))
+            if (closed && (lost || timeout) || bias_lost)
                 lol <= 1'b1;
             else if (QUIET_SET[next_state] || restart || ndiv_accepted)
                 lol <= 1'b0;

@@ -86,13 +86,14 @@ module pll_ctrl #(
     logic [12:0] count;
     logic        lost;
     logic        timeout;
+    logic        brown_out;
 
     ctrl_registers #(
         .TRIM_TARGET_RESET(TRIM_TARGET_RESET)
     ) registers (
         .clk, .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
         .locked, .cal_done, .cal_fail, .codes_valid,
-        .lol_event          (lost | timeout),
+        .lol_event          (lost | timeout | brown_out),
         .state,
         .band_now           (band),
         .trim_now           (trim),
@@ -138,7 +139,7 @@ module pll_ctrl #(
         .locked, .lost, .timeout,
         .en, .run, .charge, .preset, .nsel, .track, .searching, .trimming,
         .search_start, .trim_start, .abort,
-        .band_found, .trim_found, .codes_valid, .cal_done, .cal_fail, .lol, .state
+        .band_found, .trim_found, .codes_valid, .cal_done, .cal_fail, .lol, .brown_out, .state
     );
 
     // -----------------------------------------------------------------------
