@@ -23,10 +23,16 @@ SETTLE      = 1
 MAX_STEP    = PERIOD / 50
 TRIM        = 16
 LEVELS      = (0.50, 0.85, 1.20)
-# The pump's own mismatch at 0.50 V puts the crossing up to 70 ps positive,
-# while negative crossings stay above -25 ps, so the offsets reach further
-# on the positive side.
-OFFSETS     = (-50e-12, 0.0, 50e-12, 150e-12)
+# The cycles run in this order and are sorted for the crossing. A cycle's
+# charge moves by about 0.7 fC for 100 ps on the cycle before it, so -100 ps
+# runs last, where it leaves the other cycles as they were. It serves only
+# crossings below -50 ps (-46 ps at ss and 1.20 V under mismatch), which it
+# reads a few ps off.
+OFFSETS     = (-50e-12, 0.0, 50e-12, -100e-12)
+# The hold node is compared with vctrl over the last QUIET before the next
+# pulse, because that is the offset the switch nodes carry onto vctrl when
+# they turn on. Earlier in the cycle hold still follows the pulse's ripple.
+QUIET       = 1e-9
 
 MeasureError = measure.MeasureError
 
@@ -85,6 +91,13 @@ def zero_crossing(offsets, charges):
     q0, q1 = charges[index], charges[index + 1]
     t0, t1 = offsets[index], offsets[index + 1]
     return float(t0 - q0 * (t1 - t0) / (q1 - q0))
+
+
+def mean_difference(time, first, second, start, stop):
+    """Time average of first - second over [start, stop]."""
+    time, first = measure._waveform(time, first)
+    _, second = measure._waveform(time, second)
+    return net_charge(time, first - second, start, stop) / (stop - start)
 
 
 def pulse_width(time, values, level, start, stop):
@@ -174,7 +187,7 @@ def deck(corner, folder, offsets, divided_high=PERIOD / 2):
     for level in LEVELS:
         runs += [f"alter vhold dc={level:.3f}",
                  f"tran 10p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:.0f}p",
-                 f"wrdata {folder}/level_{level:.2f}.txt i(vmeas) v(up) v(dn) v(vctrl)"]
+                 f"wrdata {folder}/level_{level:.2f}.txt i(vmeas) v(up) v(dn) v(vctrl) v(xcp.hold)"]
     return f"""pfdcp: detector and pump into the loop filter and gm, offset sweep
 {corner.includes()}
 
@@ -211,15 +224,30 @@ def windows(offsets):
     return [(edge - PERIOD / 2, edge + PERIOD / 2) for edge in edges[SETTLE:]]
 
 
+def switch_on_window(offsets):
+    """(start, stop) of the QUIET before the first edge of the cycle after zero offset."""
+    edges, shifts = schedule(offsets)
+    if 0.0 not in list(offsets):
+        raise MeasureError("the offsets hold no zero")
+    index = SETTLE + list(offsets).index(0.0) + 1
+    if index >= len(edges):
+        raise MeasureError("no cycle follows the zero offset")
+    first = edges[index] + min(0.0, shifts[index])
+    return first - QUIET, first
+
+
 def level_figures(path, offsets, vdd):
-    """Static phase error and the pulse widths at zero offset, from one level's run."""
-    time, waves = measure.read_wrdata(path, ["current", "up", "dn", "vctrl"])
+    """Static phase error, pulse widths and hold offset at zero offset, from one level's run."""
+    switch_on = switch_on_window(offsets)
+    time, waves = measure.read_wrdata(path, ["current", "up", "dn", "vctrl", "hold"])
     spans = windows(offsets)
     charges = [net_charge(time, waves["current"], start, stop) for start, stop in spans]
-    error = zero_crossing(offsets, charges)
+    order = np.argsort(offsets)
+    error = zero_crossing(np.asarray(offsets)[order], np.asarray(charges)[order])
     start, stop = spans[list(offsets).index(0.0)]
     widths = {name: pulse_width(time, waves[name], vdd / 2, start, stop) for name in ("up", "dn")}
-    return error, widths, charges
+    offset = mean_difference(time, waves["hold"], waves["vctrl"], *switch_on)
+    return error, widths, offset, charges
 
 
 def main():
@@ -230,11 +258,13 @@ def main():
     spicerun.note(f"pfdcp at {corner.name}: {cpu:.1f} s of CPU")
 
     for level in LEVELS:
-        error, widths, charges = level_figures(folder / f"level_{level:.2f}.txt", OFFSETS, corner.vdd)
-        spicerun.note(f"vctrl {level:.2f} V: charges " + " ".join(f"{charge * 1e15:.3f}" for charge in charges) + " fC")
+        error, widths, offset, charges = level_figures(folder / f"level_{level:.2f}.txt", OFFSETS, corner.vdd)
+        spicerun.note(f"vctrl {level:.2f} V: charges " + " ".join(f"{charge * 1e15:.3f}" for charge in charges)
+                      + f" fC, hold offset {offset * 1e3:+.2f} mV")
         spicerun.figure("spe_ps", abs(error) * 1e12)
         spicerun.figure("pulse_up_ps", widths["up"] * 1e12)
         spicerun.figure("pulse_dn_ps", widths["dn"] * 1e12)
+        spicerun.figure("hold_offset_mv", abs(offset) * 1e3)
 
 
 if __name__ == "__main__":

@@ -132,3 +132,102 @@ def test_width_ignores_pulses_outside_the_window():
 def test_width_refuses_bad_input(time, values):
     with pytest.raises(MeasureError):
         pfdcp.pulse_width(np.array(time) * 1e-9, values, 0.9, 0, 3e-9)
+
+
+# ---------------------------------------------------------------------------
+# Hold offset
+# ---------------------------------------------------------------------------
+def test_mean_difference_of_constant_levels():
+    time = np.linspace(0, 10e-9, 101)
+    hold = np.full(time.size, 0.507)
+    vctrl = np.full(time.size, 0.500)
+    assert pfdcp.mean_difference(time, hold, vctrl, 2e-9, 8e-9) == pytest.approx(7e-3)
+    assert pfdcp.mean_difference(time, vctrl, hold, 2e-9, 8e-9) == pytest.approx(-7e-3)
+
+
+def test_mean_difference_counts_only_its_window():
+    time = np.linspace(0, 10e-9, 101)
+    vctrl = np.full(time.size, 0.85)
+    hold = vctrl + np.where(time >= 5e-9, 10e-3, 0.0)
+    assert pfdcp.mean_difference(time, hold, vctrl, 6e-9, 10e-9) == pytest.approx(10e-3)
+    assert pfdcp.mean_difference(time, hold, vctrl, 0, 4e-9) == pytest.approx(0.0, abs=1e-12)
+    assert pfdcp.mean_difference(time, hold, vctrl, 4e-9, 10e-9) == pytest.approx(50e-3 / 6, rel=0.02)
+
+
+@pytest.mark.parametrize("time, first, second, start, stop", [
+    ([0, 1e-9, 2e-9], [0, 0, 0], [0, 0], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, 0, 0], [0, float("nan"), 0], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, 0, 0], [0, 0, 0], 1e-9, 1e-9),
+    ([0, 1e-9, 2e-9], [0, 0, 0], [0, 0, 0], 0, 3e-9),
+    ([0, 1e-9, 2e-9], [0, "x", 0], [0, 0, 0], 0, 1e-9),
+])
+def test_mean_difference_refuses_bad_input(time, first, second, start, stop):
+    with pytest.raises(MeasureError):
+        pfdcp.mean_difference(time, first, second, start, stop)
+
+
+def test_switch_on_window_precedes_the_next_pulse():
+    edges, _ = pfdcp.schedule(pfdcp.OFFSETS)
+    following = edges[pfdcp.SETTLE + list(pfdcp.OFFSETS).index(0.0) + 1]
+    start, stop = pfdcp.switch_on_window(pfdcp.OFFSETS)
+    assert stop == pytest.approx(following)
+    assert stop - start == pytest.approx(pfdcp.QUIET)
+
+
+def test_switch_on_window_ends_at_an_early_divided_edge():
+    edges, _ = pfdcp.schedule((0.0, -40e-12))
+    _, stop = pfdcp.switch_on_window((0.0, -40e-12))
+    assert stop == pytest.approx(edges[pfdcp.SETTLE + 1] - 40e-12)
+
+
+@pytest.mark.parametrize("offsets", [(-50e-12, 0.0), (-50e-12, 50e-12)])
+def test_switch_on_window_refuses_bad_offsets(offsets):
+    with pytest.raises(MeasureError):
+        pfdcp.switch_on_window(offsets)
+
+
+# ---------------------------------------------------------------------------
+# One level's run
+# ---------------------------------------------------------------------------
+def synthetic_level(path, offset, columns=6, crossing=30e-12):
+    """A run in wrdata form: a known crossing, 120 and 110 ps pulses, hold offset before switch-on."""
+    edges, _ = pfdcp.schedule(pfdcp.OFFSETS)
+    time = np.arange(0, edges[-1] + pfdcp.PERIOD / 2 + 1e-9, 10e-12)
+    current = np.zeros(time.size)
+    up = np.zeros(time.size)
+    dn = np.zeros(time.size)
+    for edge, shift in zip(edges[pfdcp.SETTLE:], pfdcp.OFFSETS):
+        pulse = (time >= edge) & (time < edge + 200e-12)
+        current[pulse] = 100e-6 * (shift - crossing) / 200e-12
+        up[(time >= edge) & (time < edge + 120e-12)] = 1.8
+        dn[(time >= edge) & (time < edge + 110e-12)] = 1.8
+    vctrl = 0.5 + 5e-3 * np.sin(time / 3e-9)
+    start, stop = pfdcp.switch_on_window(pfdcp.OFFSETS)
+    quiet = (time >= start - 0.5e-9) & (time <= stop + 0.1e-9)
+    hold = vctrl + np.where(quiet, offset, -20e-3)
+    table = np.column_stack([time, current, up, dn, vctrl, hold][:columns])
+    np.savetxt(path, table)
+    return path
+
+
+@pytest.mark.parametrize("offset", [4e-3, -9e-3])
+def test_level_figures_read_the_hold_offset(tmp_path, offset):
+    path = synthetic_level(tmp_path / "level.txt", offset)
+    error, widths, measured, _ = pfdcp.level_figures(path, pfdcp.OFFSETS, 1.8)
+    assert error == pytest.approx(30e-12, abs=1e-12)
+    assert widths["up"] == pytest.approx(120e-12, abs=11e-12)
+    assert widths["dn"] == pytest.approx(110e-12, abs=11e-12)
+    assert measured == pytest.approx(offset, abs=1e-5)
+
+
+def test_level_figures_refuse_a_run_without_hold(tmp_path):
+    path = synthetic_level(tmp_path / "level.txt", 4e-3, columns=5)
+    with pytest.raises(MeasureError):
+        pfdcp.level_figures(path, pfdcp.OFFSETS, 1.8)
+
+
+@pytest.mark.parametrize("crossing", [-70e-12, -20e-12, 35e-12])
+def test_level_figures_sort_the_sweep(tmp_path, crossing):
+    path = synthetic_level(tmp_path / "level.txt", 4e-3, crossing=crossing)
+    error, _, _, _ = pfdcp.level_figures(path, pfdcp.OFFSETS, 1.8)
+    assert error == pytest.approx(crossing, abs=1e-12)
