@@ -63,6 +63,7 @@ RELEASE        = 20e-9
 COUNT_PERIODS  = 10
 OFFSET         = 0.5e-9
 MINIMUM_OFFSET = 0.25e-9
+SPUR_PERIODS   = 4
 NEWTON_LIMIT   = 2e-3
 LOCKED_CEILING = 1.01
 
@@ -405,7 +406,7 @@ xbias     VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm       VDD 0 en vctrl ib_gm ifine_gm gm
 vprobe    ifine    ifine_gm 0
 xcco      VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf      VDD 0 osc fout fdiv outbuf
+xbuf      VDD 0 en osc fout fdiv outbuf
 {divider}
 cw_if     ifine    0 8f
 cw_osc    osc      0 5f
@@ -839,6 +840,19 @@ def count_run(corner, fit, folder):
     return figures
 
 
+def spur_run(corner, fit, folder):
+    """Ten reference cycles from the fitted lock point, the spur from the last periods.
+
+    The count run starts half a nanosecond off lock and is still pulling in
+    at its end, so the spur has a run of its own.
+    """
+    time, waves, references, divided, outputs = core_run(corner, fit, folder, "spur", 0.0, "spur", COUNT_PERIODS)
+    if measure.count_error(divided, references, outputs, fit.divide, COUNT_PERIODS):
+        raise LoopError("the spur run lost count, so it is not locked")
+    return {"spur_dbc": measure.reference_spur(time, waves["vctrl"], references, fit.gain, REFERENCE,
+                                               SPUR_PERIODS)}
+
+
 def power_stage(oscillator, folder):
     """The N = 24 calibration and start, then the power run."""
     fit = start_run(oscillator, fit_corner(oscillator, POWER_DIVIDE))
@@ -857,7 +871,8 @@ def power_run(corner, fit, folder):
     if measure.count_error(divided, references, outputs, fit.divide, periods):
         raise LoopError("the power run lost count, so it is not locked")
     watts = measure.average_power(time, waves["supply"], corner.vdd, start, stop)
-    return {"power_mw": watts * 1e3}
+    spur = measure.reference_spur(time, waves["vctrl"], references, fit.gain, REFERENCE, SPUR_PERIODS)
+    return {"power_mw": watts * 1e3, "spur_dbc": spur}
 
 
 # ---------------------------------------------------------------------------
@@ -916,6 +931,7 @@ def report(figures):
 
 
 def main():
+    import wake
     corner = spicerun.Corner()
     folder = corner.folder / "loop"
     oscillator = Oscillator(corner, folder / "oscillator")
@@ -930,12 +946,16 @@ def main():
         # fewer than the machine has, for the second stage of each loop
         # corner, because a pfdcp sample among eleven other runs on eight
         # cores took 1.27 times its CPU alone. Power is specified at the
-        # typical corner alone, so only
-        # there is the N = 24 run spent. Longest first.
+        # typical corner alone, so only there is the N = 24 run spent. Its
+        # ten cycles in lock give the spur there, and the other corners run
+        # ten cycles at N = 23 for it. Longest first.
         stages = {}
         if corner.name == "tt":
             stages["power"] = (power_stage, oscillator, folder)
+        else:
+            stages["spur"] = (spur_run, corner, fit, folder)
         stages.update({"count":  (count_run, corner, fit, folder),
+                       "wake":   (wake.wake_run, corner, fit, folder),
                        "model":  (model_fit, corner, oscillator, fit, folder / "model"),
                        "preset": (preset_run, corner, oscillator, fit, folder),
                        "locked": (locked_run, corner, oscillator, fit, folder)})
@@ -944,8 +964,9 @@ def main():
         report(results["preset"])
         report(settled)
         report(results["count"])
-        if "power" in results:
-            report(results["power"])
+        wake_figures, CPU["wake"] = results["wake"]
+        report(wake_figures)
+        report(results["power"] if "power" in results else results["spur"])
         report(model_comparison(results["model"], fit, folder / "model", transistor_phase, transistor_frequency))
     finally:
         report({f"cpu_{stage}_s": seconds for stage, seconds in CPU.items()})

@@ -554,3 +554,59 @@ def average_power(time, current, supply, start, stop):
     if mean <= 0:
         raise MeasureError(f"supply delivers no power ({mean:.6g} W), check the current sign")
     return mean
+
+
+# ---------------------------------------------------------------------------
+# Reference spur
+# ---------------------------------------------------------------------------
+HARMONICS = 8
+
+
+def reference_spur(time, vctrl, reference_edges, gain, reference, periods=4, least=1e-9):
+    """Reference sideband of the output in dBc, from the control ripple through the oscillator gain.
+
+    The fundamental of vctrl at the reference rate is taken over the last
+    periods whole reference periods, fitted together with a straight line
+    and the next harmonics, so a loop still pulling in adds no sawtooth. Its peak
+    amplitude A frequency-modulates the output with index gain * A /
+    reference, and each first sideband then lies at 20 log10(index / 2).
+    """
+    time, vctrl = _waveform(time, vctrl)
+    edges = _array(reference_edges, "reference_edges", 2)
+    _increasing(edges, "reference_edges")
+    gain = _number(gain, "gain")
+    reference = _number(reference, "reference")
+    if gain <= 0 or reference <= 0:
+        raise MeasureError("gain and reference must be positive")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasureError("periods must be a positive integer")
+
+    # last whole periods inside the waveform
+    covered = edges[(edges >= time[0]) & (edges <= time[-1])]
+    if covered.size < periods + 1:
+        raise MeasureError(f"{covered.size} reference edges in the waveform, {periods + 1} needed")
+    start, stop = covered[-periods - 1], covered[-1]
+    span = stop - start
+    if abs(span * reference - periods) > 0.05 * periods:
+        raise MeasureError(f"{periods} reference periods span {span * 1e9:.3f} ns, not {periods / reference * 1e9:.3f} ns")
+
+    # window on the waveform's own samples, its ends interpolated
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, vctrl)], vctrl[inside], [np.interp(stop, time, vctrl)]))
+    if grid.size < 8 * periods:
+        raise MeasureError(f"{grid.size} samples over {periods} reference periods, too few")
+
+    # line and harmonics fitted together, weighted by each sample's share of
+    # the window, because a line fitted alone takes part of the fundamental
+    weights = np.sqrt(np.concatenate(([0.0], np.diff(grid))) / 2 + np.concatenate((np.diff(grid), [0.0])) / 2)
+    phase = 2 * np.pi * (grid - start) / (span / periods)
+    columns = [np.ones(grid.size), (grid - start) / span]
+    for order in range(1, HARMONICS + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    amplitude = float(np.hypot(solution[2], solution[3]))
+    if amplitude < least:
+        raise MeasureError(f"vctrl carries {amplitude:.3g} V of ripple at the reference rate, too little to judge")
+    return 20 * np.log10(gain * amplitude / reference / 2)

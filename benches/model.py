@@ -190,7 +190,7 @@ xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
 xgm     VDD 0 engm vctrl ib_gm fine gm
 vsense  ifine fine 0
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
-xbuf    VDD 0 osc fout fdiv outbuf
+xbuf    VDD 0 en osc fout fdiv outbuf
 
 * next stages and wire loads as in the core
 * cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
@@ -763,7 +763,7 @@ rrun    runs   run {divider.DRIVE}
 {selects}
 
 * outbuf loaded as in the core, one logic flip-flop's clock pin on divclk
-xbuf    VDD 0 osc fout fdiv outbuf
+xbuf    VDD 0 VDD osc fout fdiv outbuf
 cload   fout   0 {divider.LOAD}
 xdiv    VDD 0 run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd
 cflop   divclk 0 {divider.FLOP_CLOCK}

@@ -107,7 +107,7 @@ rcharge chd     charge  {DRIVE}
 xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 en vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD 0 osc fout fdiv outbuf
+xbuf    VDD 0 en osc fout fdiv outbuf
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xdiv    VDD 0 VDD fdiv 0 VDD half modout div23_first
 cload   fout 0 100f

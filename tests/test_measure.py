@@ -451,3 +451,75 @@ def test_pump_trim_follows_divide_over_gain(gain, divide, trim):
 def test_pump_trim_rejects(gain, divide):
     with pytest.raises(MeasureError):
         measure.pump_trim(gain, divide)
+
+
+# ---------------------------------------------------------------------------
+# Reference spur
+# ---------------------------------------------------------------------------
+SPUR_RATE  = 50e6
+SPUR_GAIN  = 300e6
+
+
+def control_ripple(amplitude, slope=0.0, harmonic=0.0, periods=10):
+    period = 1 / SPUR_RATE
+    time = uneven_grid(periods * period, period / 200)
+    vctrl = 0.8 + slope * time + amplitude * np.sin(2 * np.pi * SPUR_RATE * time + 0.7)
+    vctrl += harmonic * np.sin(4 * np.pi * SPUR_RATE * time)
+    edges = np.arange(1, periods) * period + 0.3e-9
+    return time, vctrl, edges
+
+
+def test_reference_spur_known_answer():
+    # 1 mV at 300 MHz/V: index 6e-3, sidebands at 20 log10(3e-3)
+    time, vctrl, edges = control_ripple(1e-3)
+    spur = measure.reference_spur(time, vctrl, edges, SPUR_GAIN, SPUR_RATE)
+    assert spur == pytest.approx(20 * np.log10(3e-3), abs=0.1)
+
+
+def test_reference_spur_doubles_with_ripple_and_gain():
+    time, vctrl, edges = control_ripple(1e-3)
+    single = measure.reference_spur(time, vctrl, edges, SPUR_GAIN, SPUR_RATE)
+    time, doubled, edges = control_ripple(2e-3)
+    assert measure.reference_spur(time, doubled, edges, SPUR_GAIN, SPUR_RATE) - single == pytest.approx(6.02, abs=0.1)
+    assert measure.reference_spur(time, vctrl, edges, SPUR_GAIN / 2, SPUR_RATE) - single == pytest.approx(-6.02, abs=0.1)
+
+
+def test_reference_spur_ignores_trend_and_harmonic():
+    time, vctrl, edges = control_ripple(1e-3, slope=2e5, harmonic=3e-3)
+    spur = measure.reference_spur(time, vctrl, edges, SPUR_GAIN, SPUR_RATE)
+    assert spur == pytest.approx(20 * np.log10(3e-3), abs=0.2)
+
+
+@pytest.mark.parametrize("change", ["empty", "nan", "short", "gain", "rate", "periods", "flat", "wrong_rate"])
+def test_reference_spur_rejects(change):
+    time, vctrl, edges = control_ripple(1e-3)
+    gain, rate, periods = SPUR_GAIN, SPUR_RATE, 4
+    if change == "empty":
+        vctrl = []
+    elif change == "nan":
+        vctrl[40] = np.nan
+    elif change == "short":
+        edges = edges[:3]
+    elif change == "gain":
+        gain = -SPUR_GAIN
+    elif change == "rate":
+        rate = "fifty"
+    elif change == "periods":
+        periods = 0
+    elif change == "flat":
+        vctrl = np.full(time.size, 0.8)
+    elif change == "wrong_rate":
+        rate = 2 * SPUR_RATE
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, vctrl, edges, gain, rate, periods)
+
+
+def test_reference_spur_pulse_train():
+    # 10 mV pulses a tenth of a period wide on a ramp: fundamental 2 h / pi sin(pi / 10)
+    period = 1 / SPUR_RATE
+    time = uneven_grid(10 * period, period / 400)
+    vctrl = 0.8 + 1e5 * time + 10e-3 * ((time % period) < period / 10)
+    edges = np.arange(1, 10) * period
+    amplitude = 2 * 10e-3 / np.pi * np.sin(np.pi / 10)
+    expected = 20 * np.log10(SPUR_GAIN * amplitude / SPUR_RATE / 2)
+    assert measure.reference_spur(time, vctrl, edges, SPUR_GAIN, SPUR_RATE) == pytest.approx(expected, abs=0.2)
