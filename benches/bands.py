@@ -20,19 +20,23 @@ MID_SHARE   = 0.85 / 1.80
 DRIFT_CODES = (0, 16, 31)
 ENDS        = (-40.0, 125.0)
 
-# Windows, in periods of the segment being measured. After a step the ring
-# settles with a time constant of about SETTLE periods, so each segment skips
-# enough of them to bring the step within TOLERANCE. The extracted cco
+# Windows, in periods of the segment being measured. After a band step the
+# ring settles with a time constant of about SETTLE periods, so each segment
+# skips enough of them to bring the step within TOLERANCE. The extracted cco
 # settles slower than its schematic: at ff a band still read 1% low 8 to 17
 # periods after a one-band step, and with 4.5 periods taken for SETTLE a band
-# read below the one under it. From a cold start it
-# overshoots by up to 16% and keeps a slower tail: at ff, 125 C and 1.71 V
-# the first band of a run still read 0.8% high after 16 periods, which
-# turned band 19 below band 20 there, so 26 periods are skipped.
-COLD_SKIP   = 26
+# read below the one under it. TOLERANCE must hold a band that follows a
+# step as close as one that opens a run. With 0.8%, at ff, 125 C and 1.71 V,
+# band 19 read 0.8% low after band 18 and 0.1% high from a cold start, so
+# the least overlap sat at a run boundary and every other pair read high.
+# A cold start settles like a step of OVERSHOOT, counted from the first edge
+# that the buffer passes, and a step larger than that skips more than
+# COLD_SKIP.
+OVERSHOOT   = 0.06
 COLD_SPARE  = 14      # the first periods run above what the buffer can pass
 SETTLE      = 9.0
-TOLERANCE   = 0.008
+TOLERANCE   = 0.001
+COLD_SKIP   = math.ceil(SETTLE * math.log(OVERSHOOT / TOLERANCE))
 FEWEST      = 6
 WINDOW      = 3
 
@@ -63,6 +67,11 @@ LATE        = 2
 # Starting guesses. Later guesses come from the segments measured before them.
 GUESSES       = {"mid_0": 0.55e9, "mid_31": 2.0e9}
 DRIFT_GUESSES = {0: 0.55e9, 16: 1.4e9, 31: 2.05e9}
+
+# Drift compares two cold starts against a limit of several percent, so it
+# keeps the shorter cold skip, which reads within about 0.1% of the settled
+# ring.
+DRIFT_COLD    = 26
 LOW_FROM_MID  = (0.8, 0.11)
 HIGH_FROM_MID = (1.04, -0.016)
 
@@ -82,15 +91,27 @@ class Run:
     slow: float
     cold: int = COLD_SKIP
     window: int = WINDOW
+    pinned: float = 0.0
 
     def skips(self):
+        """Periods skipped in each segment: cold in the first, then as many as its step needs."""
+        for segment in self.segments:
+            guess = segment.guess
+            if isinstance(guess, bool) or not isinstance(guess, (int, float)) or not math.isfinite(guess) or guess <= 0:
+                raise measure.MeasureError(f"{segment.label} needs a positive frequency guess, not {guess!r}")
+        if not self.segments:
+            raise measure.MeasureError("a run needs at least one segment")
+
+        # Cold skip, then one a step
         counts = [self.cold]
         for before, after in zip(self.segments, self.segments[1:]):
             jump = abs(after.guess / before.guess - 1)
-            counts.append(min(self.cold, max(FEWEST, math.ceil(SETTLE * math.log(max(jump, TOLERANCE) / TOLERANCE)))))
+            counts.append(max(FEWEST, math.ceil(SETTLE * math.log(max(jump, TOLERANCE) / TOLERANCE))))
         return counts
 
     def step(self):
+        if self.pinned:
+            return self.pinned
         return 1 / (POINTS * self.fast * max(segment.guess for segment in self.segments))
 
     def switches(self):
@@ -145,7 +166,7 @@ vctrl   vctrl   0 pwl(0 0.85 1 0.85)
 xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD 0 osc fout fdiv outbuf
+xbuf    VDD 0 en osc fout fdiv outbuf
 
 * next stages
 * cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
@@ -224,6 +245,9 @@ def measured(path, run, name, vdd):
         before = ending(edges)
 
         if hertz * run.step() * POINTS > 1:
+            if run.pinned:
+                raise measure.MeasureError(f"{name} {segment.label}: {hertz / 1e9:.4g} GHz needs a shorter step "
+                                           f"than the {run.pinned * 1e12:.3g} ps it was given")
             spicerun.note(f"{name} {segment.label}: {hertz / 1e9:.4g} GHz needs a shorter step, retried")
             again.append(Segment(segment.label, segment.code, segment.volts, hertz))
             continue
@@ -405,12 +429,13 @@ def drift():
     folder.mkdir(parents=True, exist_ok=True)
 
     here = Sweep(corner.includes(), folder, vdd)
-    here.measure_runs([Run([Segment(f"mid_{code}", code, middle, DRIFT_GUESSES[code])], *WIDE)
+    here.measure_runs([Run([Segment(f"mid_{code}", code, middle, DRIFT_GUESSES[code])], *WIDE, cold=DRIFT_COLD)
                        for code in DRIFT_CODES])
     other = ENDS[1] if corner.temp == ENDS[0] else ENDS[0]
     away = Sweep(header_at(corner, other), folder, vdd)
     away.runs = here.runs
-    away.measure_runs([Run([Segment(f"mid_{code}", code, middle, here.found[f"mid_{code}"])], *DRIFT)
+    away.measure_runs([Run([Segment(f"mid_{code}", code, middle, here.found[f"mid_{code}"])], *DRIFT,
+                           cold=DRIFT_COLD)
                        for code in DRIFT_CODES])
 
     drifts = {}

@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # pushing.py   oscillator frequency against a 1 % supply step
 # ---------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -14,16 +15,45 @@ CODES   = (0, 16, 31)
 STEP    = 0.01
 GUESSES = {0: 0.55e9, 16: 1.4e9, 31: 2.05e9}
 
-# The three supplies start from the same state and settle alike, so their
-# difference needs fewer periods than the frequency itself. They also run
-# with the same time step and windows, taken from a first run at the
-# nominal supply, because the ring's frequency moves with the time step by
-# about as much as a 1% supply step moves it. Margins are (time step, run
-# length) factors on the guess.
-COLD    = 24
+# Windows, in periods of the code being measured. From a cold start the
+# ring settles with a time constant of about nine of its own periods at every
+# code, from up to 6% high, and the three supplies do not settle alike: at ss
+# and -40 C on a 4.6 ps step code 16's step down read 0.114 %/% from the
+# 24th period and 0.051 %/% from the 64th, within 0.004 %/% of the 96th. The
+# supplies are measured from the 64th period. The first run only sets their
+# time step and length, so it is measured from the 24th.
+PROBE   = 24
+COLD    = 64
 WINDOW  = 6
+
+# The three supplies run with the same time step and windows, taken from the
+# first run at the nominal supply, because the ring's frequency moves with
+# the time step by about as much as a 1% supply step moves it. That error
+# also differs between the supplies, so their step holds POINTS points a
+# period: at ss and -40 C, 50 points read code 16's steps as +0.007 and
+# +0.076 %/%, where 100 and 200 points agreed within 0.001 %/% on +0.051 and
+# +0.049 %/%. The step is also held to LONGEST, because fout's edges take
+# about 70 ps whatever the code: at tt and -40 C code 0's step up read
+# 0.094 %/% on a 20 ps step and 0.085 and 0.084 %/% on 10 and 5 ps. The
+# bench takes 20 ps to hold its CPU, which leaves code 0 about 0.01 %/% off.
+# Margins are (time step, run length) factors on the guess.
+POINTS  = 100
+LONGEST = 20e-12
 FIRST   = (1.35, 0.72)
 CLOSE   = (1.05, 0.93)
+
+
+def code_runs(guesses, margins, cold, middle, points):
+    """One run a code, each from cold with points a period of its guess, at most LONGEST apart."""
+    runs = []
+    for code in CODES:
+        guess = guesses.get(code) if isinstance(guesses, dict) else None
+        if isinstance(guess, bool) or not isinstance(guess, (int, float)) or not math.isfinite(guess) or guess <= 0:
+            raise measure.MeasureError(f"code {code} needs a positive frequency guess, not {guess!r}")
+        run = bands.Run([bands.Segment(f"code_{code}", code, middle, guess)], *margins, cold=cold, window=WINDOW)
+        run.pinned = min(1 / (points * margins[0] * guess), LONGEST)
+        runs.append(run)
+    return runs
 
 
 def main():
@@ -37,20 +67,22 @@ def main():
     supplies = {"down": corner.vdd * (1 - STEP), "nominal": corner.vdd, "up": corner.vdd * (1 + STEP)}
     sweeps = {name: bands.Sweep(includes, folder, volts) for name, volts in supplies.items()}
 
-    # Each run holds the three codes, each from cold
-    def singles(guesses, margins):
-        return [bands.Run([bands.Segment(f"code_{code}", code, middle, guesses[code])], *margins,
-                          cold=COLD, window=WINDOW) for code in CODES]
-
+    # Each process holds the three codes, each from cold
     first = bands.Sweep(includes, folder, corner.vdd)
-    first.measure_runs(singles(GUESSES, FIRST))
+    first.measure_runs(code_runs(GUESSES, FIRST, PROBE, middle, bands.POINTS))
     probe = {code: first.found[f"code_{code}"] for code in CODES}
     runs = first.runs
     for name in ("nominal", "down", "up"):
         sweep = sweeps[name]
         sweep.runs = runs
-        sweep.measure_runs(singles(probe, CLOSE))
+        sweep.measure_runs(code_runs(probe, CLOSE, COLD, middle, POINTS))
         runs = sweep.runs
+
+    # A retried code would run on another step than its other supplies
+    for name, sweep in sweeps.items():
+        if sweep.retries:
+            raise measure.MeasureError(f"{sweep.retries} codes retried at the {name} supply, "
+                                       f"off the time step of the other supplies")
 
     figures = {}
     for code in CODES:

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import bands  # noqa: E402
 import measure  # noqa: E402
+import pushing  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 HIGH = 1.8
@@ -177,9 +178,28 @@ def test_worst_rejects(figures):
 # ---------------------------------------------------------------------------
 def test_skips_follow_the_step_size():
     run = bands.Run([bands.Segment("a", 0, 0.5, 1.00e9), bands.Segment("b", 1, 0.5, 1.03e9),
-                     bands.Segment("c", 2, 0.5, 1.03e9)], 1.0, 1.0)
-    expected = math.ceil(bands.SETTLE * math.log(0.03 / bands.TOLERANCE))
-    assert run.skips() == [bands.COLD_SKIP, expected, bands.FEWEST]
+                     bands.Segment("c", 2, 0.5, 1.03e9), bands.Segment("d", 3, 0.5, 1.339e9)], 1.0, 1.0)
+    assert bands.COLD_SKIP == 37
+    assert run.skips() == [37, 31, bands.FEWEST, 52]
+
+
+def test_skips_hold_a_step_to_the_tolerance():
+    assert bands.OVERSHOOT * math.exp(-bands.COLD_SKIP / bands.SETTLE) <= bands.TOLERANCE <= 0.001
+    for jump in (0.03, 0.11, 0.3):
+        run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, (1 + jump) * 1e9)], 1.0, 1.0)
+        assert jump * math.exp(-run.skips()[1] / bands.SETTLE) <= bands.TOLERANCE
+
+
+@pytest.mark.parametrize("guess", [0.0, -1e9, float("nan"), float("inf"), "fast", None, True])
+def test_skips_reject_a_garbled_guess(guess):
+    run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, guess)], 1.0, 1.0)
+    with pytest.raises(MeasureError, match="b needs a positive"):
+        run.skips()
+
+
+def test_skips_reject_an_empty_run():
+    with pytest.raises(MeasureError):
+        bands.Run([], 1.0, 1.0).skips()
 
 
 def test_segments_hold_their_periods():
@@ -189,6 +209,12 @@ def test_segments_hold_their_periods():
     assert times[1] - times[0] == pytest.approx((cold + bands.WINDOW + 1 + bands.COLD_SPARE) / 0.5e9)
     assert stop - times[1] == pytest.approx((step + bands.WINDOW + 1) / 1e9)
     assert run.step() == pytest.approx(1 / (bands.POINTS * 2e9))
+
+
+def test_pinned_step_overrides_the_guesses():
+    segments = [bands.Segment("a", 0, 0.5, 0.5e9), bands.Segment("b", 1, 0.5, 2e9)]
+    assert bands.Run(segments, 1.0, 1.0, pinned=7e-12).step() == 7e-12
+    assert bands.Run(segments, 1.0, 1.0).step() == pytest.approx(10e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -240,7 +266,7 @@ def test_groups_sort_and_cut_at_the_spread():
 
 
 def test_large_step_is_measured_further_on(monkeypatch):
-    run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, 1e9)], 2.0, 0.5)
+    run = bands.Run([bands.Segment("a", 0, 0.5, 1e9), bands.Segment("b", 1, 0.5, 1e9)], 2.0, 0.25)
     times, stop = run.switches()
     steady = [1e-9] * int(round(times[1] / 1e-9))
     time, values = periods(steady + settling(1.0e9, 1.05e9, 60))
@@ -252,7 +278,33 @@ def test_large_step_is_measured_further_on(monkeypatch):
     assert naive < 1.04e9
     assert not again
     assert found["a"] == pytest.approx(1.0e9, rel=1e-3)
-    assert found["b"] == pytest.approx(1.05e9, rel=0.01)
+    assert found["b"] == pytest.approx(1.05e9, rel=2e-3)
+
+
+def cold_run(hertz):
+    """A run of two bands, its wave from a cold start OVERSHOOT high, each band settling at SETTLE."""
+    run = bands.Run([bands.Segment("first", 0, 0.5, hertz[0]), bands.Segment("next", 1, 0.5, hertz[1])], 1.1, 0.9)
+    times, stop = run.switches()
+    durations = settling((1 + bands.OVERSHOOT) * hertz[0], hertz[0], 400)
+    count = int(np.searchsorted(np.cumsum(durations), times[1] - 1e-12))
+    durations = durations[:count] + settling(hertz[0], hertz[1], int(2 * (stop - times[1]) * hertz[1]) + 10)
+    return run, periods(durations)
+
+
+@pytest.mark.parametrize("hertz", [(1.0e9, 1.03e9), (1.03e9, 1.0e9), (0.5e9, 0.555e9)])
+def test_first_band_and_band_after_a_step_agree(monkeypatch, hertz):
+    run, (time, values) = cold_run(hertz)
+    monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
+    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
+    found, again, cpu = bands.simulate("", run, Path("."), "run1", HIGH)
+    assert not again
+    assert found["first"] == pytest.approx(hertz[0], rel=1e-3)
+    assert found["next"] == pytest.approx(hertz[1], rel=1e-3)
+
+    # 13 periods after the step the same wave still lags by a share of it
+    times, stop = run.switches()
+    lagging = measure.settled_frequency(time, values, 0.9, times[1], stop, 13, run.window)
+    assert abs(lagging / hertz[1] - 1) > 0.15 * abs(hertz[1] / hertz[0] - 1)
 
 
 def test_runs_of_one_process_read_their_own_files(monkeypatch):
@@ -278,9 +330,10 @@ class Curve:
     """Stands in for ngspice: a segment passes when its guess is within 10 % of the band."""
 
     def __init__(self, bands_hz, stubborn=()):
-        self.bands_hz, self.stubborn, self.guesses, self.sizes = bands_hz, stubborn, [], []
+        self.bands_hz, self.stubborn, self.guesses, self.sizes, self.steps = bands_hz, stubborn, [], [], []
 
     def __call__(self, includes, run, folder, name, vdd):
+        self.steps.append(run.step())
         found, again = {}, []
         for segment in run.segments:
             self.guesses.append(segment.guess)
@@ -326,3 +379,175 @@ def test_staircase_gives_up_after_the_retries(monkeypatch):
     assert len(curve.sizes) == bands.RETRIES + 1
     assert curve.sizes[-1] == 1
 
+
+def test_pinned_run_too_coarse_for_a_band_raises(monkeypatch):
+    run = bands.Run([bands.Segment("fast", 31, 0.5, 1e9)], 1.0, 0.5, pinned=1 / (bands.POINTS * 0.9e9))
+    _, stop = run.switches()
+    time, values = periods([1e-9] * int(stop / 1e-9 + 2))
+    monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
+    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
+    with pytest.raises(MeasureError, match="shorter step"):
+        bands.simulate("", run, Path("."), "run1", HIGH)
+
+
+# ---------------------------------------------------------------------------
+# Pushing bench
+# ---------------------------------------------------------------------------
+def test_code_runs_share_windows_and_hold_the_step():
+    guesses = {0: 0.4e9, 16: 1.6e9, 31: 2.5e9}
+    runs = pushing.code_runs(guesses, (1.0, 0.9), pushing.COLD, 0.85, 100)
+    assert [run.segments[0].code for run in runs] == list(pushing.CODES)
+    assert {(run.cold, run.window) for run in runs} == {(pushing.COLD, pushing.WINDOW)}
+    assert pushing.LONGEST < 25e-12
+    assert [run.step() for run in runs] == pytest.approx([pushing.LONGEST, 6.25e-12, 4e-12])
+    coarse = pushing.code_runs(guesses, (1.0, 0.9), pushing.COLD, 0.85, 50)
+    assert [run.step() for run in coarse] == pytest.approx([pushing.LONGEST, min(12.5e-12, pushing.LONGEST), 8e-12])
+
+
+@pytest.mark.parametrize("guesses", [
+    {0: 0.4e9, 16: 1.0e9},
+    {0: 0.4e9, 16: 0.0, 31: 1.6e9},
+    {0: float("nan"), 16: 1.0e9, 31: 1.6e9},
+    {0: "fast", 16: 1.0e9, 31: 1.6e9},
+    {0: None, 16: 1.0e9, 31: 1.6e9},
+    [0.4e9, 1.0e9, 1.6e9],
+])
+def test_code_runs_reject(guesses):
+    with pytest.raises(MeasureError):
+        pushing.code_runs(guesses, pushing.CLOSE, pushing.COLD, 0.85, pushing.POINTS)
+
+
+def test_cold_window_reads_the_settled_ring():
+    time, values = periods([1 / 1.06e9] * 4 + settling(1.06e9, 1.0e9, pushing.COLD + pushing.WINDOW + 4))
+    early = measure.settled_frequency(time, values, 0.9, 0.0, time[-1], pushing.PROBE, pushing.WINDOW)
+    late = measure.settled_frequency(time, values, 0.9, 0.0, time[-1], pushing.COLD, pushing.WINDOW)
+    assert early / 1e9 - 1 > 2e-3
+    assert late == pytest.approx(1e9, rel=1e-4)
+
+
+class FakeCorner:
+    name, vdd = "tt", 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def includes(self):
+        return ""
+
+
+class Pushed:
+    """Stands in for ngspice: code c at supply v runs at base * (v / 1.8) ** exponent."""
+
+    BASE = {0: 0.45e9, 16: 1.2e9, 31: 1.8e9}
+
+    def __init__(self, down, up, garbled=None, short=None):
+        self.down, self.up, self.garbled, self.short, self.calls = down, up, garbled, short, []
+
+    def __call__(self, includes, runs, folder, name, vdd):
+        self.calls.append((vdd, runs))
+        results = []
+        for run in runs:
+            code = run.segments[0].code
+            exponent = self.down[code] if vdd < FakeCorner.vdd else self.up[code]
+            hertz = self.BASE[code] * (vdd / FakeCorner.vdd) ** exponent
+            if vdd > FakeCorner.vdd and code == self.garbled:
+                hertz = float("nan")
+            if vdd < FakeCorner.vdd and code == self.short and run.cold == pushing.COLD:
+                self.short = None
+                results.append(({}, [bands.Segment(run.segments[0].label, code, run.segments[0].volts, hertz)]))
+                continue
+            results.append(({run.segments[0].label: hertz}, []))
+        return results, 1.0
+
+
+def pushed_figures(text):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("pushing_pct =")]
+
+
+@pytest.mark.parametrize("down, up, worst", [
+    ({0: 0.20, 16: 0.05, 31: 0.08}, {0: 0.10, 16: 0.04, 31: -0.06}, "0.2000 %/% at code 0, step down"),
+    ({0: 0.08, 16: 0.05, 31: 0.10}, {0: 0.04, 16: 0.06, 31: -0.20}, "0.2000 %/% at code 31, step up"),
+])
+def test_pushing_bench_known_answer(monkeypatch, capsys, tmp_path, down, up, worst):
+    fake = Pushed(down, up)
+    monkeypatch.setattr(pushing.spicerun, "Corner", lambda: FakeCorner(tmp_path))
+    monkeypatch.setattr(bands, "simulate_runs", fake)
+    pushing.main()
+    out, err = capsys.readouterr()
+    expected = [abs(table[code]) for code in pushing.CODES for table in (down, up)]
+    assert pushed_figures(out) == pytest.approx(expected, rel=5e-3)
+    assert worst in err
+
+    # one step and one window a code over the three supplies
+    probe, *supplies = fake.calls
+    assert sorted(vdd for vdd, _ in supplies) == pytest.approx([1.782, 1.8, 1.818])
+    assert {run.cold for run in probe[1]} == {pushing.PROBE}
+    for number in range(len(pushing.CODES)):
+        shapes = {(runs[number].step(), runs[number].cold, runs[number].window, runs[number].switches()[1])
+                  for _, runs in supplies}
+        assert len(shapes) == 1 and shapes.pop()[1] == pushing.COLD
+
+
+def test_pushing_bench_garbled_frequency_raises(monkeypatch, tmp_path):
+    fake = Pushed({0: 0.1, 16: 0.1, 31: 0.1}, {0: 0.1, 16: 0.1, 31: 0.1}, garbled=16)
+    monkeypatch.setattr(pushing.spicerun, "Corner", lambda: FakeCorner(tmp_path))
+    monkeypatch.setattr(bands, "simulate_runs", fake)
+    with pytest.raises(MeasureError):
+        pushing.main()
+
+
+def test_pushing_bench_retry_off_the_shared_step_raises(monkeypatch, tmp_path):
+    fake = Pushed({0: 0.1, 16: 0.1, 31: 0.1}, {0: 0.1, 16: 0.1, 31: 0.1}, short=31)
+    monkeypatch.setattr(pushing.spicerun, "Corner", lambda: FakeCorner(tmp_path))
+    monkeypatch.setattr(bands, "simulate_runs", fake)
+    with pytest.raises(MeasureError, match="down supply"):
+        pushing.main()
+    assert fake.short is None
+
+
+# ---------------------------------------------------------------------------
+# Drift bench
+# ---------------------------------------------------------------------------
+class DriftCorner(FakeCorner):
+    temp = -40.0
+
+    def __init__(self, folder):
+        super().__init__(folder)
+        self.header = folder / "header.spice"
+        self.header.write_text(".temp -40\n")
+        self.netlist = folder / "cells.spice"
+
+    def includes(self):
+        return f'.include "{self.header}"'
+
+
+@pytest.mark.parametrize("rise, expected, worst", [
+    ({0: 0.02, 16: -0.07, 31: 0.04}, [2.0, 7.0 / 0.93, 4.0], "worst 7.53 % at code 16"),
+    ({0: 0.06, 16: 0.01, 31: -0.03}, [6.0, 1.0, 3.0 / 0.97], "worst 6.00 % at code 0"),
+])
+def test_drift_bench_known_answer(monkeypatch, capsys, tmp_path, rise, expected, worst):
+    cold = {0: 0.50e9, 16: 1.30e9, 31: 2.00e9}
+    calls = []
+
+    def fake(includes, runs, folder, name, vdd):
+        calls.append(runs)
+        hot = "header_125" in includes
+        return [({run.segments[0].label: cold[run.segments[0].code] * (1 + rise[run.segments[0].code] * hot)}, [])
+                for run in runs], 1.0
+
+    monkeypatch.setattr(bands.spicerun, "Corner", lambda: DriftCorner(tmp_path))
+    monkeypatch.setattr(bands, "simulate_runs", fake)
+    bands.drift()
+    out, err = capsys.readouterr()
+    figures = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("drift_pct =")]
+    assert figures == pytest.approx(expected, rel=1e-5)
+    assert worst in err
+    assert {run.cold for runs in calls for run in runs} == {bands.DRIFT_COLD}
+
+
+def test_drift_bench_off_a_temperature_end_raises(monkeypatch, tmp_path):
+    corner = DriftCorner(tmp_path)
+    corner.temp = 27.0
+    monkeypatch.setattr(bands.spicerun, "Corner", lambda: corner)
+    with pytest.raises(bands.spicerun.SimulationError):
+        bands.drift()
