@@ -9,7 +9,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists model loop loop-full startup bands logic logic-lint crossings behavioural plots layout extracted layout-plot test check clean
+.PHONY: all packages netlists model loop loop-full power startup bands logic logic-lint flow crossings behavioural plots layout extracted layout-plot test check clean
 
 all: packages netlists model loop
 
@@ -47,6 +47,10 @@ bands: netlists extracted
 loop-full: netlists extracted
 	$(PYTHON) benches/loop_full.py build/loop_full --corner tt
 
+# supply power by block in lock at N = 24, outside CI
+power: netlists extracted
+	$(PYTHON) benches/power.py build/power --corner tt
+
 # supply-ramp start-up at ss and -40 C, 1 us and 10 us ramps, outside CI
 startup: netlists extracted
 	$(PYTHON) benches/startup.py --ramp ramp_1us --ramp ramp_10us
@@ -66,6 +70,10 @@ logic:
 
 logic-lint:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+
+# control logic through OpenROAD-flow-scripts into build/flow
+flow:
+	flow/run.sh
 
 # development loop; TRANSISTOR=lpf,gm,... swaps blocks for their leaves
 TRANSISTOR ?=
@@ -112,9 +120,11 @@ layout-plot: layout
 test: packages
 	$(PYTHON) -m pytest -q tests
 
-# signoff runs a bench a core, and the loop bench runs two stages of its
-# own at once, so a quarter of the cores are left to those stages.
-JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n * 3 / 4 : 1 )))
+# signoff runs a bench a core, the loop bench runs two stages of its own
+# at once and the logic flow two threads, so half the cores are left to
+# those. With every core busy each ngspice run took up to 1.5 times its
+# CPU alone, which the CPU bound of CI does not leave room for.
+JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
 
 check: netlists extracted logic-lint test
 	@status=0; \

@@ -876,3 +876,145 @@ at a time, and from the noise budget's development runs in the model bench.
      - The benches simulate the extraction, so a schematic slip in the
        cco now shows in the drawn cell's LVS. The same patch is a fault of
        the cco's own configuration, where lvs fails.
+
+21. Closing the specification
+=============================
+
+The notes below come from single benches at one corner at a time, from the
+bias bench's brown-out runs, from the standby bench and the loop bench's
+wake stage, and from runs of the logic flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - At ff and 0.5 V the static phase error kept about 38 ps without
+       mismatch, and the pump's DN switch node dipped by about 80 mV at
+       every pulse.
+     - The DN switch to vctrl turned on from dn, about 25 ps after dnb had
+       turned off the switch to the hold node, so the switch node floated
+       and the sinks pulled it down. An inverter of the pump's own now
+       drives the hold-side DN switch from dn, with dummy gates on dnb and
+       up to keep the line loads matched. The static phase error without
+       mismatch went from 38.3 to 15.8 ps at ff and from 57.7 to 24.4 ps at
+       ss and -40 C. Two attempts in the pfd (a weaker dnb pull-down and a
+       smaller pass gate) lengthened the cold dn pulse to 186 and 195 ps
+       and were not kept. The charge of every level moved by 2 to 2.5 fC,
+       which takes the worst sample at ss from 42.5 to 45.7 ps.
+   * - The bias ready output chattered in a slow brown-out with 20 mV of
+       50 MHz ripple (8 to 18 edges).
+     - The supply check had no hysteresis. A 22 um res_high_po segment
+       below the divider, shorted while ready is low, moves the fall about
+       57 mV below the rise. Every corner and crossing now gives one fall
+       and one rise.
+   * - ib_cco moved 0.20 to 0.27 %/% with the supply hot at 1.71 V, where
+       earlier bias runs had given 0.02 to 0.05 %/%.
+     - The cco's reference diode holds ib_cco at 1.10 to 1.18 V, and the
+       output cascode, biased from the beta mirror's gate, ran in triode.
+       The earlier figure came from a low-voltage load. The cascode now has
+       its own gate bias from a replica, the output pair and the
+       voltage-to-current loop are wider, and the beta share is folded into
+       the mirror's diode. The figure is 0.033 to 0.058 %/% over the corners
+       and crossings. Above about 300 kHz the rejection is worse than
+       before, which the DAC gate's 20 kHz filter removes.
+   * - A wake released 20 ns after en, as the runs started in lock do,
+       found the ring 16% slow.
+     - The gm starts sinking its fine current 60 to 70 ns after en, and
+       the ring is within 0.1% of its settled frequency 90 ns after en.
+       The logic holds the preset for 10 reference cycles (200 ns) on a
+       wake, and it must never hold it for less than 5.
+   * - The core drew 573 to 849 uA in standby.
+     - The band DAC (134 to 231 uA) stays on, because its gate filter of
+       about 10 us would otherwise have to recharge on every wake. The
+       outbuf's slicers and their replica (116 to 221 uA) rest at their
+       trip point with the ring stopped.
+   * - In the logic flow, detailed routing without its own pin access
+       failed with DRT-0218 once the antenna repair had added diodes.
+     - The diodes had no access points. The flow keeps the router's own
+       pin access, for about 100 s more CPU.
+   * - A brown-out after lock collapsed the bias and the band DAC gate, but
+       the logic stayed locked or acquiring and flagged nothing.
+     - The sequencer read the synchronised ready only in its start step.
+       A fall of ready in any running state now sends it back to the start
+       step, marks the codes invalid and raises lol and lol_sticky, so the
+       gate is recharged with charge held before a cold calibration. In
+       standby the codes are dropped and the next wake runs a cold start.
+       The logic bench has four brown-out cases (locked with auto_recal
+       clear and set, in standby, after a failed search).
+   * - The outbuf's slicers and their replica drew 17 to 274 uA in
+       standby, resting at their trip point with the ring stopped.
+     - A foot switch under the replica and a pull-up on its output take
+       the slicers' inputs and outputs to VDD while en is low (0.0006 to
+       1.7 uA). Two LVT PMOS clamps pull the slicers' inputs to the replica
+       level until a delay node falls 1 to 3 ns after en, without which the
+       first fout edge at ss came 15 ns after en. fout rests high and fdiv
+       low in standby. The foot switch lifts the replica level by 18 mV,
+       which moved fout duty at ff, 125 C and 1.71 V from 0.460 to 0.477,
+       inside the output_duty window at every crossing (divider bench,
+       one run each).
+   * - Three attempts to make fout duty less sensitive at the crossings
+       were not kept.
+     - An integrating duty corrector from the replica's currents stalled
+       whenever fout stopped, holding the slicers above their trip point
+       (two sizes). A 7 kOhm ramp resistor in place of 10 kOhm tightened
+       the crossings but put ff at 0.468.
+   * - The cco's output stage is ratioed: ob is pulled up by a current
+       source alone, so out swings only 1.04 to 1.70 V at ff, 125 C and
+       1.71 V on the drawn cell, and is high for 0.63 to 0.66 of the
+       period.
+     - n1 swings only between VSS and the starved supply node, so a
+       VDD-referenced PMOS driven by it never turns off. A fourth starved
+       stage with its own current source (ring bench on a copy of the
+       schematic) gave a full swing but cost 5% of the top band and moved
+       the duty at ss and -40 C to 0.542, so it was not kept. The stage is
+       listed as open.
+   * - With ss transistors and low R and C the divider divided by 24 at
+       N = 23 with band 31 at 2.04 GHz.
+     - The first cell swallowed twice in each divided period. mod2 falls
+       two latch stages after the second cell's clock, about 300 ps after
+       fo1 rises, and the first cell's xB could not rise again before the
+       next input edge. The second cell's clock gate, modulus latch and
+       modout NMOS are wider, and so are the first cell's qba pull-down
+       (1.5 um LVT), its fo PMOS (3.0 um) and xB's pull-ups (2.0 and
+       3.0 um). N = 23 then divides a clock source up to 2.56 GHz there,
+       against 1.89 GHz before, for about 24 uA more at 1.2 GHz. Changing
+       the first cell alone reached 2.08 GHz. The divider bench's limit
+       search runs at N = 16, which never uses this path, so its limits are
+       those of N = 16.
+   * - The pushing bench read 0.311 %/% at tt and -40 C and 0.259 %/% at
+       ss and -40 C with the new bias, where the ring itself pushes under
+       0.11 %/%.
+     - Two faults of the measurement. From a cold start the ring settles
+       with a time constant of about nine of its own periods, from up to 6%
+       high, and the three supplies did not settle alike by the 24th
+       period. At 50 points a period the time step's error also differed
+       between the supplies, and code 0's long period gave its 70 ps edges
+       steps of 42 to 50 ps. The supplies are now measured from the 64th
+       period, at 100 points a period and at most 20 ps a step. On 10 ps
+       steps, halving every step moved the figure by at most 0.0023 %/%,
+       and the 20 ps bound leaves code 0 about 0.01 %/% off, for about half
+       the CPU of 10 ps. A retried code fails the run, because it would run
+       on another step than its other supplies.
+   * - Each run of the bands bench takes its own time step from its
+       highest guess, so neighbouring bands measured in different runs
+       carry different step errors.
+     - A version that gave every run of a corner one step from band 31
+       moved the least overlap by 0.0006 band at ff, 125 C and 1.71 V and
+       by 0.0025 band at tt, Kv by 0.1% and the range ends by under 0.03%,
+       for 1.5 times the bench's CPU. It was not kept, because the error is
+       under 0.4% of every figure.
+   * - The least band overlap always sat at a run boundary of the bands
+       bench (bands 18 and 19 at ff, 125 C and 1.71 V, 28 and 29 at tt),
+       and Kv at that crossing read 15% high.
+     - The bench took a band after a band step once it was within 0.8% of
+       settled, and the ring settles in 7 to 9 of its periods after a
+       switch delay, so every band inside a run lagged toward the band
+       before it by 0.3 to 1.7%, while the first band of a run read within
+       0.1%. Pairs at run boundaries read too little overlap and the other
+       pairs too much. Every step and the cold start are now held to 0.1%
+       (a cold skip of 37 periods, step skips no longer capped by it). The
+       least overlap is 0.704 band at ff, 125 C and 1.71 V and 0.713 band
+       at tt, against 0.653 before on the same netlists, for 64 to 85% more
+       CPU. The drift bench keeps its cold skip of 26 periods.

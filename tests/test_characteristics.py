@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# test_characteristics.py   datasheet table from a sign-off run
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+
+import characteristics  # noqa: E402
+from characteristics import TableError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CONFIG = CASES / "characteristics_config.toml"
+VALUES = CASES / "characteristics_values.csv"
+
+
+def table_cells():
+    """{row: {column: cell}} cut at the column rules."""
+    text = characteristics.table(characteristics.rows(CONFIG), characteristics.figures(VALUES), "test run")
+    lines = text.splitlines()
+    rule = next(line for line in lines if line.startswith("="))
+    spans, start = [], 0
+    for width in map(len, rule.split("  ")):
+        spans.append((start, start + width))
+        start += width + 2
+    cells = [[line[begin:end].strip() for begin, end in spans] for line in lines if line and line[0].isalpha()]
+    header = cells[0]
+    return {line[0]: dict(zip(header, line)) for line in cells[1:]}
+
+
+def test_worst_of_each_column():
+    cells = table_cells()
+    assert [cells["range_high"][column] for column in ("tt", "ss", "ss cold")] == ["1.914", "1.587", "1.643"]
+    assert cells["static_phase_error"]["tt"] == "53.7"
+    assert [cells["output_duty"][column] for column in ("ff", "ff hot")] == ["0.474", "0.525"]
+    assert cells["output_duty"]["Limit"] == "0.47 to 0.53"
+
+
+def test_row_without_figures_reads_not_run():
+    cells = table_cells()
+    assert cells["reference_spur"]["tt"] == "not run"
+    assert cells["reference_spur"]["Limit"] == "at most -35 (stretch)"
+
+
+@pytest.mark.parametrize("values, low, high, expected", [
+    ([1.9, 1.6], 1.2, None, 1.6), ([1.6, 1.9], 1.2, None, 1.6),
+    ([12.5, 53.7], None, 80, 53.7), ([53.7, 12.5], None, 80, 53.7),
+    ([0.474, 0.525], 0.47, 0.53, 0.474), ([0.525, 0.474], 0.47, 0.53, 0.474),
+    ([0.46, 0.50], 0.47, 0.53, 0.46), ([0.50, 0.46], 0.47, 0.53, 0.46)])
+def test_worst_in_both_orders(values, low, high, expected):
+    assert characteristics.worst(values, low, high) == expected
+
+
+def test_worst_rejects_empty_and_unlimited():
+    with pytest.raises(TableError):
+        characteristics.worst([], 1.0, None)
+    with pytest.raises(TableError):
+        characteristics.worst([1.0], None, None)
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value\nrange_high,xx,1.0\n",
+    "row,where,value\nrange_high,tt,fast\n",
+    "row,place,value\nrange_high,tt,1.0\n",
+    "row,where,value\n"])
+def test_figures_reject_garbled(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(TableError):
+        characteristics.figures(path)
+
+
+def test_missing_file_fails(tmp_path):
+    assert characteristics.main([str(tmp_path / "none.csv"), "run", "--config", str(CONFIG)]) == 1
+
+
+def test_row_without_limit_rejected(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "a"\nfigure = "bands.a"\n')
+    with pytest.raises(TableError):
+        characteristics.rows(path)

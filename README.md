@@ -71,8 +71,11 @@ minutes and 149.3 CPU minutes; earlier runs of the same kind took 29.3 and
 
 The project needs these tools of the chip machine, which no package registry
 serves: `signoff` (the sign-off command), ngspice, xschem, Magic, Netgen,
-KLayout, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a `signoff run` whose
-last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
+KLayout, Icarus Verilog, Verilator, Yosys with `read_slang`, OpenROAD, the
+OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under
+`$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off. The logic goes through the flow's stock steps up to `finish`. The
+flow's own `make lvs` fails as installed on this machine and is not used. A last line of `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending` with its reason. The
 Python scripts use numpy, pytest and matplotlib from the Debian packages
 `python3-numpy`, `python3-pytest` and `python3-matplotlib`. `make` and
@@ -86,7 +89,7 @@ Two commands do all the set-up on a fresh machine.
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
 | `make`       | Netlists every leaf, then runs the model bench and the loop bench at the typical corner and prints their figures |
-| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on three quarters of the cores, and prints `signoff/pending` |
+| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on half the cores, and prints `signoff/pending` |
 
 The targets below run single benches or longer runs outside CI.
 
@@ -98,6 +101,8 @@ The targets below run single benches or longer runs outside CI.
 | `make bands`      | tuning curves at the typical corner                            |
 | `make logic`      | the logic bench and the Icarus reset test                      |
 | `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
+| `make flow`       | the logic through the OpenROAD flow on sky130hd, under build/flow |
+| `make power`      | supply power by block at 1.2 GHz, typical corner               |
 | `make crossings`  | the shortest bench of each block at the crossings of the ranges |
 | `make startup`    | supply-ramp start-up at ss, -40 C and 1.71 V with 1 us and 10 us ramps |
 | `make loop-full`  | the whole transistor loop at the typical corner (about 35 minutes of CPU) |
@@ -112,6 +117,7 @@ The tree is laid out as follows.
 | xschem/    | leaf schematics                                               |
 | spice/     | levels above the leaves (mmd, pll_core) and the behavioural oscillator of the settling run |
 | rtl/       | control logic                                                 |
+| flow/      | OpenROAD flow configuration, constraints and script of the logic |
 | model/     | real-number loop model and its testbenches                    |
 | layout/    | Magic Tcl script of the cco, its plot, the merge of the extraction |
 | budget/    | Python noise budget                                           |
