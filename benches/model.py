@@ -52,7 +52,7 @@ GM_STEP      = 0.05
 
 # oscillator runs
 SEARCH_BANDS = (0, 8, 16, 24, 31)
-FIRST_DWELL  = 35e-9
+FIRST_DWELL  = 50e-9
 DWELL        = 30e-9
 LAST_DWELL   = 70e-9
 POINT_WINDOW = 0.6
@@ -210,8 +210,9 @@ cw_fdiv fdiv  0 5f
 def boundaries(count):
     """End time of each point: a long first point to start the ring, a longer last one.
 
-    At ss and -40 C the ring overshoots band 31 by 0.5% after its start and
-    takes some 15 ns to settle, so the first point holds 35 ns. The last,
+    At ss and -40 C the ring overshoots band 31 by 0.7% about 15 ns after
+    its start and is within 0.1% of its final frequency from about 40 ns,
+    so the first point holds 50 ns. The last,
     band 0 after band 8 at ss, falls from 0.75 to 0.44 GHz with a time
     constant of about 9 ns, so it holds 70 ns.
     """
