@@ -45,16 +45,17 @@ module logic_tb;
     localparam int S_WAKE    = 8;
     localparam int S_FAIL    = 9;
 
-    localparam int TRIM_TARGET_DEFAULT = 496;
-    localparam real TIMEOUT_US          = 400 * REFERENCE_NS / 1000.0;
-    localparam int BIAS_WAIT_CYCLES    = 1000;
-    localparam int CHARGE_CYCLES       = 75;
-    localparam int OSC_SETTLE          = 25;
-    localparam int LOCK_WINDOW         = 32;
-    localparam int LOCK_WINDOWS        = 4;
-    localparam int SYNC_EDGES          = 3;     // two synchroniser flops and the state
-    localparam int BROWN_OUT_CYCLES    = 40;
-    localparam int STANDBY_DROP_CYCLES = 500;
+    localparam int TRIM_TARGET_DEFAULT   = 496;
+    localparam real TIMEOUT_US           = 400 * REFERENCE_NS / 1000.0;
+    localparam int BIAS_WAIT_CYCLES      = 1000;
+    localparam int CHARGE_CYCLES         = 75;
+    localparam int OSC_SETTLE            = 25;
+    localparam int LOCK_WINDOW           = 32;
+    localparam int LOCK_WINDOWS          = 4;
+    localparam int SYNC_EDGES            = 3;     // two synchroniser flops and the state
+    localparam int BROWN_OUT_CYCLES      = 40;
+    localparam int STANDBY_DROP_CYCLES   = 500;
+    localparam int LONG_BROWN_OUT_CYCLES = 1100;
 
     // =======================================================================
     // Model and clocks
@@ -1070,6 +1071,189 @@ module logic_tb;
     endtask
 
     // =======================================================================
+    // Long brown-out
+    // =======================================================================
+    // Ready stays low past the start step's BIAS_WAIT_CYCLES limit. The bias
+    // had been ready since the enable, so the start step keeps waiting and a
+    // cold calibration follows without a register write.
+    task automatic drop_bias();
+        @(negedge reference);
+        dut.core.set_bias(1'b0);
+        bias_off_edge = edge_count;
+    endtask
+
+    task automatic restore_bias();
+        @(negedge reference);
+        dut.core.set_bias(1'b1);
+    endtask
+
+    task automatic hold_bias_off(input int from_edge, input int cycles);
+        while (edge_count < from_edge + cycles) @(negedge reference);
+    endtask
+
+    // start step still waiting after its limit has run out
+    task automatic check_bias_wait();
+        logic [15:0] status;
+        int          waited_cycles;
+
+        read_register(STATUS, status);
+        waited_cycles = edge_count - state_edge[S_START];
+        check(waited_cycles > BIAS_WAIT_CYCLES,
+              $sformatf("START entered %0d cycles ago, not past the %0d cycle limit",
+                        waited_cycles, BIAS_WAIT_CYCLES));
+        check(status[11:8] == S_START && visits[S_FAIL] == 0, "start step waits for the bias");
+        check(cal_fail === 1'b0 && !status[STATUS_CAL_FAIL], "no cal_fail");
+        check(!status[STATUS_CODES_VALID] && !status[STATUS_CAL_DONE], "codes invalid");
+        check(dut.control.run === 1'b0 && dut.control.charge === 1'b1, "loop open with charge held");
+    endtask
+
+    // cold calibration once ready is back
+    task automatic relock_after_bias(input int n);
+        bit  seen;
+        real waited;
+        int  held;
+
+        wait_until(UNTIL_STATE, S_SEARCH, 4.0, seen, waited);
+        check(seen, "search after the bias returns");
+        held = charge_end_edge - bias_edge - 1;
+        check(held == CHARGE_CYCLES, $sformatf("charge held %0d cycles after ready, expected %0d",
+                                              held, CHARGE_CYCLES));
+        calibrate_and_lock(n, TRIM_TARGET_DEFAULT, 20.0);
+        check(visits[S_FAIL] == 0 && cal_fail === 1'b0, "no cal_fail on the way");
+    endtask
+
+    task automatic check_lol_sticky_set();
+        logic [15:0] status;
+        read_register(STATUS, status);
+        check(status[STATUS_LOL_STICKY], "lol_sticky kept after lock");
+    endtask
+
+    // Brown-out in lock, restarted whatever auto_recal says
+    task automatic case_brown_out_long(input logic [15:0] extra);
+        real gate_low;
+
+        begin_case(extra[3] ? "brown_out_long_auto_recal" : "brown_out_long");
+        reset_all();
+        start_pll(20, extra);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        idle(1.0);
+
+        clear_visits();
+        brown_out(LONG_BROWN_OUT_CYCLES, gate_low);
+        check(state_edge[S_START] - bias_off_edge == SYNC_EDGES,
+              $sformatf("START %0d edges after ready fell, expected %0d",
+                        state_edge[S_START] - bias_off_edge, SYNC_EDGES));
+        check_bias_wait();
+        check(lol === 1'b1, "lol held through the brown-out");
+
+        relock_after_bias(20);
+        check(visits[S_START] == 1 && visits[S_SEARCH] == 1 && visits[S_TRIM] == 1,
+              "one start step, one search, one trim");
+        $display("TIME %s: gate %.2f after %0d cycles without bias, locked %.2f us after ready",
+                 case_name, gate_low, LONG_BROWN_OUT_CYCLES,
+                 $realtime / 1000.0 - (bias_off_edge + LONG_BROWN_OUT_CYCLES) * REFERENCE_NS / 1000.0);
+        check_lol_sticky_set();
+        end_case();
+    endtask
+
+    // Standby released with ready low: the codes were dropped in standby,
+    // so the release runs the start step, which waits for the bias.
+    task automatic case_standby_release_without_bias();
+        bit  seen;
+        real waited;
+        logic [15:0] status;
+
+        begin_case("standby_release_without_bias");
+        reset_all();
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        write_register(CTRL, ENABLE | STANDBY);
+        idle(1.0);
+
+        clear_visits();
+        drop_bias();
+        hold_bias_off(bias_off_edge, STANDBY_DROP_CYCLES);
+        read_register(STATUS, status);
+        check(status[11:8] == S_STANDBY && !status[STATUS_CODES_VALID], "codes dropped in standby");
+
+        write_register(CTRL, ENABLE);
+        wait_until(UNTIL_STATE, S_START, 1.0, seen, waited);
+        check(seen, "release runs the start step");
+        check(dut.control.en === 1'b1, "oscillator enabled while waiting");
+        hold_bias_off(state_edge[S_START], BIAS_WAIT_CYCLES + 100);
+        check_bias_wait();
+        restore_bias();
+
+        relock_after_bias(20);
+        check(visits[S_WAKE] == 0 && visits[S_START] == 1 && visits[S_SEARCH] == 1,
+              "cold calibration instead of a wake");
+        check_lol_sticky_set();
+        end_case();
+    endtask
+
+    // The bias falls three edges into the WAKE count, before ACQUIRE
+    task automatic case_brown_out_wake();
+        bit  seen;
+        real waited;
+
+        begin_case("brown_out_in_wake");
+        reset_all();
+        start_pll(20, 16'h0000);
+        calibrate_and_lock(20, TRIM_TARGET_DEFAULT, 20.0);
+        write_register(CTRL, ENABLE | STANDBY);
+        idle(1.0);
+
+        clear_visits();
+        write_register(CTRL, ENABLE);
+        wait_until(UNTIL_STATE, S_WAKE, 1.0, seen, waited);
+        check(seen, "wake step");
+        drop_bias();
+        wait_until(UNTIL_STATE, S_START, 1.0, seen, waited);
+        check(seen && visits[S_ACQUIRE] == 0, "WAKE returns to START");
+        check(state_edge[S_START] - bias_off_edge == SYNC_EDGES,
+              $sformatf("START %0d edges after ready fell, expected %0d",
+                        state_edge[S_START] - bias_off_edge, SYNC_EDGES));
+        settle();
+        check(lol === 1'b1, "lol raised");
+        hold_bias_off(bias_off_edge, LONG_BROWN_OUT_CYCLES);
+        check_bias_wait();
+        restore_bias();
+
+        relock_after_bias(20);
+        check(visits[S_WAKE] == 1 && visits[S_START] == 1 && visits[S_SEARCH] == 1,
+              "one wake, then a cold calibration");
+        check_lol_sticky_set();
+        end_case();
+    endtask
+
+    // Brown-out in the first calibration, in SEARCH or in TRIM
+    task automatic case_brown_out_calibrating(input int stage);
+        bit  seen;
+        real waited, gate_low;
+
+        begin_case(stage == S_SEARCH ? "brown_out_in_search" : "brown_out_in_trim");
+        reset_all();
+        start_pll(20, 16'h0000);
+        if (stage == S_SEARCH) wait_until(UNTIL_TRIALS, 2, 10.0, seen, waited);
+        else                   wait_until(UNTIL_STATE, S_TRIM, 15.0, seen, waited);
+        check(seen, "calibration under way");
+
+        clear_visits();
+        brown_out(LONG_BROWN_OUT_CYCLES, gate_low);
+        check(state_edge[S_START] - bias_off_edge == SYNC_EDGES,
+              $sformatf("START %0d edges after ready fell, expected %0d",
+                        state_edge[S_START] - bias_off_edge, SYNC_EDGES));
+        check(visits[S_TRIM] == 0 && visits[S_CLOSE] == 0, "no step after the one interrupted");
+        check_bias_wait();
+        check(lol === 1'b1, "lol raised");
+
+        relock_after_bias(20);
+        check(visits[S_START] == 1 && visits[S_SEARCH] == 1 && visits[S_TRIM] == 1,
+              "one start step, one search, one trim");
+        end_case();
+    endtask
+
+    // =======================================================================
     // Lock rule
     // =======================================================================
     // The logic alone misses one divided cycle, so the difference it keeps
@@ -1286,6 +1470,13 @@ module logic_tb;
             case_brown_out_locked(AUTO_RECAL);
             case_brown_out_standby();
             case_brown_out_fail();
+
+            case_brown_out_long(16'h0000);
+            case_brown_out_long(AUTO_RECAL);
+            case_standby_release_without_bias();
+            case_brown_out_wake();
+            case_brown_out_calibrating(S_SEARCH);
+            case_brown_out_calibrating(S_TRIM);
         end
 
         if (runs("race_search")) case_race(RACE_SEARCH, "restart_race_search");

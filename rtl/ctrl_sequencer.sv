@@ -114,6 +114,7 @@ module ctrl_sequencer #(
     logic [TIMER_BITS-1:0] next_timer;
     logic                  biased;
     logic                  next_biased;
+    logic                  bias_proven;
     logic                  started;
     logic                  launch;
     logic                  launching;
@@ -130,6 +131,7 @@ module ctrl_sequencer #(
     logic                  skip_trim;
     logic                  bias_lost;
     logic                  bias_restart;
+    logic                  bias_missing;
 
     assign running     = RUNNING_SET[state];
     assign calibrating = CALIBRATING_SET[state];
@@ -152,6 +154,13 @@ module ctrl_sequencer #(
     assign bias_lost    = !bias_ready && BIASED_SET[state];
     assign bias_restart = bias_lost || state == START && biased && !bias_ready;
     assign brown_out    = bias_lost || state == STANDBY && codes_valid && !bias_ready;
+
+    // Only an enable whose bias never comes ends in FAIL. Once ready has
+    // been seen since the enable, the start step waits for it without a
+    // limit, because a brown-out longer than BIAS_WAIT_CYCLES would
+    // otherwise be reported as cal_fail and hold the loop open until a
+    // register write.
+    assign bias_missing = state == START && !biased && !bias_ready && !bias_proven && timer == 0;
 
     assign launching   = launch && timer == 0;
     assign skip_search = state == SEARCH && launching && band_override;
@@ -186,8 +195,8 @@ module ctrl_sequencer #(
             next_state = started ? SEARCH : START;
         end else begin
             case (state)
-                START:   if (biased && timer == 0)                      next_state = SEARCH;
-                         else if (!biased && !bias_ready && timer == 0) next_state = FAIL;
+                START:   if (biased && timer == 0) next_state = SEARCH;
+                         else if (bias_missing)    next_state = FAIL;
                 SEARCH:  if (skip_search || search_passed) next_state = TRIM;
                          else if (search_over)             next_state = FAIL;
                 TRIM:    if (skip_trim || trim_passed)     next_state = CLOSE;
@@ -203,8 +212,8 @@ module ctrl_sequencer #(
 
     assign entering = next_state != state || recalibrate || bias_restart;
 
-    // The start step waits up to BIAS_WAIT_CYCLES for the bias, then counts
-    // CHARGE_CYCLES with charge held and OSC_SETTLE more for the ring.
+    // A cold start step waits up to BIAS_WAIT_CYCLES for the bias, then
+    // counts CHARGE_CYCLES with charge held and OSC_SETTLE more for the ring.
     always_comb begin
         next_timer  = (timer == 0) ? '0 : timer - 1'b1;
         next_biased = biased;
@@ -231,6 +240,7 @@ module ctrl_sequencer #(
             state        <= IDLE;
             timer        <= '0;
             biased       <= 1'b0;
+            bias_proven  <= 1'b0;
             started      <= 1'b0;
             launch       <= 1'b0;
             search_start <= 1'b0;
@@ -250,6 +260,12 @@ module ctrl_sequencer #(
             launch       <= entering ? ENGINE_SET[next_state] : launch && !launching;
             search_start <= state == SEARCH && launching && !band_override && next_state == SEARCH;
             trim_start   <= state == TRIM && launching && !trim_override && next_state == TRIM;
+
+            // bias seen since the enable
+            if (next_state == IDLE)
+                bias_proven <= 1'b0;
+            else if (bias_ready)
+                bias_proven <= 1'b1;
 
             // start step completed
             if (entering && next_state == START || !bias_ready)
