@@ -20,9 +20,11 @@ PLATFORM  = "sky130hd"
 DESIGN    = "pll_ctrl"
 CORNERS   = ("slow", "fast")
 CHECKS    = ("setup", "hold")
+CROSSINGS = ("gray", "count")
 
 NUMBER       = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SLACK_LINE   = re.compile(r"^slack (\S+) (\S+) (\S+)$")
+CROSSING     = re.compile(r"^crossing (\S+) (\S+) (\S+)$")
 UNROUTED     = re.compile(r"^unrouted (\S+)$")
 SECTION      = re.compile(r"^=+\n([^\n]+)\n-+\n(.*?)(?=^=+\n|\Z)", re.M | re.S)
 POWER_CORNER = re.compile(r"^Corner: (\S+)\n(.*?)(?=^Corner: |\Z)", re.M | re.S)
@@ -77,8 +79,9 @@ def metric(metrics, key, name):
 
 
 def parse_bench_report(text):
-    """({(corner, check): slack in ns}, unrouted nets) from 6_bench.rpt."""
-    slacks, unrouted = {}, None
+    """({(corner, check): slack in ns}, {(corner, crossing): slack in ns},
+    unrouted nets) from 6_bench.rpt."""
+    slacks, crossings, unrouted = {}, {}, None
     for line in text.splitlines():
         if not line.strip():
             continue
@@ -91,6 +94,15 @@ def parse_bench_report(text):
                 raise FlowError(f"{corner} {check} slack given twice")
             slacks[corner, check] = number(value, f"{corner} {check} slack")
             continue
+        found = CROSSING.match(line)
+        if found:
+            corner, crossing, value = found.groups()
+            if crossing not in CROSSINGS:
+                raise FlowError(f"unknown crossing in {line!r}")
+            if (corner, crossing) in crossings:
+                raise FlowError(f"{corner} {crossing} crossing slack given twice")
+            crossings[corner, crossing] = number(value, f"{corner} {crossing} crossing slack")
+            continue
         found = UNROUTED.match(line)
         if found:
             if unrouted is not None:
@@ -102,13 +114,16 @@ def parse_bench_report(text):
         for check in CHECKS:
             if (corner, check) not in slacks:
                 raise FlowError(f"no {check} slack at the {corner} corner")
+        for crossing in CROSSINGS:
+            if (corner, crossing) not in crossings:
+                raise FlowError(f"no {crossing} crossing slack at the {corner} corner")
     if unrouted is None:
         raise FlowError("no unrouted count")
-    return slacks, unrouted
+    return slacks, crossings, unrouted
 
 
 def worst(slacks, check):
-    """The least slack of one check over the corners."""
+    """The least slack of one check or crossing over the corners."""
     return min(slacks[corner, check] for corner in CORNERS)
 
 
@@ -161,7 +176,7 @@ def results(work):
 
     route = parse_metrics(read(logs / "5_2_route.json"), "5_2_route.json")
     final = parse_metrics(read(logs / "6_report.json"), "6_report.json")
-    slacks, unrouted = parse_bench_report(read(reports / "6_bench.rpt"))
+    slacks, crossings, unrouted = parse_bench_report(read(reports / "6_bench.rpt"))
     power = parse_power(read(reports / "6_finish.rpt"))
 
     drc = metric(route, "detailedroute__route__drc_errors", "5_2_route.json")
@@ -183,6 +198,13 @@ def results(work):
     for check in CHECKS:
         for corner in CORNERS:
             figures[f"{check}_slack_{corner}_ns"] = slacks[corner, check]
+
+    # The setup slack above already holds these max-delay paths.
+    for crossing in CROSSINGS:
+        figures[f"{crossing}_crossing_slack_ns"] = worst(crossings, crossing)
+        for corner in CORNERS:
+            figures[f"{crossing}_crossing_slack_{corner}_ns"] = crossings[corner, crossing]
+
     figures["area_um2"] = metric(final, "finish__design__instance__area", "6_report.json")
     figures["cells"] = metric(final, "finish__design__instance__count", "6_report.json")
     figures["die_area_um2"] = metric(final, "finish__design__die__area", "6_report.json")

@@ -1018,3 +1018,22 @@ wake stage, and from runs of the logic flow.
        least overlap is 0.704 band at ff, 125 C and 1.71 V and 0.713 band
        at tt, against 0.653 before on the same netlists, for 64 to 85% more
        CPU. The drift bench keeps its cold skip of 26 periods.
+   * - A brown-out longer than about 20 us, or a release from standby
+       while ready was low, ended in FAIL with cal_fail set, and nothing
+       but a register write left it.
+     - After a fall of ready the start step armed the cold start's
+       1000-cycle wait for the bias, which ran out. A flop now records that
+       ready has been seen since the enable, and once it is set the start
+       step waits for ready without a limit, then recharges the gate and
+       calibrates cold. An enable whose bias never comes still fails after
+       1000 cycles. The logic bench has six long brown-out cases (locked
+       with and without auto_recal, standby released without the bias, in
+       a wake, in the search and in the trim).
+   * - The flow's constraints grouped clk and divclk as asynchronous, so
+       the Gray-coded count into the lock monitor and the edge counts into
+       the window reader had no delay bound.
+     - Only the first flop of each synchronizer and hold between the
+       clocks are cut. The Gray count is bounded to 5 ns and the counts to
+       20 ns with set_max_delay -ignore_clock_latency, and reset release
+       into the divclk flops is cut, because en holds the oscillator off
+       while reset is released.

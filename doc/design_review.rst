@@ -487,3 +487,64 @@ The table below holds the lesser points of the reviews and what covers them.
    * - The model's search run read band 31 before the ring had settled from
        its start at ss and -40 C.
      - The first point holds 35 ns. Model bench row cold_lock_cold.
+
+7. Review of standby, brown-out and the routed logic
+====================================================
+
+The outbuf's standby switch-off, the sequencer's brown-out restart, the
+bias's ready hysteresis and cascode bias, the pump's hold-side switch
+driver, the faster divider cells, the standby and wake benches, the spur
+measurement and the flow set-up were read against the specification and
+the plan before the last CI run. Each case was worked through the code or
+the netlist, and the spur was recomputed from saved waveforms. The table
+below holds cases F1 to F3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Locked at N = 20 with auto_recal set, ready low for 1100 reference
+       cycles (22 us). The loss of bias sends the sequencer to its start
+       step, whose 1000-cycle wait for ready runs out, so it ends in FAIL
+       with cal_fail set. When ready returns nothing leaves FAIL, because
+       neither the bias restart nor auto_recal acts there. Leaving standby
+       while ready is low ends the same way.
+     - moderate
+     - A flop records that ready has been seen since the enable, and once
+       it is set the start step waits for ready without a limit. The timed
+       FAIL is kept for an enable whose bias never comes.
+     - logic bench cases brown_out_long, brown_out_long_auto_recal,
+       standby_release_without_bias, brown_out_in_wake, brown_out_in_search
+       and brown_out_in_trim.
+   * - F2
+     - The standby supply row bounded every corner at 700 uA, so an
+       outbuf left on in standby (655 uA at tt, 574 uA at ss) passed at tt
+       and ss and was caught at ff alone.
+     - minor
+     - A bound at each corner from the blocks that stay on there: 580 uA
+       at tt, 520 uA at ss and 700 uA at ff.
+     - rows standby_supply_typical, standby_supply_slow and
+       standby_supply; fault outbuf_enable_tied.
+   * - F3
+     - The flow grouped clk and divclk as asynchronous, which removed
+       every path between them, including the Gray-coded count that
+       lock_monitor samples on the falling reference edge half a period
+       after each divclk edge. Nothing bounded its delay or skew.
+     - minor
+     - Only the first flop of each synchronizer and hold between the
+       clocks are cut. The Gray count is bounded to 5 ns and the edge
+       counts to 20 ns with set_max_delay -ignore_clock_latency.
+     - flow bench rows flow_gray_crossing and flow_count_crossing, and
+       flow_setup.
+
+The spur estimate from the control ripple through the static Kv was
+checked against the spur recomputed from fout's edge times in the same
+runs: -57.0 against -54.5 dBc at ss and -55.5 against -49.8 dBc at tt, so
+the printed figure is the higher one. Neither method sees ripple carried on
+the supply, which the runs hold ideal.

@@ -16,6 +16,20 @@ foreach corner $::env(CORNERS) {
   }
 }
 
+# Worst slack of the bounded crossings by corner
+foreach corner $::env(CORNERS) {
+  foreach {crossing endpoints} {gray monitor.gray_half*/D count counter_control.count*/D} {
+    set slacks {}
+    foreach path [find_timing_paths -from [get_clocks divclk] -to [get_pins $endpoints] \
+                    -path_delay max -scenes $corner -group_path_count 1] {
+      lappend slacks [$path slack]
+    }
+    if { [llength $slacks] > 0 } {
+      puts $report [format "crossing %s %s %.4f" $corner $crossing [expr {1e9 * [tcl::mathfunc::min {*}$slacks]}]]
+    }
+  }
+}
+
 # Signal nets without wires
 set unrouted 0
 foreach net [[ord::get_db_block] getNets] {

@@ -45,9 +45,11 @@ def work_tree(root, **replaced):
 # Bench report
 # ---------------------------------------------------------------------------
 def test_bench_report_values():
-    slacks, unrouted = flow.parse_bench_report(case("flow_bench.rpt"))
+    slacks, crossings, unrouted = flow.parse_bench_report(case("flow_bench.rpt"))
     assert slacks == {("slow", "setup"): 1.9457, ("slow", "hold"): 0.3033,
                       ("fast", "setup"): 4.6640, ("fast", "hold"): 0.1398}
+    assert crossings == {("slow", "gray"): 3.6554, ("slow", "count"): 13.0760,
+                         ("fast", "gray"): 4.6566, ("fast", "count"): 18.1895}
     assert unrouted == 1
 
 
@@ -71,6 +73,36 @@ def test_bench_report_corner_missing():
     text = case("flow_bench.rpt").replace("slack fast hold 0.1398\n", "")
     with pytest.raises(FlowError):
         flow.parse_bench_report(text)
+
+
+def test_bench_report_crossing_missing():
+    text = case("flow_bench.rpt").replace("crossing fast gray 4.6566\n", "")
+    with pytest.raises(FlowError):
+        flow.parse_bench_report(text)
+
+
+def test_bench_report_no_crossings():
+    text = "".join(line for line in case("flow_bench.rpt").splitlines(keepends=True)
+                   if not line.startswith("crossing"))
+    with pytest.raises(FlowError):
+        flow.parse_bench_report(text)
+
+
+def test_bench_report_unknown_crossing():
+    text = case("flow_bench.rpt").replace("crossing slow count", "crossing slow window")
+    with pytest.raises(FlowError):
+        flow.parse_bench_report(text)
+
+
+def test_bench_report_garbled_crossing():
+    text = case("flow_bench.rpt").replace("3.6554", "3.6554ns")
+    with pytest.raises(FlowError):
+        flow.parse_bench_report(text)
+
+
+def test_bench_report_repeated_crossing():
+    with pytest.raises(FlowError):
+        flow.parse_bench_report(case("flow_bench.rpt") + "crossing fast count 1.0000\n")
 
 
 def test_bench_report_unrouted_missing():
@@ -167,10 +199,24 @@ def test_results(tmp_path):
     assert figures["hold_slack_ns"] == 0.1398
     assert figures["setup_slack_fast_ns"] == 4.6640
     assert figures["hold_slack_slow_ns"] == 0.3033
+    assert figures["gray_crossing_slack_ns"] == 3.6554
+    assert figures["count_crossing_slack_ns"] == 13.0760
+    assert figures["gray_crossing_slack_fast_ns"] == 4.6566
+    assert figures["count_crossing_slack_slow_ns"] == 13.0760
     assert figures["area_um2"] == 33418.3
     assert figures["cells"] == 4233
     assert figures["power_mw"] == pytest.approx(5.18)
     assert figures["power_slow_mw"] == pytest.approx(3.56)
+
+
+def test_results_crossing_worst_corner(tmp_path):
+    swapped = (case("flow_bench.rpt")
+               .replace("crossing slow gray 3.6554", "crossing slow gray 4.6566")
+               .replace("crossing fast gray 4.6566", "crossing fast gray -0.5000"))
+    figures = flow.results(work_tree(tmp_path, **{"6_bench.rpt": swapped}))
+    assert figures["gray_crossing_slack_ns"] == -0.5
+    assert figures["gray_crossing_slack_slow_ns"] == 4.6566
+    assert figures["gray_crossing_slack_fast_ns"] == -0.5
 
 
 def test_results_drc_report_disagrees(tmp_path):
