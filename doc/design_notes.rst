@@ -1037,3 +1037,17 @@ wake stage, and from runs of the logic flow.
        20 ns with set_max_delay -ignore_clock_latency, and reset release
        into the divclk flops is cut, because en holds the oscillator off
        while reset is released.
+   * - The dn pulse fell to 96.7 ps in one mismatch sample at ss (up
+       144.9 ps), under the 100 ps floor, after new devices in the pump had
+       reshuffled the mismatch draws. Over 16 samples at ss dn ran 96.7 to
+       148 ps.
+     - The rising edge of up and dn comes through a weak NMOS (1.22/0.15
+       um) driving the wide output PMOS, and the reset edge cuts it short,
+       so the width moved 8 ps for each sigma of that device's threshold,
+       a third of the spread. MN_div8 and MN_ref8 are 2.44/0.35 um, 4.7
+       times the area at about the same strength. Over 16 samples the
+       pulse is 111.9 to 153.8 ps at ss, 109.6 to 134.5 ps at tt and 103.0
+       to 117.6 ps at ff, and the worst static phase error fell from 65.9
+       to 41.6 ps. The cold nominal pulse rose from 175 to 179 ps to 184 to
+       186 ps. A 1.83/0.26 um device cost the cold pulse 4.5 ps but left
+       0.9 ps above the floor at ff.

@@ -197,12 +197,12 @@ C {lab_pin.sym} 620 830 0 0 {name=l94 lab=ref_u}
 C {lab_pin.sym} 660 860 0 1 {name=l95 lab=ref_v}
 C {lab_pin.sym} 660 830 0 1 {name=l96 lab=VDD}
 T {drives the wide output stage} 730 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 830 0 0 {name=MN_ref8 L=0.15 W=1.22 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 830 0 0 {name=MN_ref8 L=0.35 W=2.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 800 0 1 {name=l97 lab=ref_v}
 C {lab_pin.sym} 1040 830 0 0 {name=l98 lab=ref_u}
 C {lab_pin.sym} 1080 860 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1080 830 0 1 {name=l100 lab=VSS}
-T {drives the wide output stage} 1150 780 0 0 0.15 0.15 {}
+T {long channel: set edge races reset} 1150 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 830 0 0 {name=MP_ref10 L=0.15 W=11.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 800 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1460 830 0 0 {name=l102 lab=ref_v}
@@ -401,12 +401,12 @@ C {lab_pin.sym} 620 2650 0 0 {name=l218 lab=div_u}
 C {lab_pin.sym} 660 2680 0 1 {name=l219 lab=div_v}
 C {lab_pin.sym} 660 2650 0 1 {name=l220 lab=VDD}
 T {drives the wide output stage} 730 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2650 0 0 {name=MN_div8 L=0.15 W=1.22 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2650 0 0 {name=MN_div8 L=0.35 W=2.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 2620 0 1 {name=l221 lab=div_v}
 C {lab_pin.sym} 1040 2650 0 0 {name=l222 lab=div_u}
 C {lab_pin.sym} 1080 2680 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1080 2650 0 1 {name=l224 lab=VSS}
-T {drives the wide output stage} 1150 2600 0 0 0.15 0.15 {}
+T {long channel: set edge races reset} 1150 2600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 2650 0 0 {name=MP_div10 L=0.15 W=12.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 2620 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 1460 2650 0 0 {name=l226 lab=div_v}
