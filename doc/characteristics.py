@@ -28,7 +28,7 @@ SAMPLE = re.compile(r"^(?P<corner>.+?) sample \d+$")
 SOURCE = {"bands": "schematic, drawn cco", "drift": "schematic, drawn cco", "pushing": "schematic, drawn cco",
           "transconductor": "schematic", "divider": "schematic, drawn cco", "detector": "schematic",
           "pfdcp": "schematic", "loop": "schematic, drawn cco", "standby": "schematic, drawn cco",
-          "model": "model", "logic": "RTL", "flow": "routed logic"}
+          "bias": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic"}
 OVERRIDES = {"model.jitter_ps": "model, estimate",
              "loop.phase_step_error_pct": "model against schematic",
              "loop.frequency_step_error_pct": "model against schematic"}
@@ -116,7 +116,10 @@ def limit_text(row):
 
 def source(row):
     figure = row["figure"]
-    return OVERRIDES.get(figure) or SOURCE.get(figure.split(".")[0], "unknown")
+    bench = figure.split(".")[0]
+    if figure not in OVERRIDES and bench not in SOURCE:
+        raise TableError(f"row {row['name']}: no source is known for bench {bench}")
+    return OVERRIDES.get(figure) or SOURCE[bench]
 
 
 def number(value):

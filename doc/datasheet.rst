@@ -1,43 +1,68 @@
 .. ---------------------------------------------------------------------------
-.. datasheet.rst   ArgonTxClock datasheet, draft
+.. datasheet.rst   ArgonTxClock transmit clock PLL datasheet
 .. ---------------------------------------------------------------------------
 
 ==========================================
 ArgonTxClock transmit clock PLL datasheet
 ==========================================
 
-This datasheet is a draft. It covers the self-calibrating loop with the
-oscillator drawn and extracted, and the other blocks on schematics with
-estimated wire loads. Figures not yet measured are listed in
-signoff/pending.
-
 1. Description
 ==============
 
 ArgonTxClock is an integer-N charge-pump PLL on SKY130 that makes the
 serializer clock of an optical transmitter, 0.8 to 1.2 GHz in 50 MHz steps
-from a 50 MHz reference. The oscillator is a ring of three single-ended
-inverter stages, each starved from the top by a PMOS current source. The
-three sources mirror one summing node, into which a 5-bit band DAC and a
-transconductor sink current, so the frequency is set by currents alone. A
+from a 50 MHz reference, with 1.0 GHz as its reference operating point. The
+oscillator is a ring of three single-ended inverter stages, each starved
+from the top by a PMOS current source. The three sources mirror one summing
+node, into which a 5-bit band DAC and a transconductor sink current, so the
+frequency is set by currents alone and barely follows the supply. A
 beta-multiplier bias with temperature correction feeds the band DAC and the
 transconductor. A phase-frequency detector of two reset flip-flops drives a
 current-steering charge pump, whose dump node is held at the control voltage
 by a unity-gain buffer. The control voltage lies on a series-RC filter of
 res_high_po and cap_mim_m3_1 with a shunt capacitor. A multi-modulus divider
 of four TSPC 2/3 cells divides by N = 16 to 24. An inverter buffer restores
-rail-to-rail swing into the 100 fF serializer load. Control logic on the
-reference clock starts the bias, searches the band, trims the pump current
-to the measured oscillator gain, detects lock and loss of lock, and puts the
-core into standby and out of it without a new search. The oscillator with
-its band DAC is drawn in Magic by a Tcl script, and every bench simulates
-its extraction.
+rail-to-rail swing into the 100 fF serializer load.
 
-2. Operating conditions
+Control logic on the reference clock starts the bias, searches the band,
+trims the pump current to the measured oscillator gain, detects lock and
+loss of lock, and puts the core into standby and out of it without a new
+search. The oscillator with its band DAC is drawn in Magic by a Tcl script,
+and every bench simulates its extraction. The other analog blocks are
+schematics with estimated wire loads, and the logic is routed on
+sky130_fd_sc_hd by the stock OpenROAD flow.
+
+2. Block diagram
+================
+
+The figure below gives the blocks of the analog core (pll_core, in
+spice/pll_core.spice) and of the control logic (pll_ctrl, in rtl/).
+
+::
+
+                +-----+ up, dn +------------+ vctrl +----+ ifine +-------------+ out +--------+ fout
+   ref -------->| pfd |------->| cp, buffer |---+-->| gm |------>| cco         |---->| outbuf |-----> 100 fF
+                +-----+        | and preset |   |   +----+       | ring and    |     +--------+
+                   ^           +------------+   |                | band DAC    |         | fdiv
+                   |              ^       ^   +-----+            +-------------+         v
+                   | div          |       |   | lpf |              ^       ^        +---------+
+                   |              |       |   +-----+         band |       | ib_cco | mmd     |
+                   |              |       |                        |    +------+    | 16..24  |
+                   |              |       +----- ib_buf ------------+---| bias |    +---------+
+                   |              |                                |    +------+         |
+                   +--------------|--------------------------------|---------------------+ divclk
+                                  | trim, preset, psel             | band, charge        |
+                        +---------+--------------------------------+---------------------v--------+
+   reg bus <----------->| pll_ctrl: sequencer, band search, pump trim, lock monitor, registers,    |
+   locked, cal_done,    | standby control, divclk counter                           (ref clock)   |
+   cal_fail, lol <------+--------------------------------------------------------------------------+
+
+3. Operating conditions
 =======================
 
-The corners below are those of the sign-off configuration. The range rows are
-also held at the two crossings of the bias current.
+The corners below are those of the sign-off configuration. The range,
+search, drift, pushing, gm, divider, detector and bias rows are also held at
+the two temperature crossings.
 
 =========  ========  ========  ===========  ============
 Corner     Process   Supply    Temperature  Passives
@@ -49,41 +74,74 @@ ss cold    ss        1.71 V    -40 C        high R and C
 ff hot     ff        1.71 V    125 C        low R and C
 =========  ========  ========  ===========  ============
 
-3. Core ports
-=============
+The logic is timed at the kit's ss view at -40 C and 1.60 V and its ff view
+at -40 C and 1.95 V, each with a 5% derate. The kit has no view at 125 C,
+and at 1.60 V its ss view at -40 C is slower than the one at 100 C.
 
-The analog core (pll_core) has the ports below. Digital inputs are 1.8 V CMOS.
+4. Pinout
+=========
+
+4.1 Analog core
+---------------
+
+The analog core (pll_core) has the ports below. Digital inputs are 1.8 V CMOS
+and are driven by pll_ctrl.
 
 =========================  =========  ==============================================
 Port                       Direction  Function
 =========================  =========  ==============================================
 VDD, VSS                   supply     1.8 V supply and ground
-en                         in         enables bias-fed blocks (cco, gm, cp)
+en                         in         enables the cco, gm, cp and outbuf
 run                        in         releases the divider and the detector
 ref                        in         50 MHz reference
-charge                     in         shorts the band-DAC gate filter resistor and
+charge                     in         shorts the band DAC gate filter resistor and
                                       turns on the fast gate charge path
 band4 to band0             in         band code, 0 to 31
-trim4 to trim0             in         pump current (trim + 4) x 2.5 uA
+trim4 to trim0             in         pump current (trim + 4) x 2.5 uA at tt
 nsel3 to nsel0             in         N - 16, 0 to 8
 preset, psel1, psel0       in         filter preset to Vmid (00), Vlo (01), Vhi (10)
-fout                       out        serializer clock into 100 fF
+fout                       out        serializer clock into 100 fF, high in standby
 divclk                     out        divided clock to the logic
 vctrl                      out        control voltage, for test
-ready                      out        bias running and VDD above 1.50 to 1.57 V
+ready                      out        bias running and VDD above its threshold
 =========================  =========  ==============================================
 
-The preset levels are fixed shares of the supply: Vmid 0.85 V, Vlo 0.55 V and
-Vhi 1.15 V at 1.8 V.
+The preset levels are fixed shares of the supply: Vmid 0.85 V, Vlo 0.55 V
+and Vhi 1.15 V at 1.8 V. ready rises at 1.47 to 1.63 V of supply and falls
+at 1.41 to 1.57 V over the corners and crossings (bias bench).
 
-4. Control logic
-================
+4.2 Control logic
+-----------------
 
-The logic (rtl/, top pll_ctrl) runs on the reference clock. A counter in the
-divclk domain counts both edges of divclk behind a synchronised enable, and
-its count is read in the reference domain after it has stopped. The
-registers below are written on a rising reference edge while reg_write is
-high, and reg_rdata follows reg_addr.
+The control logic (pll_ctrl) has the ports below. It runs on the reference
+clock, which also feeds the core's ref input, and its divclk counter runs on
+the core's divided clock. The register bus is synchronous to the reference.
+
+=========================  =========  ==============================================
+Port                       Direction  Function
+=========================  =========  ==============================================
+clk                        in         50 MHz reference
+rst_n                      in         asynchronous reset, low active
+divclk                     in         divided clock from the core
+bias_ready                 in         ready from the core, synchronised inside
+reg_write                  in         writes reg_wdata to reg_addr on a rising clk
+reg_addr[2:0]              in         register address
+reg_wdata[15:0]            in         write data
+reg_rdata[15:0]            out        read data of reg_addr
+en, run, charge            out        to the core
+preset, psel[1:0]          out        to the core
+band[4:0], trim[4:0]       out        to the core
+nsel[3:0]                  out        to the core
+locked                     out        lock declared
+cal_done, cal_fail         out        calibration finished, calibration failed
+lol                        out        loss of lock, until lock is regained
+=========================  =========  ==============================================
+
+5. Register map
+===============
+
+The registers below are written on a rising reference edge while reg_write
+is high, and reg_rdata follows reg_addr.
 
 ======  ===========  =====  ===========  ======  ==============================================
 Addr    Register     Bits   Field        Reset   Function
@@ -114,6 +172,12 @@ wake runs a cold calibration. Standby during calibration aborts it. A write
 of NDIV or of restart restarts the calibration on whatever cycle it lands,
 including the cycles on which a search window, a trim window or the lock
 count ends.
+
+6. Programming sequences
+========================
+
+Every sequence below assumes the supply within its range and the 50 MHz
+reference running. Register writes take effect on the next reference edge.
 
 A cold calibration runs the steps below. During the search and the trim the
 modulus is 16, so divclk is f/16 with even duty.
@@ -147,252 +211,368 @@ code 0 or 31 with the count on the wrong side, or a trim outside 3.5 to 35.5
 pump units, sets cal_fail. A wake keeps band and trim, presets the filter
 for 10 cycles and releases the divider on a reference edge.
 
-5. Characteristics
+6.1 Cold start
+--------------
+
+1. Hold rst_n low for at least two reference cycles, then release it. All
+   registers take their reset values and the core is off (en low).
+2. Write NDIV with N (16 to 24). A value outside that range is refused and
+   sets err in STATUS.
+3. Optionally write TRIM_TARGET. The default of 31.0 places the loop's
+   crossover at 1.9 to 2.8 MHz over the corners.
+4. Write CTRL with enable set (0x0001), and with auto_recal (0x0009) where
+   loss of lock is to start a new calibration by itself.
+5. Wait for locked in STATUS. The sequencer starts the bias, charges the
+   band DAC gate, searches the band at Vmid, trims the pump current and
+   closes the loop. Cold lock takes at most 20 us at every corner (section
+   7). cal_done rises when the codes are chosen, and BAND and TRIM then
+   read the codes in use.
+
+6.2 NDIV change
+---------------
+
+Write NDIV with the new N while locked. The codes are marked invalid,
+locked falls and a new calibration starts. With the core already running
+it skips the start step, holds the filter at Vmid for 32 reference cycles
+and goes on with the band search. Wait for locked again. A
+write during a calibration restarts it. A write in standby is kept, and the
+next wake runs a cold calibration in place of a relock.
+
+6.3 Standby and wake
+--------------------
+
+1. Write CTRL with enable and standby set (0x0003). The oscillator, pump
+   and divider stop, the band and trim codes are held, and the filter is
+   preset to Vmid through the pump buffer. The bias stays on. fout and
+   divclk rest at a static level.
+2. To wake, write CTRL with standby clear (0x0001). The core is enabled,
+   the filter stays at Vmid for 10 reference cycles, the divider and the
+   detector are released on a reference edge, and the loop relocks without
+   a search within 2 us (section 7).
+3. If no lock comes within 8 us of the wake, loss of lock is declared
+   (lol_sticky in STATUS), and with auto_recal set a cold calibration
+   follows.
+
+Standby written during a calibration aborts it and marks the codes
+invalid, so the next wake runs a cold calibration.
+
+6.4 Calibration failure
+-----------------------
+
+cal_fail is set in STATUS when the band search ends at code 0 or 31 with
+the count still on the wrong side, when the trim lands outside 3.5 to 35.5
+pump units, or when the bias does not report ready within 1000 reference
+cycles (20 us). The loop is then left open at band 16 and locked stays low.
+COUNT holds the count of the last window and BAND the last code tried, which
+tell whether the target lies beyond the oscillator's range. A calibration
+is retried by writing CTRL with restart set (0x0005). The band and trim can
+be forced through the override bits of BAND and TRIM, which skip the search
+or the trim.
+
+6.5 Brown-out
+-------------
+
+A fall of the synchronised ready in any running state sends the sequencer
+back to its start step whatever auto_recal holds. The codes are marked
+invalid, cal_done falls, and lol and lol_sticky rise. The start step waits
+for ready again, recharges the band DAC gate with charge held and runs a
+cold calibration. In standby the codes are dropped and lol_sticky is set,
+so the next wake runs a cold calibration. In idle and after a failure
+nothing is flagged.
+
+7. Characteristics
 ==================
 
-The figures below come from the CI run of .ci/run on a fresh clone of
-commit 44a813e with a copy of the shared folder beside it (signoff run).
-Every bench simulates the drawn cco's extraction, capacitance only, and the
-other blocks as schematics with estimated wire loads. The worst value over
-the printed points is given. Mismatch figures are the worst of 16 samples.
-The ss cold and ff hot columns are the two temperature crossings, run for
-the rows that hold them, with the nominal sample. The jitter is an estimate
-(section 10).
+The table below gives every row of the sign-off configuration at every
+corner where it is judged, from the CI run of .ci/run on a fresh clone of
+commit 0ab06c9 with a copy of the shared folder beside it (signoff run on
+signoff/argontxclock.toml). It is generated by doc/characteristics.py from
+that run's values.csv and gives, for each row and column, the figure
+nearest its limit over the printed points and the mismatch samples. The
+columns ss cold and ff hot are the crossings at 1.71 V (ss at -40 C, ff at
+125 C). The source column says what was simulated: the schematic of every
+analog block with the drawn cco's extraction (capacitance only), the
+real-number model fitted to those benches at the corner, the RTL in
+Icarus, or the logic routed by the OpenROAD flow. The jitter is an estimate
+(section 15), and the spur and jitter stretch rows gate nothing.
 
-=================================  =========  =========  =========  =======  ======  ===============
-Figure                             tt         ss         ff         ss cold  ff hot  Limit
-=================================  =========  =========  =========  =======  ======  ===============
-Band 0 at 0.5 V (GHz)              0.370      0.325      0.472               0.498   at most 0.8
-Band 31 at 1.2 V (GHz)             1.914      1.587      2.392      1.643            at least 1.2
-Band 0 at Vmid (GHz)               0.470      0.401      0.612               0.607   at most 0.8
-Band 31 at Vmid (GHz)              1.847      1.525      2.321      1.577            at least 1.2
-Band 31 of the cco alone (GHz)     1.950      1.869      2.113                       at least 1.2
-Least band overlap (band)          0.630      0.709      0.615      0.639    0.655   at least 0.25
-Drift, -40 to 125 C (%)                       6.45       5.15                        at most 8
-Supply pushing (%/%)               0.104      0.153      0.102      0.141    0.201   at most 0.25
-gm lag at 2.5 MHz (deg)            2.46       3.39       1.88       2.47     3.01    at most 4
-Fine span (band units)             3.55       3.67       3.48       3.54     3.54    at least 2.5
-Divider count error (cycles)       0          0          0          0        0       0
-fout duty at band 12, 1.2 V        0.497      0.520      0.474                       0.47 to 0.53
-Detector wrong signs               0          0          0                           0
-Reset pulse, shortest (ps)         111.8      108.4      103.8      175.2            at least 100
-Reset pulse, longest (ps)          131.7      152.6      115.6      179.7            at most 160
-Static phase error (ps)            53.7       42.5       54.2       57.7             at most 80
-Hold error, settling run (ps)      45.1       44.1       51.9                        at most 100
-Count error, ten cycles            0          0          0                           0
-Correction sign, ten cycles        1          1          1                           1
-Power at N = 24, 100 fF (mW)       3.26                                              at most 20
-Relock (us)                        1.82       1.32       1.38                        at most 2
-Cold lock (us)                     15.18      15.42      14.82      16.20            at most 20
-Bandwidth (MHz)                    2.24-2.32  2.82-2.83  1.98-2.02                   1.8 to 3.5
-Phase margin (deg)                 61.3       56.7       60.6       62.3             at least 55
-Integrated jitter, estimate (ps)   8.63       9.34       10.42      8.56             at most 12
-                                                                                     (9 stretch)
-Model step against sampled loop    6.7        4.5        5.9                         at most 10
-(% of the step)
-Model against settling run,        3.6        12.5       4.3                         at most 20
-phase step (%)
-Model against settling run,        3.8        14.4       7.6                         at most 20
-frequency step (%)
-Logic bench failures, cases        0, 25                                             0, at least 6
-Unknown outputs after reset        0                                                 0
-=================================  =========  =========  =========  =======  ======  ===============
+.. include:: characteristics.rst
 
-The band 31 figure of the cco alone comes from the ring bench of the drawn
-cco's own configuration (section 9), and is judged there. The jitter's
-stretch row of 9 ps is missed at ss and ff and listed. The jitter at ss
-and -40 C is printed by the model bench there and is not a row.
+The specification's rows are all met at tt, ss and ff, except the
+stretch row of 9 ps of jitter at ff (10.38 ps). The project's rows for the
+reset pulse at ss and -40 C are missed (184.2 and 186.0 ps against 160 ps)
+and stand in signoff/pending with three recorded attempts (section 16).
+The model's relock at ss and -40 C, which is printed there and is not a
+row, is 2.48 to 2.56 us.
 
-The reset pulse at ss and -40 C lies above its window, which the pending
-list holds with three attempts. The model bench at that crossing also gives
-a relock of 3.18 to 3.26 us, over 2 us, because the model settles there to a
-steady phase error of about 93 ps, close to the 100 ps bound. The
-specification's relock row is judged at tt, ss and ff, and the case is
-listed.
+The hold error, count and correction figures come from the loop bench's
+two-run form. The settling run has transistor detector, pump, filter, gm
+and bias with an oscillator and divider fitted at the corner, starts from
+the Vmid preset at N = 23 with a 1 ns reference step after lock, and gives
+the peak error over the last 8 reference cycles. The reference of every
+settling and ten-cycle run is that of a crystal oscillator, with 1 ns edges
+(10 to 90%) and 40% duty through 1 kOhm. The ten-cycle run is the whole
+transistor loop at N = 23 started in lock with an offset of at least
+0.25 ns. The wake run starts the whole transistor core from the standby
+state (vctrl and vc1 at the Vmid preset, en low) with the calibrated band
+and trim, raises en, and releases the divider and the detector on a
+reference edge 5 reference cycles later, where the logic waits 10. The
+spur comes from the fundamental of vctrl over the last four reference
+periods of a ten-cycle run in lock (the power run at N = 24 at tt, a run of
+its own at N = 23 at ss and ff), through the oscillator gain that the loop
+bench measured, as a narrow-band FM sideband. The spur recomputed from
+fout's edge times on saved runs of the same stages, before the last
+detector change, was -55.5 and -57.0 dBc at tt and ss, against -49.8 and
+-54.5 dBc from the ripple, so the printed figure is the higher. The spur is
+-49.9, -49.5 and -57.2 dBc at tt, ss and ff. Relock, cold lock, bandwidth and
+phase margin come from the real-number model with the real logic, fitted
+at each corner.
 
-The tuning curves below are the bands bench at tt, and the lock transient
-the loop bench's settling run at tt, both from the CI run named above, with
-the extracted cco. make plots draws them from a finished run.
+The whole transistor loop from a preset was last run at tt by make
+loop-full on the circuits of commit 017cd4a, which have changed since, and
+is not repeated here.
+
+8. Power and area
+=================
+
+The core's power by block below comes from make power on the circuits of
+commit 73ab19c at tt, 1.8 V and 27 C, locked at N = 24 (1.20056 GHz, band
+15, trim 19) into the 100 fF serializer load, over the last nine divided
+periods of a ten-cycle transistor run (schematic leaves with the extracted
+cco). Each block's VDD pin is metered by its own 0 V source in a run-time
+copy of the core, and the blocks add up to the supply's figure exactly.
+The detector's set-edge devices were lengthened after that run, and the
+power run of the CI run named in section 7 gives the same total of
+3.327 mW.
+
+============================  ==========
+Block                         Power (mW)
+============================  ==========
+bias                          0.301
+cco with band DAC             0.726
+gm                            0.385
+cp, buffer, ladder            0.446
+pfd                           0.083
+divider, first cell           0.192
+divider, cells 2 to 4         0.169
+outbuf into 100 fF            1.025
+Core total                    3.327
+Logic, flow estimate          5.18
+============================  ==========
+
+The logic's figure is the flow's own estimate on the routed netlist at its
+fast corner, with OpenSTA's default input activity and divclk at
+its 6 ns constraint, so it overstates the logic's power in lock, where
+divclk runs at 50 MHz and most registers are idle. No simulation of the
+logic's activity was made. The core draws 458 to 622 uA from the supply
+in standby (standby bench, section 7), mostly in the bias, the pump's buffer
+and ladder, and the band DAC, which stays on so that a wake does not have
+to recharge its gate filter.
+
+The area below is reported and does not bind. Only the cco and the logic
+are laid out.
+
+============================  ==============  =========================================
+Part                          Area (um2)      Source
+============================  ==============  =========================================
+cco with band DAC             62,294          drawn, 222.5 x 280.0 um (section 14)
+Logic                         76,712          routed die of the flow, 4,324 cells
+                                              of 34,424 um2 with taps
+Loop filter capacitor C1      7,183           six cap_mim_m3_1 of 34.6 x 34.6 um, not drawn
+Other MIM capacitors          2,039           bias, cp, gm, outbuf and C2, not drawn
+============================  ==============  =========================================
+
+The other analog blocks are not drawn. Their MIM capacitors alone take about
+9,200 um2, and the filter's res_high_po resistors, the pump and the
+divider add to that.
+
+9. Plots
+========
+
+The tuning curves are the bands bench at tt, and the lock transient the
+loop bench's settling run at tt, both from the CI run of commit 0ab06c9
+with the extracted cco. The phase noise by source is the model bench's
+estimate at tt from the same run. make plots draws them from a finished
+run, and make layout-plot draws the layout from the GDS.
 
 .. image:: tuning_curves.png
 
 .. image:: lock_transient.png
 
-The hold error, count and correction figures come from the loop bench's
-two-run form. The settling run has transistor detector, pump, filter, gm and
-bias with an oscillator and divider fitted at the corner, starts from the
-Vmid preset at N = 23 with a 1 ns reference step after lock, and gives the
-peak error over the last 8 reference cycles. The reference of every
-settling and ten-cycle run is that of a crystal oscillator, with 1 ns edges
-(10 to 90%) and 40% duty through 1 kOhm, and both detector inputs pass
-through matched receivers. The ten-cycle run is the whole
-transistor loop at N = 23 started in lock with an offset of at least
-0.25 ns. Relock, cold lock, bandwidth and phase margin come from the
-real-number model with the real logic, fitted at each corner. The model's
-agreement figure compares a phase step and a 50 to 50.5 MHz reference step
-of the model with a settling run started in lock, edge by edge from the
-step on, as the largest difference of the two phase-error tracks over the
-largest error of the settling run (the 1 ns step itself for the phase
-step). The model bench also compares the model's own 0.3 ns phase step
-with the sampled closed loop of the loop gain that gives its bandwidth and
-phase margin, edge by edge, as a share of the step. The loop bench fits its model
-with the detector table measured into the free filter at the loop's own
-trim and lock vctrl. Section 10 gives the jitter estimate.
+.. image:: phase_noise.png
 
-The static phase error's worst sample is 54.2 ps at ff. The pump's DN
-reference and sinks, and its buffer's input pairs, have four times the area
-of the earlier pump, whose worst sample reached 81.6 ps with the input
-receivers in.
+.. image:: cco_layout.png
 
-The whole transistor loop was run once at tt by make loop-full on
-2026-12-21, on the circuits of commit 017cd4a (1,827 s of ngspice CPU for
-the loop run and 146 s for the oscillator runs that choose its codes, 33
-minutes). The detector, pump, bias and cco have changed since, and the run
-has not been repeated on the present circuits or with the slow reference. At N = 23 with band 12
-and trim 16, started from the Vmid preset with a 1 ns step after lock, it
-held 23.5 ps over the last 8 reference cycles, settled within 0.12 us,
-counted exactly 23 output cycles in every divided period of the hold
-window, and drew 2.82 mW. Every hold window was checked against 23 times
-the reference frequency within 0.1% before its figures were taken.
+10. Verification status
+=======================
 
-6. Verification status
-======================
-
-The table below gives the benches of the CI run named in section 5, with
-their ngspice and Icarus CPU time measured per child process. The loop and
-model benches run two of their own runs at a time, and the logic bench its
-four case groups at once.
+The table below gives the benches of the CI run named in section 7, with
+their ngspice, Icarus and flow CPU time measured per child process. signoff
+ran on half the cores (4 of 8), the loop bench ran two of its own stages at
+a time, and the flow two threads.
 
 ==============  ======  =========  ===============================================
 Bench           Runs    CPU (s)    What it runs
 ==============  ======  =========  ===============================================
-bands           5       1,171      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
-drift           2       112        codes 0, 16, 31 at -40 and 125 C
-pushing         5       479        codes 0, 16, 31 at Vmid, supply stepped by 1%
-transconductor  5       58         gm lag, fine span and headroom
-divider         5       390        band 31 at 1.2 V into the mmd at N = 16 and 23
-detector        3       106        net charge from -19 to +19 ns at N = 16 and 24
-pfdcp           49      1,031      static phase error and reset pulses, 16 samples,
-                                   and the nominal sample at ss and -40 C
-model           4       1,585      block fits, the model with the logic and the
-                                   noise budget (59 to 82 s a corner), also at ss
-                                   and -40 C
-loop            3       3,126      settling runs, ten-cycle and power runs, model
-logic           1       79         logic bench and reset test in Icarus
-ring            3       about 10   the drawn cco alone at band 31 (cco.toml), 3 to
-                                   4 s a corner in runs outside CI
+bands           5       1,235      every band at 0.5 and 1.2 V, band 0 and 31 at Vmid
+drift           2       73         codes 0, 16, 31 at -40 and 125 C
+pushing         5       667        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor  5       35         gm lag, fine span and headroom
+divider         5       240        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector        3       68         net charge from -19 to +19 ns at N = 16 and 24
+pfdcp           49      507        static phase error, reset pulses and hold
+                                   offset, 16 samples, and the nominal sample at
+                                   ss and -40 C
+model           4       930        block fits, the model with the logic and the
+                                   noise budget, also at ss and -40 C
+loop            3       2,200      settling runs, ten-cycle count, spur, wake and
+                                   power runs, model comparison
+logic           1       60         logic bench (35 cases) and reset test in Icarus
+flow            1       764        the logic through the OpenROAD flow
+standby         3       65         500 ns of the core in standby
+bias            5       46         supply step and brown-out of the bias
+ring            3       about 17   the drawn cco alone at band 31 (cco.toml)
 ==============  ======  =========  ===============================================
 
-The benches of the models configuration add up to about 136 CPU minutes.
-The four faults of that configuration ran at once, each at the one corner
-of its row, in 236 s, and each was caught. The cco's configuration took
-about half a minute with DRC, LVS, extraction, the ring bench and its two
-faults (the joined ring nodes and the band switch label), both caught by
-LVS. The specification check took 20.9 minutes on 8 cores with signoff
-given 6 of them, and the whole .ci/run took 25.9 minutes and 149.3 CPU
-minutes (user plus system time of /usr/bin/time), within the 30 minutes and
-180 CPU minutes that keep CI inside 120 minutes on a machine of 2 cores.
-Earlier runs of the same kind took 29.3 minutes and 163.3 CPU minutes, and
-36.7 minutes and 215.2 CPU minutes on the same machine an hour apart, so
-the margin depends on the machine's own speed.
+The benches of the models configuration add up to about 115 CPU minutes.
+The five faults of that configuration ran at once, each at the corners of
+its row, in 181 s, and each was caught. The cco's configuration took under
+a minute with DRC, LVS, extraction, the ring bench and its two faults (the
+joined ring nodes and the band switch label), both caught by LVS. The
+specification check took 22.9 minutes on 8 cores, and the whole .ci/run
+took 26.7 minutes and 125.6 CPU minutes (user plus system time of
+/usr/bin/time), within the 30 minutes and the 180 CPU minutes that keep CI
+inside 120 minutes on a machine of 2 cores. With signoff on three quarters
+of the cores, earlier runs took up to 1.5 times the CPU for the same
+benches, because every run slows when every core is busy.
 
-7. Crossings
-============
+11. Logic implementation
+========================
+
+The logic goes through the stock OpenROAD flow scripts by flow/run.sh, with
+flow/config.mk and flow/constraint.sdc, to a routed and filled layout on
+sky130_fd_sc_hd (make flow). The reference clock is constrained at 20 ns.
+The divided clock is constrained at 6 ns: the fastest divided clock that
+the band search can see is band 31 at Vmid at ff, 2.22 to 2.39 GHz over the
+control range in the bands bench, which is at most 149 MHz (6.7 ns) after
+the divide by 16. Each crossing between the clocks is bounded on its own:
+the Gray-coded divided count into the lock monitor to 5 ns, the edge counts
+into the window reader to 20 ns, and only the first flop of each
+synchronizer and hold between the clocks are cut. The flow repairs and
+times the slow and fast corners with a 5% derate. The flow's own make lvs
+fails as installed on this machine and is not used.
+
+The table below gives the flow bench's figures from the CI run named in
+section 7.
+
+=================================  ==========  ==========  ============
+Figure                             slow        fast        Limit
+=================================  ==========  ==========  ============
+Routing, DRC and antenna faults    0                       0
+Setup slack (ns)                   1.625       4.232       at least 0
+Hold slack (ns)                    0.379       0.118       at least 0
+Gray count crossing slack (ns)     3.652       4.660       at least 0
+Edge count crossing slack (ns)     13.061      18.187      at least 0
+Power, flow estimate (mW)          3.47        5.18
+=================================  ==========  ==========  ============
+
+The routed logic holds 4,324 cells (taps included, fill not) of
+34,424 um2 on a die of 76,712 um2. The flow ran in 764 s of CPU.
+
+12. Crossings
+=============
 
 The shortest bench of each block was run once outside CI at the crossings
 that the ranges allow, by make crossings (benches/crossings.toml) on the
-circuits of commit 9810628 with the extracted cco, with nominal devices, in
-1,941 s of CPU (user and system time of the run). The gm was changed after
-that run, so its rows come from the transconductor bench at the same
-crossings on commit 45ee11b. The other benches were not run again at the
-crossings on the new gm, whose sunk current moved by less than 1%. The
-table below gives the worst figure of each bench there.
+circuits of commit 9f59b8b with the extracted cco, with nominal
+devices, in 2,097 s of CPU (user and system time of the run, 5.8 minutes on
+8 cores). The detector's set-edge devices were lengthened after that run
+(commit 0ab06c9), so its detector and pump figures come from the earlier
+detector. The table below gives the worst figure of each bench there.
 
 ===============================  =========  =========  ==========  ==========  ============
 Figure                           ss cold    ff hot     ss RC low   ff RC high  Limit
 ===============================  =========  =========  ==========  ==========  ============
-Band 0 at 0.5 V (GHz)            0.302      0.498      0.425       0.360       at most 0.8
-Band 31 at 1.2 V (GHz)           1.641      2.272      2.015       1.855       at least 1.2
-Band 0 at Vmid (GHz)             0.376      0.606      0.517       0.472       at most 0.8
-Band 31 at Vmid (GHz)            1.575      2.194      1.954       1.796       at least 1.2
-Least band overlap (band)        0.532      0.618      0.544       0.567       at least 0.25
-Pushing, worst (%/%)             0.114      0.205      0.436       0.176       at most 0.25
+Band 0 at 0.5 V (GHz)            0.302      0.500      0.428       0.360       at most 0.8
+Band 31 at 1.2 V (GHz)           1.645      2.285      2.036       1.855       at least 1.2
+Band 0 at Vmid (GHz)             0.375      0.608      0.522       0.471       at most 0.8
+Band 31 at Vmid (GHz)            1.579      2.205      1.971       1.796       at least 1.2
+Least band overlap (band)        0.705      0.704      0.694       0.716       at least 0.25
+Kv at band 16 (MHz/V)            191        253        222         218
+Pushing, worst (%/%)             0.077      0.099      0.335       0.124       at most 0.25
 gm lag at 2.5 MHz (deg)          2.47       3.01       2.64        2.39        at most 4
-Fine span (band units)           3.54       3.54       3.40        3.67        at least 2.5
-gm output margin (mV)            250.8      215.2      169.6       493.1       at least 100
-Divider count error (cycles)     0          0          2           0           0
-fout duty at band 12, 1.2 V      0.465      0.502      0.516       0.457       0.47 to 0.53
+Fine span (band units)           3.53       3.51       3.35        3.67        at least 2.5
+gm output margin (mV)            250.2      215.2      165.2       493.1       at least 100
+Divider count error (cycles)     0          0          0           0           0
+Divider release slip (cycles)    0 to 1     0 to 1     0 to 1      0           0 to 1
+fout duty at band 12, 1.2 V      0.492      0.482      0.525       0.469       0.47 to 0.53
 Detector wrong signs             0          0          0           0           0
-Static phase error (ps)          57.7       20.9       13.6        42.0        at most 80
-Reset pulse, up and dn (ps)      175-180    111-114    135-140     110-113     100 to 160
+Static phase error (ps)          24.4       29.7       30.6        14.9        at most 80
+Reset pulse, up and dn (ps)      174-179    110-114    135-139     110-113     100 to 160
+Hold offset (mV)                 6.6        8.6        6.9         6.9         at most 50
 ===============================  =========  =========  ==========  ==========  ============
 
-Slow and cold is where the detector's reset pulse leaves its window, at
-175 to 180 ps, with a static phase error of 57.7 ps. With ss transistors
-and low R and C the top band runs at 2.02 GHz, the divider miscounts there,
-and the pushing reaches 0.436 %/% at code 31. The fout duty is 0.465 at
-slow and cold and 0.457 at ff with high R and C. Each of these cases is
-listed in signoff/pending. The gm's degenerated output mirror raised its
-margin at ss with low R and C from 96.7 mV to 169.6 mV.
+Slow and cold is where the detector's reset pulse leaves its window. With
+ss transistors and low R and C the pushing reaches 0.335 %/% at code 31,
+and with ff transistors and high R and C the fout duty is 0.469. Each of
+these cases is listed in signoff/pending (section 16). The divider now
+counts right at every crossing, with band 31 at 2.04 GHz at ss with low R
+and C.
+
+The bias bench's brown-out and supply runs were also run at the crossings
+during its design (bias bench on the merged bias): ready rises at 1.466 to
+1.625 V and falls 55 to 61 mV lower at every corner and crossing, with one
+fall and one rise, and ib_cco moves 0.033 to 0.058 %/% with the supply, the
+most at ss with low R and C.
 
 The supply-ramp start-up of the bias and oscillator (make startup,
-benches/startup.py) was run at ss, -40 C and 1.71 V on the circuits of
-commit 5ca30e9, with a 1 us and a 10 us supply ramp. en rises with the
-supply, and charge is held from the start until 75 reference cycles after
-the simulated ready rises, as the logic holds it (the two cycles of the
-ready synchroniser are left out, which releases charge slightly early). The
-table below gives the times from the start of each ramp.
+benches/startup.py) was run at ss, -40 C and 1.71 V, and at ff, 125 C and
+1.71 V, on the merged bias during its design. en rises with the supply, and
+charge is held from the start until 75 reference cycles after the simulated
+ready rises. The table below gives the times from the start of each ramp.
 
-=================================  ==========  ==========
-Figure                             1 us ramp   10 us ramp
-=================================  ==========  ==========
-ready rises (us)                   1.092       8.999
-DAC gate within 1% of final (us)   1.564       9.450
-charge released (us)               2.592       10.499
-first search window opens (us)     3.292       11.199
-gate error at the search           -0.21%      -0.21%
-ring frequency at the search       1.134 GHz   1.135 GHz
-CPU (s)                            456         921
-=================================  ==========  ==========
+=================================  ==============  ===============  ==============
+Figure                             ss cold, 1 us   ss cold, 10 us   ff hot, 1 us
+=================================  ==============  ===============  ==============
+ready rises (us)                   1.107           8.982            0.934
+DAC gate within 1% of final (us)   1.757           9.498            1.284
+first search window opens (us)     3.307                            
+gate error at the search           -0.26%                           +0.26%
+=================================  ==============  ===============  ==============
 
 The gate is within 1% of its final value well before the first search
-window opens on both ramps, and the bench fails if it is not. With the bias
-running, the fast charge path brings the empty gate within 1% in 607 ns at
-tt, 853 ns at ss, 433 ns at ff and 723 ns at ss and -40 C, and 1 us after
-charge is released the gate stays within 0.32% of its final value at those
-corners (0.64% at ff, 125 C and 1.71 V). These gate runs come from the
-model bench's own start runs on the same circuits.
+window opens, and the bench fails if it is not.
 
-8. Loop parameters
-==================
+13. Loop parameters
+===================
 
 The loop is set from the oscillator gain that the trim measures. The table
-below gives the values that the model bench fitted at each corner in the CI
-run of commit 601fb12, on the schematics before the cco was drawn, and the
-codes that the logic chose there. It has not been made again from the run
-of section 5, whose bandwidth and phase margin are in section 5.
+below gives the values that the model bench fitted at each corner, and the
+codes that the logic chose there, in the CI run named in section 7.
 
-=================================  ================  ===============  =================  ===============
-Parameter                          tt                ss               ff                 ss cold
-=================================  ================  ===============  =================  ===============
-Filter R (kOhm)                    27.18             32.99            22.53              28.64
-C1, C2 with parasitics (pF)        14.49, 0.304      16.24, 0.343     12.82, 0.272       16.24, 0.341
-Icp at trim 0, 16, 31 (uA)         10.0, 50.0, 87.6  8.0, 39.7, 69.5  12.6, 62.9, 110.1  8.7, 43.2, 75.6
-Detector gain near lock (Icp)      0.99              1.24             0.85               0.95
-Reset pulse (ps)                   119               136              118                174
-gm pole with summing node (MHz)    77.8              56.1             106.4              80.3
-Loop delay (ns)                    1.67              2.06             1.41               1.98
-Kv at N = 16, 24 (MHz/V)           274, 245          211, 193         361, 321           223, 203
-Band, trim at N = 16               5, 8              8, 13            2, 5               8, 13
-Band, trim at N = 24               13, 17            18, 24           8, 11              17, 22
-Bias ready after a 1 us ramp (ns)  900               966              847                1092
-DAC gate slew, charge held         4.33              3.08             6.04               3.56
-(share of final current a us)
-DAC gate settling, charge held     115 ns            160 ns           83 ns              131 ns
-DAC gate time constant, free       9.73 us           12.75 us         7.39 us            11.51 us
-Divider delay (ps)                 1352              1633             1167               1592
-Divider limit checked (GHz)        2.40              1.98             3.00               2.07
-=================================  ================  ===============  =================  ===============
+======================================  ==============  ==============  ==============  ==============
+Parameter                               tt              ss              ff              ss cold
+======================================  ==============  ==============  ==============  ==============
+Filter R (kOhm)                         27.20           33.02           22.54           28.66
+C1, C2 with parasitics (pF)             14.49, 0.304    16.24, 0.344    12.82, 0.271    16.24, 0.341
+Icp at trim 16 (uA)                     50.0            39.7            62.9            43.2
+Reset pulse (ps)                        119             140             108             181
+gm pole with summing node (MHz)         57.0            42.2            75.4            57.0
+Band, trim at N = 16                    6, 10           9, 15           3, 6            10, 14
+vctrl at N = 16 (V)                     0.929           0.910           0.862           0.771
+Kv at N = 16 (MHz/V)                    251.9           200.4           326.7           204.1
+Detector gain at N = 16 (Icp)           1.01            1.18            0.84            0.94
+Loop delay (ns)                         1.61            1.98            1.37            1.88
+Band, trim at N = 24                    15, 19          21, 28          9, 13           20, 26
+vctrl at N = 24 (V)                     0.865           0.761           0.964           0.850
+Kv at N = 24 (MHz/V)                    222.7           170.8           295.0           184.3
+Detector gain at N = 24 (Icp)           1.01            1.18            0.84            0.94
+Band, trim at N = 20                    11, 14          15, 21          6, 9            15, 20
+Bias ready after a 1 us ramp (ns)       930             1010            862             1108
+DAC gate within 1%, charge held (ns)    583             769             439             779
+Divider delay (ps)                      1279            1544            1118            1491
+Divider limit checked (GHz)             2.21            1.83            2.76            1.90
+======================================  ==============  ==============  ==============  ==============
 
 The divided clock is high for 8 output cycles at every modulus from 16 to
 24 at every corner, so the extra cycles of a larger N fall in its low
@@ -402,17 +582,13 @@ The pump delivers (trim + 4) units, and the unit is a ladder tap over a
 res_high_po resistor of 6.42 times the filter R, so Icp R stays a ratio of
 the supply. The trim chooses the code whose (trim + 4) times the count
 difference between Vlo and Vhi lies nearest TRIM_TARGET times N. The
-default TRIM_TARGET of 31.0 places the crossover at 1.94 to 2.81 MHz over
-the corners. The detector's gain near lock is taken from a charge table
-measured into the free filter, each offset after two quiet cycles. It lies
-between 0.85 and 1.24 Icp over the corners, and the trim does not see it.
-The divider limit is the highest frequency that the model bench checked,
-not the divider's own limit (3.3 GHz or more at tt in the divider
-development runs).
+detector's gain near lock is taken from a charge table measured into the
+free filter, each offset after two quiet cycles, and the trim does not see
+it. The divider limit is the highest frequency that the model bench
+checked, not the divider's own limit.
 
-
-9. Oscillator layout
-====================
+14. Oscillator layout
+=====================
 
 The cco is drawn by one Magic Tcl script, layout/cco.tcl, which places the
 kit's own device generators and draws every wire by coordinates. make
@@ -443,7 +619,7 @@ instances into 81). The bands bench gave the same band 31 at ss and -40 C
 from Magic's netlist and from the merged one (1.6408 GHz).
 
 The table below gives the ring bench on the extracted cco (the CI run named
-in section 5) and on the bare schematic, which has no wire loads (signoff
+in section 7) and on the bare schematic, which has no wire loads (signoff
 sim of the same bench with --schematic on the tree of commit 44a813e).
 
 =========================  ==========  ==========  ==========
@@ -458,10 +634,10 @@ Against the schematic with its former estimated wire loads (7 fF on each
 ring node), the extracted cco in the bands bench runs at 0.918 of it for
 band 31 at 1.2 V at ss and -40 C (1.641 GHz in a single bands run on commit
 97d3001, against 1.787 GHz in the CI run of commit 601fb12), which keeps
-the top_band_cold row at 1.5 GHz met there (1.643 GHz in the run of
-section 5).
+the top_band_cold row at 1.5 GHz met there (1.645 GHz in the run of
+section 7).
 
-10. Jitter estimate
+15. Jitter estimate
 ===================
 
 The integrated jitter is an estimate. ngspice has no periodic noise
@@ -493,37 +669,84 @@ picked in its cold lock run there. The steps are these:
   integrated from 10 kHz to 25 MHz.
 
 The table below gives the estimate by source (ps rms) from the CI run named
-in section 5.
+in section 7.
 
-=================  ======  ======  ======  =======
-Source             tt      ss      ff      ss cold
-=================  ======  ======  ======  =======
-Ring devices       4.15    5.96    5.96    4.92
-Ring sources       3.34    3.16    3.48    3.01
-Band DAC           2.23    2.46    2.10    2.01
-gm                 4.39    3.80    5.77    3.73
-Summing mirror     3.91    3.71    4.11    3.52
-Bias               2.13    2.22    2.05    2.16
-Pump               1.16    1.41    1.14    2.17
-Filter resistor    0.76    0.69    0.84    0.56
-Reference          0.33    0.38    0.31    0.31
-Detector, divider  0.09    0.11    0.09    0.09
-Total              8.63    9.34    10.42   8.56
-Band, trim         10, 14  15, 21  6, 9
-=================  ======  ======  ======  =======
+==================  =======  =======  =======  =======
+Source              tt       ss       ff       ss cold
+==================  =======  =======  =======  =======
+Ring devices        4.09     5.04     5.90     4.85
+Ring sources        3.32     3.22     3.49     3.03
+Band DAC            2.30     2.50     2.11     2.03
+gm                  4.70     3.87     5.76     3.77
+Summing mirror      3.89     3.77     4.12     3.53
+Bias                2.20     2.26     2.06     2.18
+Pump                1.13     1.47     1.10     2.25
+Filter resistor     0.75     0.71     0.85     0.56
+Reference           0.33     0.37     0.30     0.31
+Detector, divider   0.09     0.10     0.09     0.09
+Total               8.78     8.90     10.38    8.59
+Band, trim          11, 14   15, 21   6, 9     15, 20
+==================  =======  =======  =======  =======
 
-The estimate meets the specification's 12 ps at every corner and misses
-its 9 ps stretch row at ss and ff. The ring's own devices and the gm lead.
-The gm's output mirror was degenerated and made a 4:1 copy for this run,
-which took the gm's share at tt from about 7.6 ps to 4.4 ps. The ring's
-share needs more stage current or longer ring devices, which the top band
-at ss and -40 C leaves no room for. The budget's sensitivities move by
-about 10% from run to run with the lock point the logic picks, so the
-figures carry that spread (9.40 ps at tt in a single run of the model bench
-on the same circuits). At ff ngspice gives the channel noise of the three
-enable devices (nfet_01v8, 12/0.15 um) as not a number at their few mV of
-drain voltage and leaves it out of its totals, so the ff figure lacks that
-part. The phase noise by source at tt below comes from the same run.
+The estimate meets the specification's 12 ps at every corner and its 9 ps
+stretch row at tt and ss, and misses the stretch row at ff. The ring's own
+devices and the gm lead. The ring's share needs more stage current or
+longer ring devices, which the top band at ss and -40 C leaves no room for.
+The budget's sensitivities move by about 10% from run to run with the lock
+point that the logic picks, so the figures carry that spread (9.34 ps at ss
+in the CI run of commit 44a813e, on the earlier bias and pump). At ff
+ngspice gives the channel noise of the three enable devices (nfet_01v8,
+12/0.15 um) as not a number at their few mV of drain voltage and leaves it
+out of its totals, so the ff figure lacks that part. The phase noise by
+source at tt below comes from the same run.
 
 .. image:: phase_noise.png
 
+
+16. Known limitations
+=====================
+
+The items below stand in signoff/pending with their figures and attempts.
+Each was measured and is printed by the run named in section 7, or by the
+run that its text names.
+
+================================  ===============================================================
+Item                              Limitation and reason
+================================  ===============================================================
+Reset pulse at ss and -40 C       The detector's reset pulse is 183 to 186 ps against the
+                                  project's window of 100 to 160 ps. The window is a ratio of
+                                  1.6, and the reset loop's gates slow by 1.7 times from ff to ss
+                                  at -40 C, so a reset delay that tracks the gates cannot hold both
+                                  ends. Three attempts are recorded with the rows.
+Jitter stretch row                The estimate is 8.78, 8.90 and 10.38 ps at tt, ss and ff against the
+                                  9 ps stretch row (12 ps is met). The ring's own devices and the
+                                  gm lead. More ring current or longer ring devices would cost the
+                                  top band at ss and -40 C. Three attempts on the gm are recorded.
+Relock at ss and -40 C            The model's relock takes 2.48 to 2.56 us at ss and -40 C, against
+                                  2 us at tt, ss and ff, where it is met. The model settles there
+                                  to a steady phase error near its 100 ps bound, from the long
+                                  cold reset pulse.
+Pushing, ss with low R and C      0.336 %/% at code 31 against 0.25 %/% at that crossing (one
+                                  run). The bias's own cascode bias took it from 0.436 %/%. The
+                                  rest comes from the ring's sources at the top band, and a remedy
+                                  needs the cco redrawn.
+fout duty at ff with high R, C    0.469 against 0.47 at that crossing (one run). The duty follows
+                                  the cco's ratioed output stage.
+cco output stage                  ob is pulled up by a current source alone, so out swings 1.04
+                                  to 1.70 V at ff, 125 C and 1.71 V and is high for 0.63 to 0.66
+                                  of the period. A non-ratioed stage needs the cco redrawn.
+Oscillator gain                   Kv is 185 to 267 MHz/V against the plan's 150 MHz/V. The trim
+                                  sets the pump current from the measured gain, so the loop rows
+                                  hold, and the fine-span row ties Kv to the band step.
+================================  ===============================================================
+
+Other limits of the present release:
+
+- Only the cco and the logic are laid out. The other analog blocks are
+  schematics with estimated wire loads.
+- Random jitter and phase noise are estimates from .noise and the impulse
+  sensitivity function. ngspice has no periodic noise analysis, and its
+  devices are silent in transient.
+- The logic's power is the flow's estimate with default activity.
+- The whole transistor loop from a preset to lock was last run at tt on
+  earlier circuits (make loop-full). CI judges lock by the two-run form.

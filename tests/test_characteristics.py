@@ -81,3 +81,12 @@ def test_row_without_limit_rejected(tmp_path):
     path.write_text('[[spec]]\nname = "a"\nfigure = "bands.a"\n')
     with pytest.raises(TableError):
         characteristics.rows(path)
+
+
+def test_row_of_an_unknown_bench_rejected(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "a"\nfigure = "nobench.a"\nmax = 1\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\na,tt,0.5\n")
+    with pytest.raises(TableError):
+        characteristics.table(characteristics.rows(path), characteristics.figures(values), "run")

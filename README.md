@@ -23,49 +23,52 @@ all three sources mirror.
 ## 1. Results
 
 The table below holds the worst figures of the CI run of `.ci/run` on a
-fresh clone of commit 44a813e with a copy of the shared folder beside it.
+fresh clone of commit 0ab06c9 with a copy of the shared folder beside it.
 The oscillator is drawn, and every bench simulates its extraction
-(capacitance only); the other blocks are schematics with estimated wire
-loads. The integrated jitter is an estimate from .noise and the impulse
-sensitivity function, made by the model bench at each corner. The
-datasheet gives each figure at every corner and names the bench behind it.
+(capacitance only); the other analog blocks are schematics with estimated
+wire loads, and the logic is routed by the stock OpenROAD flow. The
+integrated jitter is an estimate from .noise and the impulse sensitivity
+function, made by the model bench at each corner. The datasheet
+(doc/datasheet.rst, section 7) gives every row at every corner and names
+the source of each.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Band 0 at 0.5 V | at most 0.8 GHz | 0.498 GHz | ff, 125 C, 1.71 V | met |
-| Band 31 at 1.2 V | at least 1.2 GHz | 1.587 GHz | ss | met |
-| Least band overlap | at least 0.25 band | 0.615 band | ff | met |
-| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.612, 1.525 GHz | ff, ss | met |
+| Band 0 at 0.5 V | at most 0.8 GHz | 0.500 GHz | ff, 125 C, 1.71 V | met |
+| Band 31 at 1.2 V | at least 1.2 GHz | 1.585 GHz | ss | met |
+| Least band overlap | at least 0.25 band | 0.701 band | ff | met |
+| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.610, 1.524 GHz | ff, ss | met |
 | Band 31 of the drawn cco alone | at least 1.2 GHz | 1.869 GHz | ss | met, extracted |
-| Supply pushing | at most 0.25 %/% | 0.201 %/% | ff, 125 C, 1.71 V | met |
-| Static phase error, 16 samples | at most 80 ps | 54.2 ps | ff | met |
-| Hold error, settling run, 1 ns reference edges | at most 100 ps | 51.9 ps | ff | met |
+| Supply pushing | at most 0.25 %/% | 0.115 %/% | tt | met |
+| Static phase error, 16 samples | at most 80 ps | 41.6 ps | ss | met |
+| Hold error, settling run, 1 ns reference edges | at most 100 ps | 38.0 ps | ss | met |
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
-| Power at 1.2 GHz into 100 fF | at most 20 mW | 3.26 mW | tt | met |
-| Relock from standby | at most 2 us | 1.82 us | tt | met, model |
-| Cold lock | at most 20 us | 16.20 us | ss, -40 C | met, model |
-| Bandwidth after trim | 1.8 to 3.5 MHz | 1.98 to 2.83 MHz | ff, ss | met, model |
-| Phase margin after trim | at least 55 deg | 56.7 deg | ss | met, model |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 10.42 ps | ff | met, model, estimate; stretch missed at ss and ff |
-| Model against settling run, phase step | at most 20% | 12.5% | ss | met |
-| Model against settling run, frequency step | at most 20% | 14.4% | ss | met |
-| fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.474 | ff | met |
-| Logic bench, cases, reset test | 0, at least 6, 0 | 0, 25, 0 | Icarus | met |
-| Flow violations and slack | | | | not built |
+| Power at 1.2 GHz into 100 fF | at most 20 mW | 3.33 mW | tt | met |
+| Reference spur (stretch) | at most -35 dBc | -49.5 dBc | ss | met |
+| Relock from standby | at most 2 us | 1.74 us | tt | met, model |
+| Cold lock | at most 20 us | 16.38 us | ss | met, model |
+| Bandwidth after trim | 1.8 to 3.5 MHz | 1.96 to 2.82 MHz | ff, ss | met, model |
+| Phase margin after trim | at least 55 deg | 56.9 deg | ss | met, model |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 10.38 ps | ff | met, model, estimate; stretch missed at ff |
+| Model against settling run, phase step | at most 20% | 13.0% | ss | met |
+| Model against settling run, frequency step | at most 20% | 13.9% | ss | met |
+| fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.473 | ff | met |
+| Standby: output and divider stopped, filter at Vmid | 0 edges, 5 mV | 0 edges, 1.05 mV | ss | met |
+| Standby supply current | 580, 520, 700 uA | 512, 458, 622 uA | tt, ss, ff | met |
+| Wake from standby, count over ten cycles on transistors | 0 | 0 | every corner | met |
+| Logic bench, cases, reset test | 0, at least 6, 0 | 0, 35, 0 | Icarus | met |
+| Routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 1.625 ns, 0.118 ns | slow, fast | met |
 
 The drawn cco has its own configuration, signoff/cco.toml, with zero DRC
 errors, an LVS match and a capacitance extraction; its last line in that
 run was SIGNOFF PASS. The models configuration ended SIGNOFF OPEN, with
-only the three flow rows and the two cold reset pulse rows failing, all of
-them in `signoff/pending`. The project's own rows (top band, cold lock, phase
-margin and static phase error at ss and -40 C, drift at fixed codes, gm
-lag, fine span, divider count and release, detector sign, reset pulse, the
-model's step against its sampled loop gain) are in the datasheet. The reset
-pulse at ss and -40 C is 175 to 180 ps against its 100 to 160 ps window and
-is listed. The open items, with the design targets that the crossing runs
-missed, stand in `signoff/pending` with their reasons. The run took 25.9
-minutes and 149.3 CPU minutes; earlier runs of the same kind took 29.3 and
-36.7 minutes on the same machine.
+only the two rows of the reset pulse at ss and -40 C failing (184.2 and
+186.0 ps against the project's 160 ps), both in `signoff/pending` with
+three recorded attempts. Its five faults were each caught. The project's
+own rows (standby, bias, pump hold offset, flow crossings, the cold and hot
+crossings) are in the datasheet, and the design targets that the crossing
+runs missed stand in `signoff/pending` with their reasons. The run took
+26.7 minutes and 125.6 CPU minutes.
 
 ## 2. Tools
 
