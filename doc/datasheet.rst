@@ -60,9 +60,9 @@ spice/pll_core.spice) and of the control logic (pll_ctrl, in rtl/).
 3. Operating conditions
 =======================
 
-The corners below are those of the sign-off configuration. The range,
-search, drift, pushing, gm, divider, detector and bias rows are also held at
-the two temperature crossings.
+The corners below are those of the sign-off configuration. The rows of the
+bands, pushing, gm, divider, pump, model and bias benches are also held at
+one or both temperature crossings, as the table of section 7 shows.
 
 =========  ========  ========  ===========  ============
 Corner     Process   Supply    Temperature  Passives
@@ -445,6 +445,13 @@ took 26.7 minutes and 125.6 CPU minutes (user plus system time of
 inside 120 minutes on a machine of 2 cores. With signoff on three quarters
 of the cores, earlier runs took up to 1.5 times the CPU for the same
 benches, because every run slows when every core is busy.
+
+signoff run --release was run once on the same clone after the CI run. On
+signoff/cco.toml it ended SIGNOFF PASS. On signoff/argontxclock.toml it
+ended SIGNOFF OPEN, with 77 of 79 spec items met and 5 of 5 faults caught.
+The two open items are the reset pulse rows at ss and -40 C, which carry
+their three attempt records (doc/attempts/), so the release stands on those
+two rows being reviewed as out of reach.
 
 11. Logic implementation
 ========================

@@ -68,7 +68,10 @@ three recorded attempts. Its five faults were each caught. The project's
 own rows (standby, bias, pump hold offset, flow crossings, the cold and hot
 crossings) are in the datasheet, and the design targets that the crossing
 runs missed stand in `signoff/pending` with their reasons. The run took
-26.7 minutes and 125.6 CPU minutes.
+26.7 minutes and 125.6 CPU minutes. `signoff run --release`, run once on the
+same clone, ended SIGNOFF PASS on signoff/cco.toml and SIGNOFF OPEN on
+signoff/argontxclock.toml, with only the two cold reset pulse rows open,
+each with its three attempt records.
 
 ## 2. Tools
 
