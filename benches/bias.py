@@ -88,10 +88,7 @@ def period_mean(time, values, centre, period):
     start, stop = centre - period / 2, centre + period / 2
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"the period around {centre:.6g} s is outside the data")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / period)
+    return measure.trapezoid(*measure.window_samples(time, values, start, stop)) / period
 
 
 def brownout(time, waves, period, final):

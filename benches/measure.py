@@ -52,6 +52,26 @@ def _increasing(array, name, strict=True):
         raise MeasureError(f"{name} is not increasing")
 
 
+def window_samples(time, values, start, stop):
+    """(grid, samples) of values over [start, stop]: the samples inside, the ends interpolated."""
+    time, values = _waveform(time, values)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not stop > start:
+        raise MeasureError("window is empty, stop must be after start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window [{start:.6g}, {stop:.6g}] s is outside the data")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return grid, samples
+
+
+def trapezoid(grid, samples):
+    """Integral of samples over grid, trapezoidal."""
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))
+
+
 # ---------------------------------------------------------------------------
 # ngspice wrdata files
 # ---------------------------------------------------------------------------
@@ -535,19 +555,8 @@ def average_power(time, current, supply, start, stop):
         supply = _array(supply, "supply")
         if supply.size != time.size:
             raise MeasureError(f"supply has {supply.size} samples, time has {time.size}")
-    start = _number(start, "start")
-    stop = _number(stop, "stop")
-    if not stop > start:
-        raise MeasureError("window is empty, stop must be after start")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window [{start:.6g}, {stop:.6g}] s is outside the data")
-
-    # Window edges interpolated
-    power = -supply * current
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
-    mean = float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+    grid, samples = window_samples(time, -supply * current, start, stop)
+    mean = trapezoid(grid, samples) / (grid[-1] - grid[0])
 
     # A source that absorbs power on average means a reversed current probe
     # or the wrong source, and a negative figure would pass a maximum limit.
@@ -591,9 +600,7 @@ def reference_spur(time, vctrl, reference_edges, gain, reference, periods=4, lea
         raise MeasureError(f"{periods} reference periods span {span * 1e9:.3f} ns, not {periods / reference * 1e9:.3f} ns")
 
     # window on the waveform's own samples, its ends interpolated
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, vctrl)], vctrl[inside], [np.interp(stop, time, vctrl)]))
+    grid, values = window_samples(time, vctrl, start, stop)
     if grid.size < 8 * periods:
         raise MeasureError(f"{grid.size} samples over {periods} reference periods, too few")
 

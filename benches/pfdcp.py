@@ -42,19 +42,7 @@ MeasureError = measure.MeasureError
 # ---------------------------------------------------------------------------
 def net_charge(time, current, start, stop):
     """Charge carried by current over [start, stop], trapezoidal, ends interpolated."""
-    time, current = measure._waveform(time, current)
-    start = measure._number(start, "start")
-    stop = measure._number(stop, "stop")
-    if not stop > start:
-        raise MeasureError("window is empty, stop must be after start")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window [{start:.6g}, {stop:.6g}] s is outside the data")
-
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, current)], current[inside],
-                              [np.interp(stop, time, current)]))
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))
+    return measure.trapezoid(*measure.window_samples(time, current, start, stop))
 
 
 def cycle_charges(time, current, boundaries):

@@ -42,22 +42,12 @@ MAX_STEP    = 0.5e-9
 # ---------------------------------------------------------------------------
 # Measurement
 # ---------------------------------------------------------------------------
-def _window(time, start, stop):
-    start = measure._number(start, "start")
-    stop = measure._number(stop, "stop")
-    if not stop > start:
-        raise MeasureError("window is empty, stop must be after start")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window [{start:.6g}, {stop:.6g}] s is outside the data")
-    return start, stop
-
-
 def window_edges(time, values, level, start, stop):
     """Rising and falling crossings of level within [start, stop]."""
     time, values = measure._waveform(time, values)
-    start, stop = _window(time, start, stop)
+    grid, _ = measure.window_samples(time, values, start, stop)
     edges = np.concatenate([measure.crossings(time, values, level, edge) for edge in ("rise", "fall")])
-    return int(np.count_nonzero((edges >= start) & (edges <= stop)))
+    return int(np.count_nonzero((edges >= grid[0]) & (edges <= grid[-1])))
 
 
 def mean_current(time, current, start, stop):
@@ -67,13 +57,8 @@ def mean_current(time, current, start, stop):
     while the source delivers. Integration is trapezoidal, window ends
     interpolated.
     """
-    time, current = measure._waveform(time, current)
-    start, stop = _window(time, start, stop)
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = -np.concatenate(([np.interp(start, time, current)], current[inside],
-                               [np.interp(stop, time, current)]))
-    mean = float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+    grid, samples = measure.window_samples(time, current, start, stop)
+    mean = -measure.trapezoid(grid, samples) / (grid[-1] - grid[0])
 
     # A reversed probe would give a negative figure that passes a maximum.
     if mean <= 0:
@@ -88,11 +73,7 @@ def worst_deviation(time, waves, target, start, stop):
     target = measure._number(target, "target")
     worst = None
     for name, values in waves.items():
-        time_checked, values = measure._waveform(time, values)
-        start, stop = _window(time_checked, start, stop)
-        inside = (time_checked > start) & (time_checked < stop)
-        samples = np.concatenate(([np.interp(start, time_checked, values)], values[inside],
-                                  [np.interp(stop, time_checked, values)]))
+        _, samples = measure.window_samples(time, values, start, stop)
         size = float(np.max(np.abs(samples - target)))
         if worst is None or size > worst[1]:
             worst = (name, size)
