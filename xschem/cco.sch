@@ -151,30 +151,42 @@ C {lab_pin.sym} 880 800 0 0 {name=l88 lab=en}
 C {lab_pin.sym} 920 830 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 920 800 0 0 {name=l90 lab=VSS}
 T {en complement} 950 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=Mp_buf1 L=2 W=4 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=l93 lab=ob}
-C {lab_pin.sym} -20 1000 0 0 {name=l94 lab=ifine}
-C {lab_pin.sym} 20 970 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 20 1000 0 0 {name=l96 lab=VDD}
-T {current-source pull-up: n1 swings only to vs1} 50 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=Mn_buf1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l97 lab=ob}
-C {lab_pin.sym} 280 1000 0 0 {name=l98 lab=n1}
-C {lab_pin.sym} 320 1030 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 320 1000 0 0 {name=l100 lab=VSS}
-T {LVT: resolves the low swing of n1} 350 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=Mp_buf2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 0 {name=l101 lab=out}
-C {lab_pin.sym} 580 1000 0 0 {name=l102 lab=ob}
-C {lab_pin.sym} 620 970 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 620 1000 0 0 {name=l104 lab=VDD}
-T {drives outbuf input and 5 fF} 650 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Mn_buf2 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l105 lab=out}
-C {lab_pin.sym} 880 1000 0 0 {name=l106 lab=ob}
-C {lab_pin.sym} 920 1030 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 920 1000 0 0 {name=l108 lab=VSS}
-T {half of Mp_buf2} 950 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mp_tap1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=ltMp_tap1d lab=out}
+C {lab_pin.sym} -20 1000 0 0 {name=ltMp_tap1g lab=n1}
+C {lab_pin.sym} 20 970 0 0 {name=ltMp_tap1s lab=VDD}
+C {lab_pin.sym} 20 1000 0 0 {name=ltMp_tap1b lab=VDD}
+T {1/4 of a ring PMOS: drives the outbuf input} 50 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=Mn_tap1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 970 0 0 {name=ltMn_tap1d lab=out}
+C {lab_pin.sym} 280 1000 0 0 {name=ltMn_tap1g lab=n1}
+C {lab_pin.sym} 320 1030 0 0 {name=ltMn_tap1s lab=VSS}
+C {lab_pin.sym} 320 1000 0 0 {name=ltMn_tap1b lab=VSS}
+T {LVT: switches on the low swing of n1} 350 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=Mp_tap2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 0 {name=ltMp_tap2d lab=tap2}
+C {lab_pin.sym} 580 1000 0 0 {name=ltMp_tap2g lab=n2}
+C {lab_pin.sym} 620 970 0 0 {name=ltMp_tap2s lab=VDD}
+C {lab_pin.sym} 620 1000 0 0 {name=ltMp_tap2b lab=VDD}
+T {copy of the tap: loads n2 as n1} 650 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=Mn_tap2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=ltMn_tap2d lab=tap2}
+C {lab_pin.sym} 880 1000 0 0 {name=ltMn_tap2g lab=n2}
+C {lab_pin.sym} 920 1030 0 0 {name=ltMn_tap2s lab=VSS}
+C {lab_pin.sym} 920 1000 0 0 {name=ltMn_tap2b lab=VSS}
+T {copy of the tap} 950 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=Mp_tap3 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 0 {name=ltMp_tap3d lab=tap3}
+C {lab_pin.sym} 1180 1000 0 0 {name=ltMp_tap3g lab=n3}
+C {lab_pin.sym} 1220 970 0 0 {name=ltMp_tap3s lab=VDD}
+C {lab_pin.sym} 1220 1000 0 0 {name=ltMp_tap3b lab=VDD}
+T {copy of the tap: loads n3 as n1} 1250 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=Mn_tap3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 0 {name=ltMn_tap3d lab=tap3}
+C {lab_pin.sym} 1480 1000 0 0 {name=ltMn_tap3g lab=n3}
+C {lab_pin.sym} 1520 1030 0 0 {name=ltMn_tap3s lab=VSS}
+C {lab_pin.sym} 1520 1000 0 0 {name=ltMn_tap3b lab=VSS}
+T {copy of the tap} 1550 950 0 0 0.15 0.15 {}
 T {----------------------------------------
 BAND DAC AND REFERENCE FILTER
 ----------------------------------------} 0 1300 0 0 0.25 0.25 {}
