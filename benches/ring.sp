@@ -28,25 +28,21 @@ ifine   ifine  0      29.2u
 * oscillator
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 
-* outbuf's input stage as drawn in its schematic, the cco's load
-* The outbuf itself is not drawn, and this configuration holds drawn cells
-* only, so its coupling capacitor, bias network and first slicer stand here.
-* The wake clamp on u is held open, because the bench reads the ring long
-* after the outbuf's wake.
-xc_in   u     osc  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xr_ramp x     u    0 sky130_fd_pr__res_high_po w=0.35 l=10
-xc_ramp x     0    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xr_bias u     r    0 sky130_fd_pr__res_high_po w=0.35 l=38
-xmp_rep r     r    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn_rep r     r    rs 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmn_en  rs    en   0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_off r     en   VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_cl  u     VDD  r VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc_rep  r     0    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmp1    a     x    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn1    a     x    0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc_mid  x2    a    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xr_mid  x2    r    0 sky130_fd_pr__res_high_po w=0.35 l=38
+* outbuf input stage, the cco's load
+* The outbuf is not drawn, and this configuration holds drawn cells only, so
+* the coupling capacitor, restorer and feedback network of its schematic
+* stand here. No correction current enters corr, and b drives no further
+* stage. The restorer's bias is still settling when the count starts (a
+* falls from 0.90 V at 25 ns to 0.72 V at 130 ns), but a 150 ns run at tt on
+* the extracted cco gave the same figure to 0.1 MHz over either window.
+xc_in       a     osc  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xmp_res     b     a    VDD  VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn_res     b     a    foot 0   sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmn_res_en  foot  en   0    0   sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp_res_off b     en   VDD  VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_fb1      corr  b    0 sky130_fd_pr__res_high_po w=0.35 l=100
+xr_fb2      a     corr 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xc_corr     corr  0    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .option method=trap
 .control
@@ -58,5 +54,9 @@ let half = v(VDD)[0] / 2
 meas tran span trig v(osc) val=$&half td=25n rise=1 targ v(osc) val=$&half td=25n rise=21
 let fmax_ghz = 20 / span / 1e9
 print fmax_ghz
+
+* tap output swing over the settled cycles
+meas tran osc_min min v(osc) from=25n to=45n
+meas tran osc_max max v(osc) from=25n to=45n
 .endc
 .end

@@ -21,7 +21,10 @@ set ring_p_w      12.0
 set ring_n_w      6.0
 set enable_w      12.0
 set ring_l        0.15
-set ring_pitch    3.6
+set ring_pitch    7.2
+set tap_offset    3.6
+set tap_p_w       3.0
+set tap_n_w       1.5
 set stage_cap_w   5.0
 set stage_cap_l   1.0
 set stage_cap_nf  19
@@ -37,16 +40,19 @@ set dac_x0        3.0
 set res_y0        0.0
 set bus_y0        62.8
 set unit_y0       63.3
-set logic_y0      84.8
-set logic_track0  84.0
-set core_x0       35.0
-set core_y0       99.0
-set cap_x0        46.0
+set riser_x0      5.0
+set logic_y0      83.0
+set logic_track0  82.2
+set mirror_y0     98.4
+set mirror_track0 97.6
+set mini_x0       94.6
+set mini_y0       89.1
+set mini_track0   88.3
+set core_x0       107.5
+set core_y0       67.5
+set cap_x0        129.5
 set cap_step      8.0
-set mini_y0       120.0
-set mini_track0   119.2
-set mirror_y0     141.2
-set mirror_track0 140.4
+set ref_x         93.3
 set mim_x0        178.0
 set mim_y0        -34.0
 set mim_y1        -101.0
@@ -121,6 +127,7 @@ proc mos {name type x y w l nf args} {
     set pfet   [string match pfet* $type]
     set guard  [dict get $options guard]
     set botc   [dict get $options botc]
+    set topc   [dict get $options topc]
     set pitch  [expr {$l + 0.29}]
     set width  [expr {$nf * $pitch + 0.29}]
     if {$guard} {
@@ -145,7 +152,13 @@ proc mos {name type x y w l nf args} {
     set dev($name,rx0)  $x
     set dev($name,rx1)  [expr {$x + $width + 0.85}]
     set dev($name,ry0)  $y
-    set dev($name,ry1)  [expr {$y1 + ($pfet ? 0.835 : 0.785)}]
+    if {$topc} {
+        set dev($name,ry1) [expr {$y1 + ($pfet ? 0.835 : 0.785)}]
+    } else {
+        # A ring without a top contact follows the generator's own rounding,
+        # so its top is read back from the placed cell.
+        set dev($name,ry1) [lindex [instance list abutment] 3]
+    }
     for {set k 0} {$k <= $nf} {incr k} {
         set dev($name,s$k) [expr {$x0 + 0.145 + $k * $pitch}]
     }
@@ -346,8 +359,8 @@ rect m1 [expr {$dac_x0 - 0.36}] [expr {$tap_y - 0.15}] [expr {$dac_x1 + 0.36}] [
 # gate line, level with the unit contacts
 set ngate_y $dev(unit0,top)
 set ngate_riser_x   1.0
-set ngate_logic_x   214.6
-hwire m2 $ngate_y [expr {$ngate_riser_x - 0.2}] [expr {$ngate_logic_x + 0.2}]
+set last_unit       unit[expr {$index - 1}]
+hwire m2 $ngate_y [expr {$ngate_riser_x - 0.2}] [expr {[gate $last_unit 0] + 0.2}]
 
 # degeneration ends to ground
 set rail_x1 [expr {$dac_x0 + ($index - 1) * $unit_pitch + 0.6}]
@@ -407,11 +420,14 @@ via2 200.0 0.75
 vwire m3 200.0 [expr {$mim_y0 + 30.0}] 0.75 0.4
 
 # ---------------------------------------------------------------------------
-# Ring core
+# Ring core and output taps
 # ---------------------------------------------------------------------------
+# Each stage has its tap inverter beside it, drawn the same way at the same
+# offset, so n1, n2 and n3 see equal tap wiring.
 for {set k 0} {$k < 3} {incr k} {
     set stage [expr {$k + 1}]
     set cx [expr {$core_x0 + $k * $ring_pitch}]
+    set tx [expr {$cx + $tap_offset}]
     set cx_$k $cx
     mos Mn_en$stage  nfet_01v8     $cx $core_y0 $enable_w $ring_l 1 botc 1
     set y_inv [expr {$dev(Mn_en$stage,ry1)}]
@@ -448,13 +464,8 @@ for {set k 0} {$k < 3} {incr k} {
     hwire m1 $gap_y [expr {$cx - 0.86}] [expr {$gx + 0.145}]
     via1 [expr {$cx - 0.7}] $gap_y h
 
-    # supply node and its well
-    set left [strip Mp_inv$stage 0]
-    set y_vs [expr {$dev(Mp_inv$stage,y1) - 0.8}]
-    striptap Mp_inv$stage 0 left [expr {$dev(Mp_inv$stage,y0) + 6.0}]
-    via1 $left $y_vs
-    set supply_x_$k $left
-    set supply_y_$k $y_vs
+    # supply node
+    set supply_x_$k [strip Mp_inv$stage 0]
 
     # unused gate contacts grown to the metal1 minimum area
     set gx [gate Mn_en$stage 0]
@@ -464,20 +475,55 @@ for {set k 0} {$k < 3} {incr k} {
 
     # enable gate contact
     set en_y $dev(Mn_en$stage,bot)
+
+    # tap inverter, gate contacts facing the gap
+    set y_tn [expr {$dev(Mn_inv$stage,ry1) - $tap_n_w - 1.26}]
+    mos Mn_tap$stage nfet_01v8_lvt $tx $y_tn $tap_n_w $ring_l 1
+    mos Mp_tap$stage pfet_01v8     $tx $y_p $tap_p_w $ring_l 1 botc 1 topc 0
+    set tgx [gate Mn_tap$stage 0]
+    vwire m1 $tgx $dev(Mn_tap$stage,top) $dev(Mp_tap$stage,bot) 0.29
+    via1 $tgx $gap_y h
+    set tap_gate_x_$k $tgx
+
+    # tap sources and rings
+    # The NMOS ring reaches ground through a local interconnect bridge to the
+    # stage's ring, and the PMOS ring is strapped up to the supply track.
+    set y_mn [expr {($dev(Mn_tap$stage,y0) + $dev(Mn_tap$stage,y1)) / 2.0}]
+    set y_mp [expr {($dev(Mp_tap$stage,y0) + $dev(Mp_tap$stage,y1)) / 2.0}]
+    striptap Mn_tap$stage 0 left $y_mn
+    striptap Mp_tap$stage 0 left $y_mp
+    rect li [expr {$dev(Mn_inv$stage,rx1) - 0.085}] [expr {$y_mn - 0.15}] [expr {$tx + 0.085}] [expr {$y_mn + 0.15}]
+    set ry1 $dev(Mp_tap$stage,ry1)
+    ringtap [expr {$tx + 0.2}] [expr {$ry1 - 0.085}] [expr {$tx + 1.38}] [expr {$ry1 + 0.085}]
+    set tap_vdd_x_$k [expr {$tx + 0.79}]
+    set tap_vdd_y_$k $ry1
+
+    # tap drains joined outside the devices, clear of the node wire
+    set dx [expr {$tx + 2.0}]
+    set sx [strip Mn_tap$stage 1]
+    rect m1 [expr {$sx - 0.115}] [expr {$y_mn - 0.115}] [expr {$dx + 0.115}] [expr {$y_mn + 0.115}]
+    rect m1 [expr {$sx - 0.115}] [expr {$y_mp - 0.115}] [expr {$dx + 0.115}] [expr {$y_mp + 0.115}]
+    vwire m1 $dx $y_mn $y_mp 0.23
+    set tap_out_x_$k $dx
+    set tap_out_y_$k [expr {($y_mn + $y_mp) / 2.0}]
 }
 set en_escape_x [expr {$cx_0 - 0.7}]
 hwire m1 $en_y [expr {$en_escape_x - 0.16}] [expr {[gate Mn_en3 0] + 0.145}] 0.23
 
-# each stage drives the next; the third returns in metal3
+# each stage drives its tap and the next stage; the third returns in metal3
 hwire m2 $gap_y $node_x_0 [expr {$cx_1 - 0.7}]
 hwire m2 $gap_y $node_x_1 [expr {$cx_2 - 0.7}]
+hwire m2 $gap_y $node_x_2 [expr {$tap_gate_x_2 + 0.16}]
 via2 $node_x_2 $gap_y
 via2 [expr {$cx_0 - 0.7}] $gap_y
 hwire m3 $gap_y [expr {$cx_0 - 0.7}] $node_x_2 0.4
 
-# ring ground rail
+# ring ground rail, tied down to the DAC substrate ties
 set core_x1 [expr {$cap_x0 + $stage_cap_nf * ($stage_cap_l + 0.29) + 0.29 + 0.85}]
 hwire m1 $core_y0 [expr {$cx_0 - 1.7}] [expr {$core_x1 + 0.115}] 0.23
+foreach k {0 1 2} {
+    vwire m1 [expr {[set cx_$k] + 2.6}] $tap_y $core_y0 0.3
+}
 
 # ---------------------------------------------------------------------------
 # Stage capacitors
@@ -499,25 +545,21 @@ for {set k 0} {$k < 3} {incr k} {
 vwire m1 [expr {$cap_x0 - 1.0}] [expr {$core_y0 - 0.115}] [expr {$core_y0 + 2 * $cap_step + 0.115}]
 
 # ---------------------------------------------------------------------------
-# Hold devices, enable inverter and output buffer
+# Hold devices and enable inverter
 # ---------------------------------------------------------------------------
-# Kept beside the first two stages so that n1, n2 and the weakly driven ob
-# stay short.
-set mini_nets {n1 n2 ob en_b out en ifine VDD VSS}
+# Kept left of the first stage so that the hold wires on n1 and n2 stay
+# short.
+set mini_nets {n1 n2 en_b en VDD VSS}
 channel mini $mini_track0 $track_pitch $mini_nets
 
 # name type w l nf source drain gate gap-after
 set mini_devices {
-    Mn_enb    nfet_01v8      0.65 0.15 1 VSS    en_b     en       2.0
-    Mp_enb    pfet_01v8      1    0.15 1 VDD    en_b     en       0.5
-    Mp_buf2   pfet_01v8      1.5  0.15 1 VDD    out      ob       2.0
-    Mn_buf2   nfet_01v8      0.75 0.15 1 VSS    out      ob       2.0
-    Mp_buf1   pfet_01v8_lvt  4    2    4 VDD    ob       ifine    2.0
-    Mn_buf1   nfet_01v8_lvt  2    0.15 1 VSS    ob       n1       1.0
+    Mp_enb    pfet_01v8      1    0.15 1 VDD    en_b     en       2.0
+    Mn_enb    nfet_01v8      0.65 0.15 1 VSS    en_b     en       0.5
     Mn_hold1  nfet_01v8      0.65 0.15 1 VSS    n1       en_b     2.0
     Mp_hold2  pfet_01v8      0.42 0.15 1 VDD    n2       en       2.0
 }
-devrow mini 0.0 $mini_y0 $mini_devices
+devrow mini $mini_x0 $mini_y0 $mini_devices
 
 # n1 joins its stage line directly, n2 crosses the first stage in metal3
 touch mini n1 $node_x_0
@@ -559,7 +601,6 @@ for {set k 0} {$k <= 12} {incr k} {
 set ifine_x -1.0
 set vdd_x   -2.0
 set vss_x   -4.0
-set ref_x   217.0
 gatebar Mp_src1 [expr {$ifine_x - 0.16}] [expr {[gate Mp_src3 5] + 0.98}]
 via1 $ifine_x $dev(Mp_src1,top) h
 gatebar Mp_sumc "" [expr {$ref_x + 0.16}]
@@ -573,12 +614,30 @@ foreach name {Mp_src1 Mp_src2 Mp_sum Mp_src3 Mp_sumc} {
 }
 via1 $vdd_x $rail_y h
 
-# stage supplies up to the mirror
+# stage supplies, tapped where the channel crosses the ring
 for {set k 0} {$k < 3} {incr k} {
-    set net vs[expr {$k + 1}]
-    riser mirror $net [set supply_x_$k] [set supply_y_$k]
+    set stage [expr {$k + 1}]
+    set net vs$stage
+    set y [tracky mirror $net]
+    striptap Mp_inv$stage 0 left $y
+    via1 [set supply_x_$k] $y v
+    touch mirror $net [set supply_x_$k]
     riser mirror $net [set cap_gate_x_$k] [set cap_gate_y_$k]
 }
+
+# tap and hold supplies
+for {set k 0} {$k < 3} {incr k} {
+    set x [set tap_vdd_x_$k]
+    vwire m1 $x [set tap_vdd_y_$k] [expr {[tracky mirror VDD] + 0.16}] 0.26
+    via1 $x [tracky mirror VDD] v
+    touch mirror VDD $x
+}
+set mini_vdd_x [expr {$mini_x0 - 0.5}]
+via2 $mini_vdd_x [tracky mini VDD]
+vwire m3 $mini_vdd_x [tracky mini VDD] [tracky mirror VDD] 0.3
+via2 $mini_vdd_x [tracky mirror VDD]
+touch mini VDD $mini_vdd_x
+touch mirror VDD $mini_vdd_x
 
 # ---------------------------------------------------------------------------
 # Switch and logic row
@@ -606,8 +665,6 @@ foreach bit {0 1 2 3 4} w {0.5 1 2 4 8} {
 
 devrow logic 16.0 $logic_y0 $logic_devices
 
-# ring nodes and core nets down to the channel
-
 # mirror row nets down to the channel
 via2 $ifine_x $dev(Mp_src1,top)
 vwire m3 $ifine_x [tracky logic ifine] $dev(Mp_src1,top) 0.3
@@ -622,14 +679,9 @@ via2 $vdd_x [tracky mirror VDD]
 touch mirror VDD $vdd_x
 via2 $vdd_x [tracky logic VDD]
 touch logic VDD $vdd_x
-via2 $vdd_x [tracky mini VDD]
-touch mini VDD $vdd_x
-via2 $ifine_x [tracky mini ifine]
-touch mini ifine $ifine_x
 
-
-# DAC buses up to the channel
-set riser_x 209.0
+# DAC buses up to the channel, left of the logic row
+set riser_x $riser_x0
 foreach net {x_f x_b0 x_b1 x_b2 x_b3 x_b4 ib_cco} {
     via2 $riser_x [tracky dac $net]
     touch dac $net $riser_x
@@ -638,6 +690,7 @@ foreach net {x_f x_b0 x_b1 x_b2 x_b3 x_b4 ib_cco} {
     touch logic $net $riser_x
     set riser_x [expr {$riser_x + 0.8}]
 }
+set ngate_logic_x $riser_x
 via2 $ngate_logic_x $ngate_y
 vwire m3 $ngate_logic_x $ngate_y [tracky logic ngate] 0.3
 via2 $ngate_logic_x [tracky logic ngate]
@@ -657,11 +710,9 @@ via2 $vss_x $tap_y
 via1 $vss_x 0.75 h
 hwire m1 0.75 $vss_x [expr {$dac_x0 - 1.0}] 0.5
 via2 $vss_x 0.75
-vwire m3 $vss_x 0.75 [tracky mini VSS] 0.3
+vwire m3 $vss_x 0.75 [tracky logic VSS] 0.3
 via2 $vss_x [tracky logic VSS]
 touch logic VSS $vss_x
-via2 $vss_x [tracky mini VSS]
-touch mini VSS $vss_x
 
 # ---------------------------------------------------------------------------
 # Filter resistor ends
@@ -690,11 +741,19 @@ foreach net {VDD VSS charge band4 band3 band2 band1 band0 ib_cco ifine} {
     pin $net logic
 }
 pin en mini
-pin out mini
 foreach k {0 1 2} {
     set x [set node_x_$k]
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$gap_y + 1.0}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$gap_y + 1.2}]]um
     label n[expr {$k + 1}] c metal2
+}
+
+# tap outputs, the first one the port
+foreach k {0 1 2} name {out tap2 tap3} {
+    set x [set tap_out_x_$k]
+    set y [set tap_out_y_$k]
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c metal1
+    if {$name eq "out"} {port make}
 }
 
 # ---------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH  = 1000
-HEIGHT = 1200
+MARGIN = 2.0
 
 
 def main(gds, png):
@@ -33,9 +33,10 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    box = view.active_cellview().cell.dbbox()
-    view.zoom_box(box.enlarged(db.DVector(2.0, 2.0)))
-    view.save_image(png, WIDTH, HEIGHT)
+    # image height follows the cell's aspect
+    box = view.active_cellview().cell.dbbox().enlarged(db.DVector(MARGIN, MARGIN))
+    view.zoom_box(box)
+    view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))
 
 
 if __name__ == "__main__":
