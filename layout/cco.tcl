@@ -45,9 +45,9 @@ set logic_y0      83.0
 set logic_track0  82.2
 set mirror_y0     98.4
 set mirror_track0 97.6
-set mini_x0       94.6
+set mini_x0       91.0
 set mini_y0       89.1
-set mini_track0   88.3
+set mini_track0   88.9
 set core_x0       107.5
 set core_y0       67.5
 set cap_x0        129.5
@@ -547,9 +547,9 @@ vwire m1 [expr {$cap_x0 - 1.0}] [expr {$core_y0 - 0.115}] [expr {$core_y0 + 2 * 
 # ---------------------------------------------------------------------------
 # Hold devices and enable inverter
 # ---------------------------------------------------------------------------
-# Kept left of the first stage so that the hold wires on n1 and n2 stay
-# short.
-set mini_nets {n1 n2 en_b en VDD VSS}
+# Kept left of the first stage so that the hold wires on n1, n2 and n3
+# stay short.
+set mini_nets {n3 n1 n2 en_b en VDD VSS}
 channel mini $mini_track0 $track_pitch $mini_nets
 
 # name type w l nf source drain gate gap-after
@@ -558,6 +558,7 @@ set mini_devices {
     Mn_enb    nfet_01v8      0.65 0.15 1 VSS    en_b     en       0.5
     Mn_hold1  nfet_01v8      0.65 0.15 1 VSS    n1       en_b     2.0
     Mp_hold2  pfet_01v8      0.42 0.15 1 VDD    n2       en       2.0
+    Mp_hold3  pfet_01v8      0.42 0.15 1 VDD    n3       en       2.0
 }
 devrow mini $mini_x0 $mini_y0 $mini_devices
 
@@ -568,6 +569,12 @@ via2 $node_x_1 [tracky mini n2]
 hwire m3 [tracky mini n2] $n2_x $node_x_1 0.4
 via2 $n2_x [tracky mini n2]
 touch mini n2 $n2_x
+
+# n3 meets its return at the first stage's input stub
+# The jog is as wide as the via2 landing it meets, to avoid metal2 notches.
+set n3_x [expr {$cx_0 - 0.7}]
+vwire m2 $n3_x [tracky mini n3] $gap_y 0.4
+touch mini n3 $n3_x
 
 # enable from the enable devices' gate line
 via1 $en_escape_x $en_y h

@@ -132,13 +132,19 @@ C {lab_pin.sym} 20 770 0 0 {name=l75 lab=n1}
 C {lab_pin.sym} -20 800 0 0 {name=l76 lab=en_b}
 C {lab_pin.sym} 20 830 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l78 lab=VSS}
-T {holds n1 low: no buffer current in standby} 50 750 0 0 0.15 0.15 {}
+T {holds n1 low: the tap and stage 2 rest} 50 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mp_hold2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 830 0 0 {name=l79 lab=n2}
 C {lab_pin.sym} 280 800 0 0 {name=l80 lab=en}
 C {lab_pin.sym} 320 770 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 320 800 0 0 {name=l82 lab=VDD}
 T {holds n2 high: the ring starts on one edge} 350 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=Mp_hold3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 830 0 0 {name=l79c lab=n3}
+C {lab_pin.sym} 1180 800 0 0 {name=l80c lab=en}
+C {lab_pin.sym} 1220 770 0 0 {name=l81c lab=VDD}
+C {lab_pin.sym} 1220 800 0 0 {name=l82c lab=VDD}
+T {holds n3 high: no tap current in standby} 1250 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=Mp_enb L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 830 0 0 {name=l83 lab=en_b}
 C {lab_pin.sym} 580 800 0 0 {name=l84 lab=en}
