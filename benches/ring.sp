@@ -30,19 +30,21 @@ xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 
 * outbuf input stage, the cco's load
 * The outbuf is not drawn, and this configuration holds drawn cells only, so
-* the coupling capacitor, restorer and feedback network of its schematic
-* stand here. No correction current enters corr, and b drives no further
-* stage. The restorer's bias is still settling when the count starts (a
-* falls from 0.90 V at 25 ns to 0.72 V at 130 ns), but a 150 ns run at tt on
-* the extracted cco gave the same figure to 0.1 MHz over either window.
-xc_in       a     osc  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xmp_res     b     a    VDD  VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmn_res     b     a    foot 0   sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xmn_res_en  foot  en   0    0   sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp_res_off b     en   VDD  VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr_fb1      corr  b    0 sky130_fd_pr__res_high_po w=0.35 l=100
-xr_fb2      a     corr 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xc_corr     corr  0    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* the input ramp, coupling capacitor, restorer and feedback network of its
+* schematic stand here. The feedback switches are on, no correction current
+* enters corr, and b drives only the first gate stage of the splitter.
+xr_ramp     u     osc  0 sky130_fd_pr__res_high_po w=0.35 l=3
+xc_ramp     u     0    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc_in       a     u    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmp_res     b     a    VDD  VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_res     b     a    0    0   sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmn_fb      fb    VDD  b    0   sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_fb      fb    0    b    VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_fb1      corr  fb   0 sky130_fd_pr__res_high_po w=0.35 l=100
+xr_fb2      a     corr 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xc_corr     corr  0    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmp_g       c     b    VDD  VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn_g       c     b    0    0   sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .option method=trap
 .control

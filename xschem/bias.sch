@@ -12,6 +12,7 @@ C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=ib_cco}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=ib_gm}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=ib_buf}
+C {opin.sym} -600 -265 0 0 {name=p8 lab=ib_dcc}
 C {ipin.sym} -600 -250 0 0 {name=p6 lab=charge}
 C {opin.sym} -600 -220 0 0 {name=p7 lab=ready}
 T {----------------------------------------
@@ -184,6 +185,12 @@ C {lab_pin.sym} 880 2200 0 0 {name=l102 lab=pc}
 C {lab_pin.sym} 920 2170 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 920 2200 0 0 {name=l104 lab=VDD}
 T {ib_cco: Vgs over R and the folded beta share} 950 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=Mp_o_dcc L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2230 0 0 {name=l362 lab=od}
+C {lab_pin.sym} 1180 2200 0 0 {name=l363 lab=pg}
+C {lab_pin.sym} 1220 2170 0 0 {name=l364 lab=VDD}
+C {lab_pin.sym} 1220 2200 0 0 {name=l365 lab=VDD}
+T {5 uA, quarter beta copy} 1250 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=Mp_o_gmc L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l105 lab=ib_gm}
 C {lab_pin.sym} -20 2400 0 0 {name=l106 lab=pcas}
@@ -202,6 +209,12 @@ C {lab_pin.sym} 580 2400 0 0 {name=l114 lab=pcas_cco}
 C {lab_pin.sym} 620 2370 0 0 {name=l115 lab=oc}
 C {lab_pin.sym} 620 2400 0 0 {name=l116 lab=VDD}
 T {cascode on its own gate bias} 650 2350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2400 0 0 {name=Mp_o_dccc L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 2430 0 0 {name=l366 lab=ib_dcc}
+C {lab_pin.sym} 880 2400 0 0 {name=l367 lab=pcas}
+C {lab_pin.sym} 920 2370 0 0 {name=l368 lab=od}
+C {lab_pin.sym} 920 2400 0 0 {name=l369 lab=VDD}
+T {cascode: supply rejection} 950 2350 0 0 0.15 0.15 {}
 C {capa.sym} 0 2600 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 2570 0 0 {name=l117 lab=ib_cco}
 C {lab_pin.sym} 0 2630 0 0 {name=l118 lab=VSS}
@@ -214,6 +227,10 @@ C {capa.sym} 600 2600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 600 2570 0 0 {name=l121 lab=ib_buf}
 C {lab_pin.sym} 600 2630 0 0 {name=l122 lab=VSS}
 T {estimated wire load} 650 2550 0 0 0.15 0.15 {}
+C {capa.sym} 900 2600 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 2570 0 0 {name=l370 lab=ib_dcc}
+C {lab_pin.sym} 900 2630 0 0 {name=l371 lab=VSS}
+T {estimated wire load} 950 2550 0 0 0.15 0.15 {}
 T {----------------------------------------
 FAST CHARGE SOURCE
 ----------------------------------------} 0 2900 0 0 0.25 0.25 {}
