@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
 
+OUTPUTS     = Path(__file__).resolve().parents[1] / "spice/outputs.spice"
 CODES       = range(32)
 FINE_LOW    = 0.50
 FINE_HIGH   = 1.20
@@ -149,6 +150,7 @@ def deck(includes, runs, vdd):
                       for bit in range(5))
     return f"""bands: cco with its own bias and gm, codes stepped within each run
 {includes}
+.include "{OUTPUTS}"
 .option method=trap
 
 * supplies, enable and fine input
@@ -162,11 +164,11 @@ vctrl   vctrl   0 pwl(0 0.85 1 0.85)
 * band code through the logic's drive
 {codes}
 
-* oscillator path
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+* oscillator path, the duty corrector held at mid
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD 0 en osc fout fdiv outbuf
+xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
 
 * next stages
 * cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
@@ -174,6 +176,7 @@ xbuf    VDD 0 en osc fout fdiv outbuf
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cdiv    fdiv 0 7f
 cload   fout 0 100f
+cloadn  fout_n 0 100f
 
 .control
 set num_threads=1

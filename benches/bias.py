@@ -32,12 +32,13 @@ MAX_STEP = 1e-9
 FINAL    = 1e-6
 
 # the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco, and NMOS
-# diodes in place of the gm and the pump
+# diodes in place of the gm, the pump and the duty corrector
 LOADS = """vprobe  ib_cco  reference 0
 xref    reference reference ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
 xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
 xgm     ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdcc    ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4
 cready  ready 0 5f"""
 
 SUPPLY_NAMES = ("down", "nominal", "up")
@@ -147,7 +148,7 @@ def supply_deck(corner):
 
 vdd     VDD     0 {corner.vdd:.4f}
 vcharge charge  0 0
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 {LOADS}
 
 .control
@@ -175,7 +176,7 @@ def brownout_deck(corner):
 vramp   ramp    0 pwl({points})
 vripple VDD     ramp sin(0 {RIPPLE:.4g} {RIPPLE_F:.4g})
 vcharge charge  0 0
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 {LOADS}
 
 .control

@@ -15,26 +15,25 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 MMD = ROOT / "spice" / "mmd.spice"
+OUTPUTS = ROOT / "spice" / "outputs.spice"
 
 # ---------------------------------------------------------------------------
 # Operating points
 # ---------------------------------------------------------------------------
 BAND_TOP         = 31
 FINE_TOP         = 1.20
-BAND_DUTY        = 12
-FINE_DUTY        = 1.20
 MODULI           = {16: 1, 23: 2}
 POINTS           = 50
 
 # ---------------------------------------------------------------------------
 # Run lengths
 # ---------------------------------------------------------------------------
-# fout starts up to 14 ns after enable (band 31 at ss, the outbuf's slicers
-# following the cco's settling output) and runs fast for its first few
-# cycles, so a probe run finds its first edge and its period some cycles later,
-# and every count is taken from there on. The duty point's run is sized for
-# band 12 at 1.2 V no slower than DUTY_LOWEST, which the extracted cco reaches
-# only just at ss (about 1 GHz).
+# fout starts up to 13 ns after enable (band 31 at ss, 125 C and -40 C),
+# because standby leaves the outbuf's restorer input at VDD and it must fall
+# to its trip point first. fout runs fast for its first few cycles, so a
+# probe run finds its first edge and its period some cycles later, and every
+# count is taken from there on. The start times come from this bench's probe
+# deck on the schematic cco at tt, ss and ff and at both temperature ends.
 ENABLE           = 0.5e-9
 START_LATEST     = 16e-9
 TOP_LOWEST       = 1.6e9
@@ -45,10 +44,6 @@ GAP_CYCLES       = 4
 EDGE             = 100e-12
 MARGIN           = 4
 STRETCH          = 1.04
-DUTY_SETTLE      = 12
-DUTY_CYCLES      = 6
-DUTY_LOWEST      = 0.8e9
-DUTY_HIGHEST     = 1.6e9
 
 # ---------------------------------------------------------------------------
 # Sources and loads
@@ -71,7 +66,10 @@ LIMIT_LOW        = 1.0e9
 LIMIT_HIGH       = 4.0e9
 LIMIT_RESOLUTION = 0.03
 LIMIT_PERIODS    = 2
-# outbuf's AC-coupled slicers settle over about 10 ns after the clock starts
+# The outbuf's restorer recentres its AC-coupled input with a time constant
+# of about 10 ns after the clock starts. Every edge passes from about 3 ns,
+# and by 15 ns the duty of fout is within 0.05 of its final value (clock
+# deck at 1.5 GHz and tt, schematic).
 LIMIT_SETTLE     = 15e-9
 
 
@@ -185,14 +183,6 @@ def probe_timing(rises):
     return float(rises[0]), float(period), float(np.min(np.diff(early)))
 
 
-def nth_rise(rises, index, name):
-    """The rise at index, which must exist."""
-    rises = _edges(rises, name)
-    if rises.size <= index:
-        raise MeasureError(f"{name} has {rises.size} rising edges, {index + 1} needed")
-    return float(rises[index])
-
-
 def window(rises, falls, index):
     """Start and end of the index-th release of run, the end at its next fall or None."""
     rises = _edges(rises, "run rises")
@@ -221,18 +211,23 @@ cflop   divclk 0 {FLOP_CLOCK}
 """
 
 
+def clocked_outputs():
+    """The output path awake from the operating point, fed from its own bias."""
+    return f"""* output path awake from the operating point, the duty corrector held
+* at mid, the bias's other outputs open
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
+xout    VDD 0 VDD VDD osc ib_dcc fout fout_n fdiv outputs
+cload   fout 0 {LOAD}
+cloadn  fout_n 0 {LOAD}
+"""
+
+
 CHAIN = ["fdiv", "xdiv.x1.ck", "xdiv.fo1", "xdiv.fo2", "xdiv.fo3", "divclk"]
 PROBES = ["fout"] + CHAIN + ["run"]
 
 
-def codes(corner, band, fine):
-    """ngspice lines that set band and control voltage between runs."""
-    lines = [f"alter @vb{bit}[dc] = {corner.vdd * (band >> bit & 1):.4g}" for bit in range(5)]
-    return lines + [f"alter @vfine[dc] = {fine:.4f}"]
-
-
 def chain_deck(title, corner, run, selects, controls, divider=True):
-    """The cco at the top band through outbuf into the mmd, with run and selects as given."""
+    """The cco at the top band through the output path into the mmd, with run and selects as given."""
     lines = "\n".join(f"vn{bit}     nsel{bit}s 0 {selects[bit]}\nrn{bit}     nsel{bit}s nsel{bit} {DRIVE}"
                       for bit in range(4))
     load = "* divider and the clock pin of one logic flip-flop\n"
@@ -241,7 +236,7 @@ def chain_deck(title, corner, run, selects, controls, divider=True):
         load = "* fdiv left open"
     bands = "\n".join(f"vb{bit}     band{bit}  0 {{vdd*{BAND_TOP >> bit & 1}}}" for bit in range(5))
     return f"""{title}
-{corner.includes(MMD)}
+{corner.includes(MMD, OUTPUTS)}
 .option method=trap num_threads=1
 
 * supplies and enables
@@ -264,13 +259,14 @@ cfine   vctrl  0 {FILTER_C}
 vrun    runs   0 {run}
 rrun    runs   run {DRIVE}
 
-* oscillator path
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+* oscillator path, the duty corrector held at mid
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD 0 en osc fout fdiv outbuf
+xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload   fout 0 {LOAD}
+cloadn  fout_n 0 {LOAD}
 
 {load}
 
@@ -313,7 +309,7 @@ def schedule(first, period):
 
 
 def count_deck(corner, folder, first, period, step):
-    """Every modulus released in turn in one run, then the duty point."""
+    """Every modulus released in turn in one run."""
     releases, stop = schedule(first, period)
     points = ["0 0"]
     for _, start, hold in releases:
@@ -329,26 +325,21 @@ def count_deck(corner, folder, first, period, step):
             points += [f"{hold + period:.6g} {{vdd*{before}}}", f"{hold + period + EDGE:.6g} {{vdd*{after}}}"]
         selects.append(f"pwl({' '.join(points)})")
 
-    duty_step = 1 / (POINTS * DUTY_HIGHEST)
-    duty_stop = first + (DUTY_SETTLE + DUTY_CYCLES + 2) / DUTY_LOWEST
     waves = " ".join(f"v({name})" for name in PROBES)
     controls = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                 f"wrdata {folder}/count.txt {waves}"]
-    controls += codes(corner, BAND_DUTY, FINE_DUTY)
-    controls += [f"tran {duty_step:.4g} {duty_stop:.6g} 0 {duty_step:.4g}",
-                 f"wrdata {folder}/duty.txt v(fout)"]
     return chain_deck("divider: cco at the top band through outbuf into the mmd", corner, run, selects, controls)
 
 
 def clock_deck(corner, folder, frequency):
-    """The mmd at modulus 16 through outbuf, clocked by a source with ring-like edges."""
+    """The mmd at modulus 16 through the output path, clocked by a source with ring-like edges."""
     period = 1 / frequency
     rise = period / 5
     release = max(2 * period, LIMIT_SETTLE)
     stop = release + (16 * (LIMIT_PERIODS + 1) + MARGIN) * period
     step = period / POINTS
-    return f"""divider limit: clock source through outbuf into the mmd
-{corner.includes(MMD)}
+    return f"""divider limit: clock source through the output path into the mmd
+{corner.includes(MMD, OUTPUTS)}
 .option method=trap num_threads=1
 
 * supply and release
@@ -360,9 +351,7 @@ rrun    runs   run {DRIVE}
 vclock  clocks 0 pulse(0 {{vdd}} {period / 4:.4g} {rise:.4g} {rise:.4g} {period / 2 - rise:.4g} {period:.6g})
 rclock  clocks osc {CLOCK_R}
 
-* outbuf awake from the operating point
-xbuf    VDD 0 VDD osc fout fdiv outbuf
-cload   fout 0 {LOAD}
+{clocked_outputs()}
 {divider_load(16)}
 .control
 set wr_singlescale
@@ -438,7 +427,7 @@ def divider_limit(corner, folder, low=LIMIT_LOW, high=LIMIT_HIGH, resolution=LIM
 
 
 def counts(corner, folder):
-    """Duty at the duty point, and per modulus the cycles from release, per period, the top-band duty and frequency."""
+    """Per modulus the cycles from release, per period, the top-band duty and frequency."""
     folder = Path(folder)
     level = corner.vdd / 2
 
@@ -448,17 +437,13 @@ def counts(corner, folder):
     first, period, fastest = probe_timing(measure.crossings(time, waves["fout"], level, "rise"))
     spicerun.note(f"probe: first edge {first * 1e9:.3f} ns, period {period * 1e12:.1f} ps, fastest {fastest * 1e12:.1f} ps")
 
-    # Counted run and duty point
+    # Counted run
     # The step follows the probed period, the shortest inside the counted
     # windows. The faster start-up cycles come before release and are not judged.
     _, seconds = spicerun.run(count_deck(corner, folder, first, period, period / POINTS), folder, "count")
     cpu += seconds
 
-    time, waves = read(folder, "duty", ["fout"])
-    start = nth_rise(measure.crossings(time, waves["fout"], level, "rise"), DUTY_SETTLE, "duty point")
-    found = {"duty": (measure.frequency(time, waves["fout"], level, start),
-                      duty(time, waves["fout"], level, start))}
-
+    found = {}
     time, waves = read(folder, "count")
     runs = measure.crossings(time, waves["run"], level, "rise")
     if runs.size != len(MODULI):
@@ -495,9 +480,6 @@ def main():
                       f"periods {periods.tolist()}")
         spicerun.figure("count_error", count_error(periods, modulus))
         spicerun.figure("release_slip", after - modulus)
-    middle, middle_duty = found["duty"]
-    spicerun.figure("duty", middle_duty)
-    spicerun.figure("duty_ghz", middle / 1e9)
     spicerun.figure("duty_top", found[16][2])
 
     if os.environ.get("DIVIDER_LIMIT", "0") == "1":

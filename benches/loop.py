@@ -56,9 +56,10 @@ FREQUENCY_AT   = 0.9e-6
 FREQUENCY_STOP = 1.85e-6
 
 # transistor runs started in lock
-# The outbuf's AC-coupled slicers settle over the first 10 ns after the
-# ring starts, so the divider is released only after them, as the logic's
-# wake step does.
+# The outbuf's restorer recentres its AC-coupled input with a time constant
+# of about 10 ns after the ring starts (divider bench clock deck at tt,
+# schematic), so the divider is released only after two of them, as the
+# logic's wake step does.
 RELEASE        = 20e-9
 COUNT_PERIODS  = 10
 OFFSET         = 0.5e-9
@@ -360,7 +361,7 @@ def logic_input(name, pwl):
 
 
 def oscillator_deck(corner, folder, copy, points, divide, step, start=None, settle=RING_SETTLE):
-    """Bias, gm and cco with outbuf, one transient per point.
+    """Bias, gm and cco with the output path, one transient per point.
 
     start is None for free-running points, where the first divider cell's
     clock pin alone loads fdiv. Otherwise it is the release time of one run
@@ -384,7 +385,7 @@ def oscillator_deck(corner, folder, copy, points, divide, step, start=None, sett
         divider = (f"xmmd      VDD 0 run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd\n"
                    f"cw_div    divclk   0 5f\ncclock    divclk   0 {CLOCK_PIN:.3g}")
     return f"""loop: oscillator path at fixed control, N = {divide}
-{corner.includes(ROOT / "spice/mmd.spice")}
+{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/outputs.spice")}
 .option method=trap
 {copy}
 
@@ -401,12 +402,12 @@ vb0       band0    0 0
 {nsel}
 vctrl     vctrl    0 0.85
 
-* oscillator path with the core's wire loads
-xbias     VDD 0 ib_cco ib_gm ib_buf charge ready bias
+* oscillator path with the core's wire loads, the corrector held at mid
+xbias     VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xgm       VDD 0 en vctrl ib_gm ifine_gm gm
 vprobe    ifine    ifine_gm 0
 xcco      VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf      VDD 0 en osc fout fdiv outbuf
+xout      VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
 {divider}
 cw_if     ifine    0 8f
 cw_osc    osc      0 5f
@@ -415,6 +416,7 @@ cw_fdiv   fdiv     0 5f
 * next stages
 xpump     ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload     fout     0 100f
+cloadn    fout_n   0 100f
 
 * ring current read on a copy of the input side held at the same voltages
 eifine    copy_if  0 ifine 0 1
@@ -778,7 +780,7 @@ def core_deck(corner, fit, title, edges, release, stop, save):
     nets = [net for net, _ in codes]
     codes += [("charge", 0), ("psel1", 0), ("psel0", 0)]
     return f"""loop: {title}, N = {fit.divide}, band {fit.band}, trim {fit.trim}
-{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/pll_core.spice")}
+{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/outputs.spice", ROOT / "spice/pll_core.spice")}
 .option method=trap
 
 * supplies and codes
@@ -792,10 +794,11 @@ vdd       VDD      0 {{vdd}}
 vref      refsrc   0 pwl({reference_pwl(edges)})
 rref      refsrc   ref {SOURCE:g}
 
-* core, serializer load and the logic's clock pin
+* core, serializer loads and the logic's clock pin
 xpll      VDD 0 en run ref charge {" ".join(nets[:5])} {" ".join(nets[5:10])} {" ".join(nets[10:])}
-+         preset psel1 psel0 fout divclk vctrl ready pll_core
++         preset psel1 psel0 fout fout_n divclk vctrl ready pll_core
 cload     fout     0 100f
+cloadn    fout_n   0 100f
 cclock    divclk   0 {CLOCK_PIN:.3g}
 
 * Started in lock: the filter holds the fitted vctrl and the ring is kicked

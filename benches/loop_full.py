@@ -15,7 +15,7 @@ import measure
 import spicerun
 
 ROOT = loop.ROOT
-LEAVES = ["bias", "cco", "gm", "cp", "lpf", "pfd", "div23_first", "div23", "outbuf"]
+LEAVES = ["bias", "cco", "gm", "cp", "lpf", "pfd", "div23_first", "div23", "outbuf", "dcc"]
 
 # Passives stay typical with the transistor section, so only the typical
 # corner is a sign-off corner here. The slow and fast corners of this run
@@ -56,7 +56,7 @@ def full_deck(corner, fit, edges, release, stop, step, save):
     nets = [net for net, _ in codes]
     codes += [("charge", 0), ("psel1", 0), ("psel0", 0)]
     return f"""loop_full: phase step from preset, N = {fit.divide}, band {fit.band}, trim {fit.trim}
-{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/pll_core.spice")}
+{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/outputs.spice", ROOT / "spice/pll_core.spice")}
 .option method=trap
 
 * supplies and codes
@@ -70,10 +70,11 @@ vdd       VDD      0 {{vdd}}
 vref      refsrc   0 pwl({loop.reference_pwl(edges)})
 rref      refsrc   ref {loop.SOURCE:g}
 
-* core, serializer load and the logic's clock pin
+* core, serializer loads and the logic's clock pin
 xpll      VDD 0 en run ref charge {" ".join(nets[:5])} {" ".join(nets[5:10])} {" ".join(nets[10:])}
-+         preset psel1 psel0 fout divclk vctrl ready pll_core
++         preset psel1 psel0 fout fout_n divclk vctrl ready pll_core
 cload     fout     0 100f
+cloadn    fout_n   0 100f
 cclock    divclk   0 {loop.CLOCK_PIN:.3g}
 
 .ic v(xpll.osc)=0

@@ -41,6 +41,11 @@ WORKERS      = 2
 REFERENCE_LOAD = """* the cco's reference diode, Mn_ref and R_deg_ref, on ib_cco
 xref    ib_cco ib_cco ref_source 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
 xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4"""
+
+# ib_dcc's next stage in the decks without the output path
+CORRECTOR_LOAD = """* the duty corrector's input diode, Mn_ib, on ib_dcc
+xdccin  ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1"""
+OUTPUTS      = ROOT / "spice/outputs.spice"
 EDGE         = 100e-12
 BOUND        = 100e-12
 HOLD         = 8
@@ -174,23 +179,26 @@ def code_sources(prefix, width, parameter):
 
 
 def oscillator_path(band_sources):
-    """Bias, gm and cco with the outbuf and the first divider cell's pin as loads.
+    """Bias, gm and cco with the output path and the first divider cell's pin as loads.
 
     charge is held high. It changes nothing at DC, and it keeps the DAC gate
     on its diode, so a band step cannot leave a charge on the gate filter
-    that would take microseconds to leak away.
+    that would take microseconds to leak away. The text includes the output
+    path's level itself, because the noise budget's decks take it whole.
     """
-    return f"""* codes and control
+    return f""".include "{OUTPUTS}"
+
+* codes and control
 {band_sources}
 vcharge charge 0 {{vdd}}
 vengm   engm   0 {{vdd}}
 
 * oscillator path, gm current sensed into the summing node
-xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xgm     VDD 0 engm vctrl ib_gm fine gm
 vsense  ifine fine 0
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
-xbuf    VDD 0 en osc fout fdiv outbuf
+xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
 
 * next stages and wire loads as in the core
 * cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
@@ -198,6 +206,7 @@ xbuf    VDD 0 en osc fout fdiv outbuf
 cdiv    fdiv  0 7f
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload   fout  0 100f
+cloadn  fout_n 0 100f
 cw_if   ifine 0 8f
 cw_osc  osc   0 5f
 cw_fdiv fdiv  0 5f
@@ -325,13 +334,14 @@ vcode   code   0 0
 {bits}
 
 * pump into the filter node held at Vmid
-xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vhold   vctrl  0 {MID_SHARE * corner.vdd:.4f}
 vfine   fine   0 {corner.vdd - 0.7:.3f}
 {REFERENCE_LOAD}
+{CORRECTOR_LOAD}
 
 .control
 set num_threads=1
@@ -388,7 +398,7 @@ vcharge charge 0 0
 {code_sources("band", 5, 16)}
 
 * the node as in the core: pump, filter, gm and wire
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf vctrl vc1 cp
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
@@ -397,6 +407,7 @@ xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
 cw_vc   vctrl  0 10f
 cw_if   ifine  0 8f
 cw_osc  osc    0 5f
+{CORRECTOR_LOAD}
 
 * The node is held at its level through a choke, open above a few hertz, so
 * the test current sees only the node's own impedance.
@@ -486,7 +497,7 @@ vdiv    divsrc 0 pwl({clock(divided, corner.vdd, CYCLE / 2)})
 rdiv    divsrc div 1k
 
 * detector and pump into the free filter, the pump's current through vprobe
-xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xpfd    VDD 0 en ref div up upb dn dnb pfd
 xcp     VDD 0 en up upb dn dnb {bus("trim", 5)} preset psel1 psel0 ib_buf pumped vc1 cp
 vprobe  pumped vctrl 0
@@ -494,6 +505,7 @@ xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vfine   fine   0 {corner.vdd - 0.7:.3f}
 {REFERENCE_LOAD}
+{CORRECTOR_LOAD}
 cw_up   up     0 4f
 cw_dn   dn     0 4f
 cw_upb  upb    0 4f
@@ -557,11 +569,12 @@ vcharge charge 0 {held}
 {code_sources("band", 5, 16)}
 
 * the ring is held off, so only the DAC gate moves
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
 xgm     VDD 0 en vctrl ib_gm ifine gm
 vctrl   vctrl  0 {MID_SHARE * corner.vdd:.4f}
 xload   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+{CORRECTOR_LOAD}
 cready  ready  0 5f
 
 * A replica of one degenerated DAC unit on the gate reads the share of the
@@ -725,7 +738,7 @@ def divider_limit(corner, folder, highest):
 
 
 def timing_deck(corner, save, moduli):
-    """The mmd from a clock source through outbuf, released once, one divided period at each modulus.
+    """The mmd from a clock source through the output path, released once, one divided period at each modulus.
 
     A new modulus is selected a few cycles into the high time of the period
     that is to use it, before the cells take their selects for that period.
@@ -752,8 +765,8 @@ def timing_deck(corner, save, moduli):
     waves = " ".join(f"v({name})" for name in ["fout"] + divider.CHAIN)
     rise = period / 5
     step = period / TIMING_STEPS
-    return f"""model: divider delay and high time, clock source through outbuf into the mmd
-{corner.includes(divider.MMD)}
+    return f"""model: divider delay and high time, clock source through the output path into the mmd
+{corner.includes(divider.MMD, divider.OUTPUTS)}
 .option method=trap
 
 vdd     VDD    0 {{vdd}}
@@ -763,9 +776,8 @@ vrun    runs   0 pwl(0 0 {release:.5e} 0 {release + EDGE:.5e} {{vdd}})
 rrun    runs   run {divider.DRIVE}
 {selects}
 
-* outbuf loaded as in the core, one logic flip-flop's clock pin on divclk
-xbuf    VDD 0 VDD osc fout fdiv outbuf
-cload   fout   0 {divider.LOAD}
+{divider.clocked_outputs()}
+* one logic flip-flop's clock pin on divclk
 xdiv    VDD 0 run fdiv nsel3 nsel2 nsel1 nsel0 divclk mmd
 cflop   divclk 0 {divider.FLOP_CLOCK}
 

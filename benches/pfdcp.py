@@ -133,7 +133,7 @@ vpsel1  psel1  0 0
 vpsel0  psel0  0 {{vdd}}
 
 * detector, pump and their loads
-xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xpfd    VDD 0 run ref div up upb dn dnb pfd
 xcp     VDD 0 en up upb dn dnb trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 ib_buf pump vc1 cp
 vmeas   pump   vctrl 0
@@ -144,6 +144,7 @@ xgm     VDD 0 en vctrl ib_gm ifine gm
 xsum    ifine  ifine  VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=4 mult=12 m=12
 xcco    ib_cco ib_cco rdeg 0 sky130_fd_pr__nfet_01v8 l=4 w=2.2 mult=4 m=4
 xdeg    0      rdeg   0   sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
+xdcc    ib_dcc ib_dcc 0   0   sky130_fd_pr__nfet_01v8 l=4 w=1
 
 * estimated wire loads of the core
 cwup    up     0 4f

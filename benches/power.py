@@ -20,13 +20,15 @@ ROOT = loop.ROOT
 # {instance: subcircuit} of the instances metered inside). Every other
 # element on VDD in these subcircuits fails the run.
 PLAN = {
-    "pll_core": ("xpll",       {"xbias": "bias", "xcco": "cco", "xbuf": "outbuf"},
-                               {"xpath": "pll_path", "xmmd": "mmd"}),
+    "pll_core": ("xpll",       {"xbias": "bias", "xcco": "cco"},
+                               {"xpath": "pll_path", "xmmd": "mmd", "xout": "outputs"}),
     "pll_path": ("xpll.xpath", {"xpfd": "pfd", "xcp": "cp", "xgm": "gm"}, {}),
     "mmd":      ("xpll.xmmd",  {"x1": "div1", "x2": "div2", "x3": "div3", "x4": "div4"}, {}),
+    "outputs":  ("xpll.xout",  {"xbuf": "outbuf", "xdcc": "dcc"}, {}),
 }
-FILES = {"spice/pll_core.spice": ("pll_path", "pll_core"), "spice/mmd.spice": ("mmd",)}
-BLOCKS = ["bias", "cco", "gm", "cp", "pfd", "div1", "div2", "div3", "div4", "outbuf"]
+FILES = {"spice/pll_core.spice": ("pll_path", "pll_core"), "spice/mmd.spice": ("mmd",),
+         "spice/outputs.spice": ("outputs",)}
+BLOCKS = ["bias", "cco", "gm", "cp", "pfd", "div1", "div2", "div3", "div4", "outbuf", "dcc"]
 
 # oscillator netlists a run can hold
 CCO_NETLISTS = {"extracted": "build/extracted/cco_merged.spice", "schematic": "build/xschem/cco.spice"}
@@ -326,7 +328,7 @@ def main():
         writer.writerows([block, instance, cell, f"{milliwatts:.6f}"] for block, instance, cell, milliwatts in rows)
         writer.writerow(["total", "", "", f"{sum(powers.values()) * 1e3:.6f}"])
     header = [f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, N = {fit.divide}, band {fit.band}, "
-              f"trim {fit.trim}, {frequency / 1e9:.5f} GHz into 100 fF",
+              f"trim {fit.trim}, {frequency / 1e9:.5f} GHz into 100 fF on each output",
               f"window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns, the last nine divided periods of ten",
               f"schematic leaves with the {kind} cco ({cco_path})",
               "lpf and the wire loads have no pin on VDD"]

@@ -92,7 +92,7 @@ def deck(corner, save):
     switches += [(name, "nfet_01v8") for name in ("xmsd1", "xmsd2")]
     probes = " ".join(f"@m.xpll.xpath.xcp.{name}.msky130_fd_pr__{model}[id]" for name, model in switches)
     return f"""standby: core held in standby, band {BAND}, trim {TRIM}, preset at Vmid
-{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/pll_core.spice")}
+{corner.includes(ROOT / "spice/mmd.spice", ROOT / "spice/outputs.spice", ROOT / "spice/pll_core.spice")}
 .option method=trap
 
 * supplies and codes as the logic holds them in standby
@@ -106,10 +106,11 @@ vdd       VDD      0 {{vdd}}
 vref      refsrc   0 pwl({reference_pwl(reference_edges(STOP))})
 rref      refsrc   ref {SOURCE:g}
 
-* core, serializer load and the logic's clock pin
+* core, serializer loads and the logic's clock pin
 xpll      VDD 0 en run ref charge {" ".join(nets[:5])} {" ".join(nets[5:10])} {" ".join(nets[10:])}
-+         preset psel1 psel0 fout divclk vctrl ready pll_core
++         preset psel1 psel0 fout fout_n divclk vctrl ready pll_core
 cload     fout     0 100f
+cloadn    fout_n   0 100f
 cclock    divclk   0 {CLOCK_PIN:.3g}
 
 * filter away from Vmid at the start
@@ -117,9 +118,9 @@ cclock    divclk   0 {CLOCK_PIN:.3g}
 
 .control
 {loop.control_lines()}
-save v(ref) v(fout) v(divclk) v(vctrl) v(xpll.xpath.vc1) v(xpll.xpath.xcp.vmid) i(vdd) {probes}
+save v(ref) v(fout) v(fout_n) v(divclk) v(vctrl) v(xpll.xpath.vc1) v(xpll.xpath.xcp.vmid) i(vdd) {probes}
 tran 10p {STOP:.4e} 0 {MAX_STEP:.4e}
-wrdata {save} v(ref) v(fout) v(divclk) v(vctrl) v(xpll.xpath.vc1) v(xpll.xpath.xcp.vmid) i(vdd) {probes}
+wrdata {save} v(ref) v(fout) v(fout_n) v(divclk) v(vctrl) v(xpll.xpath.vc1) v(xpll.xpath.xcp.vmid) i(vdd) {probes}
 .endc
 .end
 """
@@ -128,11 +129,15 @@ wrdata {save} v(ref) v(fout) v(divclk) v(vctrl) v(xpll.xpath.vc1) v(xpll.xpath.x
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-NAMES = ["ref", "fout", "divclk", "vctrl", "vc1", "tap", "supply", "up1", "up2", "dn1", "dn2"]
+NAMES = ["ref", "fout", "fout_n", "divclk", "vctrl", "vc1", "tap", "supply", "up1", "up2", "dn1", "dn2"]
 
 
 def figures(time, waves, vdd):
-    """Standby figures over WINDOW from the waves of one run, named as NAMES."""
+    """Standby figures over WINDOW from the waves of one run, named as NAMES.
+
+    fout_edges holds one count for each output, fout_p (the wave named
+    fout) first.
+    """
     missing = [name for name in NAMES if name not in waves]
     if missing:
         raise MeasureError(f"waves lack {', '.join(missing)}")
@@ -150,7 +155,7 @@ def figures(time, waves, vdd):
     _, tap = worst_deviation(time, {"tap": waves["tap"]}, middle, start, stop)
     spicerun.note(f"Vmid {middle:.4f} V, ladder tap within {tap * 1e3:.2f} mV of it, worst is {name}")
     return {"supply_ua": mean_current(time, waves["supply"], start, stop) * 1e6,
-            "fout_edges": window_edges(time, waves["fout"], level, start, stop),
+            "fout_edges": [window_edges(time, waves[name], level, start, stop) for name in ("fout", "fout_n")],
             "divclk_edges": window_edges(time, waves["divclk"], level, start, stop),
             "vctrl_error_mv": error * 1e3,
             "pump_current_na": worst_deviation(time, pump, 0.0, start, stop)[1] * 1e9}
@@ -165,7 +170,8 @@ def main():
 
     time, waves = measure.read_wrdata(save, NAMES)
     for key, value in {**figures(time, waves, corner.vdd), "cpu_s": cpu}.items():
-        spicerun.figure(key, value)
+        for each in value if isinstance(value, list) else [value]:
+            spicerun.figure(key, each)
 
 
 if __name__ == "__main__":

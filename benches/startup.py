@@ -16,7 +16,7 @@ import spicerun
 ROOT    = Path(__file__).resolve().parents[1]
 KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 RESCAP  = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}
-CELLS   = ("bias", "gm", "cco", "outbuf", "div23_first")
+CELLS   = ("bias", "gm", "cco", "outbuf", "dcc", "div23_first")
 
 # Supply ramps
 RAMPS   = {"ramp_1us": 1e-6, "ramp_10us": 10e-6}
@@ -83,6 +83,7 @@ def deck(process, temp, vdd, ramp):
     return f"""startup: bias and cco from a {ramp * 1e6:g} us supply ramp, charge released from ready
 {header(process, temp, vdd)}
 {cells}
+.include "{ROOT / "spice/outputs.spice"}"
 
 * supply ramp, en with it
 vdd     VDD     0 pwl(0 0 {ramp:.4g} {vdd})
@@ -103,18 +104,21 @@ rcharge chd     charge  {DRIVE}
 * {POINTS} points a cycle of {TOP / 1e9:g} GHz where the first search window can open
 {comb}
 
-* oscillator path and its next stages
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+* oscillator path and its next stages, the corrector preset from charge as
+* in the core
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xgm     VDD 0 en vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xbuf    VDD 0 en osc fout fdiv outbuf
+xout    VDD 0 en charge osc ib_dcc fout fout_n fdiv outputs
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xdiv    VDD 0 VDD fdiv 0 VDD half modout div23_first
 cload   fout 0 100f
+cloadn  fout_n 0 100f
 chalf   half 0 5f
 cready  ready 0 5f
 
 .control
+set num_threads=1
 set wr_singlescale
 save v(fout) v(VDD) v(ib_cco) v(xcco.ngate) v(ready) v(charge) i(vdd)
 tran {COARSE:.4g} {stop:.4g} 0 {COARSE:.4g}

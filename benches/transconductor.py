@@ -169,20 +169,22 @@ vb0     band0  0 {{b0}}
 vctrl   vctrl  0 dc {{vfine}} ac 1
 
 * gm into the real summing node
-xbias   VDD 0 ib_cco ib_gm ib_buf charge ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xgm     VDD 0 en vctrl ib_gm drain gm
 vsense  drain ifine 0
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xdccin  ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4
 cosc    osc 0 5f
 
 * DAC unit: a second cco with its own bias and its summing node held at half
 * the supply, so its summing mirror carries the same current at every code
-xbiasu  VDD 0 ib_ccou ib_gmu ib_bufu charge readyu bias
+xbiasu  VDD 0 ib_ccou ib_gmu ib_bufu ib_dccu charge readyu bias
 xccou   VDD 0 en charge band4 band3 band2 band1 band0 ib_ccou forced oscu cco
 vforce  forced 0 {{{FORCED_SHARE}*vdd}}
 xgmu    ib_gmu ib_gmu 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xpumpu  ib_bufu ib_bufu 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xdccinu ib_dccu ib_dccu 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4
 coscu   oscu 0 5f
 
 .control

@@ -127,12 +127,6 @@ def test_probe_timing_too_few_edges_raises():
         divider.probe_timing(start_up()[::-1])
 
 
-def test_nth_rise():
-    assert divider.nth_rise(clock(), 3, "clock") == pytest.approx(clock()[3])
-    with pytest.raises(MeasureError):
-        divider.nth_rise(clock()[:3], 3, "clock")
-
-
 def test_window_ends_at_next_fall():
     rises = np.array([10e-9, 50e-9])
     falls = np.array([5e-9, 40e-9])
@@ -188,30 +182,54 @@ def schematic_ports(cell):
     return re.findall(r"^C \{(?:i|o|io)pin\.sym\} .*lab=(\w+)\}", text, re.M)
 
 
-def outbuf_nodes(deck):
-    lines = [line.split() for line in deck.splitlines() if line.startswith("xbuf ")]
+def instance_nodes(deck, name, cell):
+    lines = [line.split() for line in deck.splitlines() if line.startswith(f"{name} ")]
     assert len(lines) == 1
-    assert lines[0][-1] == "outbuf"
+    assert lines[0][-1] == cell
     return lines[0][1:-1]
 
 
-def test_outbuf_ports_match_schematic():
-    ports = schematic_ports("outbuf")
-    assert ports == ["VDD", "VSS", "en", "in", "fout", "fdiv"]
-    decks = [divider.probe_deck(StubCorner(), "run"),
-             divider.count_deck(StubCorner(), "run", 4e-9, 0.5e-9, 10e-12),
-             divider.clock_deck(StubCorner(), "run", 1.5e9)]
-    for deck in decks:
-        assert len(outbuf_nodes(deck)) == len(ports)
+def subcircuit(path, cell):
+    """Ports and instance lines of one .subckt in a SPICE file."""
+    lines = Path(path).read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    return lines[start].split()[2:], [line.split() for line in lines[start + 1:end] if line.startswith("x")]
 
 
-def test_outbuf_enable_follows_the_cco():
-    ports = schematic_ports("outbuf")
-    chain = outbuf_nodes(divider.probe_deck(StubCorner(), "run"))
-    clocked = outbuf_nodes(divider.clock_deck(StubCorner(), "run", 1.5e9))
-    assert chain[ports.index("en")] == "en"
-    assert chain[ports.index("in")] == "osc"
-    assert clocked[ports.index("en")] == "VDD"
+def decks():
+    return {"probe": divider.probe_deck(StubCorner(), "run"),
+            "count": divider.count_deck(StubCorner(), "run", 4e-9, 0.5e-9, 10e-12),
+            "clock": divider.clock_deck(StubCorner(), "run", 1.5e9)}
+
+
+def test_leaf_ports_match_schematics():
+    assert schematic_ports("outbuf") == ["VDD", "VSS", "en", "in", "corr", "fout_p", "fout_n", "fdiv"]
+    assert schematic_ports("dcc") == ["VDD", "VSS", "en", "preset", "fout_p", "fout_n", "ib", "corr"]
+    ports, instances = subcircuit(divider.OUTPUTS, "outputs")
+    assert ports == ["VDD", "VSS", "en", "preset", "osc", "ib", "fout_p", "fout_n", "fdiv"]
+    for words in instances:
+        assert len(words) - 2 == len(schematic_ports(words[-1]))
+    assert sorted(words[-1] for words in instances) == ["dcc", "outbuf"]
+
+
+def test_decks_instantiate_every_port():
+    ports, _ = subcircuit(divider.OUTPUTS, "outputs")
+    for deck in decks().values():
+        assert len(instance_nodes(deck, "xout", "outputs")) == len(ports)
+        assert len(instance_nodes(deck, "xbias", "bias")) == len(schematic_ports("bias"))
+
+
+def test_output_path_wiring():
+    ports, _ = subcircuit(divider.OUTPUTS, "outputs")
+    bias = schematic_ports("bias")
+    for name, deck in decks().items():
+        nodes = dict(zip(ports, instance_nodes(deck, "xout", "outputs")))
+        assert nodes["en"] == ("VDD" if name == "clock" else "en")
+        assert (nodes["preset"], nodes["osc"], nodes["fout_p"]) == ("VDD", "osc", "fout")
+        assert nodes["ib"] == dict(zip(bias, instance_nodes(deck, "xbias", "bias")))["ib_dcc"]
+        loads = {line.split()[1] for line in deck.splitlines() if line.startswith("cload")}
+        assert loads == {nodes["fout_p"], nodes["fout_n"]}
 
 
 def test_missing_schematic_raises():

@@ -457,3 +457,54 @@ def test_frequency_step_edges_reject_no_room():
 def test_reference_edges_reject_landing_before_release():
     with pytest.raises(LoopError):
         loop.reference_edges(200e-9, shifted=(30e-9, 29e-9))
+
+
+# ---------------------------------------------------------------------------
+# Core decks
+# ---------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class DeckCorner:
+    vdd = 1.8
+
+    def includes(self, *more):
+        return "\n".join(f'.include "{path}"' for path in more)
+
+
+def core_decks():
+    import loop_full
+    import standby
+    import wake
+    fit = loop.Fit(divide=23, band=16, trim=16, gain=2e8, control=0.85, current0=1e-4, f0=1.1e9, slope=1e13,
+                   curve=0.0, local_gain=2e8, latency=1e-9, first_edge=25e-9)
+    edges = np.array([2e-9, 22e-9])
+    return {"core": loop.core_deck(DeckCorner(), fit, "core", edges, 20e-9, 40e-9, "run.txt"),
+            "wake": wake.wake_deck(DeckCorner(), fit, edges, 40e-9, 1e-11, "run.txt"),
+            "full": loop_full.full_deck(DeckCorner(), fit, edges, 20e-9, 40e-9, 1e-11, "run.txt"),
+            "standby": standby.deck(DeckCorner(), "run.txt")}
+
+
+def core_ports():
+    text = (ROOT / "spice/pll_core.spice").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(".subckt pll_core "))
+    return line.split()[2:]
+
+
+@pytest.mark.parametrize("name", ["core", "wake", "full", "standby"])
+def test_core_decks_load_both_outputs(name):
+    deck = core_decks()[name]
+    nodes = " ".join(line.lstrip("+") for line in deck.splitlines() if line.startswith(("xpll ", "+ "))).split()
+    assert nodes[0] == "xpll" and nodes[-1] == "pll_core"
+    ports = dict(zip(core_ports(), nodes[1:-1]))
+    assert len(nodes) - 2 == len(core_ports())
+    loads = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("cload")}
+    assert loads == {ports["fout_p"]: "100f", ports["fout_n"]: "100f"}
+    includes = [line for line in deck.splitlines() if line.startswith(".include")]
+    assert any(line.endswith('spice/outputs.spice"') for line in includes)
+
+
+def test_core_ports_replace_fout():
+    ports = core_ports()
+    assert "fout" not in ports
+    assert ports[ports.index("fout_p"):] == ["fout_p", "fout_n", "divclk", "vctrl", "ready"]

@@ -189,3 +189,34 @@ def test_cco_netlist(tmp_path, monkeypatch):
         power.cco_netlist(".subckt cco VDD VSS out\n.ends\n")
     with pytest.raises(PowerError, match="no single"):
         power.cco_netlist(drawn + drawn)
+
+
+# ---------------------------------------------------------------------------
+# The core's own plan
+# ---------------------------------------------------------------------------
+class LeafCorner:
+    netlist = CASES / "power_leaves.spice"
+
+
+def test_core_plan_meters_buffer_and_corrector_apart(tmp_path):
+    copies, meters = power.metered_copies(LeafCorner(), tmp_path)
+    assert [meter[0] for meter in meters] == power.BLOCKS
+    vectors = {meter[0]: meter[4] for meter in meters}
+    assert vectors["outbuf"] == "i(v.xpll.xout.vsupply_outbuf)"
+    assert vectors["dcc"] == "i(v.xpll.xout.vsupply_dcc)"
+    assert vectors["bias"] == "i(v.xpll.vsupply_bias)"
+    found = lines_of(copies[ROOT / "spice/outputs.spice"].read_text())
+    assert found["xbuf"][1] == "vdd_outbuf" and found["xdcc"][1] == "vdd_dcc"
+    assert found["vsupply_dcc"] == ["vsupply_dcc", "VDD", "vdd_dcc", "0"]
+
+
+def test_core_plan_needs_the_corrector(tmp_path, monkeypatch):
+    for name in power.FILES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        text = (ROOT / name).read_text()
+        if name == "spice/outputs.spice":
+            text = "\n".join(line for line in text.splitlines() if not line.startswith("xdcc"))
+        (tmp_path / name).write_text(text)
+    monkeypatch.setattr(power, "ROOT", tmp_path)
+    with pytest.raises(PowerError, match="outputs.xdcc missing"):
+        power.metered_copies(LeafCorner(), tmp_path / "run")

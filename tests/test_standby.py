@@ -156,7 +156,8 @@ def standby_waves(reference=True):
     time = grid(standby.STOP, 0.1 * NS)
     ones = np.ones(time.size)
     middle = standby.loop.PRESET["mid"] * VDD
-    waves = {"ref": square(time, 20 * NS) if reference else 0 * ones, "fout": 0 * ones, "divclk": VDD * ones,
+    waves = {"ref": square(time, 20 * NS) if reference else 0 * ones, "fout": 0 * ones, "fout_n": VDD * ones,
+             "divclk": VDD * ones,
              "vctrl": (middle + 0.7e-3) * ones, "vc1": (middle - 1.0e-3) * ones, "tap": middle * ones,
              "supply": -600e-6 * ones, "up1": -1e-9 * ones, "up2": -2e-9 * ones, "dn1": 5e-9 * ones,
              "dn2": 0 * ones}
@@ -167,9 +168,16 @@ def test_figures_known_run():
     time, waves = standby_waves()
     found = standby.figures(time, waves, VDD)
     assert found["supply_ua"] == pytest.approx(600, rel=1e-9)
-    assert found["fout_edges"] == 0 and found["divclk_edges"] == 0
+    assert found["fout_edges"] == [0, 0] and found["divclk_edges"] == 0
     assert found["vctrl_error_mv"] == pytest.approx(1.0, rel=1e-6)
     assert found["pump_current_na"] == pytest.approx(5.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("running, expected", [("fout", [40, 0]), ("fout_n", [0, 40])])
+def test_figures_count_each_output(running, expected):
+    time, waves = standby_waves()
+    waves[running] = square(time, 10 * NS)
+    assert standby.figures(time, waves, VDD)["fout_edges"] == expected
 
 
 def test_figures_pump_sources_add():
@@ -184,10 +192,11 @@ def test_figures_need_the_reference():
         standby.figures(time, waves, VDD)
 
 
-def test_figures_missing_wave():
+@pytest.mark.parametrize("name", ["vc1", "fout_n"])
+def test_figures_missing_wave(name):
     time, waves = standby_waves()
-    del waves["vc1"]
-    with pytest.raises(MeasureError, match="vc1"):
+    del waves[name]
+    with pytest.raises(MeasureError, match=name):
         standby.figures(time, waves, VDD)
 
 

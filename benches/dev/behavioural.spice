@@ -23,10 +23,11 @@
 
 
 * ---- bias -------------------------------------------------------------------
-.subckt beh_bias VDD VSS ib_cco ib_gm ib_buf
+.subckt beh_bias VDD VSS ib_cco ib_gm ib_buf ib_dcc
 Bcco VDD ib_cco I = 20u * sense(V(VDD, ib_cco), 0.2)
 Bgm  VDD ib_gm  I = 20u * sense(V(VDD, ib_gm),  0.2)
 Bbuf VDD ib_buf I = 20u * sense(V(VDD, ib_buf), 0.2)
+Bdcc VDD ib_dcc I = 5u * sense(V(VDD, ib_dcc), 0.2)
 .ends beh_bias
 
 
@@ -214,10 +215,20 @@ Bout   divclk VSS V = V(divclk_a) * V(VDD, VSS)
 .ends beh_mmd
 
 
-* ---- output buffer ----------------------------------------------------------
-.subckt beh_outbuf VDD VSS en in fout fdiv
+* ---- output buffer and duty corrector ---------------------------------------
+* The buffer slices at mid-supply whatever corr carries, so the corrector
+* stand-in only loads its pins.
+.subckt beh_outbuf VDD VSS en in corr fout_p fout_n fdiv
 Cin    in VSS 10f
 Bslice sliced VSS V = V(VDD, VSS) * logic(V(in, VSS), V(VDD, VSS))
-Rfout  sliced fout 250
+Bneg   sliced_n VSS V = V(VDD, VSS) - V(sliced, VSS)
+Rfoutp sliced fout_p 250
+Rfoutn sliced_n fout_n 250
 Rfdiv  sliced fdiv 250
 .ends beh_outbuf
+
+.subckt beh_dcc VDD VSS en preset fout_p fout_n ib corr
+Rib    ib VSS 30k
+Cp     fout_p VSS 2f
+Cn     fout_n VSS 2f
+.ends beh_dcc

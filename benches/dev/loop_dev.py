@@ -33,7 +33,7 @@ FINE_LIMIT     = 17.5e-6
 FINE_UNIT      = 5e-6
 PRESET_MID     = 0.85
 
-BLOCKS = ("bias", "cco", "gm", "cp", "lpf", "pfd", "mmd", "outbuf")
+BLOCKS = ("bias", "cco", "gm", "cp", "lpf", "pfd", "mmd", "outbuf", "dcc")
 NETLISTS = {"mmd": ["build/xschem/div23_first.spice", "build/xschem/div23.spice", "spice/mmd.spice"]}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -118,15 +118,17 @@ vref      refsrc   0 pwl({reference_pwl(reference_edges(STOP, step_at=STEP_AT, s
 rref      refsrc   ref 1k
 
 * ---- loop -------------------------------------------------------------------
-xbias     VDD 0 ib_cco ib_gm ib_buf {cell("bias")}
+xbias     VDD 0 ib_cco ib_gm ib_buf ib_dcc {cell("bias")}
 xpfd      VDD 0 en ref div up upb dn dnb {cell("pfd")}
 xcp       VDD 0 en up upb dn dnb {trim_nets} preset psel1 psel0 ib_buf vctrl vc1 {cell("cp")}
 xlpf      vctrl vc1 0 {cell("lpf")}
 xgm       VDD 0 en vctrl ib_gm ifine {cell("gm")}
 xcco      VDD 0 en charge {band_nets} ib_cco ifine osc {cell("cco")}{centre}
-xbuf      VDD 0 en osc fout fdiv {cell("outbuf")}
+xbuf      VDD 0 en osc corr fout fout_n fdiv {cell("outbuf")}
+xdcc      VDD 0 en VDD fout fout_n ib_dcc corr {cell("dcc")}
 xmmd      VDD 0 en fdiv {nsel_nets} div {cell("mmd")}
 cload     fout     0 100f
+cloadn    fout_n   0 100f
 {".ic v(osc)=0" if "cco" in transistor else ""}
 
 .control
