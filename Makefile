@@ -59,7 +59,7 @@ startup: netlists extracted
 CROSSINGS := ss_cold,ff_hot,ss_low_rc,ff_high_rc
 
 crossings: netlists extracted
-	signoff sim benches/crossings.toml bands pushing transconductor divider detector pfdcp \
+	signoff sim benches/crossings.toml bands pushing transconductor divider detector pfdcp outputs \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # ---------------------------------------------------------------------------

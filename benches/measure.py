@@ -617,3 +617,150 @@ def reference_spur(time, vctrl, reference_edges, gain, reference, periods=4, lea
     if amplitude < least:
         raise MeasureError(f"vctrl carries {amplitude:.3g} V of ripple at the reference rate, too little to judge")
     return 20 * np.log10(gain * amplitude / reference / 2)
+
+
+# ---------------------------------------------------------------------------
+# Half-rate outputs
+# ---------------------------------------------------------------------------
+def _whole(count, name, least=1):
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < least:
+        raise MeasureError(f"{name} must be a whole number, at least {least}")
+    return int(count)
+
+
+def _one_each(rises, events, what):
+    """The single event inside each cycle [rises[k], rises[k + 1])."""
+    first = np.searchsorted(events, rises)
+    counts = np.diff(first)
+    odd = np.flatnonzero(counts != 1)
+    if odd.size:
+        raise MeasureError(f"the cycle from {rises[odd[0]]:.6g} s holds {counts[odd[0]]} {what}, not one")
+    return events[first[:-1]]
+
+
+def _rises_from(time, values, level, start, what):
+    rises = crossings(time, values, level, "rise")
+    if start is not None:
+        rises = rises[rises >= _number(start, "start")]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising crossings of {what} after start, a whole cycle needs 2")
+    return rises
+
+
+def duty_trace(time, values, level, start=None):
+    """(start, duty) of every whole cycle from start on, rise to rise, with values above level."""
+    rises = _rises_from(time, values, level, start, "the output")
+    falls = crossings(time, values, level, "fall")
+    inside = _one_each(rises, falls, "falling edges")
+    return rises[:-1], (inside - rises[:-1]) / np.diff(rises)
+
+
+def spacing_trace(time, first, second, level, start=None):
+    """(start, degrees) of every whole cycle of first from start on: the rise of second after the rise of first.
+
+    The rise of second is taken within the same cycle of first, so the two
+    outputs exchanged read 360 degrees less the spacing.
+    """
+    time, first = _waveform(time, first)
+    _, second = _waveform(time, second)
+    rises = _rises_from(time, first, level, start, "the first output")
+    later = crossings(time, second, level, "rise")
+    inside = _one_each(rises, later, "rising edges of the second output")
+    return rises[:-1], (inside - rises[:-1]) / np.diff(rises) * 360
+
+
+def last_cycles(time, values, level, cycles):
+    """Rising crossings that bound the last cycles whole cycles, whose periods lie within 10% of their median."""
+    cycles = _whole(cycles, "cycles")
+    rises = crossings(time, values, level, "rise")
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole cycles, the last {cycles} are judged")
+    rises = rises[-cycles - 1:]
+    periods = np.diff(rises)
+    middle = np.median(periods)
+    if np.any(np.abs(periods - middle) > 0.1 * middle):
+        raise MeasureError(f"the last {cycles} periods range from {periods.min():.4g} to {periods.max():.4g} s, "
+                           f"not one steady clock")
+    return rises
+
+
+def duty(time, values, level, cycles=16):
+    """Mean duty of the last cycles whole cycles."""
+    rises = last_cycles(time, values, level, cycles)
+    _, duties = duty_trace(time, values, level, rises[0])
+    return float(np.mean(duties))
+
+
+def spacing(time, first, second, level, cycles=16):
+    """Mean spacing in degrees over the last cycles whole cycles of first."""
+    rises = last_cycles(time, first, level, cycles)
+    last_cycles(time, second, level, cycles)
+    _, degrees = spacing_trace(time, first, second, level, rises[0])
+    return float(np.mean(degrees))
+
+
+def swing(time, values, supply, level, cycles=16):
+    """Least high level less the highest low level over the last cycles whole cycles, as a share of supply.
+
+    Each level is read in the middle of its half cycle, so an overshoot at
+    the edge does not count and an output that never settles reads low.
+    """
+    supply = _number(supply, "supply")
+    if supply <= 0:
+        raise MeasureError("supply must be positive")
+    rises = last_cycles(time, values, level, cycles)
+    falls = _one_each(rises, crossings(time, values, level, "fall"), "falling edges")
+    highs = np.interp((rises[:-1] + falls) / 2, time, values)
+    lows = np.interp((falls + rises[1:]) / 2, time, values)
+    return float((highs.min() - lows.max()) / supply)
+
+
+def settle_within(times, values, low, high, start):
+    """Time from start until a per-cycle trace enters [low, high] for the last time.
+
+    The result is the start of the first cycle after the last one outside
+    the bounds, less start, and 0 when none lies outside. A trace that ends
+    outside raises, because it has not settled.
+    """
+    times = _array(times, "times")
+    values = _array(values, "values")
+    if times.size != values.size:
+        raise MeasureError(f"times has {times.size} entries, values has {values.size}")
+    _increasing(times, "times")
+    low, high, start = _number(low, "low"), _number(high, "high"), _number(start, "start")
+    if not low < high:
+        raise MeasureError("low must lie below high")
+    after = times >= start
+    if not np.any(after):
+        raise MeasureError("no cycle at or after start")
+    times, values = times[after], values[after]
+    outside = np.flatnonzero((values < low) | (values > high))
+    if not outside.size:
+        return 0.0
+    if outside[-1] == values.size - 1:
+        raise MeasureError(f"not settled, the last cycle reads {values[-1]:.6g}, outside {low:.6g} to {high:.6g}")
+    return float(times[outside[-1] + 1] - start)
+
+
+def latest_settle(traces, start):
+    """(name, time) of the trace that settles last, traces as {name: (times, values, low, high)}."""
+    if not isinstance(traces, dict) or not traces:
+        raise MeasureError("traces must be a non-empty dict")
+    found = {}
+    for name, trace in traces.items():
+        try:
+            times, values, low, high = trace
+        except (TypeError, ValueError) as cause:
+            raise MeasureError(f"trace {name} must be (times, values, low, high)") from cause
+        found[name] = settle_within(times, values, low, high, start)
+    name = max(found, key=found.get)
+    return name, found[name]
+
+
+def duty_shift(before, after):
+    """Change of duty between two readings, in percent of the period, unsigned."""
+    before, after = _number(before, "before"), _number(after, "after")
+    for value, name in ((before, "before"), (after, "after")):
+        if not 0 < value < 1:
+            raise MeasureError(f"duty {name} is {value:.6g}, not a share of the period")
+    return abs(after - before) * 100
