@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, netlist, phase, rawfile
+from . import decks, netlist, output, phase
 from .phase import BudgetError
 
 # ---------------------------------------------------------------------------
@@ -32,7 +32,7 @@ RESIDUAL        = 0.03
 # the loop filter's devices in the pump deck
 FILTER          = ("xlpf.",)
 
-ORDER = ("ring", "sources", "dac", "gm", "mirror", "bias", "pump", "resistor", "reference", "detector")
+ORDER = ("ring", "sources", "dac", "gm", "mirror", "bias", "pump", "resistor", "reference", "detector", "output")
 
 
 @dataclass
@@ -46,9 +46,10 @@ class Estimate:
     def note(self):
         split = ", ".join(f"{name} {self.sources[name]:.2f}" for name in ORDER)
         text = f"jitter by source (ps rms, 10 kHz to 25 MHz): {split}; largest {phase.dominant(self.sources)}"
-        missing = self.details.get("unnumbered_channel_noise", [])
-        if missing:
-            text += f"; channel noise not a number in ngspice, so left out, for {', '.join(missing)}"
+        substituted = self.details.get("substituted_channel_noise", [])
+        if substituted:
+            text += (f"; channel noise not a number in ngspice, so 4kT gamma (gm + gds) from the operating point "
+                     f"with gamma {phase.GAMMA:.2f}, for {', '.join(substituted)}")
         return text
 
 
@@ -93,10 +94,10 @@ def stage_sensitivities(tuning, ratio, first):
     return first, rest, rest
 
 
-def ring_noise(folder, count):
+def ring_noise(folder, count, read):
     """Devices' white and flicker power into n1 at each frozen phase, {device: array (phase, frequency)},
-    and the devices whose channel noise ngspice gave as not a number."""
-    spectra = [rawfile.read_noise(Path(folder) / f"ring_{index:02d}.raw") for index in range(count)]
+    and the devices whose channel noise ngspice gave as not a number. read reads one raw file."""
+    spectra = [read(Path(folder) / f"ring_{index:02d}.raw") for index in range(count)]
     unnumbered = set().union(*(item.unnumbered for item in spectra))
     names = sorted(set().union(*(set(item.devices) for item in spectra)))
     white = {name: np.zeros((count, FREQUENCY.size)) for name in names}
@@ -110,6 +111,55 @@ def ring_noise(folder, count):
     return white, flicker, unnumbered
 
 
+def output_noise(corner, folder, path, vctrl, carrier, outputs, time, waves, cycle, cells):
+    """Output phase noise (rad^2/Hz at FREQUENCY) of the output path, an estimate.
+
+    Each switching node in front of an output (tap, restorer, splitter,
+    driver) is frozen at its own rising and falling mid-swing crossings in
+    the cycle [cycle[0], cycle[1]]. Every other switching node but those
+    that follow it through a pass gate, the ring and the corrector's
+    capacitor nodes are held at their transient values there. .noise then
+    gives the noise voltage the node would carry free at that bias, the
+    corrector's current and the self-bias resistors reaching the restorer
+    through the free corr node. That voltage over the edge's slope is the
+    edge's timing noise, taken once a cycle at the carrier. A frozen node
+    keeps the low output conductance of mid-swing for all time, where the
+    real edge passes it in tens of ps, so the figure is an upper estimate.
+    The stages of an output add in power, each stage taking the mean of
+    its two edges, and the output with more jitter is the source.
+
+    Returns the density, {node: ps} of that output's stages, its name, its
+    stages, the CPU seconds and the stand-ins of the run.
+    """
+    start, stop = cycle
+    inside = (time >= start) & (time <= stop)
+    candidates = sorted(set(outputs.nodes) | {outputs.input})
+    live = output.switching({node: waves[node][inside] for node in candidates}, candidates, corner.vdd)
+    links, passive = output.drives(outputs.devices, live, outputs.input)
+    chains = {name: output.stages(links, node) for name, node in outputs.outputs.items()}
+    analysed = sorted(set().union(*chains.values()))
+    holds = sorted(set(live) | set(outputs.held) | {outputs.input})
+    points, slopes = [], {}
+    for node in analysed:
+        for edge, moment, slope in output.node_edges(time, waves[node], start, stop):
+            state = {held: float(np.interp(moment, time, waves[held])) for held in holds}
+            state.update({f"xcco.{ring}": float(np.interp(moment, time, waves[ring])) for ring in decks.RING_NODES})
+            points.append((node, edge, state, output.followers(passive, node)))
+            slopes[(node, edge)] = slope
+    deck, seconds, written = decks.run_output(corner, folder, path, vctrl, holds, points, analysed, cells)
+
+    edge_noise = {}
+    for (node, edge, _, _), analysis in zip(points, deck.analyses):
+        spectra = written.read(Path(folder) / analysis.raw)
+        edge_noise[(node, edge)] = output.edge_phase_noise(spectra.frequency, output.referred_power(spectra),
+                                                           slopes[(node, edge)], carrier, FREQUENCY)
+    densities = {name: output.stage_sum(edge_noise, chain) for name, chain in chains.items()}
+    worst, _ = output.worst_output(FREQUENCY, densities, carrier, LOW, HIGH)
+    stage_ps = {node: float(phase.jitter(FREQUENCY, output.stage_sum(edge_noise, [node]), carrier, LOW, HIGH) * 1e12)
+                for node in chains[worst]}
+    return densities[worst], stage_ps, worst, chains[worst], seconds, written
+
+
 def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     """Integrated jitter by source at N = loop[5] with the codes the logic picked.
 
@@ -120,9 +170,13 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     folder = Path(folder).resolve()
     divide = loop[5]
     carrier = divide * REFERENCE
+    cells = netlist.library(corner.netlist, *netlist.included(path))
+    outputs = output.output_path(netlist.flatten(path, cells))
+    fout_p = outputs.outputs["fout_p"]
+    probes = [fout_p] + sorted((set(outputs.nodes) | {outputs.input}) - {fout_p})
 
-    # Ring impulse sensitivity from one kick run
-    time, waves, edges, kicks, seconds = decks.run_kicks(corner, folder / "kicks", path, vctrl, carrier)
+    # Ring impulse sensitivity from one kick run, edges at fout_p
+    time, waves, edges, kicks, seconds = decks.run_kicks(corner, folder / "kicks", path, vctrl, carrier, probes)
     supply = decks.step_time(carrier)
     settled = edges[(edges > kicks[0] - 2 * SETTLE / carrier) & (edges < supply)]
     kick_phases, shifts, period, residual = phase.kick_shifts(settled, kicks, SETTLE)
@@ -141,15 +195,16 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     noise_phases, states = decks.frozen_states(time, waves, edges, kicks[0])
     cycle = (time >= edges[edges < kicks[0]][-2]) & (time <= edges[edges < kicks[0]][-1])
     summing_level = float(np.mean(waves["ifine"][cycle]))
-    currents, more = decks.run_noise(corner, folder / "noise", path, vctrl, summing_level, noise_phases, states,
-                                     diodes + first)
+    currents, more, held = decks.run_noise(corner, folder / "noise", path, vctrl, summing_level, noise_phases, states,
+                                           diodes + first, cells)
     seconds += more
     summing_current = sum(abs(currents[name]) for name in diodes)
     source_current = sum(abs(currents[name]) for name in first)
     if abs(currents["i(vhold_sum)"]) > 0.02 * summing_current:
         raise BudgetError(f"the summing hold carries {currents['i(vhold_sum)'] * 1e6:.2f} uA "
                           f"of {summing_current * 1e6:.1f} uA")
-    seconds += decks.run_pump(corner, folder / "noise", trim, vctrl, load)
+    more, pumped = decks.run_pump(corner, folder / "noise", trim, vctrl, load, cells)
+    seconds += more
 
     # Oscillator sources
     charge_swing = source_current * period
@@ -165,14 +220,14 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     # output tap, so stages 2 and 3 share the rest of the summing node's
     # df/dI equally, and every node takes n1's impulse sensitivity.
     stages = stage_sensitivities(tuning, ratio, stage_tuning)
-    white, flicker, unnumbered = ring_noise(folder / "noise", noise_phases.size)
+    white, flicker, unnumbered = ring_noise(folder / "noise", noise_phases.size, held.read)
     ring = np.zeros_like(FREQUENCY)
     for stage in stages:
         reservoir = {name: 2 * np.pi * stage for name in white if name in devices.supplied}
         ring += phase.ring_density(FREQUENCY, kick_phases, gain, noise_phases, white, flicker, reservoir)
-    summing = rawfile.read_noise(folder / "noise" / "summing.raw")
+    summing = held.read(folder / "noise" / "summing.raw")
     groups = summing_groups(summing, devices)
-    sources = rawfile.read_noise(folder / "noise" / "sources.raw")
+    sources = held.read(folder / "noise" / "sources.raw")
     unnumbered.update(summing.unnumbered, sources.unnumbered)
     source_noise = np.zeros_like(FREQUENCY)
     for index, stage in enumerate(stages, start=1):
@@ -186,13 +241,19 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
         oscillator[name] = phase.current_density(FREQUENCY, tuning, power)
 
     # Pump, gated by the reset overlap, and the filter's own noise
-    pump = rawfile.read_noise(folder / "noise" / "pump.raw")
+    pump = pumped.read(folder / "noise" / "pump.raw")
     unnumbered.update(pump.unnumbered)
     duty = fit.reset_pulse * REFERENCE
     names = [name for name in pump.devices if not name.startswith(FILTER)]
     levels, slow = split_power(pump, names)
     pump_power = sum(duty * levels[name] + duty ** 2 * slow[name] for name in names)
     filter_power = on_frequency(pump, pump.group(FILTER))
+
+    # Output path, outside the loop
+    path_noise, stage_ps, worst, chain, output_seconds, written = output_noise(
+        corner, folder / "noise", path, vctrl, carrier, outputs, time, waves, edges[edges < kicks[0]][-2:], cells)
+    seconds += output_seconds
+    substituted = set(held.devices) | set(pumped.devices) | set(written.devices)
 
     # Each raw file lists every noise generator of every device, megabytes
     # a file, so they go once read.
@@ -206,6 +267,7 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
     density["resistor"] = np.abs(shaping["pump"]) ** 2 * filter_power
     density["reference"] = np.abs(shaping["reference"]) ** 2 * phase.reference_density(REFERENCE_FLOOR)
     density["detector"] = np.abs(shaping["reference"]) ** 2 * phase.edge_density(EDGE_JITTER, REFERENCE)
+    density["output"] = path_noise
     split = {name: phase.jitter(FREQUENCY, density[name], carrier, LOW, HIGH) * 1e12 for name in ORDER}
 
     # The filter's .noise against 4kTR of the fitted R alone, as a check
@@ -230,8 +292,11 @@ def estimate(corner, folder, fit, band, trim, vctrl, loop, path, load):
         "summing_pa_per_rthz_1mhz": float(np.sqrt(sum(groups.values())[at]) * 1e12),
         "oscillator_dbc_1mhz": float(10 * np.log10(sum(oscillator.values())[at] / 2)),
         "pump_duty": duty, "resistor_4ktr_ps": thermal_ps,
-        "unnumbered_channel_noise": sorted(unnumbered),
+        "output_worst": worst, "output_stages": chain, "output_stage_ps": stage_ps, "output_cpu_s": output_seconds,
+        "substituted_channel_noise": sorted(substituted),
     }
+    if unnumbered - substituted:
+        raise BudgetError(f"channel noise of {sorted(unnumbered - substituted)[0]} is not a number and has no stand-in")
     result = Estimate(total=total, sources=split, density=density, seconds=seconds, details=details)
     write(result, folder / "budget.json")
     return result

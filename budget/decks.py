@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
+from . import netlist, phase, rawfile  # noqa: E402
 from .phase import BudgetError  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -33,6 +35,12 @@ STEP_SETTLE     = 8
 STEP_WINDOW     = 6
 FROZEN_PHASES   = 16
 NOISE_SWEEP     = "dec 5 1k 100meg"
+# Frozen output nodes are noisy to some GHz, which folds into the band.
+OUTPUT_SWEEP    = "dec 5 1k 100g"
+# series resistance of an output path hold, shut and open; the noise of
+# either is some 1e-6 of the nodes' own
+HOLD_SHUT       = "1m"
+HOLD_OPEN       = "1t"
 RING_NODES      = ("n1", "n2", "n3", "vs1", "vs2", "vs3")
 
 
@@ -53,8 +61,12 @@ def step_time(frequency):
 # ---------------------------------------------------------------------------
 # Kick transient
 # ---------------------------------------------------------------------------
-def kick_deck(corner, path, vctrl, frequency, save):
-    """The oscillator path with charge kicks into ring node n1, then a current step into vs1, one run."""
+def kick_deck(corner, path, vctrl, frequency, save, probes):
+    """The oscillator path with charge kicks into ring node n1, then a current step into vs1, one run.
+
+    probes are the output path's nodes, the output first, whose waves are
+    written after the ring's.
+    """
     kicks = kick_times(frequency)
     points = ["0 0"]
     for kick in kicks:
@@ -64,7 +76,7 @@ def kick_deck(corner, path, vctrl, frequency, save):
     step = 1 / (STEPS_PER_CYCLE * frequency)
     supply = step_time(frequency)
     stop = supply + (STEP_SETTLE + STEP_WINDOW) / frequency
-    waves = " ".join(["v(fout)", "v(ifine)"] + [f"v(xcco.{node})" for node in RING_NODES])
+    waves = " ".join(["v(ifine)"] + [f"v(xcco.{node})" for node in RING_NODES] + [f"v({node})" for node in probes])
     return f"""budget: ring impulse sensitivity, {len(kicks)} charge kicks into n1
 {corner.includes()}
 .option method=trap
@@ -87,23 +99,26 @@ wrdata {save} {waves}
 """
 
 
-def run_kicks(corner, folder, path, vctrl, frequency):
-    """Time, node waves, rising fout edges and kick times of the kick run, and its CPU seconds."""
+def run_kicks(corner, folder, path, vctrl, frequency, probes):
+    """Time, node waves, rising edges of the first probe and kick times of the kick run, and its CPU seconds.
+
+    The waves are keyed by ring node (n1) and by probe as given.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     save = folder / "kicks.txt"
     save.unlink(missing_ok=True)
-    _, seconds = spicerun.run(kick_deck(corner, path, vctrl, frequency, save.name), folder, "kicks")
-    time, waves = measure.read_wrdata(save, ["fout", "ifine"] + list(RING_NODES))
-    edges = measure.crossings(time, waves["fout"], corner.vdd / 2, "rise")
+    _, seconds = spicerun.run(kick_deck(corner, path, vctrl, frequency, save.name, probes), folder, "kicks")
+    time, waves = measure.read_wrdata(save, ["ifine"] + list(RING_NODES) + list(probes))
+    edges = measure.crossings(time, waves[probes[0]], corner.vdd / 2, "rise")
     return time, waves, edges, kick_times(frequency), seconds
 
 
 def frozen_states(time, waves, edges, before, count=FROZEN_PHASES):
     """Node voltages at count phases of the last whole cycle that ends before the given time.
 
-    Phase 0 is a rising fout edge, as for the kicks. Returns the phases and
-    {node: voltages}.
+    Phase 0 is a rising output edge, as for the kicks. Returns the phases
+    and {node: voltages}.
     """
     edges = edges[edges < before]
     if edges.size < 2:
@@ -112,6 +127,131 @@ def frozen_states(time, waves, edges, before, count=FROZEN_PHASES):
     phases = (np.arange(count) + 0.5) / count
     times = start + phases * (stop - start)
     return phases, {node: np.interp(times, time, waves[node]) for node in RING_NODES}
+
+
+# ---------------------------------------------------------------------------
+# .noise runs, and channel noise that ngspice gives as not a number
+# ---------------------------------------------------------------------------
+@dataclass
+class Analysis:
+    setup: list
+    output: str
+    source: str
+    raw: str
+    sweep: str = NOISE_SWEEP
+
+
+@dataclass
+class NoiseDeck:
+    name: str
+    netlist: str
+    prelude: list
+    analyses: list
+
+
+@dataclass
+class Substitutes:
+    """Stand-ins for channel noise, {stand-in element: device path}, and what each analysis gave."""
+    names: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+
+    def read(self, path):
+        """Spectra of a raw file, each stand-in's power added to its device's."""
+        spectra = rawfile.read_noise(path)
+        devices = dict(spectra.devices)
+        for element, device in self.names.items():
+            if element not in devices:
+                raise BudgetError(f"{path}: no noise of the stand-in {element} for {device}")
+            stand_in = devices.pop(element)
+            spectra.flicker.pop(element, None)
+            devices[device] = np.sqrt(devices.get(device, 0.0) ** 2 + stand_in ** 2)
+        left = set(spectra.unnumbered) - {device for device, level in self.levels.get(Path(path).name, {}).items()
+                                          if level > 0}
+        if left:
+            raise BudgetError(f"{path}: channel noise of {sorted(left)[0]} is not a number and has no stand-in")
+        spectra.devices = devices
+        return spectra
+
+    @property
+    def devices(self):
+        return sorted(set(self.names.values()))
+
+
+def analysis_lines(analyses, gains=None):
+    lines = []
+    for index, analysis in enumerate(analyses):
+        lines += analysis.setup
+        for element, gain in (gains or [{}] * len(analyses))[index].items():
+            lines.append(f"alter {element} gain={gain:.6e}")
+        lines += [f"noise {analysis.output} {analysis.source} {analysis.sweep} 1", f"setplot noise{2 * index + 1}",
+                  f"write {analysis.raw}"]
+    return lines
+
+
+def render(deck, lines, extra=""):
+    body = "\n".join(deck.prelude + lines)
+    return f"""{deck.netlist}
+{extra}
+.control
+set num_threads=1
+set filetype=ascii
+{body}
+.endc
+.end
+"""
+
+
+def operating_names(path, model):
+    return [f"@m.{path}.m{model}[{name}]" for name in ("gm", "gds")]
+
+
+def run_deck(corner, folder, deck, cells):
+    """Run a .noise deck. Returns its log, CPU seconds and the channel noise stand-ins.
+
+    Where ngspice gives a device's channel noise as not a number, the deck
+    runs again with a stand-in in parallel with that device's channel: a
+    1 Ohm resistor's noise voltage through a VCCS of gain sqrt(gamma g),
+    which is 4 k T gamma g in every analysis where the device failed and
+    off in the others. g comes from an operating-point pass at each
+    analysis's bias.
+    """
+    folder = Path(folder)
+    text, seconds = spicerun.run(render(deck, analysis_lines(deck.analyses)), folder, deck.name)
+    failed = [set(rawfile.read_noise(folder / analysis.raw).unnumbered) for analysis in deck.analyses]
+    substitutes = Substitutes()
+    devices = sorted(set().union(*failed))
+    if not devices:
+        return text, seconds, substitutes
+    flat = netlist.flatten(deck.netlist, cells)
+
+    # operating points of the failed devices at every analysis
+    names = []
+    for device in devices:
+        if device not in flat.devices or "fet" not in flat.devices[device].model:
+            raise BudgetError(f"channel noise of {device} is not a number, and it is no MOS device of the deck")
+        names.append(operating_names(device, flat.devices[device].model))
+    lines = []
+    for analysis in deck.analyses:
+        lines += analysis.setup + ["op"] + [f"print {name}" for pair in names for name in pair]
+    log, more = spicerun.run(render(deck, lines), folder, deck.name + "_op")
+    seconds += more
+
+    # stand-ins, on only where the device failed
+    elements, gains = [], [{} for _ in deck.analyses]
+    for number, (device, pair) in enumerate(zip(devices, names)):
+        resistor, source = f"rchannel_{number}", f"gchannel_{number}"
+        substitutes.names[resistor] = device
+        drain, _, source_node = flat.devices[device].nodes[:3]
+        elements += [f"{resistor} channel_{number} 0 {phase.STAND_IN:g}",
+                     f"{source} {drain} {source_node} channel_{number} 0 0"]
+        gm, gds = (printed_all(log, name, len(deck.analyses)) for name in pair)
+        for index, analysis in enumerate(deck.analyses):
+            level = phase.channel_noise(gm[index], gds[index], corner.temp) if device in failed[index] else 0.0
+            substitutes.levels.setdefault(analysis.raw, {})[device] = level
+            gains[index][source] = phase.stand_in_gain(level, corner.temp)
+    extra = "* channel noise stand-ins\n" + "\n".join(elements)
+    _, more = spicerun.run(render(deck, analysis_lines(deck.analyses, gains), extra), folder, deck.name + "_stand_in")
+    return text, seconds + more, substitutes
 
 
 # ---------------------------------------------------------------------------
@@ -130,15 +270,13 @@ def noise_deck(corner, path, vctrl, summing, phases, states, currents):
     currents are the device currents printed at the first phase.
     """
     holds = "\n".join(f"vhold_{node:<4} xcco.{node} 0 dc {states[node][0]:.5f} ac 1" for node in RING_NODES)
-    runs = [f"noise v(read_sum) vhold_sum {NOISE_SWEEP} 1", "setplot noise1", "write summing.raw",
-            f"noise v(read_src) vhold_vs1 {NOISE_SWEEP} 1", "setplot noise3", "write sources.raw"]
+    analyses = [Analysis([], "v(read_sum)", "vhold_sum", "summing.raw"),
+                Analysis([], "v(read_src)", "vhold_vs1", "sources.raw")]
     for index in range(len(phases)):
-        runs += [f"alter vhold_{node} dc={states[node][index]:.5f}" for node in RING_NODES]
-        runs += [f"noise v(read_n1) vhold_n1 {NOISE_SWEEP} 1", f"setplot noise{2 * index + 5}",
-                 f"write ring_{index:02d}.raw"]
-    runs = "\n".join(runs)
-    prints = "\n".join(f"print {name}" for name in list(currents) + ["i(vhold_sum)"])
-    return f"""budget: current noise into the held ring, supply and summing nodes
+        analyses.append(Analysis([f"alter vhold_{node} dc={states[node][index]:.5f}" for node in RING_NODES],
+                                 "v(read_n1)", "vhold_n1", f"ring_{index:02d}.raw"))
+    prelude = ["alter vcharge dc=0", "op"] + [f"print {name}" for name in list(currents) + ["i(vhold_sum)"]]
+    netlist = f"""budget: current noise into the held ring, supply and summing nodes
 {corner.includes()}
 * KLU breaks .noise, so the Sparse solver is named
 .option method=trap sparse
@@ -155,39 +293,96 @@ hread_s1   read_s1  0 vhold_vs1 1
 hread_s2   read_s2  read_s1 vhold_vs2 1
 hread_s3   read_src read_s2 vhold_vs3 1
 hread_sum  read_sum 0 vhold_sum 1
-
-.control
-set num_threads=1
-set filetype=ascii
-alter vcharge dc=0
-op
-{prints}
-{runs}
-.endc
-.end
 """
+    return NoiseDeck("noise", netlist, prelude, analyses)
 
 
 def printed(text, name):
     """Value of one 'name = value' line of an ngspice print."""
+    values = printed_all(text, name, 1)
+    return values[0]
+
+
+def printed_all(text, name, count):
+    """Values of count 'name = value' lines of ngspice prints, in order."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-    if len(found) != 1:
-        raise BudgetError(f"{len(found)} printed values of {name}, one expected")
+    if len(found) != count:
+        raise BudgetError(f"{len(found)} printed values of {name}, {count} expected")
     try:
-        return float(found[0])
+        values = [float(value) for value in found]
     except ValueError:
         raise BudgetError(f"{name} = {found[0]!r} is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise BudgetError(f"a printed value of {name} is not finite")
+    return values
 
 
-def run_noise(corner, folder, path, vctrl, summing, phases, states, currents):
-    """{name: value} of the printed currents and the summing hold's, and the CPU seconds of the .noise run."""
+def run_noise(corner, folder, path, vctrl, summing, phases, states, currents, cells):
+    """{name: value} of the printed currents and the summing hold's, CPU seconds and stand-ins of the .noise run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.raw"):
         old.unlink()
     deck = noise_deck(corner, path, vctrl, summing, phases, states, currents)
-    text, seconds = spicerun.run(deck, folder, "noise")
-    return {name: printed(text, name) for name in list(currents) + ["i(vhold_sum)"]}, seconds
+    text, seconds, substitutes = run_deck(corner, folder, deck, cells)
+    return {name: printed(text, name) for name in list(currents) + ["i(vhold_sum)"]}, seconds, substitutes
+
+
+# ---------------------------------------------------------------------------
+# Output path .noise
+# ---------------------------------------------------------------------------
+def output_deck(corner, path, vctrl, holds, points, analysed):
+    """Noise voltage of each switching node of the output path at its own edges.
+
+    holds are the held nodes and points the node voltages at each edge,
+    [(node, edge, {node: volts}, free)], every held node at its transient
+    value but those in free, whose holds open (1 TOhm in series in place of
+    1 mOhm). Each analysis takes the hold of its own node as the input and the
+    current through it (a 1 Ohm CCVS) as the output, so onoise is the
+    node's short-circuit current noise and inoise, referred back through
+    the node's own admittance, is the noise voltage the node would carry
+    free at that bias. The ring is held as in the ring deck, so only the
+    output path and its bias are live. analysed lists the nodes read.
+    """
+    index = {node: number for number, node in enumerate(holds)}
+    first = points[0][2]
+    lines = [f"vout_{index[node]:<3} hold_{index[node]} 0 dc {first[node]:.5f} ac 1" for node in holds]
+    lines += [f"rout_{index[node]:<3} hold_{index[node]} {node} {HOLD_SHUT}" for node in holds]
+    lines += [f"hout_{index[node]:<3} readout_{index[node]} 0 vout_{index[node]} 1" for node in analysed]
+    ring = [f"vring_{node:<4} xcco.{node} 0 dc {first['xcco.' + node]:.5f}" for node in RING_NODES]
+    analyses = []
+    for node, edge, state, free in points:
+        setup = [f"alter vring_{ring_node} dc={state['xcco.' + ring_node]:.5f}" for ring_node in RING_NODES]
+        setup += [f"alter vout_{index[held]} dc={state[held]:.5f}" for held in holds]
+        setup += [f"alter rout_{index[held]} r={HOLD_OPEN if held in free else HOLD_SHUT}" for held in holds]
+        analyses.append(Analysis(setup, f"v(readout_{index[node]})", f"vout_{index[node]}",
+                                 f"output_{index[node]:02d}_{edge}.raw", OUTPUT_SWEEP))
+    netlist = f"""budget: noise voltage of the output path's switching nodes at their edges
+{corner.includes()}
+* KLU breaks .noise, so the Sparse solver is named
+.option method=trap sparse
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 {{vdd}}
+vctrl   vctrl  0 {vctrl:.4f}
+{path}
+* ring held
+{chr(10).join(ring)}
+* output path held, and the analysed holds' currents read out as voltages
+{chr(10).join(lines)}
+"""
+    return NoiseDeck("output_noise", netlist, ["alter vcharge dc=0"], analyses)
+
+
+def run_output(corner, folder, path, vctrl, holds, points, analysed, cells):
+    """CPU seconds and stand-ins of the output path's .noise run, its raw files in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("output_*.raw"):
+        old.unlink()
+    deck = output_deck(corner, path, vctrl, holds, points, analysed)
+    _, seconds, substitutes = run_deck(corner, folder, deck, cells)
+    return deck, seconds, substitutes
 
 
 # ---------------------------------------------------------------------------
@@ -197,7 +392,7 @@ def pump_deck(corner, trim, vctrl, load):
     """The pump with both switches on, as in the reset overlap, into vctrl held by a source."""
     bits = "\n".join(f"vtrim{bit}  trim{bit} 0 {corner.vdd * (trim >> bit & 1):g}" for bit in reversed(range(5)))
     trims = " ".join(f"trim{bit}" for bit in reversed(range(5)))
-    return f"""budget: pump output current noise, trim {trim}, up and down on
+    netlist = f"""budget: pump output current noise, trim {trim}, up and down on
 {corner.includes()}
 .option method=trap sparse
 
@@ -213,29 +408,24 @@ vpsel0  psel0  0 0
 {bits}
 
 * pump and filter on vctrl, held by vhold and read through hread
-xbias   VDD 0 ib_cco ib_gm ib_buf 0 ready bias
+xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xcp     VDD 0 en up upb dn dnb {trims} preset psel1 psel0 ib_buf vctrl vc1 cp
 xlpf    vctrl vc1 0 lpf
 xgm     VDD 0 en vctrl ib_gm fine gm
 vfine   fine   0 {corner.vdd - 0.7:.3f}
 {load}
+* the corrector's input diode on ib_dcc
+xdccin  ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8_lvt l=4 w=2
 vhold   vctrl  0 dc {vctrl:.4f} ac 1
 hread   read   0 vhold 1
-
-.control
-set num_threads=1
-set filetype=ascii
-noise v(read) vhold {NOISE_SWEEP} 1
-setplot noise1
-write pump.raw
-.endc
-.end
 """
+    return NoiseDeck("pump_noise", netlist, [], [Analysis([], "v(read)", "vhold", "pump.raw")])
 
 
-def run_pump(corner, folder, trim, vctrl, load):
+def run_pump(corner, folder, trim, vctrl, load, cells):
+    """CPU seconds and stand-ins of the pump's .noise run, pump.raw in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pump.raw").unlink(missing_ok=True)
-    _, seconds = spicerun.run(pump_deck(corner, trim, vctrl, load), folder, "pump_noise")
-    return seconds
+    _, seconds, substitutes = run_deck(corner, folder, pump_deck(corner, trim, vctrl, load), cells)
+    return seconds, substitutes

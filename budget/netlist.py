@@ -123,3 +123,120 @@ def classify(devices, instance="xcco"):
 def current_names(members):
     """ngspice names of the drain currents of (path, model) members."""
     return [f"@m.{path}.m{model}[id]" for path, model in members]
+
+
+# ---------------------------------------------------------------------------
+# Flattened deck
+# ---------------------------------------------------------------------------
+GROUND = {"0", "gnd"}
+KIT = "sky130_fd_pr__"
+
+
+@dataclass
+class Cell:
+    ports: tuple
+    lines: list
+
+
+@dataclass
+class Flat:
+    """Kit devices of a deck by instance path, with nodes as ngspice names them.
+
+    instances maps each subcircuit instance path (xout.xbuf) to its cell
+    name and its {port: node} map.
+    """
+    devices: dict = field(default_factory=dict)
+    instances: dict = field(default_factory=dict)
+
+    def inside(self, cell):
+        """Instance paths of every instance of a cell."""
+        return sorted(path for path, (name, _) in self.instances.items() if name == cell)
+
+    def port(self, cell, port):
+        """The node on one port of the single instance of a cell."""
+        found = self.inside(cell)
+        if len(found) != 1:
+            raise BudgetError(f"{len(found)} instances of {cell}, one expected")
+        ports = self.instances[found[0]][1]
+        if port not in ports:
+            raise BudgetError(f"{cell} has no port {port}")
+        return ports[port]
+
+
+def statements(text):
+    """Lines of SPICE text, lower case, comments dropped and continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        body = line.split("$")[0].strip().lower()
+        if not body or body.startswith("*"):
+            continue
+        if body.startswith("+") and lines:
+            lines[-1] += " " + body[1:]
+        else:
+            lines.append(body)
+    return lines
+
+
+def library(*paths):
+    """{name: Cell} of every .subckt in the files."""
+    found, current = {}, None
+    for path in paths:
+        for line in statements(Path(path).read_text()):
+            fields = line.split()
+            if fields[0] == ".subckt":
+                if len(fields) < 2:
+                    raise BudgetError(f"{path}: a .subckt without a name")
+                current = Cell(ports=tuple(token for token in fields[2:] if "=" not in token), lines=[])
+                found[fields[1]] = current
+            elif fields[0] == ".ends":
+                current = None
+            elif current is not None:
+                current.lines.append(line)
+    return found
+
+
+def included(text):
+    """Files named by .include lines of SPICE text."""
+    return [line.split(None, 1)[1].strip().strip('"').strip("'") for line in statements(text)
+            if line.startswith(".include") and len(line.split()) > 1]
+
+
+def flatten(text, cells, depth=8):
+    """Flat of the x lines in SPICE text, subcircuits from cells expanded."""
+    flat = Flat()
+
+    def expand(lines, prefix, ports, level):
+        if level > depth:
+            raise BudgetError(f"subcircuits nest deeper than {depth} levels at {prefix}")
+
+        def node(name):
+            if name in ports:
+                return ports[name]
+            if name in GROUND or not prefix:
+                return name
+            return f"{prefix}.{name}"
+
+        for line in lines:
+            fields = [token for token in line.split() if "=" not in token]
+            if not fields[0].startswith("x"):
+                continue
+            path = f"{prefix}.{fields[0]}" if prefix else fields[0]
+            target = next((index for index, token in enumerate(fields) if index > 1 and token.startswith(KIT)),
+                          len(fields) - 1)
+            if target < 2 or not (fields[target].startswith(KIT) or fields[target] in cells):
+                raise BudgetError(f"{path}: no kit model or known subcircuit in {line[:60]!r}")
+            nodes = tuple(node(name) for name in fields[1:target])
+            if fields[target].startswith(KIT):
+                flat.devices[path] = Device(name=path, model=fields[target], nodes=nodes)
+                continue
+            cell = cells[fields[target]]
+            if len(cell.ports) != len(nodes):
+                raise BudgetError(f"{path}: {len(nodes)} nodes on {fields[target]}, which has {len(cell.ports)} ports")
+            inner = dict(zip(cell.ports, nodes))
+            flat.instances[path] = (fields[target], inner)
+            expand(cell.lines, path, inner, level + 1)
+
+    expand(statements(text), "", {}, 0)
+    if not flat.devices:
+        raise BudgetError("no kit devices in the deck")
+    return flat

@@ -16,6 +16,20 @@ class BudgetError(loopgain.LoopError):
 
 BOLTZMANN = 1.380649e-23
 
+# Channel noise in place of one that ngspice gives as not a number: 4 k T
+# gamma (gm + gds). gm + gds is the channel's conductance at zero drain
+# voltage, so it holds in saturation and in the deep triode where ngspice
+# fails (enable switches at a few mV). gamma is the long-channel 2/3. On a
+# 12/0.15 um nfet_01v8 switch at 0.1 to 30 mV the kit's cards give 0.56 to
+# 0.58 of 4 k T (gm + gds) at tt, while at ff and -40 C they give not a
+# number up to 4 mV and fall towards zero below 100 mV (0.22 there), so
+# the kit offers no better figure and 2/3 errs high (single-device .noise
+# runs on the kit's models).
+GAMMA = 2 / 3
+
+# resistance of the stand-in whose noise voltage drives the VCCS
+STAND_IN = 1.0
+
 # phase grid on which cycle averages are taken
 GRID = 720
 
@@ -208,6 +222,21 @@ def edge_density(jitter, rate):
 
 def resistor_noise(resistance, celsius):
     return 4 * BOLTZMANN * (celsius + 273.15) * resistance
+
+
+def channel_noise(gm, gds, celsius, gamma=GAMMA):
+    """Channel current noise (A^2/Hz) from the operating point, 4 k T gamma (gm + gds)."""
+    conductance = float(gm) + float(gds)
+    if not np.isfinite(conductance) or conductance < 0 or not celsius > -273.15:
+        raise BudgetError(f"gm + gds of {conductance:.4g} S or {celsius} C cannot give a channel noise")
+    return 4 * BOLTZMANN * (celsius + 273.15) * gamma * conductance
+
+
+def stand_in_gain(level, celsius):
+    """VCCS gain (S) that turns the 1 Ohm stand-in's noise voltage into a current noise of level (A^2/Hz)."""
+    if not level >= 0:
+        raise BudgetError("a channel noise level must not be negative")
+    return float(np.sqrt(level / resistor_noise(STAND_IN, celsius)))
 
 
 # ---------------------------------------------------------------------------

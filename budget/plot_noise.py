@@ -14,7 +14,7 @@ import numpy as np
 
 LABELS = {"ring": "ring devices", "sources": "ring sources", "dac": "band DAC", "gm": "gm",
           "mirror": "summing mirror", "bias": "bias", "pump": "pump", "resistor": "filter resistor",
-          "reference": "reference (assumed)", "detector": "detector and divider (assumed)"}
+          "reference": "reference (assumed)", "detector": "detector and divider (assumed)", "output": "output path"}
 
 
 def main(run, output):

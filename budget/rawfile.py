@@ -25,13 +25,15 @@ class Spectra:
     """Output noise of one .noise analysis, one-sided, in V/rtHz of the output.
 
     devices maps an instance path (xcco.xmp_inv1) to its total, flicker maps
-    it to the flicker part alone.
+    it to the flicker part alone. referred is the noise referred to the
+    analysis's input source (inoise_spectrum), where the file holds it.
     """
     frequency: np.ndarray
     total: np.ndarray
     devices: dict
     flicker: dict
     unnumbered: tuple = ()
+    referred: np.ndarray = None
 
     def group(self, prefixes):
         """Summed power spectrum (V^2/Hz) of the instances that start with any prefix."""
@@ -46,12 +48,16 @@ def instance(body):
     """Instance path and part of a noise name, the onoise prefix already removed.
 
     m.xcco.xmp_inv1.msky130_fd_pr__pfet_01v8.id gives (xcco.xmp_inv1, id),
-    r.xcco.xr_filt.rbody_1overf gives (xcco.xr_filt, 1overf), and a device
+    r.xcco.xr_filt.rbody_1overf gives (xcco.xr_filt, 1overf), a top-level
+    element rchannel_0_thermal gives (rchannel_0, thermal), and a device
     total gives an empty part.
     """
     tokens = body.split(".")
-    if len(tokens) < 2 or not all(tokens):
+    if not all(tokens):
         raise NoiseFileError(f"noise name {body!r} is not a device")
+    if len(tokens) == 1:
+        name, _, part = body.rpartition("_")
+        return (name, part) if name and part in ("1overf", "thermal") else (body, "")
     part = ""
     if tokens[-1] in MOS_PARTS and len(tokens) >= 3:
         part, tokens = tokens[-1], tokens[:-1]
@@ -123,10 +129,13 @@ def read_noise(path):
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise NoiseFileError(f"{path}: frequency does not rise")
 
-    total, devices, flicker = None, {}, {}
+    total, devices, flicker, referred = None, {}, {}, None
     for column, name in enumerate(names[1:], start=1):
         if name == "onoise_spectrum":
             total = table[:, column]
+            continue
+        if name == "inoise_spectrum":
+            referred = table[:, column]
             continue
         if not name.startswith(("onoise.", "onoise_")):
             continue
@@ -149,4 +158,4 @@ def read_noise(path):
     return Spectra(frequency=frequency, total=total,
                    devices={name: np.sqrt(power) for name, power in devices.items()},
                    flicker={name: np.sqrt(power) for name, power in flicker.items()},
-                   unnumbered=tuple(sorted(unnumbered)))
+                   unnumbered=tuple(sorted(unnumbered)), referred=referred)

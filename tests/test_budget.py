@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from budget import assembly, decks, netlist, phase, rawfile  # noqa: E402
+from budget import assembly, decks, netlist, output, phase, rawfile  # noqa: E402
 import loopgain  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -398,3 +398,207 @@ def test_frozen_states_sample_the_last_cycle():
     assert states["vs1"] == pytest.approx([0.9] * 4)
     with pytest.raises(phase.BudgetError):
         decks.frozen_states(time, waves, edges, 1.0e-9, count=4)
+
+
+# ---------------------------------------------------------------------------
+# Channel noise stand-ins
+# ---------------------------------------------------------------------------
+def test_channel_noise_from_the_operating_point():
+    # 3 mS and 1 mS at 27 C: 4 k (300.15 K) (2/3) (4 mS)
+    expected = 4 * 1.380649e-23 * 300.15 * (2 / 3) * 4e-3
+    assert phase.channel_noise(3e-3, 1e-3, 27.0) == pytest.approx(expected, rel=1e-12)
+    assert phase.channel_noise(3e-3, 1e-3, -40.0) == pytest.approx(expected * 233.15 / 300.15, rel=1e-12)
+    with pytest.raises(BudgetError):
+        phase.channel_noise(float("nan"), 1e-3, 27.0)
+
+
+def test_stand_in_gain_gives_the_level_through_its_resistor():
+    level = phase.channel_noise(2e-3, 0.0, 125.0)
+    gain = phase.stand_in_gain(level, 125.0)
+    assert gain ** 2 * phase.resistor_noise(phase.STAND_IN, 125.0) == pytest.approx(level, rel=1e-12)
+    assert gain == pytest.approx(np.sqrt(2 / 3 * 2e-3), rel=1e-12)
+    with pytest.raises(BudgetError):
+        phase.stand_in_gain(-1e-24, 27.0)
+
+
+def test_stand_in_is_added_to_its_device():
+    path = CASES / "budget_noise_stand_in.raw"
+    stand_in = decks.Substitutes(names={"rchannel_0": "xcco.xmn_inv1"},
+                                 levels={path.name: {"xcco.xmn_inv1": 1e-23}})
+    spectra = stand_in.read(path)
+    assert set(spectra.devices) == {"xcco.xmn_inv1", "xlpf.xr1"}
+    # flicker 3 pA and the stand-in's 4 pA at 1 kHz
+    assert spectra.devices["xcco.xmn_inv1"][0] == pytest.approx(5e-12, rel=1e-12)
+    assert spectra.flicker["xcco.xmn_inv1"][0] == pytest.approx(3e-12, rel=1e-12)
+    assert spectra.devices["xcco.xmn_inv1"][2] == pytest.approx(np.sqrt(0.09 + 16) * 1e-12, rel=1e-12)
+    assert stand_in.devices == ["xcco.xmn_inv1"]
+
+
+def test_not_a_number_without_a_stand_in_fails():
+    path = CASES / "budget_noise_stand_in.raw"
+    with pytest.raises(BudgetError):
+        decks.Substitutes(names={"rchannel_0": "xcco.xmn_inv1"}, levels={path.name: {"xcco.xmn_inv1": 0.0}}).read(path)
+    with pytest.raises(BudgetError):
+        decks.Substitutes().read(path)
+    stray = decks.Substitutes(names={"rchannel_1": "xcco.xmn_inv1"}, levels={path.name: {"xcco.xmn_inv1": 1e-23}})
+    with pytest.raises(BudgetError):
+        stray.read(path)
+
+
+@pytest.mark.parametrize("name", ["budget_noise_truncated.raw", "budget_noise_garbled.raw", "budget_noise_absent.raw"])
+def test_stand_in_reader_fails_on_bad_files(name):
+    with pytest.raises(rawfile.NoiseFileError):
+        decks.Substitutes().read(CASES / name)
+
+
+def test_top_level_noise_names():
+    assert rawfile.instance("rchannel_0") == ("rchannel_0", "")
+    assert rawfile.instance("rchannel_0_thermal") == ("rchannel_0", "thermal")
+    assert rawfile.instance("rchannel_0_1overf") == ("rchannel_0", "1overf")
+
+
+def test_printed_values_in_order_and_count():
+    text = "@m.x1.msky130_fd_pr__nfet_01v8[gm] = 1e-3\n@m.x1.msky130_fd_pr__nfet_01v8[gm] = 2e-3\n"
+    assert decks.printed_all(text, "@m.x1.msky130_fd_pr__nfet_01v8[gm]", 2) == [1e-3, 2e-3]
+    with pytest.raises(BudgetError):
+        decks.printed_all(text, "@m.x1.msky130_fd_pr__nfet_01v8[gm]", 3)
+    with pytest.raises(BudgetError):
+        decks.printed_all(text.replace("2e-3", "nan"), "@m.x1.msky130_fd_pr__nfet_01v8[gm]", 2)
+
+
+# ---------------------------------------------------------------------------
+# Output path
+# ---------------------------------------------------------------------------
+def pole_noise(level, corner, frequency):
+    return level / (1 + (frequency / corner) ** 2)
+
+
+def test_edge_jitter_of_a_known_density_and_slope():
+    # 1e-16 V^2/Hz to a 10 GHz pole, 20 V/ns, one edge a ns: the band takes
+    # the density itself plus the folded power above 0.5 GHz, 2/rate of it.
+    grid = np.logspace(3, 11, 161)
+    level, corner, slope, rate = 1e-16, 1e10, 2e10, 1e9
+    density = output.edge_phase_noise(grid, pole_noise(level, corner, grid), slope, rate, assembly.FREQUENCY)
+    folded = 2 * level * corner * (np.pi / 2 - np.arctan(rate / 2 / corner)) / rate
+    expected = np.sqrt((level + folded) * (25e6 - 10e3)) / slope
+    assert phase.jitter(assembly.FREQUENCY, density, rate, 10e3, 25e6) == pytest.approx(expected, rel=0.01)
+    steeper = output.edge_phase_noise(grid, pole_noise(level, corner, grid), 2 * slope, rate, assembly.FREQUENCY)
+    assert phase.jitter(assembly.FREQUENCY, steeper, rate, 10e3, 25e6) == pytest.approx(expected / 2, rel=0.01)
+
+
+def test_edge_jitter_over_half_the_rate_is_the_noise_voltage_over_the_slope():
+    # all of the node's noise, 1e-16 x 1 GHz x pi / 2, over 20 V/ns
+    grid = np.logspace(3, 11, 161)
+    band = np.logspace(3, np.log10(0.5e9), 400)
+    level, corner, slope, rate = 1e-16, 1e9, 2e10, 1e9
+    density = output.edge_phase_noise(grid, pole_noise(level, corner, grid), slope, rate, band)
+    timing = np.sqrt(phase.integrate(band, density, band[0], band[-1])) / (2 * np.pi * rate)
+    assert timing == pytest.approx(np.sqrt(level * corner * np.pi / 2) / slope, rel=0.01)
+
+
+def test_edge_jitter_needs_a_sweep_past_the_rate_and_a_clean_density():
+    grid = np.logspace(3, 9, 61)
+    with pytest.raises(BudgetError):
+        output.edge_phase_noise(grid, np.full(61, 1e-16), 2e10, 1e9, assembly.FREQUENCY)
+    grid = np.logspace(3, 11, 81)
+    noisy = np.full(81, 1e-16)
+    noisy[40] = np.nan
+    with pytest.raises(BudgetError):
+        output.edge_phase_noise(grid, noisy, 2e10, 1e9, assembly.FREQUENCY)
+    with pytest.raises(BudgetError):
+        output.edge_phase_noise(grid, -np.full(81, 1e-16), 2e10, 1e9, assembly.FREQUENCY)
+    with pytest.raises(BudgetError):
+        output.edge_phase_noise(grid, np.full(81, 1e-16), 0.0, 1e9, assembly.FREQUENCY)
+
+
+def test_referred_noise_must_be_in_the_file():
+    spectra = rawfile.read_noise(CASES / "budget_noise_device.raw")
+    assert output.referred_power(spectra).tolist() == [1.0, 1.0, 1.0]
+    spectra.referred = None
+    with pytest.raises(BudgetError):
+        output.referred_power(spectra)
+    spectra.referred = np.array([1.0, np.inf, 1.0])
+    with pytest.raises(BudgetError):
+        output.referred_power(spectra)
+
+
+def test_stages_add_and_take_the_mean_of_their_edges():
+    noise = {("a", "rise"): np.array([1.0]), ("a", "fall"): np.array([3.0]),
+             ("b", "rise"): np.array([10.0]), ("b", "fall"): np.array([10.0])}
+    assert output.stage_sum(noise, ["a", "b"])[0] == pytest.approx(12.0)
+    assert output.stage_sum(noise, ["a"])[0] == pytest.approx(2.0)
+    with pytest.raises(BudgetError):
+        output.stage_sum(noise, ["a", "c"])
+
+
+def test_worst_output_in_both_orders():
+    flat = np.full(assembly.FREQUENCY.size, 1e-14)
+    assert output.worst_output(assembly.FREQUENCY, {"fout_p": flat, "fout_n": 2 * flat}, 1e9, 10e3, 25e6)[0] == "fout_n"
+    assert output.worst_output(assembly.FREQUENCY, {"fout_n": 2 * flat, "fout_p": flat}, 1e9, 10e3, 25e6)[0] == "fout_n"
+    assert output.worst_output(assembly.FREQUENCY, {"fout_p": 2 * flat, "fout_n": flat}, 1e9, 10e3, 25e6)[0] == "fout_p"
+    with pytest.raises(BudgetError):
+        output.worst_output(assembly.FREQUENCY, {}, 1e9, 10e3, 25e6)
+
+
+def test_node_edges_find_each_crossing_and_its_slope():
+    time = np.linspace(0.0, 1e-9, 1001)
+    wave = np.clip(0.9 + 2.7 * np.sin(2 * np.pi * (time - 0.25e-9) / 1e-9), 0.0, 1.8)
+    found = {edge: (moment, slope) for edge, moment, slope in output.node_edges(time, wave, 0.0, 1e-9 - 1e-15)}
+    assert found["rise"][0] == pytest.approx(0.25e-9, abs=1e-15)
+    assert found["fall"][0] == pytest.approx(0.75e-9, abs=1e-15)
+    assert found["rise"][1] == pytest.approx(2 * np.pi * 2.7 / 1e-9, rel=1e-3)
+    assert found["fall"][1] == pytest.approx(2 * np.pi * 2.7 / 1e-9, rel=1e-3)
+    twice = np.clip(0.9 + 2.7 * np.sin(4 * np.pi * time / 1e-9), 0.0, 1.8)
+    with pytest.raises(BudgetError):
+        output.node_edges(time, twice, 0.0, 1e-9 - 1e-15)
+
+
+def outputs_case():
+    cells = netlist.library(CASES / "budget_outputs.spice")
+    top = "xout VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs\n"
+    return netlist.flatten(top, cells)
+
+
+def test_output_path_is_found_by_its_cells():
+    found = output.output_path(outputs_case())
+    assert (found.buffer, found.corrector, found.input) == ("xout.xbuf", "xout.xdcc", "osc")
+    assert found.outputs == {"fout_p": "fout", "fout_n": "fout_n"}
+    assert found.held == ["xout.xdcc.fn", "xout.xdcc.fp", "xout.xdcc.hold"]
+    assert "xout.xbuf.a" in found.nodes and "xout.xdcc.sp" in found.nodes and "xout.xdcc.hold" in found.nodes
+    assert not {"vdd", "0", "en", "ib_dcc", "xout.xdcc.ip"} & set(found.nodes)
+    with pytest.raises(BudgetError):
+        output.output_path(netlist.flatten("xbuf VDD 0 en osc corr fout fout_n fdiv outbuf\n",
+                                           netlist.library(CASES / "budget_outputs.spice")))
+
+
+def test_stages_of_each_output_leave_out_the_other_phase_and_the_keepers():
+    found = output.output_path(outputs_case())
+    live = ["osc", "xout.xbuf.a", "xout.xbuf.b", "xout.xbuf.x", "fdiv", "xout.xbuf.p1", "xout.xbuf.p2",
+            "xout.xbuf.n1", "xout.xbuf.n2", "fout", "fout_n", "xout.xdcc.sp", "xout.xdcc.sn"]
+    links, passive = output.drives(found.devices, live, "osc")
+    shared = ["osc", "xout.xbuf.a", "xout.xbuf.b", "xout.xbuf.x"]
+    assert output.stages(links, "fout") == sorted(shared + ["fout", "xout.xbuf.p1", "xout.xbuf.p2"])
+    assert output.stages(links, "fout_n") == sorted(shared + ["fout_n", "xout.xbuf.n1", "xout.xbuf.n2"])
+    assert output.followers(passive, "xout.xbuf.n1") == ["xout.xbuf.n2"]
+    assert output.followers(passive, "fout") == ["xout.xdcc.sp"]
+    assert output.followers(passive, "osc") == ["xout.xbuf.a"]
+    assert output.followers(passive, "xout.xbuf.p2") == []
+
+
+def test_switching_nodes_swing_half_the_supply():
+    waves = {"a": np.array([0.0, 1.8]), "b": np.array([0.8, 1.0]), "c": np.array([0.2, 1.2])}
+    assert output.switching(waves, ["a", "b", "c"], 1.8) == ["a", "c"]
+    with pytest.raises(BudgetError):
+        output.switching(waves, ["a", "d"], 1.8)
+
+
+def test_flattening_resolves_ports_and_checks_them():
+    flat = outputs_case()
+    assert flat.devices["xout.xbuf.xmp_drv_p"].nodes == ("fout", "xout.xbuf.p2", "vdd", "vdd")
+    assert flat.devices["xout.xdcc.xmn_sw_p"].nodes == ("xout.xdcc.sp", "en", "fout", "0")
+    assert flat.port("outbuf", "corr") == "xout.corr"
+    cells = netlist.library(CASES / "budget_outputs.spice")
+    with pytest.raises(BudgetError):
+        netlist.flatten("xout VDD 0 en VDD osc ib_dcc fout fout_n outputs\n", cells)
+    with pytest.raises(BudgetError):
+        netlist.flatten("xout VDD 0 en VDD osc ib_dcc fout fout_n fdiv nosuchcell\n", cells)
