@@ -28,7 +28,9 @@ SAMPLE = re.compile(r"^(?P<corner>.+?) sample \d+$")
 SOURCE = {"bands": "schematic, drawn cco", "drift": "schematic, drawn cco", "pushing": "schematic, drawn cco",
           "transconductor": "schematic", "divider": "schematic, drawn cco", "detector": "schematic",
           "pfdcp": "schematic", "loop": "schematic, drawn cco", "standby": "schematic, drawn cco",
-          "bias": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic"}
+          "bias": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic",
+          "outputs": "schematic, drawn cco", "outputs_mismatch": "schematic, drawn cco",
+          "outputs_hold": "schematic, drawn cco"}
 OVERRIDES = {"model.jitter_ps": "model, estimate",
              "loop.phase_step_error_pct": "model against schematic",
              "loop.frequency_step_error_pct": "model against schematic"}

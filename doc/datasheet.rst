@@ -21,8 +21,11 @@ transconductor. A phase-frequency detector of two reset flip-flops drives a
 current-steering charge pump, whose dump node is held at the control voltage
 by a unity-gain buffer. The control voltage lies on a series-RC filter of
 res_high_po and cap_mim_m3_1 with a shunt capacitor. A multi-modulus divider
-of four TSPC 2/3 cells divides by N = 16 to 24. An inverter buffer restores
-rail-to-rail swing into the 100 fF serializer load.
+of four TSPC 2/3 cells divides by N = 16 to 24. A tap inverter on one ring
+node feeds the output buffer, which gives the two half-rate clocks fout_p
+and fout_n, 180 degrees apart, each into a 100 fF serializer load. A duty
+corrector integrates the difference of their averages and sets the
+buffer's trip point so that both run at even duty.
 
 Control logic on the reference clock starts the bias, searches the band,
 trims the pump current to the measured oscillator gain, detects lock and
@@ -40,22 +43,64 @@ spice/pll_core.spice) and of the control logic (pll_ctrl, in rtl/).
 
 ::
 
-                +-----+ up, dn +------------+ vctrl +----+ ifine +-------------+ out +--------+ fout
-   ref -------->| pfd |------->| cp, buffer |---+-->| gm |------>| cco         |---->| outbuf |-----> 100 fF
-                +-----+        | and preset |   |   +----+       | ring and    |     +--------+
-                   ^           +------------+   |                | band DAC    |         | fdiv
-                   |              ^       ^   +-----+            +-------------+         v
-                   | div          |       |   | lpf |              ^       ^        +---------+
-                   |              |       |   +-----+         band |       | ib_cco | mmd     |
-                   |              |       |                        |    +------+    | 16..24  |
-                   |              |       +----- ib_buf ------------+---| bias |    +---------+
-                   |              |                                |    +------+         |
+                                                                                   corr
+                                                                                +--------+
+                                                                                |  dcc   |<-- ib_dcc
+                                                                                +--------+
+                                                                                  ^    |     fout_p
+                +-----+ up, dn +------------+ vctrl +----+ ifine +-------------+ out |    v   +------> 100 fF
+   ref -------->| pfd |------->| cp, buffer |---+-->| gm |------>| cco         |--->| outbuf |
+                +-----+        | and preset |   |   +----+       | ring, taps, |    |        +------> 100 fF
+                   ^           +------------+   |                | band DAC    |    +--------+ fout_n
+                   |              ^       ^   +-----+            +-------------+         | fdiv
+                   | div          |       |   | lpf |              ^       ^             v
+                   |              |       |   +-----+         band |       | ib_cco +---------+
+                   |              |       |                        |    +------+    | mmd     |
+                   |              |       +----- ib_buf ------------+---| bias |    | 16..24  |
+                   |              |                                |    +------+    +---------+
                    +--------------|--------------------------------|---------------------+ divclk
                                   | trim, preset, psel             | band, charge        |
                         +---------+--------------------------------+---------------------v--------+
    reg bus <----------->| pll_ctrl: sequencer, band search, pump trim, lock monitor, registers,    |
    locked, cal_done,    | standby control, divclk counter                           (ref clock)   |
    cal_fail, lol <------+--------------------------------------------------------------------------+
+
+2.1 Half-rate outputs
+---------------------
+
+The ring node n1 drives a tap inverter (pfet 3/0.15 um, LVT nfet
+1.5/0.15 um), and n2 and n3 carry identical taps whose outputs are left
+unloaded, so every ring node carries the same load. In standby the ring
+rests with n1 low and n2 and n3 high, so no tap conducts and the ring
+starts on one edge.
+
+The outbuf (xschem/outbuf.sch) takes the tap's output as a ramp through a
+res_high_po resistor and MIM capacitor and couples it into a self-biased
+restorer. The restorer's feedback runs through two 100 um res_high_po
+resistors, and the corrector's current corr enters at their junction, so
+it moves the restorer's trip point and with it the duty. Two gain stages
+restore full swing. The second one drives the splitter and the fdiv
+inverter for the first divider cell, so fdiv is taken ahead of the split
+and loads neither phase. The splitter sets one inverter against an
+always-on transmission gate of matched delay, and weak cross-coupled
+inverters after each of its two stages pin the crossing of the phases.
+Each phase has its own driver (pfet 29.2, nfet 10.9 um). In standby the
+restorer's input is held low and its feedback opened, so the outbuf draws
+no static current, and fout_p rests high and fout_n low.
+
+The dcc (xschem/dcc.sch) averages fout_p and fout_n through two matched
+RC filters of about 100 ns and integrates their difference on ten MIM
+capacitors of 30 x 30 um with a degenerated LVT input pair (W/L 8/2 um) sized for an
+offset under 0.2% of duty. A degenerated transconductor compares the held
+voltage with a mid reference and sources or sinks corr. While preset is
+high the held node is set to the mid reference. pll_core drives preset
+from its charge net, so a cold start begins at mid and a wake keeps the
+correction. With en low the sense path opens and the hold switch (L =
+1 um) isolates the held node, so the correction is kept through standby.
+The dcc's current comes from the bias block's cascoded output ib_dcc. The
+two outputs carry equal estimated wire loads (10 fF each, in
+spice/outputs.spice), because a load difference is a skew between the
+phases that the corrector cannot see.
 
 3. Operating conditions
 =======================
@@ -91,7 +136,7 @@ and are driven by pll_ctrl.
 Port                       Direction  Function
 =========================  =========  ==============================================
 VDD, VSS                   supply     1.8 V supply and ground
-en                         in         enables the cco, gm, cp and outbuf
+en                         in         enables the cco, gm, cp, outbuf and dcc
 run                        in         releases the divider and the detector
 ref                        in         50 MHz reference
 charge                     in         shorts the band DAC gate filter resistor and
@@ -100,7 +145,9 @@ band4 to band0             in         band code, 0 to 31
 trim4 to trim0             in         pump current (trim + 4) x 2.5 uA at tt
 nsel3 to nsel0             in         N - 16, 0 to 8
 preset, psel1, psel0       in         filter preset to Vmid (00), Vlo (01), Vhi (10)
-fout                       out        serializer clock into 100 fF, high in standby
+fout_p                     out        half-rate clock into 100 fF, high in standby
+fout_n                     out        fout_p at 180 degrees into 100 fF, low in
+                                      standby
 divclk                     out        divided clock to the logic
 vctrl                      out        control voltage, for test
 ready                      out        bias running and VDD above its threshold
@@ -243,8 +290,9 @@ next wake runs a cold calibration in place of a relock.
 
 1. Write CTRL with enable and standby set (0x0003). The oscillator, pump
    and divider stop, the band and trim codes are held, and the filter is
-   preset to Vmid through the pump buffer. The bias stays on. fout and
-   divclk rest at a static level.
+   preset to Vmid through the pump buffer. The bias stays on. fout_p
+   rests high, fout_n low and divclk at a static level, and the duty
+   corrector holds its correction.
 2. To wake, write CTRL with standby clear (0x0001). The core is enabled,
    the filter stays at Vmid for 10 reference cycles, the divider and the
    detector are released on a reference edge, and the loop relocks without
@@ -302,8 +350,10 @@ The specification's rows are all met at tt, ss and ff, except the
 stretch row of 9 ps of jitter at ff (10.38 ps). The project's rows for the
 reset pulse at ss and -40 C are missed (184.2 and 186.0 ps against 160 ps)
 and stand in signoff/pending with three recorded attempts (section 16).
-The model's relock at ss and -40 C, which is printed there and is not a
-row, is 2.48 to 2.56 us.
+The model's relock at ss and -40 C is 2.48 to 2.56 us in that run. It is
+now judged by the specification's locked row relock_cold, which is not
+met and stands in signoff/pending (section 16). The earlier fout duty row
+(output_duty) is removed, and the half-rate rows of section 7.1 replace it.
 
 The hold error, count and correction figures come from the loop bench's
 two-run form. The settling run has transistor detector, pump, filter, gm
@@ -332,18 +382,58 @@ The whole transistor loop from a preset was last run at tt by make
 loop-full on the circuits of commit 017cd4a, which have changed since, and
 is not repeated here.
 
+7.1 Half-rate outputs
+---------------------
+
+The outputs bench finds the corner's 0.8 and 1.2 GHz lock points (band and
+fine input), captures the cco's waveform there, settles the outbuf and dcc
+alone from it for 2 us plus three time constants of the corrector, and then
+runs the whole output path for 100 ns from the settled corrector. The last
+16 cycles are judged, and settle_us is the last time that duty or spacing
+leaves its bounds. The outputs_mismatch bench runs the whole path at the
+1.2 GHz point from each sample's own settled corrector, and the
+outputs_hold bench holds the corrector through 100 us of standby.
+
+The rows below were not yet in the CI run of section 7. The table gives
+the limits and the figures of development runs of the outputs bench with
+the schematic outbuf and dcc and the extracted cco, over both lock points.
+
+==========================  =============  ================  ================  ================  =================
+Row                         Limit          tt                ss                ff                Where judged
+==========================  =============  ================  ================  ================  =================
+half_rate_duty              0.48 to 0.52   0.4969 to 0.4998  0.5002 to 0.5019  0.4971 to 0.4983  tt, ss, ff
+half_rate_spacing (deg)     178 to 182     179.69 to 180.01  179.98 to 180.05  180.41 to 180.64  tt, ss, ff
+half_rate_swing             at least 0.95  0.9994                                                tt, ss, ff
+half_rate_settle (us)       at most 2      0.41 to 0.65      0.14 to 0.53      0.59 to 0.80      tt, ss, ff
+half_rate_duty_stretch      0.49 to 0.51   as duty           as duty           as duty           tt, ss, ff
+half_rate_spacing_stretch   179 to 181     as spacing        as spacing        as spacing        tt, ss, ff
+half_rate_duty_mismatch     0.48 to 0.52                                                         tt, 8 samples
+half_rate_spacing_mismatch  178 to 182                                                           tt, 8 samples
+half_rate_hold (%)          at most 0.5                                                          ff, 125 C, 1.71 V
+==========================  =============  ================  ================  ================  =================
+
+Swing was printed at tt alone in those runs, and the mismatch rows have not
+been run yet. The hold row was missed in a development run (0.87 to 0.92%
+against 0.5%) while the held node moved by only -0.25 mV. Its cause is
+under study, and the row is open until the CI run judges it. The stretch
+rows are judged on the same figures as the duty and spacing rows.
+
 8. Power and area
 =================
 
 The core's power by block below comes from make power on the circuits of
 commit 73ab19c at tt, 1.8 V and 27 C, locked at N = 24 (1.20056 GHz, band
-15, trim 19) into the 100 fF serializer load, over the last nine divided
+15, trim 19) into the 100 fF serializer load, with the earlier single
+output, over the last nine divided
 periods of a ten-cycle transistor run (schematic leaves with the extracted
 cco). Each block's VDD pin is metered by its own 0 V source in a run-time
 copy of the core, and the blocks add up to the supply's figure exactly.
 The detector's set-edge devices were lengthened after that run, and the
 power run of the CI run named in section 7 gives the same total of
-3.327 mW.
+3.327 mW. make power now meters the outbuf and the dcc separately, with
+both outputs loaded. It has not been run on the half-rate output path,
+so those rows and the total are not yet given. The plan allows the two
+loads and the corrector 2.5 mW at 1.2 GHz.
 
 ============================  ==========
 Block                         Power (mW)
@@ -355,8 +445,9 @@ cp, buffer, ladder            0.446
 pfd                           0.083
 divider, first cell           0.192
 divider, cells 2 to 4         0.169
-outbuf into 100 fF            1.025
-Core total                    3.327
+outbuf, fout_p and fout_n      not yet run
+dcc                           not yet run
+Core total                    not yet run
 Logic, flow estimate          5.18
 ============================  ==========
 
@@ -364,26 +455,30 @@ The logic's figure is the flow's own estimate on the routed netlist at its
 fast corner, with OpenSTA's default input activity and divclk at
 its 6 ns constraint, so it overstates the logic's power in lock, where
 divclk runs at 50 MHz and most registers are idle. No simulation of the
-logic's activity was made. The core draws 458 to 622 uA from the supply
-in standby (standby bench, section 7), mostly in the bias, the pump's buffer
-and ladder, and the band DAC, which stays on so that a wake does not have
-to recharge its gate filter.
+logic's activity was made. The core draws 516.5, 462.2 and 672.6 uA from
+the supply in standby at tt, ss and ff against bounds of 580, 520 and
+700 uA (standby bench on the schematic cco with the taps, before Mp_hold3
+held n3 high and removed about 46 uA of tap current at ff). Most of it is
+drawn by the bias, the pump's buffer and ladder, and the band DAC, which
+stays on so that a wake does not have to recharge its gate filter.
 
 The area below is reported and does not bind. Only the cco and the logic
-are laid out.
+are laid out. The capacitor areas are drawn sizes of the schematics.
 
 ============================  ==============  =========================================
 Part                          Area (um2)      Source
 ============================  ==============  =========================================
-cco with band DAC             62,294          drawn, 222.5 x 280.0 um (section 14)
+cco with band DAC             51,889          drawn, 218.8 x 237.2 um (section 14)
 Logic                         76,712          routed die of the flow, 4,324 cells
                                               of 34,424 um2 with taps
 Loop filter capacitor C1      7,183           six cap_mim_m3_1 of 34.6 x 34.6 um, not drawn
-Other MIM capacitors          2,039           bias, cp, gm, outbuf and C2, not drawn
+Duty corrector capacitors     9,512           ten cap_mim_m3_1 of 30 x 30 um (held
+                                              node) and two of 16 x 16 um, not drawn
+Other MIM capacitors          1,992           bias, cp, gm, outbuf and C2, not drawn
 ============================  ==============  =========================================
 
 The other analog blocks are not drawn. Their MIM capacitors alone take about
-9,200 um2, and the filter's res_high_po resistors, the pump and the
+18,700 um2, and the filter's res_high_po resistors, the pump and the
 divider add to that.
 
 9. Plots
@@ -433,6 +528,18 @@ standby         3       65         500 ns of the core in standby
 bias            5       46         supply step and brown-out of the bias
 ring            3       about 17   the drawn cco alone at band 31 (cco.toml)
 ==============  ======  =========  ===============================================
+
+The output benches below were added after that run, and their CPU time
+comes from the next CI run.
+
+================  ==========================================================
+Bench             What it runs
+================  ==========================================================
+outputs           both lock points at tt, ss and ff, outbuf and dcc settled
+                  alone, then the whole output path for 100 ns
+outputs_mismatch  the whole output path at 1.2 GHz, 8 mismatch samples at tt
+outputs_hold      100 us of standby at ff, 125 C and 1.71 V
+================  ==========================================================
 
 The benches of the models configuration add up to about 115 CPU minutes.
 The five faults of that configuration ran at once, each at the corners of
@@ -512,7 +619,6 @@ Fine span (band units)           3.53       3.51       3.35        3.67        a
 gm output margin (mV)            250.2      215.2      165.2       493.1       at least 100
 Divider count error (cycles)     0          0          0           0           0
 Divider release slip (cycles)    0 to 1     0 to 1     0 to 1      0           0 to 1
-fout duty at band 12, 1.2 V      0.492      0.482      0.525       0.469       0.47 to 0.53
 Detector wrong signs             0          0          0           0           0
 Static phase error (ps)          24.4       29.7       30.6        14.9        at most 80
 Reset pulse, up and dn (ps)      174-179    110-114    135-139     110-113     100 to 160
@@ -520,9 +626,10 @@ Hold offset (mV)                 6.6        8.6        6.9         6.9         a
 ===============================  =========  =========  ==========  ==========  ============
 
 Slow and cold is where the detector's reset pulse leaves its window. With
-ss transistors and low R and C the pushing reaches 0.335 %/% at code 31,
-and with ff transistors and high R and C the fout duty is 0.469. Each of
-these cases is listed in signoff/pending (section 16). The divider now
+ss transistors and low R and C the pushing reaches 0.335 %/% at code 31.
+Both cases are listed in signoff/pending (section 16). That run was made
+with the earlier single output. make crossings now also runs the outputs
+bench, whose figures at the crossings come from its next run. The divider now
 counts right at every crossing, with band 31 at 2.04 GHz at ss with low R
 and C.
 
@@ -599,20 +706,23 @@ checked, not the divider's own limit.
 
 The cco is drawn by one Magic Tcl script, layout/cco.tcl, which places the
 kit's own device generators and draws every wire by coordinates. make
-layout writes its GDS under build/. The cell measures 222.5 by 280.0 um
-(62,294 um2), of which the 40 pF MIM array of the DAC gate filter takes
-about 27,000 um2. The area is reported and does not bind.
+layout writes its GDS under build/. The cell measures 218.8 by 237.2 um
+(51,889 um2), of which the 40 pF MIM array of the DAC gate filter takes
+about 27,000 um2. The area is reported and does not bind. The plot below
+is of the earlier cell with the ratioed output stage (222.5 by 280.0 um)
+and is redrawn by make layout-plot.
 
 .. image:: cco_layout.png
 
 The 34 DAC units and the 4 reference units stand in one row, mirrored about
 its centre so that every binary group and the fixed group share a centroid,
 with each unit's 50 um degeneration resistor below it. The three ring
-stages stand in columns at 3.6 um pitch beside their stage capacitors, each
-ring PMOS in its own n-well tied to its stage supply node. The output
-stage, the hold devices and the enable inverter sit in a row beside the
-first two stages, so that the weakly driven ob node carries 8 fF of wiring.
-The gate filter resistor is five straight 43 um segments in series.
+stages stand in columns at 7.2 um pitch beside their stage capacitors, each
+ring PMOS in its own n-well tied to its stage supply node. The three tap
+inverters are drawn identically, each beside its own stage, so that the
+ring nodes carry nearly equal wire: 11.84, 12.31 and 11.89 fF on n1, n2
+and n3 in the extraction. The gate filter resistor is five straight 43 um
+segments in series.
 
 The configuration signoff/cco.toml judges the drawn cco alone: zero errors
 in the kit's KLayout deck and in Magic's full rules, an LVS match against
@@ -622,27 +732,29 @@ into ib_cco and 29.2 uA out of ifine, the bias block's and the gm's values
 at vctrl = 1.2 V and tt, loaded by the outbuf's input stage. The models
 configuration simulates the same extraction, capacitance only, in every
 bench, after layout/merge.py has merged its identical parallel devices (250
-instances into 81). The bands bench gave the same band 31 at ss and -40 C
-from Magic's netlist and from the merged one (1.6408 GHz).
+devices into 83 instances). On the redrawn cell signoff/cco.toml ended
+SIGNOFF PASS in a development run, with zero DRC errors, an LVS match and
+both faults caught.
 
-The table below gives the ring bench on the extracted cco (the CI run named
-in section 7) and on the bare schematic, which has no wire loads (signoff
-sim of the same bench with --schematic on the tree of commit 44a813e).
+The table below gives the ring bench on the redrawn cell, extracted and
+as a bare schematic without wire loads (development runs of the cco's
+configuration), with the earlier cell's extracted figures from the CI run
+named in section 7. Band 0 of the redrawn cell is 0.498 GHz at tt.
 
-=========================  ==========  ==========  ==========
-Ring bench, band 31        tt          ss          ff
-=========================  ==========  ==========  ==========
-Extracted (GHz)            1.950       1.869       2.113
-Schematic (GHz)            2.522       2.385       2.747
-Extracted to schematic     0.773       0.784       0.769
-=========================  ==========  ==========  ==========
+=============================  ==========  ==========  ==========
+Ring bench, band 31            tt          ss          ff
+=============================  ==========  ==========  ==========
+Extracted (GHz)                1.657       1.599       1.790
+Schematic (GHz)                2.198       2.092       2.381
+Extracted to schematic         0.754       0.764       0.752
+Earlier cell, extracted (GHz)  1.950       1.869       2.113
+=============================  ==========  ==========  ==========
 
-Against the schematic with its former estimated wire loads (7 fF on each
-ring node), the extracted cco in the bands bench runs at 0.918 of it for
-band 31 at 1.2 V at ss and -40 C (1.641 GHz in a single bands run on commit
-97d3001, against 1.787 GHz in the CI run of commit 601fb12), which keeps
-the top_band_cold row at 1.5 GHz met there (1.645 GHz in the run of
-section 7).
+The taps' gate load on every ring node costs band 31 14 to 15% against the
+earlier cell. The bands rows of section 7 come from the earlier cell. Scaled
+by the same ratio, band 31 at 1.2 V at ss and -40 C would be about
+1.40 GHz against the 1.5 GHz of the project's top_band_cold row (1.645 GHz
+on the earlier cell), so that row is judged again by the next CI run.
 
 15. Jitter estimate
 ===================
@@ -670,6 +782,12 @@ picked in its cold lock run there. The steps are these:
 - The reference is taken as a crystal oscillator's floor of -150 dBc/Hz,
   and the detector and divider as 0.2 ps rms at each reference edge. Both
   are assumed, not simulated.
+- The output path (tap, restorer, splitter, drivers and the corrector's
+  current) is run by .noise at each switching node's bias point around its
+  edges, and each noise voltage is divided by that node's edge slope. It
+  lies outside the loop and is added as the source output.
+- A device whose channel noise ngspice gives as not a number gets
+  4kT gamma (gm + gds) from its operating point, with gamma 2/3.
 - The loop gain of the fitted model shapes each source: 1/(1+L) for the
   oscillator's, N L/(1+L) for the reference, detector and divider, and the
   forward gain over 1+L for the pump and resistor. The phase noise is
@@ -701,11 +819,14 @@ devices and the gm lead. The ring's share needs more stage current or
 longer ring devices, which the top band at ss and -40 C leaves no room for.
 The budget's sensitivities move by about 10% from run to run with the lock
 point that the logic picks, so the figures carry that spread (9.34 ps at ss
-in the CI run of commit 44a813e, on the earlier bias and pump). At ff
-ngspice gives the channel noise of the three enable devices (nfet_01v8,
-12/0.15 um) as not a number at their few mV of drain voltage and leaves it
-out of its totals, so the ff figure lacks that part. The phase noise by
-source at tt below comes from the same run.
+in the CI run of commit 44a813e, on the earlier bias and pump). The table
+comes from the earlier output path and has no output row, and at ff it
+lacks the channel noise of the three enable devices (nfet_01v8,
+12/0.15 um), which ngspice gives as not a number at their few mV of drain
+voltage. Both are now in the budget. The model bench at tt on the
+schematic cco with both gave 8.81 ps, of which 0.12 ps comes from the
+output path (one development run). The phase noise by source at tt below
+comes from the CI run.
 
 .. image:: phase_noise.png
 
@@ -729,19 +850,21 @@ Jitter stretch row                The estimate is 8.78, 8.90 and 10.38 ps at tt,
                                   9 ps stretch row (12 ps is met). The ring's own devices and the
                                   gm lead. More ring current or longer ring devices would cost the
                                   top band at ss and -40 C. Three attempts on the gm are recorded.
-Relock at ss and -40 C            The model's relock takes 2.48 to 2.56 us at ss and -40 C, against
-                                  2 us at tt, ss and ff, where it is met. The model settles there
-                                  to a steady phase error near its 100 ps bound, from the long
-                                  cold reset pulse.
+Relock at ss and -40 C            The locked row relock_cold is not met. The model's relock takes
+                                  2.48 to 2.56 us there against 2 us. A settling run there holds a
+                                  static offset of +61.8 ps, about 30 ps of it from the reference
+                                  receiver, which answers a slow crystal edge later than the
+                                  divider's sharp edge, and about 31 ps from unequal up and dn
+                                  charge. Matched detector inputs and a balanced pump are the next
+                                  work, and no attempt has been recorded yet.
 Pushing, ss with low R and C      0.336 %/% at code 31 against 0.25 %/% at that crossing (one
                                   run). The bias's own cascode bias took it from 0.436 %/%. The
                                   rest comes from the ring's sources at the top band, and a remedy
                                   needs the cco redrawn.
-fout duty at ff with high R, C    0.469 against 0.47 at that crossing (one run). The duty follows
-                                  the cco's ratioed output stage.
-cco output stage                  ob is pulled up by a current source alone, so out swings 1.04
-                                  to 1.70 V at ff, 125 C and 1.71 V and is high for 0.63 to 0.66
-                                  of the period. A non-ratioed stage needs the cco redrawn.
+Hold of the duty correction       The half_rate_hold row was missed in a development run (0.87 to
+                                  0.92% against 0.5% at ff, 125 C and 1.71 V) while the held node
+                                  moved by only -0.25 mV. Its cause is under study, and the row is
+                                  open until the CI run judges it.
 Oscillator gain                   Kv is 185 to 267 MHz/V against the plan's 150 MHz/V. The trim
                                   sets the pump current from the measured gain, so the loop rows
                                   hold, and the fine-span row ties Kv to the band step.
@@ -750,7 +873,11 @@ Oscillator gain                   Kv is 185 to 267 MHz/V against the plan's 150 
 Other limits of the present release:
 
 - Only the cco and the logic are laid out. The other analog blocks are
-  schematics with estimated wire loads.
+  schematics with estimated wire loads. The outbuf and the first divider
+  cell each have a locked limits file, but their own configurations
+  (layout, extraction, the outbuf's split skew bench and the cell's top
+  frequency bench) are not built, and every bench simulates their
+  schematics.
 - Random jitter and phase noise are estimates from .noise and the impulse
   sensitivity function. ngspice has no periodic noise analysis, and its
   devices are silent in transient.

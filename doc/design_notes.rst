@@ -1051,3 +1051,59 @@ wake stage, and from runs of the logic flow.
        to 41.6 ps. The cold nominal pulse rose from 175 to 179 ps to 184 to
        186 ps. A 1.83/0.26 um device cost the cold pulse 4.5 ps but left
        0.9 ps above the floor at ff.
+
+22. Half-rate outputs
+=====================
+
+The notes below come from the ring bench and the cco's own configuration
+on the redrawn cco, from the standby bench on the schematic cco, from the
+model bench at tt on the schematic cco, and from development runs of the
+outputs bench with the schematic outbuf and dcc and the extracted cco.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - fout duty at the loop's settled lock points was 0.399 at ff and
+       N = 16 and 0.540 at ss and N = 24, and the serializer had no
+       second phase.
+     - The cco's output stage was ratioed, with ob pulled up by a mirrored
+       current alone, so the duty followed band and corner. The stage is
+       removed. out is ring node n1 through a tap inverter (pfet 3/0.15,
+       LVT nfet 1.5/0.15), and the outbuf and the duty corrector make
+       fout_p and fout_n from it.
+   * - With the taps in place the standby supply reached 516.5, 462.2 and
+       672.6 uA at tt, ss and ff against bounds of 580, 520 and 700 uA,
+       about 46 uA of it at ff in the tap on n3.
+     - n3 was held by nothing in standby and floated near the tap's trip
+       point, so its tap conducted from supply to ground. Mp_hold3 now
+       holds n3 high. The ring rests with n1 low and n2 and n3 high, so no
+       tap conducts and the ring starts on one edge. The standby figures
+       with Mp_hold3 come from the next CI run.
+   * - Band 31 of the extracted cco in the ring bench fell to 1.657,
+       1.599 and 1.790 GHz at tt, ss and ff, from 1.950, 1.869 and
+       2.113 GHz with the ratioed stage, a loss of 14 to 15%. The
+       schematic lost 12 to 13% (2.198, 2.092 and 2.381 GHz).
+     - Each ring node carries a tap's gate load, where before only n1
+       carried the small output stage. The taps stay, because equal loads
+       keep the three stages alike. The redrawn cell sets the ring stages
+       at 7.2 um pitch with each tap beside its stage, and the ring nodes
+       carry 11.84, 12.31 and 11.89 fF of wire. Scaled by the same ratio,
+       band 31 at 1.2 V at ss and -40 C would be about 1.40 GHz against the
+       1.5 GHz of top_band_cold, which the bands bench of the CI run
+       judges.
+   * - The noise budget had no output path, and at ff it dropped the
+       channel noise of the enable devices.
+     - ngspice gives that noise as not a number at a few mV of drain
+       voltage. Such a device now gets 4kT gamma (gm + gds) with gamma
+       2/3. The output path (tap, restorer, splitter, drivers and the
+       corrector's current) is run by .noise at each switching node's bias
+       point around its edges, divided by the edge slope, and added outside
+       the loop. At tt it adds 0.12 ps to a total of 8.81 ps.
+   * - The hold through 100 us of standby at ff, 125 C and 1.71 V moved
+       the duty by 0.87 to 0.92% against 0.5%.
+     - The held node moved by only -0.25 mV over the standby. The cause
+       is under study, and the half_rate_hold row is open until the CI
+       run judges it.

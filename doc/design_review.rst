@@ -16,8 +16,11 @@ S3 from a second one. Cases D1 to D12 come from a reading of the first
 transistor loop and cases P1 to P5 from a reading of the revised plan. The
 last column names the bench or run that covers the case in this tree, or
 says plainly that nothing covers it yet. Cases E1 to E8 come from a
-reading of the self-calibrating loop. A part named as not built is listed
-in signoff/pending.
+reading of the self-calibrating loop. Cases F1 to F3 of section 7 come
+from a reading of standby, brown-out and the routed logic. The closing
+release was reviewed again with cases of its own, also numbered F1 to F8
+(section 8), and the half-rate output plan gave cases G1 to G4 (section 9).
+A part named as not built is listed in signoff/pending.
 
 2. Findings
 ===========
@@ -548,3 +551,183 @@ checked against the spur recomputed from fout's edge times in the same
 runs: -57.0 against -54.5 dBc at ss and -55.5 against -49.8 dBc at tt, so
 the printed figure is the higher one. Neither method sees ripple carried on
 the supply, which the runs hold ideal.
+
+8. Review of the closing release
+================================
+
+The release that closed the specification (drawn and extracted cco, noise
+budget, routed logic, standby on transistors, spur, datasheet) was read for
+the analog path, and the cco, outbuf and divider chain were run at the
+loop's real lock points. A CI run of that tree on a clean clone reproduced
+its result (SIGNOFF OPEN with only the two cold reset-pulse rows failing).
+The cases of this review are numbered F1 to F8 on their own and are not
+those of section 7. Each was reproduced or traced in the netlist or the
+code before it was taken. Cases F3, F4, F6 and F7 are the next work, so
+nothing in this tree covers them yet and they stay open. The table below
+holds cases F1 to F8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - fout duty at the loop's settled lock points was 0.399 at ff, N = 16
+       (band 3, vctrl 0.862 V, 0.80 GHz) and 0.540 at ss, N = 24 (band 21,
+       vctrl 0.761 V, 1.20 GHz), against the project's 0.47 to 0.53. The
+       cco's output stage was ratioed, because ob was pulled up by a
+       mirrored current alone, and at ff band 3 out never fell below
+       0.96 V. The outbuf sliced an AC-coupled ramp of it, so the duty
+       followed frequency and current, and there was no phase at 180
+       degrees for the half-rate serializer.
+     - serious
+     - The ratioed stage is removed. out is ring node n1 through a tap
+       inverter, with identical dummy taps on n2 and n3. The outbuf gives
+       fout_p and fout_n, and the duty corrector dcc moves the outbuf's
+       trip point until the duty is even. The cco is redrawn.
+     - outputs bench rows half_rate_duty, half_rate_spacing,
+       half_rate_swing and half_rate_settle at tt, ss and ff at the 0.8
+       and 1.2 GHz lock points. make crossings runs the outputs bench at
+       the four crossings.
+   * - F2
+     - The output_duty row passed falsely. It took the duty 12 to 18 cycles
+       after start at band 12 and 1.2 V, which is not a lock point, while
+       the outbuf's coupling settled over tens of ns. At ss the bench
+       printed 0.5207 against 0.5302 settled.
+     - serious
+     - The output_duty row and its duty point in the divider bench are
+       removed. Duty and spacing are judged at the corner's lock points of
+       both range ends after the corrector has settled (G1).
+     - outputs bench, rows as for F1.
+   * - F3
+     - At ss, -40 C and 1.71 V, N = 16, a settling run with 1 ns reference
+       edges held a static offset of +61.8 ps on the nominal sample. About
+       30 ps came from the reference receiver, whose trip point is 0.813 V
+       and which answers a slow crystal edge later than the divider's
+       sharp edge, and about 31 ps from unequal up and dn charge there. The
+       model settles to an error near 100 ps, so relock takes 2.48 to
+       2.56 us. No row saw the offset.
+     - serious
+     - The divider input reaches the detector through an edge matched to
+       the reference's, the pump's charge is balanced at ss and -40 C, and
+       relock there is held within 2 us.
+     - Nothing covers it yet, and it stays open. The locked row
+       relock_cold (model bench at ss and -40 C) judges the outcome and is
+       listed in signoff/pending as not met.
+   * - F4
+     - Every reset-pulse attempt aimed at a delay that stops tracking the
+       gates, while the pulse's floor exists because the pump's switches
+       are slow where the gates are. The nominal cold pulse is 184 to
+       186 ps against the 160 ps ceiling.
+     - moderate
+     - A reset delay set by a bias current into a MIM capacitor, or a
+       faster reset path, with a fourth attempt recorded either way.
+     - Nothing covers it yet, and it stays open. The rows
+       reset_pulse_up_cold and reset_pulse_dn_cold still fail and stand
+       in signoff/pending.
+   * - F5
+     - The noise budget left out the output path, whose slow slopes lie
+       outside the loop, and at ff it dropped the enable devices' channel
+       noise, which ngspice gives as not a number.
+     - moderate
+     - The output path (tap, restorer, splitter, drivers and the
+       corrector's current) is run by .noise at each switching node's bias
+       point around its edges, divided by the edge slope, and added as the
+       source output outside the loop. A device whose channel noise is not
+       a number gets 4kT gamma (gm + gds) with gamma 2/3.
+     - model bench row jitter at every corner. The model bench at tt on
+       the schematic cco gave 8.81 ps with 0.12 ps from the output path
+       (one development run).
+   * - F6
+     - The pump trim resolves one count in about 22, so one count moves
+       the code by 1.2 to 1.4. Clean calibrations at N = 20 chose trim 26
+       or 24 for an exact value of 24.7.
+     - moderate
+     - A faster clock counted in the trim windows, or longer windows
+       within the cold-lock row, with the bandwidth and margin rows shown
+       at both rounding outcomes.
+     - Nothing covers it yet, and it stays open.
+   * - F7
+     - After a wake with retained codes the phase is within 100 ps in
+       0.8 us, but locked rises 3.44 us after the wake, because the lock
+       monitor needs the wake step and four exact 32-cycle windows.
+     - moderate
+     - After a wake with valid codes, lock is declared on one exact window
+       and the phase criterion, within 2 us of the wake.
+     - Nothing covers it yet, and it stays open.
+   * - F8
+     - The README and datasheet gave the fout duty as 0.473 and met (F2),
+       the outbuf's schematic said its coupling settled in 1 ns,
+       signoff/pending named the cold reset pulse as the cause of the cold
+       relock (F3), and the tuning-curve plot was titled schematic while
+       the benches run the extracted cco.
+     - lesser
+     - The duty figure and the outbuf's comment are gone with the old
+       output path, and signoff/pending gives the cause of F3. The
+       documents take their figures from the next CI run.
+     - The datasheet and README, from a named run. The tuning-curve
+       plot's title is not yet corrected.
+
+9. Review of the half-rate output plan
+======================================
+
+The plan of ArgonTxClock architecture, section 8, was read with the
+specification and the cco, outbuf and pll_core of that tree, and its cases
+were worked by hand, with one run of switched-off devices at 125 C for
+their leakage. Each case was recomputed before it was taken. The table
+below holds cases G1 to G4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ff and 0.8 GHz with the corrector at its preset (duty 0.40), a
+       corrector that settles within 2 us has a time constant of at most
+       1.24 us, so two 8-cycle windows differ by at most 0.08%, and a stop
+       rule of 0.1% would end the run at about 20 ns on the preset duty.
+     - serious
+     - Each point runs 2 us plus three time constants of the corrector and
+       the last 16 cycles are judged. settle_us is the last time that the
+       duty leaves its bounds.
+     - outputs bench rows half_rate_duty and half_rate_settle at tt, ss
+       and ff.
+   * - G2
+     - Six points run to settling on the whole path, each about 3.5 us,
+       would add about 40 CPU minutes to CI and take it past 30 minutes.
+     - moderate
+     - outbuf and dcc settle alone from the cco waveform captured earlier
+       in the same bench, and the whole path then runs 100 ns from the
+       settled corrector by initial condition.
+     - The CPU time of the outputs bench in the next CI run.
+   * - G3
+     - The corrector sees duty alone, so the spacing is 360 degrees times
+       the duty of fout_p plus the skew between the phases. A 0.5%
+       corrector offset takes 1.8 of the 2 degrees, and an fdiv inverter on
+       the fout_p side alone adds 1.3 to 2.2 degrees at 1.2 GHz.
+     - serious
+     - fdiv is taken from the restorer's output ahead of the splitter, the
+       two outputs carry equal wire loads, and the corrector's input pair
+       is sized for an offset under 0.2% of duty (0.7 degrees), which
+       leaves 1.3 degrees for splitter, drivers and loads.
+     - outputs_mismatch bench rows half_rate_duty_mismatch and
+       half_rate_spacing_mismatch, 8 samples at tt at the 1.2 GHz point.
+   * - G4
+     - The hold was to be judged at ss. The held node may leak at most
+       about 11 pA for an integrator gm of 50 uS, and switched-off devices
+       at 125 C leak most at ff (28 pA for an nfet of 1/0.5 um, 20 nA for a
+       pfet of 0.42/0.15 um).
+     - moderate
+     - The hold is judged at ff, 125 C and 1.71 V after 100 us of standby.
+       The hold switch has L = 1 um devices.
+     - outputs_hold bench row half_rate_hold. A development run missed it
+       (0.87 to 0.92% against 0.5%), and it is open pending the CI run.

@@ -90,3 +90,69 @@ def test_row_of_an_unknown_bench_rejected(tmp_path):
     values.write_text("row,where,value\na,tt,0.5\n")
     with pytest.raises(TableError):
         characteristics.table(characteristics.rows(path), characteristics.figures(values), "run")
+
+
+# ---------------------------------------------------------------------------
+# Half-rate output rows
+# ---------------------------------------------------------------------------
+OUTPUT_ROWS = '''
+[[spec]]
+name   = "half_rate_duty"
+figure = "outputs.duty"
+min    = 0.48
+max    = 0.52
+
+[[spec]]
+name    = "half_rate_spacing_mismatch"
+figure  = "outputs_mismatch.spacing_deg"
+min     = 178
+max     = 182
+unit    = "deg"
+samples = 8
+
+[[spec]]
+name   = "half_rate_hold"
+figure = "outputs_hold.duty_shift_pct"
+max    = 0.5
+unit   = "%"
+'''
+
+
+def output_cells(tmp_path, figures):
+    config = tmp_path / "config.toml"
+    config.write_text(OUTPUT_ROWS)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\n" + figures)
+    text = characteristics.table(characteristics.rows(config), characteristics.figures(values), "run")
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("half_rate")}
+
+
+@pytest.mark.parametrize("figures", [
+    "half_rate_duty,tt,0.4969\nhalf_rate_duty,tt,0.5019\n"
+    "half_rate_spacing_mismatch,tt sample 1,180.41\nhalf_rate_spacing_mismatch,tt sample 2,179.21\n"
+    "half_rate_hold,ff temp=125 vdd=1.71,0.31\n",
+    "half_rate_duty,tt,0.5019\nhalf_rate_duty,tt,0.4969\n"
+    "half_rate_spacing_mismatch,tt sample 2,179.21\nhalf_rate_spacing_mismatch,tt sample 1,180.41\n"
+    "half_rate_hold,ff temp=125 vdd=1.71,0.31\n"])
+def test_output_rows_take_worst_and_source(tmp_path, figures):
+    cells = output_cells(tmp_path, figures)
+    assert "0.4969" in cells["half_rate_duty"].split()
+    assert "0.5019" not in cells["half_rate_duty"].split()
+    assert "179.2" in cells["half_rate_spacing_mismatch"].split()
+    assert "180.4" not in cells["half_rate_spacing_mismatch"].split()
+    assert "0.31" in cells["half_rate_hold"].split()
+    assert all(line.endswith("schematic, drawn cco") for line in cells.values())
+
+
+def test_output_hold_lands_in_ff_hot(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(OUTPUT_ROWS)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\nhalf_rate_hold,ff temp=125 vdd=1.71,0.31\n")
+    found = characteristics.figures(values)
+    assert found == {("half_rate_hold", "ff hot"): [0.31]}
+
+
+def test_output_row_with_garbled_figure_fails(tmp_path):
+    with pytest.raises(TableError):
+        output_cells(tmp_path, "half_rate_duty,tt,nan-ish\n")

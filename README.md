@@ -9,15 +9,18 @@ a 50 MHz crystal, integer-N with N = 16 to 24. The oscillator is a ring of
 three single-ended inverter stages, each starved from the top by a PMOS
 current source. Its frequency is set by currents alone: a 5-bit band DAC and a
 transconductor after the loop filter sink current from one summing node that
-all three sources mirror.
+all three sources mirror. A tap inverter on one ring node feeds the output
+buffer, which gives two half-rate clocks 180 degrees apart, fout_p and
+fout_n, each into 100 fF, and a duty corrector sets the buffer's trip point
+so that both run at even duty.
 
 ```
- ref 50 MHz --> PFD --up/dn--> CP --vctrl--+--> GM --ifine--+
-                 ^              ^ trim[4:0] LPF             v
-                 | divclk       | preset                   CCO --> OUTBUF --> fout (100 fF)
-                 |              |                 ib_cco -> ^ band[4:0]   +--> fdiv
-                MMD <-----------+---------------------------+-----------------+
-      nsel[3:0] ^               BIAS --> ib_cco, ib_gm, ib_buf, ready
+ ref 50 MHz --> PFD --up/dn--> CP --vctrl--+--> GM --ifine--+          +--corr-- DCC <-- ib_dcc
+                 ^              ^ trim[4:0] LPF             v          v          ^
+                 | divclk       | preset                   CCO --> OUTBUF ---+--> fout_p (100 fF)
+                 |              |                 ib_cco -> ^ band[4:0] |  +---+--> fout_n (100 fF)
+                MMD <-----------+---------------------------+-----------+ fdiv
+      nsel[3:0] ^               BIAS --> ib_cco, ib_gm, ib_buf, ib_dcc, ready
 ```
 
 ## 1. Results
@@ -52,9 +55,8 @@ the source of each.
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 10.38 ps | ff | met, model, estimate; stretch missed at ff |
 | Model against settling run, phase step | at most 20% | 13.0% | ss | met |
 | Model against settling run, frequency step | at most 20% | 13.9% | ss | met |
-| fout duty at band 12, 1.2 V | 0.47 to 0.53 | 0.473 | ff | met |
 | Standby: output and divider stopped, filter at Vmid | 0 edges, 5 mV | 0 edges, 1.05 mV | ss | met |
-| Standby supply current | 580, 520, 700 uA | 512, 458, 622 uA | tt, ss, ff | met |
+| Standby supply current | 580, 520, 700 uA | 512, 458, 622 uA | tt, ss, ff | met; 516.5, 462.2, 672.6 uA with the taps before Mp_hold3 (standby bench, schematic cco) |
 | Wake from standby, count over ten cycles on transistors | 0 | 0 | every corner | met |
 | Logic bench, cases, reset test | 0, at least 6, 0 | 0, 35, 0 | Icarus | met |
 | Routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 1.625 ns, 0.118 ns | slow, fast | met |
@@ -64,7 +66,9 @@ errors, an LVS match and a capacitance extraction; its last line in that
 run was SIGNOFF PASS. The models configuration ended SIGNOFF OPEN, with
 only the two rows of the reset pulse at ss and -40 C failing (184.2 and
 186.0 ps against the project's 160 ps), both in `signoff/pending` with
-three recorded attempts. Its five faults were each caught. The project's
+three recorded attempts. Its five faults were each caught. The cold relock
+(2.48 to 2.56 us at ss and -40 C in that run) is now judged by the locked
+row relock_cold, which is not met and stands in `signoff/pending`. The project's
 own rows (standby, bias, pump hold offset, flow crossings, the cold and hot
 crossings) are in the datasheet, and the design targets that the crossing
 runs missed stand in `signoff/pending` with their reasons. The run took
@@ -72,6 +76,27 @@ runs missed stand in `signoff/pending` with their reasons. The run took
 same clone, ended SIGNOFF PASS on signoff/cco.toml and SIGNOFF OPEN on
 signoff/argontxclock.toml, with only the two cold reset pulse rows open,
 each with its three attempt records.
+
+The half-rate outputs were added after that run. The old fout duty row
+is removed, and the table below gives the new rows with the figures of
+development runs of the outputs bench (schematic outbuf and dcc, extracted
+cco, both lock points), which the next CI run replaces.
+
+| Row | Limit | Figures | Where | Status |
+|---|---|---|---|---|
+| half_rate_duty, each output | 0.48 to 0.52 | 0.4969 to 0.5019 | tt, ss, ff | met in development runs |
+| half_rate_spacing | 178 to 182 deg | 179.69 to 180.64 deg | tt, ss, ff | met in development runs |
+| half_rate_swing | at least 0.95 of the supply | 0.9994 | tt | met in development runs |
+| half_rate_settle | at most 2 us | 0.14 to 0.80 us | tt, ss, ff | met in development runs |
+| half_rate_duty_mismatch, half_rate_spacing_mismatch | as above, 8 samples | not run | tt | open |
+| half_rate_hold | at most 0.5% | 0.87 to 0.92% | ff, 125 C, 1.71 V | missed in a development run, cause under study, open |
+
+The cco was redrawn with the three taps at 218.8 by 237.2 um (51,889 um2,
+from 62,294 um2), and signoff/cco.toml ended SIGNOFF PASS on it in a
+development run. The taps' load takes band 31 of the extracted cco alone
+(ring bench) to 1.657, 1.599 and 1.790 GHz at tt, ss and ff, from 1.950,
+1.869 and 2.113 GHz. The outbuf and the first divider cell are not drawn
+yet.
 
 ## 2. Tools
 
@@ -108,8 +133,8 @@ The targets below run single benches or longer runs outside CI.
 | `make logic`      | the logic bench and the Icarus reset test                      |
 | `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
 | `make flow`       | the logic through the OpenROAD flow on sky130hd, under build/flow |
-| `make power`      | supply power by block at 1.2 GHz, typical corner               |
-| `make crossings`  | the shortest bench of each block at the crossings of the ranges |
+| `make power`      | supply power by block at 1.2 GHz, typical corner, with the outbuf and dcc metered apart |
+| `make crossings`  | the shortest bench of each block and the outputs bench at the crossings of the ranges |
 | `make startup`    | supply-ramp start-up at ss, -40 C and 1.71 V with 1 us and 10 us ramps |
 | `make loop-full`  | the whole transistor loop at the typical corner (about 35 minutes of CPU) |
 | `make plots`      | the tuning, lock and phase noise plots of doc/ from a finished run |
@@ -120,8 +145,8 @@ The tree is laid out as follows.
 
 | Folder     | Contents                                                      |
 |------------|---------------------------------------------------------------|
-| xschem/    | leaf schematics                                               |
-| spice/     | levels above the leaves (mmd, pll_core) and the behavioural oscillator of the settling run |
+| xschem/    | leaf schematics, among them outbuf and the duty corrector dcc |
+| spice/     | levels above the leaves (mmd, outputs, pll_core) and the behavioural oscillator of the settling run |
 | rtl/       | control logic                                                 |
 | flow/      | OpenROAD flow configuration, constraints and script of the logic |
 | model/     | real-number loop model and its testbenches                    |
