@@ -412,11 +412,13 @@ half_rate_spacing_mismatch  178 to 182                                          
 half_rate_hold (%)          at most 0.5                                                          ff, 125 C, 1.71 V
 ==========================  =============  ================  ================  ================  =================
 
-Swing was printed at tt alone in those runs, and the mismatch rows have not
-been run yet. The hold row was missed in a development run (0.87 to 0.92%
-against 0.5%) while the held node moved by only -0.25 mV. Its cause is
-under study, and the row is open until the CI run judges it. The stretch
-rows are judged on the same figures as the duty and spacing rows.
+Swing was printed at tt alone in those runs. One mismatch sample at tt gave
+duty 0.4959 to 0.4990 and spacing 180.35 to 180.91 degrees (development
+run). The hold bench at ff, 125 C and 1.71 V gave a duty change of 0.047 to
+0.058% with the held node moving by -0.26 mV (one run of the outputs_hold
+bench on commit 225ed21, schematic outbuf and dcc, extracted cco). An
+earlier cut of the corrector gave 0.87 to 0.92% in the same bench. The
+stretch rows are judged on the same figures as the duty and spacing rows.
 
 8. Power and area
 =================
@@ -861,10 +863,6 @@ Pushing, ss with low R and C      0.336 %/% at code 31 against 0.25 %/% at that 
                                   run). The bias's own cascode bias took it from 0.436 %/%. The
                                   rest comes from the ring's sources at the top band, and a remedy
                                   needs the cco redrawn.
-Hold of the duty correction       The half_rate_hold row was missed in a development run (0.87 to
-                                  0.92% against 0.5% at ff, 125 C and 1.71 V) while the held node
-                                  moved by only -0.25 mV. Its cause is under study, and the row is
-                                  open until the CI run judges it.
 Oscillator gain                   Kv is 185 to 267 MHz/V against the plan's 150 MHz/V. The trim
                                   sets the pump current from the measured gain, so the loop rows
                                   hold, and the fine-span row ties Kv to the band step.

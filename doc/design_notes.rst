@@ -1104,6 +1104,8 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
        the loop. At tt it adds 0.12 ps to a total of 8.81 ps.
    * - The hold through 100 us of standby at ff, 125 C and 1.71 V moved
        the duty by 0.87 to 0.92% against 0.5%.
-     - The held node moved by only -0.25 mV over the standby. The cause
-       is under study, and the half_rate_hold row is open until the CI
-       run judges it.
+     - The held node moved by only -0.25 mV over the standby, so the
+       shift came from the rest of the corrector rather than its held
+       capacitor. The outbuf and dcc of commit 225ed21 give 0.047 to
+       0.058% in the same bench (held node -0.26 mV). The cause of the
+       earlier shift was not isolated in a run of its own.

@@ -729,5 +729,5 @@ below holds cases G1 to G4.
      - moderate
      - The hold is judged at ff, 125 C and 1.71 V after 100 us of standby.
        The hold switch has L = 1 um devices.
-     - outputs_hold bench row half_rate_hold. A development run missed it
-       (0.87 to 0.92% against 0.5%), and it is open pending the CI run.
+     - outputs_hold bench row half_rate_hold, 0.047 to 0.058% in a run of
+       commit 225ed21 (an earlier cut gave 0.87 to 0.92%).

@@ -32,7 +32,7 @@ The oscillator is drawn, and every bench simulates its extraction
 wire loads, and the logic is routed by the stock OpenROAD flow. The
 integrated jitter is an estimate from .noise and the impulse sensitivity
 function, made by the model bench at each corner. The datasheet
-(doc/datasheet.rst, section 7) gives every row at every corner and names
+(section 7) gives every row at every corner and names
 the source of each.
 
 | Row | Limit | Worst | Where | Status |
@@ -88,8 +88,8 @@ cco, both lock points), which the next CI run replaces.
 | half_rate_spacing | 178 to 182 deg | 179.69 to 180.64 deg | tt, ss, ff | met in development runs |
 | half_rate_swing | at least 0.95 of the supply | 0.9994 | tt | met in development runs |
 | half_rate_settle | at most 2 us | 0.14 to 0.80 us | tt, ss, ff | met in development runs |
-| half_rate_duty_mismatch, half_rate_spacing_mismatch | as above, 8 samples | not run | tt | open |
-| half_rate_hold | at most 0.5% | 0.87 to 0.92% | ff, 125 C, 1.71 V | missed in a development run, cause under study, open |
+| half_rate_duty_mismatch, half_rate_spacing_mismatch | as above, 8 samples | 0.4959 to 0.4990, 180.35 to 180.91 deg, one sample | tt | met in one development sample, 8 in CI |
+| half_rate_hold | at most 0.5% | 0.047 to 0.058% | ff, 125 C, 1.71 V | met in a run of commit 225ed21 (an earlier cut gave 0.87 to 0.92%) |
 
 The cco was redrawn with the three taps at 218.8 by 237.2 um (51,889 um2,
 from 62,294 um2), and signoff/cco.toml ended SIGNOFF PASS on it in a
