@@ -58,9 +58,10 @@ CAPTURE_ERROR  = 20e-3
 
 # Settling of outbuf and dcc alone
 # The run lasts 2 us plus three time constants of the corrector from its
-# preset. The held node covered 1 - 1/e of its change in 0.33 to 0.41 us
-# at tt and ff (outbuf and dcc schematics), and each run checks that its duties and
-# spacing have stopped moving over the last TIME_CONSTANT.
+# preset. The held node covered 1 - 1/e of its change in 0.25 to 0.41 us
+# at tt and ff and in 0.53 to 0.64 us at ss, where a lag of the sense
+# filters comes first (outbuf and dcc schematics). Each run checks that its
+# duties and spacing have stopped moving over the last TIME_CONSTANT.
 PRESET_AT      = 300e-9
 SETTLE_BASE    = 2e-6
 TIME_CONSTANT  = 0.5e-6

@@ -1,4 +1,6 @@
-* two-level netlist for the net lists of the outputs bench
+* ---------------------------------------------------------------------------
+* outputs_nets.spice   two-level netlist for the bench's net lists
+* ---------------------------------------------------------------------------
 .subckt leaf VDD VSS in out
 XM1 out in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
