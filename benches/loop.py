@@ -82,6 +82,13 @@ WORKERS        = 2
 
 # calibration, as pll_ctrl does it
 PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
+
+# The duty corrector's held node starts at its preset level, R_mid_bot over
+# R_mid_top plus R_mid_bot (dcc schematic). From an operating point with en
+# high and the preset off, its integrator closes a loop of high gain at DC,
+# and gmin and source stepping failed on it: a 2 ns copy of the power run
+# was still in the transient's operating point after 900 s of CPU.
+CORRECTOR      = ("xpll.xout.xdcc.hold", 165 / 300)
 SEARCH_WINDOW  = 32
 TRIM_WINDOW    = 96
 TRIM_TARGET    = 31.0
@@ -801,9 +808,10 @@ cload     fout     0 100f
 cloadn    fout_n   0 100f
 cclock    divclk   0 {CLOCK_PIN:.3g}
 
-* Started in lock: the filter holds the fitted vctrl and the ring is kicked
-* off its balanced point.
+* Started in lock: the filter holds the fitted vctrl, the corrector its
+* preset level, and the ring is kicked off its balanced point.
 .ic v(vctrl)={fit.control:.6f} v(xpll.xpath.vc1)={fit.control:.6f} v(xpll.osc)=0
++   v({CORRECTOR[0]})={CORRECTOR[1] * corner.vdd:.4f}
 
 .control
 {control_lines()}
