@@ -810,8 +810,7 @@ cclock    divclk   0 {CLOCK_PIN:.3g}
 
 * Started in lock: the filter holds the fitted vctrl, the corrector its
 * preset level, and the ring is kicked off its balanced point.
-.ic v(vctrl)={fit.control:.6f} v(xpll.xpath.vc1)={fit.control:.6f} v(xpll.osc)=0
-+   v({CORRECTOR[0]})={CORRECTOR[1] * corner.vdd:.4f}
+.ic v(vctrl)={fit.control:.6f} v(xpll.xpath.vc1)={fit.control:.6f} v(xpll.osc)=0 v({CORRECTOR[0]})={CORRECTOR[1] * corner.vdd:.4f}
 
 .control
 {control_lines()}

@@ -82,6 +82,9 @@ cload     fout     0 100f
 cloadn    fout_n   0 100f
 cclock    divclk   0 {loop.CLOCK_PIN:.3g}
 
+* corrector held at its preset level
+.ic v({loop.CORRECTOR[0]})={loop.CORRECTOR[1] * corner.vdd:.4f}
+
 .control
 {loop.control_lines()}
 tran 10p {stop:.4e} 0 {step:.4e}

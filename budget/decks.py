@@ -276,15 +276,7 @@ def noise_deck(corner, path, vctrl, summing, phases, states, currents):
         analyses.append(Analysis([f"alter vhold_{node} dc={states[node][index]:.5f}" for node in RING_NODES],
                                  "v(read_n1)", "vhold_n1", f"ring_{index:02d}.raw"))
     prelude = ["alter vcharge dc=0", "op"] + [f"print {name}" for name in list(currents) + ["i(vhold_sum)"]]
-    netlist = f"""budget: current noise into the held ring, supply and summing nodes
-{corner.includes()}
-* KLU breaks .noise, so the Sparse solver is named
-.option method=trap sparse
-
-vdd     VDD    0 {{vdd}}
-ven     en     0 {{vdd}}
-vctrl   vctrl  0 {vctrl:.4f}
-{path}
+    netlist = f"""{noise_header(corner, "current noise into the held ring, supply and summing nodes", vctrl, path)}
 * holds, and their currents read out as voltages
 {holds}
 vhold_sum  ifine 0 dc {summing:.5f} ac 1
@@ -295,6 +287,19 @@ hread_s3   read_src read_s2 vhold_vs3 1
 hread_sum  read_sum 0 vhold_sum 1
 """
     return NoiseDeck("noise", netlist, prelude, analyses)
+
+
+def noise_header(corner, title, vctrl, path):
+    """Title, models, supplies and the held path of a .noise deck."""
+    return f"""budget: {title}
+{corner.includes()}
+* KLU breaks .noise, so the Sparse solver is named
+.option method=trap sparse
+
+vdd     VDD    0 {{vdd}}
+ven     en     0 {{vdd}}
+vctrl   vctrl  0 {vctrl:.4f}
+{path}"""
 
 
 def printed(text, name):
@@ -357,15 +362,7 @@ def output_deck(corner, path, vctrl, holds, points, analysed):
         setup += [f"alter rout_{index[held]} r={HOLD_OPEN if held in free else HOLD_SHUT}" for held in holds]
         analyses.append(Analysis(setup, f"v(readout_{index[node]})", f"vout_{index[node]}",
                                  f"output_{index[node]:02d}_{edge}.raw", OUTPUT_SWEEP))
-    netlist = f"""budget: noise voltage of the output path's switching nodes at their edges
-{corner.includes()}
-* KLU breaks .noise, so the Sparse solver is named
-.option method=trap sparse
-
-vdd     VDD    0 {{vdd}}
-ven     en     0 {{vdd}}
-vctrl   vctrl  0 {vctrl:.4f}
-{path}
+    netlist = f"""{noise_header(corner, "noise voltage of the output path's switching nodes at their edges", vctrl, path)}
 * ring held
 {chr(10).join(ring)}
 * output path held, and the analysed holds' currents read out as voltages
