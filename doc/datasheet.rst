@@ -22,7 +22,7 @@ current-steering charge pump, whose dump node is held at the control voltage
 by a unity-gain buffer. The control voltage lies on a series-RC filter of
 res_high_po and cap_mim_m3_1 with a shunt capacitor. A multi-modulus divider
 of four TSPC 2/3 cells divides by N = 16 to 24. A tap inverter on one ring
-node feeds the output buffer, which gives the two half-rate clocks fout_p
+node and a driver feed the output buffer, which gives the two half-rate clocks fout_p
 and fout_n, 180 degrees apart, each into a 100 fF serializer load. A duty
 corrector integrates the difference of their averages and sets the
 buffer's trip point so that both run at even duty.
@@ -68,13 +68,14 @@ spice/pll_core.spice) and of the control logic (pll_ctrl, in rtl/).
 2.1 Half-rate outputs
 ---------------------
 
-The ring node n1 drives a tap inverter (pfet 3/0.15 um, LVT nfet
-1.5/0.15 um), and n2 and n3 carry identical taps whose outputs are left
-unloaded, so every ring node carries the same load. In standby the ring
-rests with n1 low and n2 and n3 high, so no tap conducts and the ring
-starts on one edge.
+The ring node n1 drives a small tap inverter (pfet 1/0.15 um, LVT nfet
+0.5/0.15 um), which drives the cell's output through an inverter of pfet
+3/0.15 um and LVT nfet 1.5/0.15 um off the ring. n2 and n3 carry the same
+tap and inverter with the inverter's output left unloaded, so every ring
+node carries the same load. In standby the ring rests with n1 low and n2
+and n3 high, so no tap conducts and the ring starts on one edge.
 
-The outbuf (xschem/outbuf.sch) takes the tap's output as a ramp through a
+The outbuf (xschem/outbuf.sch) takes the cco's output as a ramp through a
 res_high_po resistor and MIM capacitor and couples it into a self-biased
 restorer. The restorer's feedback runs through two 100 um res_high_po
 resistors, and the corrector's current corr enters at their junction, so

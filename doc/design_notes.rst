@@ -1109,3 +1109,24 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
        capacitor. The outbuf and dcc of commit 225ed21 give 0.047 to
        0.058% in the same bench (held node -0.26 mV). The cause of the
        earlier shift was not isolated in a run of its own.
+   * - The loop bench ran past signoff's 45 minutes at tt in the CI run
+       of commit 839325b. Its count run took 1,769 s of CPU and its power
+       run 1,945 s, and the settling run was stopped.
+     - The core decks start from an operating point with en high and
+       charge low, so the corrector's preset is off and its integrator
+       closes a loop of high gain at DC. gmin and source stepping failed,
+       and a 2 ns copy of the power run was still in the transient's
+       operating point after 900 s of CPU. The core, wake and whole-loop
+       decks now set the held node to its preset level, 0.55 of the
+       supply, by initial condition, and the same copy ran in seconds.
+   * - The model bench at ss (1.71 V, 27 C) ended its cold lock at
+       N = 24 in cal_fail in the same run. The band search passed band 31,
+       whose fitted frequency at zero gm current was 1.194 GHz.
+     - The full-size taps had taken 14 to 15% of the ring's speed. The
+       taps are now pfet 1/0.15 and LVT nfet 0.5/0.15, a third of their
+       gate load, and each drives an inverter of the old tap's size off
+       the ring (Mp_drv, Mn_drv). Only the driver on n1 reaches out, and
+       the copies on n2 and n3 load tap2 and tap3 as tap1 is loaded. On
+       the schematic, band 31 in the ring bench went from 2.254 to
+       2.506 GHz at tt and from 1.888 to 2.097 GHz at ss (27 C). This is
+       the first recorded attempt on top_band_cold.

@@ -585,8 +585,9 @@ holds cases F1 to F8.
        followed frequency and current, and there was no phase at 180
        degrees for the half-rate serializer.
      - serious
-     - The ratioed stage is removed. out is ring node n1 through a tap
-       inverter, with identical dummy taps on n2 and n3. The outbuf gives
+     - The ratioed stage is removed. out is ring node n1 through a small
+       tap inverter and a driver, with identical dummy taps and drivers on
+       n2 and n3. The outbuf gives
        fout_p and fout_n, and the duty corrector dcc moves the outbuf's
        trip point until the duty is even. The cco is redrawn.
      - outputs bench rows half_rate_duty, half_rate_spacing,

@@ -9,8 +9,8 @@ a 50 MHz crystal, integer-N with N = 16 to 24. The oscillator is a ring of
 three single-ended inverter stages, each starved from the top by a PMOS
 current source. Its frequency is set by currents alone: a 5-bit band DAC and a
 transconductor after the loop filter sink current from one summing node that
-all three sources mirror. A tap inverter on one ring node feeds the output
-buffer, which gives two half-rate clocks 180 degrees apart, fout_p and
+all three sources mirror. A tap inverter on one ring node and a driver feed
+the output buffer, which gives two half-rate clocks 180 degrees apart, fout_p and
 fout_n, each into 100 fF, and a duty corrector sets the buffer's trip point
 so that both run at even duty.
 
