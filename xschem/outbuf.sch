@@ -22,15 +22,15 @@ C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R_ramp W=0.35 L=3 model=res_hi
 C {lab_pin.sym} 0 -530 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=u}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 lab=VSS}
-T {with C_ramp: slows the tap's edges} 50 -550 0 0 0.15 0.15 {}
+T {with C_ramp: slows the input edges} 50 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C_ramp W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -530 0 0 {name=l4 lab=u}
 C {lab_pin.sym} 300 -470 0 0 {name=l5 lab=VSS}
-T {with R_ramp: slows the tap's edges} 350 -550 0 0 0.15 0.15 {}
+T {with R_ramp: slows the input edges} 350 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=C_in W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 600 -470 0 0 {name=l7 lab=u}
-T {blocks the tap's DC level} 650 -550 0 0 0.15 0.15 {}
+T {blocks the input's DC level} 650 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=Mp_res L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} 880 -500 0 0 {name=l9 lab=a}
