@@ -13,6 +13,12 @@ their areas and perimeters, because a MOSFET is symmetric in them. Devices
 that differ in any parameter, such as the one finger onto which Magic puts
 a net's whole junction area, stay apart, and every capacitor is kept.
 
+Parallel resistors are written out one instance a copy. The kit's
+res_high_po_0p35 wrapper, which Magic extracts, drops an instance
+multiplier in the combined models: an m of 4 on it drew the current of one
+copy in ngspice, so a merged group of N simulated N squared times its
+drawn resistance.
+
 usage: merge.py EXTRACTED.spice MERGED.spice
 """
 import sys
@@ -100,7 +106,10 @@ def merged(text):
                 count = groups[key]
                 name = f"Xm{len(out)}"
                 text_parameters = " ".join(f"{name_}={value}" for name_, value in parameters)
-                out.append(f"{name} {' '.join(nets)} {model} {text_parameters} mult={count} m={count}")
+                if "__res_" in model:
+                    out.extend(f"{name}_{copy} {' '.join(nets)} {model} {text_parameters}" for copy in range(count))
+                else:
+                    out.append(f"{name} {' '.join(nets)} {model} {text_parameters} mult={count} m={count}")
             out.append(line)
             inside = False
         elif word.startswith("x") and inside:

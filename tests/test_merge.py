@@ -49,7 +49,8 @@ def test_unequal_area_stays_apart():
 def test_resistors_and_continuations():
     text, _, _ = merge.merged(CASE)
     resistors = [fields for fields in instances(text) if "sky130_fd_pr__res_high_po_0p35" in fields]
-    assert len(resistors) == 1 and resistors[0][-1] == "m=2"
+    assert len(resistors) == 2
+    assert not any(field.startswith(("m=", "mult=")) for fields in resistors for field in fields)
     pmos = [fields for fields in instances(text) if "sky130_fd_pr__pfet_01v8" in fields]
     assert len(pmos) == 1 and "l=1" in pmos[0] and "w=2" in pmos[0]
 
@@ -84,10 +85,10 @@ def test_missing_file_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # Same circuit in ngspice
 # ---------------------------------------------------------------------------
-def currents(tmp_path, netlists):
+def currents(tmp_path, netlists, models="ngspice"):
     """Supply and bias currents of each named copy of the pair, in one run."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    library = kit / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    library = kit / "libs.tech" / models / "sky130.lib.spice"
     if shutil.which("ngspice") is None or not library.is_file():
         pytest.fail("ngspice or the kit's ngspice library is missing")
     copies = []
@@ -120,8 +121,11 @@ print {" ".join(f"i(vout_{name}) i(vbias_{name})" for name in netlists)}
     return values
 
 
-def test_merged_circuit_draws_the_same_current(tmp_path):
-    values = currents(tmp_path, {"extracted": CASE, "merged": merge.merged(CASE)[0]})
+# The benches simulate the combined models, whose res_high_po_0p35 wrapper
+# drops an instance multiplier.
+@pytest.mark.parametrize("models", ["ngspice", "combined"])
+def test_merged_circuit_draws_the_same_current(tmp_path, models):
+    values = currents(tmp_path, {"extracted": CASE, "merged": merge.merged(CASE)[0]}, models)
     for node in ("vout", "vbias"):
         before, after = values[f"i({node}_extracted)"], values[f"i({node}_merged)"]
         assert abs(before) > 1e-6
