@@ -23,8 +23,8 @@ set enable_w      12.0
 set ring_l        0.15
 set ring_pitch    7.2
 set tap_offset    3.6
-set tap_p_w       3.0
-set tap_n_w       1.5
+set tap_p_w       1.0
+set tap_n_w       1.0
 set stage_cap_w   5.0
 set stage_cap_l   1.0
 set stage_cap_nf  19

@@ -158,24 +158,24 @@ C {lab_pin.sym} 920 830 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 920 800 0 0 {name=l90 lab=VSS}
 T {en complement} 950 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mp_tap1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=ltMp_tap1d lab=tap1}
+C {lab_pin.sym} 20 1030 0 0 {name=ltMp_tap1d lab=out}
 C {lab_pin.sym} -20 1000 0 0 {name=ltMp_tap1g lab=n1}
 C {lab_pin.sym} 20 970 0 0 {name=ltMp_tap1s lab=VDD}
 C {lab_pin.sym} 20 1000 0 0 {name=ltMp_tap1b lab=VDD}
-T {1/12 of a ring PMOS: small load on n1} 50 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=Mn_tap1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=ltMn_tap1d lab=tap1}
+T {1/12 of a ring PMOS: light load on n1} 50 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=Mn_tap1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 970 0 0 {name=ltMn_tap1d lab=out}
 C {lab_pin.sym} 280 1000 0 0 {name=ltMn_tap1g lab=n1}
 C {lab_pin.sym} 320 1030 0 0 {name=ltMn_tap1s lab=VSS}
 C {lab_pin.sym} 320 1000 0 0 {name=ltMn_tap1b lab=VSS}
-T {LVT: switches on the low swing of n1} 350 950 0 0 0.15 0.15 {}
+T {LVT, as wide as the pfet: trips low in the swing of n1} 350 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=Mp_tap2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 0 {name=ltMp_tap2d lab=tap2}
 C {lab_pin.sym} 580 1000 0 0 {name=ltMp_tap2g lab=n2}
 C {lab_pin.sym} 620 970 0 0 {name=ltMp_tap2s lab=VDD}
 C {lab_pin.sym} 620 1000 0 0 {name=ltMp_tap2b lab=VDD}
 T {copy of the tap: loads n2 as n1} 650 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=Mn_tap2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=Mn_tap2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=ltMn_tap2d lab=tap2}
 C {lab_pin.sym} 880 1000 0 0 {name=ltMn_tap2g lab=n2}
 C {lab_pin.sym} 920 1030 0 0 {name=ltMn_tap2s lab=VSS}
@@ -187,48 +187,12 @@ C {lab_pin.sym} 1180 1000 0 0 {name=ltMp_tap3g lab=n3}
 C {lab_pin.sym} 1220 970 0 0 {name=ltMp_tap3s lab=VDD}
 C {lab_pin.sym} 1220 1000 0 0 {name=ltMp_tap3b lab=VDD}
 T {copy of the tap: loads n3 as n1} 1250 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=Mn_tap3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=Mn_tap3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 0 {name=ltMn_tap3d lab=tap3}
 C {lab_pin.sym} 1480 1000 0 0 {name=ltMn_tap3g lab=n3}
 C {lab_pin.sym} 1520 1030 0 0 {name=ltMn_tap3s lab=VSS}
 C {lab_pin.sym} 1520 1000 0 0 {name=ltMn_tap3b lab=VSS}
 T {copy of the tap} 1550 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mp_drv1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=ltMp_drv1d lab=out}
-C {lab_pin.sym} -20 1200 0 0 {name=ltMp_drv1g lab=tap1}
-C {lab_pin.sym} 20 1170 0 0 {name=ltMp_drv1s lab=VDD}
-C {lab_pin.sym} 20 1200 0 0 {name=ltMp_drv1b lab=VDD}
-T {drives the outbuf input, off the ring} 50 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=Mn_drv1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=ltMn_drv1d lab=out}
-C {lab_pin.sym} 280 1200 0 0 {name=ltMn_drv1g lab=tap1}
-C {lab_pin.sym} 320 1230 0 0 {name=ltMn_drv1s lab=VSS}
-C {lab_pin.sym} 320 1200 0 0 {name=ltMn_drv1b lab=VSS}
-T {LVT: as the tap} 350 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Mp_drv2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 0 {name=ltMp_drv2d lab=drv2}
-C {lab_pin.sym} 580 1200 0 0 {name=ltMp_drv2g lab=tap2}
-C {lab_pin.sym} 620 1170 0 0 {name=ltMp_drv2s lab=VDD}
-C {lab_pin.sym} 620 1200 0 0 {name=ltMp_drv2b lab=VDD}
-T {copy of the driver: loads tap2 as tap1} 650 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1200 0 0 {name=Mn_drv2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 0 {name=ltMn_drv2d lab=drv2}
-C {lab_pin.sym} 880 1200 0 0 {name=ltMn_drv2g lab=tap2}
-C {lab_pin.sym} 920 1230 0 0 {name=ltMn_drv2s lab=VSS}
-C {lab_pin.sym} 920 1200 0 0 {name=ltMn_drv2b lab=VSS}
-T {copy of the driver} 950 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=Mp_drv3 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 0 {name=ltMp_drv3d lab=drv3}
-C {lab_pin.sym} 1180 1200 0 0 {name=ltMp_drv3g lab=tap3}
-C {lab_pin.sym} 1220 1170 0 0 {name=ltMp_drv3s lab=VDD}
-C {lab_pin.sym} 1220 1200 0 0 {name=ltMp_drv3b lab=VDD}
-T {copy of the driver: loads tap3 as tap1} 1250 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1200 0 0 {name=Mn_drv3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 0 {name=ltMn_drv3d lab=drv3}
-C {lab_pin.sym} 1480 1200 0 0 {name=ltMn_drv3g lab=tap3}
-C {lab_pin.sym} 1520 1230 0 0 {name=ltMn_drv3s lab=VSS}
-C {lab_pin.sym} 1520 1200 0 0 {name=ltMn_drv3b lab=VSS}
-T {copy of the driver} 1550 1150 0 0 0.15 0.15 {}
 T {----------------------------------------
 BAND DAC AND REFERENCE FILTER
 ----------------------------------------} 0 1300 0 0 0.25 0.25 {}
