@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
 
-OUTPUTS     = Path(__file__).resolve().parents[1] / "spice/outputs.spice"
+LOAD        = Path(__file__).resolve().parents[1] / "spice/outputs_load.spice"
 CODES       = range(32)
 FINE_LOW    = 0.50
 FINE_HIGH   = 1.20
@@ -144,13 +144,13 @@ def deck(includes, runs, vdd):
         for bit in range(5):
             levels = [vdd * (segment.code >> bit & 1) for segment in run.segments]
             control.append(f"alter @vb{bit}[pwl] = [ {staircase(levels, times)} ]")
-        control += [f"tran {run.step():.4g} {stop:.4g} 0 {run.step():.4g}", f"wrdata run{number}.txt v(fout)"]
+        control += [f"tran {run.step():.4g} {stop:.4g} 0 {run.step():.4g}", f"wrdata run{number}.txt v(restored)"]
 
     codes = "\n".join(f"vb{bit}     bd{bit}     0 pwl(0 0 1 0)\nrb{bit}     bd{bit}     band{bit} {DRIVE}"
                       for bit in range(5))
     return f"""bands: cco with its own bias and gm, codes stepped within each run
 {includes}
-.include "{OUTPUTS}"
+.include "{LOAD}"
 .option method=trap
 
 * supplies, enable and fine input
@@ -164,19 +164,14 @@ vctrl   vctrl   0 pwl(0 0.85 1 0.85)
 * band code through the logic's drive
 {codes}
 
-* oscillator path, the duty corrector held at mid
+* oscillator path
 xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc charge ready bias
 xgm     VDD 0 engm vctrl ib_gm ifine gm
 xcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco
-xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
 
 * next stages
-* cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
-* ff, in place of the divider, which costs 40% of a run
+xout    VDD 0 osc ib_dcc restored outputs_load
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-cdiv    fdiv 0 7f
-cload   fout 0 100f
-cloadn  fout_n 0 100f
 
 .control
 set num_threads=1
@@ -226,19 +221,19 @@ def simulate_runs(includes, runs, folder, name, vdd):
 
 def measured(path, run, name, vdd):
     """{label: Hz} of the run's segments that passed their checks, and new guesses for the rest."""
-    time, waves = measure.read_wrdata(path, ["fout"])
-    rises = measure.crossings(time, waves["fout"], vdd / 2, "rise")
+    time, waves = measure.read_wrdata(path, ["restored"])
+    rises = measure.crossings(time, waves["restored"], vdd / 2, "rise")
     times, stop = run.switches()
     found, again, before = {}, [], None
     for segment, skip, begin, end in zip(run.segments, run.skips(), [0.0] + times[1:], times[1:] + [stop]):
         edges = rises[(rises >= begin) & (rises < end)]
         try:
-            hertz = measure.settled_frequency(time, waves["fout"], vdd / 2, begin, end, skip, run.window)
+            hertz = measure.settled_frequency(time, waves["restored"], vdd / 2, begin, end, skip, run.window)
 
             # A step larger than the guesses promised is measured further on
             while before and abs(hertz / before - 1) * math.exp(-skip / SETTLE) > LATE * TOLERANCE:
                 skip = math.ceil(SETTLE * math.log(abs(hertz / before - 1) / TOLERANCE))
-                hertz = measure.settled_frequency(time, waves["fout"], vdd / 2, begin, end, skip, run.window)
+                hertz = measure.settled_frequency(time, waves["restored"], vdd / 2, begin, end, skip, run.window)
         except measure.MeasureError as error:
             spicerun.note(f"{name} {segment.label}: {error}, retried")
             guess = estimate(edges, begin, end, before)

@@ -44,8 +44,9 @@ xdegen  0 ref_source 0 sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4"""
 
 # ib_dcc's next stage in the decks without the output path
 CORRECTOR_LOAD = """* the duty corrector's input diode, Mn_ib, on ib_dcc
-xdccin  ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1"""
+xdccin  ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 l=2 w=2 mult=5 m=5"""
 OUTPUTS      = ROOT / "spice/outputs.spice"
+OUTPUTS_LOAD = ROOT / "spice/outputs_load.spice"
 EDGE         = 100e-12
 BOUND        = 100e-12
 HOLD         = 8
@@ -178,15 +179,33 @@ def code_sources(prefix, width, parameter):
     return "\n".join(lines)
 
 
-def oscillator_path(band_sources):
+def oscillator_path(band_sources, whole=True):
     """Bias, gm and cco with the output path and the first divider cell's pin as loads.
 
     charge is held high. It changes nothing at DC, and it keeps the DAC gate
     on its diode, so a band step cannot leave a charge on the gate filter
     that would take microseconds to leak away. The text includes the output
     path's level itself, because the noise budget's decks take it whole.
+    Runs that read only the frequency take whole=False, which puts the
+    output path's input network in place of the path.
     """
-    return f""".include "{OUTPUTS}"
+    if whole:
+        include, output = OUTPUTS, "xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs"
+        stages = """* cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
+* ff, in place of the divider, which costs 40% of a run
+cdiv    fdiv  0 7f
+xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+cload   fout  0 100f
+cloadn  fout_n 0 100f
+cw_if   ifine 0 8f
+cw_osc  osc   0 5f
+cw_fdiv fdiv  0 5f"""
+    else:
+        include, output = OUTPUTS_LOAD, "xout    VDD 0 osc ib_dcc restored outputs_load"
+        stages = """xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+cw_if   ifine 0 8f
+cw_osc  osc   0 5f"""
+    return f""".include "{include}"
 
 * codes and control
 {band_sources}
@@ -198,18 +217,10 @@ xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xgm     VDD 0 engm vctrl ib_gm fine gm
 vsense  ifine fine 0
 xcco    VDD 0 en charge {bus("band", 5)} ib_cco ifine osc cco
-xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
+{output}
 
 * next stages and wire loads as in the core
-* cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
-* ff, in place of the divider, which costs 40% of a run
-cdiv    fdiv  0 7f
-xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-cload   fout  0 100f
-cloadn  fout_n 0 100f
-cw_if   ifine 0 8f
-cw_osc  osc   0 5f
-cw_fdiv fdiv  0 5f
+{stages}
 """
 
 
@@ -254,12 +265,12 @@ def oscillator_deck(corner, points, save, step):
 vdd     VDD    0 {{vdd}}
 ven     en     0 pwl(0 0 0.5n 0 0.6n {{vdd}})
 vctrl   vctrl  0 {stepped(points, ends, lambda point: point[1])}
-{oscillator_path(bits)}
+{oscillator_path(bits, whole=False)}
 .control
 set num_threads=1
 set wr_singlescale
 tran {step:.3e} {ends[-1]:.4e} 0 {step:.3e}
-wrdata {save} v(fout) i(vsense)
+wrdata {save} v(restored) i(vsense)
 .endc
 .end
 """
@@ -284,8 +295,8 @@ def curve_points(corner, folder, bands, levels, step=STEP):
         points += [(band, volts) for band in order]
     save = folder / "points.txt"
     spice(oscillator_deck(corner, points, save, step), folder, folder.name)
-    time, waves = measure.read_wrdata(save, ["fout", "fine"])
-    edges = measure.crossings(time, waves["fout"], corner.vdd / 2, "rise")
+    time, waves = measure.read_wrdata(save, ["restored", "fine"])
+    edges = measure.crossings(time, waves["restored"], corner.vdd / 2, "rise")
     found = {}
     ends = boundaries(len(points))
     for point, start, stop in zip(points, [0.0] + ends[:-1], ends):

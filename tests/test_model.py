@@ -502,6 +502,26 @@ def test_timing_deck_selects_each_modulus_in_turn():
     assert "tran" in deck and "xdiv" in deck and "set num_threads=1" in deck
 
 
+def test_oscillator_deck_loads_the_cco_with_the_output_input():
+    deck = model.oscillator_deck(Corner(), [(31, 1.2), (0, 0.5)], Path("points.txt"), model.STEP)
+    assert deck.splitlines()[0].startswith("model: oscillator")
+    assert f'.include "{model.OUTPUTS_LOAD}"' in deck
+    assert "outputs.spice" not in deck and "fout" not in deck
+    assert "\nxout    VDD 0 osc ib_dcc restored outputs_load\n" in deck
+    assert "wrdata points.txt v(restored) i(vsense)" in deck
+
+
+def test_corrector_load_is_the_stand_in_diode():
+    diode = next(line.split() for line in model.OUTPUTS_LOAD.read_text().splitlines() if line.startswith("xmn_ib "))
+    sizes = {word for word in diode if word.split("=")[0] in ("l", "w", "m")}
+    assert sizes <= set(model.CORRECTOR_LOAD.split()) and len(sizes) == 3
+
+def test_budget_path_keeps_the_output_path():
+    path = model.oscillator_path(model.code_sources("band", 5, 16))
+    assert f'.include "{model.OUTPUTS}"' in path
+    assert "\nxout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs\n" in path
+    assert "outputs_load" not in path
+
 def test_loop_values_needs_the_divider_delay():
     fit = model.Fit(path=Path("model.fit"), corner="tt", vdd=1.8, vlo=0.55, vmid=0.85, vhi=1.15, resistance=RESISTANCE,
                     c1=C1, c2=C2, pump=[PUMP] * 32, pump_up=[PUMP] * 32, pump_down=[PUMP] * 32, reset_pulse=120e-12,

@@ -2,6 +2,7 @@
 # test_oscillator.py   known-answer tests of the oscillator measurements
 # ---------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -271,7 +272,7 @@ def test_large_step_is_measured_further_on(monkeypatch):
     steady = [1e-9] * int(round(times[1] / 1e-9))
     time, values = periods(steady + settling(1.0e9, 1.05e9, 60))
     monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
-    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
+    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"restored": values}))
 
     naive = measure.settled_frequency(time, values, 0.9, times[1], stop, run.skips()[1], run.window)
     found, again, cpu = bands.simulate("", run, Path("."), "run1", HIGH)
@@ -295,7 +296,7 @@ def cold_run(hertz):
 def test_first_band_and_band_after_a_step_agree(monkeypatch, hertz):
     run, (time, values) = cold_run(hertz)
     monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
-    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
+    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"restored": values}))
     found, again, cpu = bands.simulate("", run, Path("."), "run1", HIGH)
     assert not again
     assert found["first"] == pytest.approx(hertz[0], rel=1e-3)
@@ -317,7 +318,7 @@ def test_runs_of_one_process_read_their_own_files(monkeypatch):
     calls = []
     monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: calls.append(deck) or ("", 3.0))
     monkeypatch.setattr(bands.measure, "read_wrdata",
-                        lambda path, names: (waves[Path(path).name][0], {"fout": waves[Path(path).name][1]}))
+                        lambda path, names: (waves[Path(path).name][0], {"restored": waves[Path(path).name][1]}))
     results, cpu = bands.simulate_runs("", runs, Path("."), "run1", HIGH)
     assert len(calls) == 1 and calls[0].count("\ntran ") == 2
     assert cpu == 3.0
@@ -385,7 +386,7 @@ def test_pinned_run_too_coarse_for_a_band_raises(monkeypatch):
     _, stop = run.switches()
     time, values = periods([1e-9] * int(stop / 1e-9 + 2))
     monkeypatch.setattr(bands.spicerun, "run", lambda deck, folder, name: ("", 1.0))
-    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"fout": values}))
+    monkeypatch.setattr(bands.measure, "read_wrdata", lambda path, names: (time, {"restored": values}))
     with pytest.raises(MeasureError, match="shorter step"):
         bands.simulate("", run, Path("."), "run1", HIGH)
 
@@ -551,3 +552,55 @@ def test_drift_bench_off_a_temperature_end_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(bands.spicerun, "Corner", lambda: corner)
     with pytest.raises(bands.spicerun.SimulationError):
         bands.drift()
+
+
+# ---------------------------------------------------------------------------
+# Output path's input as the cco's load
+# ---------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parents[1]
+LOAD_CELLS = {"r_ramp": "outbuf", "c_ramp": "outbuf", "c_in": "outbuf", "mp_res": "outbuf", "mn_res": "outbuf",
+              "mn_fb": "outbuf", "mp_fb": "outbuf", "r_fb1": "outbuf", "r_fb2": "outbuf", "c_corr": "outbuf",
+              "mp_g": "outbuf", "mn_g": "outbuf", "mn_ib": "dcc"}
+
+
+def schematic_sizes(cell):
+    """{device name: (model, W, L, mult)} of an xschem leaf."""
+    sizes = {}
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    for properties in re.findall(r"^C \{sky130_fd_pr/\S+\.sym\} .*\{(.*)\}$", text, re.M):
+        fields = dict(re.findall(r"(\w+)=(\S+)", properties))
+        sizes[fields["name"].lower()] = (fields["model"], float(fields["W"]), float(fields["L"]),
+                                         int(fields.get("mult", fields.get("MF", 1))))
+    return sizes
+
+
+def load_sizes():
+    """{device name: (model, W, L, mult)} of the outputs_load subcircuit."""
+    sizes = {}
+    for line in bands.LOAD.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        fields = dict(word.split("=") for word in words if "=" in word)
+        sizes[words[0][1:]] = (model.removeprefix("sky130_fd_pr__"), float(fields["w"]), float(fields["l"]),
+                               int(fields.get("m", 1)))
+    return sizes
+
+
+def test_output_load_follows_the_schematics():
+    sizes = load_sizes()
+    assert sorted(sizes) == sorted(LOAD_CELLS)
+    schematics = {cell: schematic_sizes(cell) for cell in set(LOAD_CELLS.values())}
+    for name, cell in LOAD_CELLS.items():
+        assert sizes[name] == schematics[cell][name], name
+
+
+def test_bands_deck_loads_the_cco_with_the_output_input():
+    text = bands.deck("", [bands.Run([bands.Segment("mid_0", 0, 0.85, 0.55e9)], *bands.WIDE)], HIGH)
+    assert text.splitlines()[0].startswith("bands:")
+    assert f'.include "{bands.LOAD}"' in text
+    assert "outputs.spice" not in text and "fout" not in text
+    assert "\nxout    VDD 0 osc ib_dcc restored outputs_load\n" in text
+    assert "\nxcco    VDD 0 en charge band4 band3 band2 band1 band0 ib_cco ifine osc cco\n" in text
+    assert "v(restored)" in text
