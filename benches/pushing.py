@@ -32,7 +32,7 @@ WINDOW  = 6
 # also differs between the supplies, so their step holds POINTS points a
 # period: at ss and -40 C, 50 points read code 16's steps as +0.007 and
 # +0.076 %/%, where 100 and 200 points agreed within 0.001 %/% on +0.051 and
-# +0.049 %/%. The step is also held to LONGEST, because fout's edges take
+# +0.049 %/%. The step is also held to LONGEST, because the output's edges take
 # about 70 ps whatever the code: at tt and -40 C code 0's step up read
 # 0.094 %/% on a 20 ps step and 0.085 and 0.084 %/% on 10 and 5 ps. The
 # bench takes 20 ps to hold its CPU, which leaves code 0 about 0.01 %/% off.

@@ -3,9 +3,9 @@
 * ---------------------------------------------------------------------------
 * This stands for the outbuf's input network and the dcc's input diode in
 * benches that read only the oscillator's frequency. The cco drives its out
-* from a driver inverter behind a small tap on the ring, so the ring sees the
-* tap alone, and the outbuf past its first gate moves no frequency while it
-* costs about half of a run's CPU. Sizes follow the outbuf and dcc
+* from a small tap on ring node n1 into this network, and the outbuf past
+* its first gate moves no frequency while it costs about half of a run's
+* CPU. Sizes follow the outbuf and dcc
 * schematics and must be kept with them. The feedback switches are on and
 * no correction current enters corr. out is the splitter's first gate, a
 * restored copy of in: at low bands the cco's out can stay under half the
