@@ -44,6 +44,11 @@ CONTROL_RANGE  = (0.5, 1.2)
 SECANT_STEPS   = 4
 SEARCH_RUNS    = 8
 
+# The band search reads its trials from outbuf without the corrector,
+# because dcc cost a quarter of each trial (tt) and the count comes from
+# the restored edges either way. The trials that set the fine input carry
+# the whole output path, and the last of them is captured.
+
 # The fdiv load of the trials and the settling run is the clock pin of
 # div23_first as a capacitor (7 fF of charge over swing at tt, ss and ff),
 # because the running divider costs two thirds of a run. The whole-path
@@ -57,6 +62,9 @@ SAMPLES        = 4096
 CAPTURE_ERROR  = 20e-3
 
 # Settling of outbuf and dcc alone
+# The bias block stands as a current source of the mean current that it
+# drove into ib_dcc over the captured cycles, because its devices cost
+# about 40% of the run and ib_dcc ends on a diode in dcc.
 # The run lasts 2 us plus three time constants of the corrector from its
 # preset. The held node covered 1 - 1/e of its change in 0.25 to 0.41 us
 # at tt and ff and in 0.53 to 0.64 us at ss, where a lag of the sense
@@ -99,8 +107,8 @@ RELEASE        = 20e-9
 CYCLES         = 16
 
 # mismatch sample, five time constants from the preset
-# Its ring holds another draw of the sample than the trials' (0.4% apart
-# in frequency at tt), so its frequency is checked to 2% only.
+# It is a settling run from its own last trial's waveform, so its period
+# is the trial's and is checked to 2% only as a gross error.
 SAMPLE_SETTLE  = 2.5e-6
 SAMPLE_ERROR   = 2e-2
 
@@ -170,9 +178,9 @@ cw_if     ifine    0 8f
 cw_osc    osc      0 5f"""
 
 
-def output_lines(fdiv):
+def output_lines(fdiv, bias="ib_dcc"):
     return f"""* output path, serializer loads and the divider's input
-xout      VDD 0 en preset osc ib_dcc fout_p fout_n fdiv outputs
+xout      VDD 0 en preset osc {bias:<8} fout_p fout_n fdiv outputs
 cload_p   fout_p   0 {LOAD:.4g}
 cload_n   fout_n   0 {LOAD:.4g}
 cw_fdiv   fdiv     0 5f
@@ -259,14 +267,31 @@ class Point:
         return self.divide * REFERENCE
 
 
-def trial_deck(corner, folder, trials, stop, step):
-    """Bias, gm and cco into the output path, the corrector at its preset, one transient per trial."""
-    runs = []
+def search_lines():
+    return f"""* outbuf alone, corr left on its own feedback network, and the loads
+xbuf      VDD 0 en osc corr fout_p fout_n fdiv outbuf
+cload_p   fout_p   0 {LOAD + 10e-15:.4g}
+cload_n   fout_n   0 {LOAD + 10e-15:.4g}
+cw_corr   corr     0 3f
+cw_fdiv   fdiv     0 5f
+cdiv      fdiv     0 {CLOCK_INPUT:.3g}"""
+
+
+def trial_deck(corner, folder, trials, stop, step, path=True):
+    """Bias, gm and cco into the output path, the corrector at its preset, one transient per trial.
+
+    Without path, outbuf alone stands for the output path and only fout_p is written.
+    """
+    names = trial_names(corner, path)
+    saves = [probe(name) for name in names]
+    runs = [f"save {' '.join(saves)}"]
     for index, trial in enumerate(trials):
         runs += [f"alter vb{bit} dc={corner.vdd if trial.band >> bit & 1 else 0:g}" for bit in range(5)]
         runs += [f"alter vctrl dc={trial.control:.6f}",
                  f"tran 10p {stop:.4e} 0 {step:.4e}",
-                 f"wrdata {folder}/trial{index}.txt {trial_probes(corner)}"]
+                 f"wrdata {folder}/trial{index}.txt {' '.join(saves)}"]
+    load = output_lines(f"cdiv      fdiv     0 {CLOCK_INPUT:.3g}", "ib_path") if path else search_lines()
+    probe_line = "vdcc      ib_dcc   ib_path 0" if path else ""
     return f"""{header(corner, "oscillator trials at fixed band and fine input")}
 * supplies and enables
 vdd       VDD      0 {{vdd}}
@@ -274,20 +299,26 @@ vdd       VDD      0 {{vdd}}
 {logic_input("preset", "0 {vdd}")}
 
 {bias_lines()}
+{probe_line}
 
 {oscillator_lines(corner, 0, PRESET["mid"] * corner.vdd)}
 
-{output_lines(f"cdiv      fdiv     0 {CLOCK_INPUT:.3g}")}
+{load}
 
 {control(runs)}"""
 
 
-def trial_names(corner):
-    return ["fout_p", "fout_n", "tap_current", *oscillator_nets(corner)]
+CURRENTS = {"tap_current": "i(vtap)", "bias_current": "i(vdcc)"}
 
 
-def trial_probes(corner):
-    return " ".join("i(vtap)" if name == "tap_current" else f"v({name})" for name in trial_names(corner))
+def trial_names(corner, path=True):
+    if not path:
+        return ["fout_p"]
+    return ["fout_p", "fout_n", *CURRENTS, *oscillator_nets(corner)]
+
+
+def probe(name):
+    return CURRENTS.get(name, f"v({name})")
 
 
 class Oscillator:
@@ -300,7 +331,10 @@ class Oscillator:
         self.runs = 0
 
     def run(self, wanted, settle=RING_SETTLE):
-        """Trials of (band, control) pairs, each read over TRIAL_CYCLES cycles from settle on."""
+        """Trials of (band, control) pairs, each read over TRIAL_CYCLES cycles from settle on.
+
+        Trials from RING_SETTLE serve the band search and carry outbuf alone.
+        """
         missing = [key for key in dict.fromkeys(wanted) if (*key, settle) not in self.done]
         if missing:
             self.runs += 1
@@ -308,12 +342,13 @@ class Oscillator:
             folder = self.folder / name
             lowest, highest = (REFERENCE * pick(POINTS_DIVIDE.values()) for pick in (min, max))
             trials = [Trial(band, control) for band, control in missing]
+            path = settle != RING_SETTLE
             deck = trial_deck(self.corner, folder, trials, settle + (TRIAL_CYCLES + 2) / lowest,
-                              1 / (POINTS * 1.3 * highest))
+                              1 / (POINTS * 1.3 * highest), path)
             loop.simulate(deck, folder, name, "trials")
             for index, trial in enumerate(trials):
-                trial.wave = folder / f"trial{index}.txt"
-                time, waves = measure.read_wrdata(trial.wave, trial_names(self.corner))
+                trial.wave = folder / f"trial{index}.txt" if path else None
+                time, waves = measure.read_wrdata(folder / f"trial{index}.txt", trial_names(self.corner, path))
                 rises = measure.crossings(time, waves["fout_p"], self.corner.vdd / 2, "rise")
                 rises = rises[rises >= settle][:TRIAL_CYCLES + 1]
 
@@ -477,12 +512,13 @@ def harmonic_sources(node, period, mean, amplitudes, phases):
 # ---------------------------------------------------------------------------
 # Settling of outbuf and dcc alone
 # ---------------------------------------------------------------------------
-def settle_deck(corner, wave, filters, stop, step, save, snapshot, nets):
-    """outbuf and dcc from the captured waveform, the corrector released from its preset.
+def settle_deck(corner, wave, current, filters, stop, step, save, snapshot, nets):
+    """outbuf and dcc from the captured waveform and bias current, the corrector released from its preset.
 
     Each of nets is read at snapshot, as snap0, snap1 and so on.
     """
     probes = " ".join(f"v({node})" for node in ("fout_p", "fout_n") + STARTED)
+    kept = " ".join(dict.fromkeys([*probes.split(), *(f"v({net})" for net in nets)]))
     reads = [f"meas tran snap{index} find v({net}) at={snapshot:.9e}" for index, net in enumerate(nets)]
     return f"""{header(corner, "outbuf and dcc settling from the captured oscillator waveform")}
 * supplies and enables, the preset released after the start
@@ -490,7 +526,8 @@ vdd       VDD      0 {{vdd}}
 {logic_input("en", "0 {vdd}")}
 {logic_input("preset", f"0 {{vdd}} {PRESET_AT:.4e} {{vdd}} {PRESET_AT + EDGE:.4e} 0")}
 
-{bias_lines()}
+* bias current into the corrector, as the trial drew it
+idcc      VDD      ib_dcc {current:.6e}
 
 * captured oscillator output, repeated, through a source resistance
 {harmonic_sources("oscsrc", *wave)}
@@ -502,7 +539,7 @@ cw_osc    osc      0 5f
 * sense filters started at the means of the outputs
 .ic {" ".join(f"v({node})={volts:.5f}" for node, volts in filters.items())}
 
-{control([f"tran 10p {stop:.4e} 0 {step:.4e}", f"wrdata {save} {probes}", *reads])}"""
+{control([f"save {kept}", f"tran 10p {stop:.4e} 0 {step:.4e}", f"wrdata {save} {probes}", *reads])}"""
 
 
 def sampled(time, values, instants):
@@ -558,7 +595,15 @@ def settling_figures(time, waves, vdd, start, cycles=CYCLES):
     return figures
 
 
-def settle(corner, folder, name, trial, stage):
+def bias_current(time, current, rises):
+    """Mean current that the bias drove into ib_dcc over the captured cycles."""
+    drawn = mean(time, current, rises)
+    if not np.isfinite(drawn) or drawn <= 0:
+        raise MeasureError(f"the bias drove {drawn:.3g} A into ib_dcc, not a positive current")
+    return float(drawn)
+
+
+def settle(corner, folder, name, trial, stage, length=SETTLE_BASE + 3 * TIME_CONSTANT):
     """The settling run from the trial's waveform: its figures and the state that the whole path starts from.
 
     The state holds every net of the output path at the last rising crossing
@@ -571,16 +616,18 @@ def settle(corner, folder, name, trial, stage):
     middle = (running.min() + running.max()) / 2
     rises = measure.last_cycles(time, waves["osc"], middle, CAPTURE_CYCLES)
     wave = harmonics(time, waves["osc"] + SOURCE * waves["tap_current"], rises)
+    current = bias_current(time, waves["bias_current"], rises)
     filters = {node: mean(time, waves[output], rises) for node, output in FILTERS.items()}
     state = {net: float(np.interp(rises[-1], time, waves[net])) for net in ring}
 
     # The drive repeats every period from 0, so a whole number of periods
     # ends on the crossing that the trial's state was read at.
     period = wave[0]
-    snapshot = np.ceil((PRESET_AT + SETTLE_BASE + 3 * TIME_CONSTANT) / period) * period
+    snapshot = np.ceil((PRESET_AT + length) / period) * period
     nets = [*output_nets(corner), *OUTPUT_NETS]
     save = folder / f"{name}.txt"
-    deck = settle_deck(corner, wave, filters, snapshot + EDGE, 1 / (POINTS * trial.frequency), save, snapshot, nets)
+    deck = settle_deck(corner, wave, current, filters, snapshot + EDGE, 1 / (POINTS * trial.frequency), save,
+                       snapshot, nets)
     text = loop.simulate(deck, folder, name, stage)
     found = {int(index): value for index, value in re.findall(r"(?m)^\s*snap(\d+)\s*=\s*(\S+)", text)}
     try:
@@ -597,7 +644,8 @@ def settle(corner, folder, name, trial, stage):
                                f"{TIME_CONSTANT * 1e6:.2f} us, so the corrector has not settled")
     rises = measure.last_cycles(time, waves["fout_p"], corner.vdd / 2, CYCLES)
     means = {node: mean(time, waves[node], rises) for node in STARTED}
-    spicerun.note(f"{name}: settled in {figures['settle_us']:.3f} us ({figures['settled_by']} last), held node "
+    spicerun.note(f"{name}: settled in {figures['settle_us']:.3f} us ({figures['settled_by']} last), "
+                  f"ib_dcc {current * 1e6:.3f} uA, held node "
                   f"{figures['held_v']:.4f} V, 1 - 1/e of its change in {figures['time_constant_us']:.3f} us, "
                   f"duty {figures['duty_p']:.4f} and {figures['duty_n']:.4f}, "
                   f"spacing {figures['spacing_deg']:.2f} deg, "
@@ -668,49 +716,20 @@ def whole(corner, folder, name, point, trial, state, stage):
 # ---------------------------------------------------------------------------
 # ngspice draws a sample's mismatch afresh in each run, in an order that the
 # whole netlist sets, so a settling run and a whole-path run would not hold
-# the same sample. A sample therefore settles on the whole path in one run,
-# with the divider's input as its capacitor, from the preset for
-# SAMPLE_SETTLE. The trials hold other draws of the same sample and only
-# set band and fine input, whose frequency the run checks.
+# the same sample. A sample is therefore judged on one settling run of
+# outbuf and dcc from its own last trial's waveform and bias current, which
+# holds the whole draw of its output path. The trials hold other draws and
+# only set band and fine input.
 def sample_run(corner, folder, point, trial):
-    """Duty, spacing and frequency of the whole path settled from the preset in one run."""
-    time, waves = measure.read_wrdata(trial.wave, trial_names(corner))
-    rises = measure.last_cycles(time, waves["fout_p"], corner.vdd / 2, CAPTURE_CYCLES)
-    filters = {node: mean(time, waves[output], rises) for node, output in FILTERS.items()}
-    save = folder / "sample.txt"
-    lines = [f"tran 10p {PRESET_AT + SAMPLE_SETTLE:.4e} 0 {1 / (POINTS * trial.frequency):.4e}",
-             f"wrdata {save} v(fout_p) v(fout_n) v({HELD})"]
-    deck = f"""{header(corner, f"whole path settling, band {trial.band}, {trial.control:.5f} V")}
-* supplies and enables, the preset released after the start
-vdd       VDD      0 {{vdd}}
-{logic_input("en", "0 {vdd}")}
-{logic_input("preset", f"0 {{vdd}} {PRESET_AT:.4e} {{vdd}} {PRESET_AT + EDGE:.4e} 0")}
-
-{bias_lines()}
-
-{oscillator_lines(corner, trial.band, trial.control)}
-
-{output_lines(f"cdiv      fdiv     0 {CLOCK_INPUT:.3g}")}
-
-* sense filters started at the means of the outputs
-{initial(filters)}
-
-{control(lines)}"""
-    loop.simulate(deck, folder, "sample", "sample")
-    time, waves = measure.read_wrdata(save, WHOLE_NAMES)
-    settled = settling_figures(time, waves, corner.vdd, PRESET_AT + EDGE)
-    for key, bound in DRIFT.items():
-        if abs(settled[f"{key}_drift"]) > bound:
-            raise OutputsError(f"sample: {key} moved {settled[f'{key}_drift']:+.3g} over the last "
-                               f"{TIME_CONSTANT * 1e6:.2f} us, so the corrector has not settled")
+    """Duty, spacing and frequency of outbuf and dcc settled from the preset in one run."""
+    settle(corner, folder, "sample", trial, "sample", SAMPLE_SETTLE)
+    time, waves = measure.read_wrdata(folder / "sample.txt", ["fout_p", "fout_n", *STARTED])
+    waves["held"] = waves[HELD]
     figures = whole_figures(time, waves, corner.vdd)
     error = figures["point_ghz"] * 1e9 / point.target - 1
     if abs(error) > SAMPLE_ERROR:
         raise OutputsError(f"sample: the outputs run at {figures['point_ghz']:.5f} GHz, {error * 100:+.3f} % "
                            f"from the point found by the trials")
-    spicerun.note(f"sample: settled in {settled['settle_us']:.3f} us, held node {settled['held_v']:.4f} V, drift "
-                  f"{settled['duty_p_drift']:+.1e}, {settled['duty_n_drift']:+.1e} and "
-                  f"{settled['spacing_deg_drift']:+.2f} deg")
     return figures
 
 

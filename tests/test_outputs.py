@@ -525,3 +525,79 @@ def test_initial_lines():
     lines = outputs.initial({f"n{index}": index / 10 for index in range(6)}).splitlines()
     assert lines == [".ic v(n0)=0.000000 v(n1)=0.100000 v(n2)=0.200000 v(n3)=0.300000",
                      "+ v(n4)=0.400000 v(n5)=0.500000"]
+
+
+# ---------------------------------------------------------------------------
+# Bias current handed to the settling run
+# ---------------------------------------------------------------------------
+def drawn(level=4.8e-6, ripple=0.6e-6, cycles=6):
+    """A current of mean level with a cycle of ripple, and its rising instants."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    current = level + ripple * np.sin(2 * np.pi * time / PERIOD) + 0.2 * ripple * np.cos(6 * np.pi * time / PERIOD)
+    return time, current, PERIOD * np.arange(1, cycles)
+
+
+def test_bias_current_known():
+    time, current, rises = drawn()
+    assert outputs.bias_current(time, current, rises) == pytest.approx(4.8e-6, rel=1e-4)
+
+
+def test_bias_current_factor_of_two():
+    time, current, rises = drawn()
+    assert outputs.bias_current(time, 2 * current, rises) == pytest.approx(9.6e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", ["negative", "zero", "nan", "swapped", "outside", "text", "missing"])
+def test_bias_current_rejects(change):
+    time, current, rises = drawn()
+    if change == "negative":
+        current = -current
+    elif change == "zero":
+        current = np.zeros(time.size)
+    elif change == "nan":
+        current = current.copy()
+        current[time.size // 2] = np.nan
+    elif change == "swapped":
+        rises = rises[::-1]
+    elif change == "outside":
+        rises = rises + 2 * PERIOD
+    elif change == "text":
+        current = ["4.8u"] * time.size
+    elif change == "missing":
+        current = None
+    with pytest.raises(MeasureError):
+        outputs.bias_current(time, current, rises)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+DECK_CORNER = SimpleNamespace(vdd=VDD, includes=lambda *paths: "* includes")
+
+
+def test_search_trials_carry_outbuf_alone():
+    trial = outputs.Trial(20, 0.85)
+    deck = outputs.trial_deck(DECK_CORNER, Path("trials"), [trial], 40e-9, 12e-12, path=False)
+    assert "\nxbuf " in deck and "\nxout " not in deck and "\nvdcc " not in deck
+    assert "wrdata trials/trial0.txt v(fout_p)\n" in deck
+    assert "save v(fout_p)\n" in deck
+    assert "alter vb4 dc=1.8" in deck and "alter vb0 dc=0" in deck
+
+
+def test_fine_trials_probe_the_bias_current(monkeypatch):
+    monkeypatch.setattr(outputs, "oscillator_nets", lambda corner: ["osc", "ib_dcc"])
+    trial = outputs.Trial(9, 0.9)
+    deck = outputs.trial_deck(DECK_CORNER, Path("trials"), [trial], 70e-9, 12e-12)
+    assert "\nxout      VDD 0 en preset osc ib_path " in deck and "\nvdcc      ib_dcc   ib_path 0" in deck
+    assert "wrdata trials/trial0.txt v(fout_p) v(fout_n) i(vtap) i(vdcc) v(osc) v(ib_dcc)\n" in deck
+    assert outputs.trial_names(DECK_CORNER) == ["fout_p", "fout_n", "tap_current", "bias_current", "osc", "ib_dcc"]
+
+
+def test_settle_deck_drives_the_bias_current():
+    wave = (PERIOD, 0.9, np.array([0.8]), np.array([0.0]))
+    deck = outputs.settle_deck(DECK_CORNER, wave, 4.76e-6, {"xout.xdcc.fp": 0.89}, 3.8e-6, 16e-12, Path("s.txt"),
+                               3.7e-6, ["xout.corr", "fdiv"])
+    assert "\nidcc      VDD      ib_dcc 4.760000e-06" in deck and "xbias" not in deck
+    saved = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert "v(xout.corr)" in saved and "v(fdiv)" in saved and "v(fout_p)" in saved
+    assert "meas tran snap1 find v(fdiv) at=3.700000000e-06" in deck
