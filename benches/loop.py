@@ -91,7 +91,7 @@ PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
 CORRECTOR      = ("xpll.xout.xdcc.hold", 165 / 300)
 SEARCH_WINDOW  = 32
 TRIM_WINDOW    = 96
-TRIM_TARGET    = 31.0
+TRIM_TARGET    = 413 / 16
 PUMP_FIXED     = 4
 
 

@@ -210,7 +210,7 @@ Addr    Register     Bits   Field        Reset   Function
 \                    15     override     0       forces the code, the search is skipped
 4       TRIM         4:0    code         16      trim in use, or the forced code
 \                    15     override     0       forces the code, the trim is skipped
-5       TRIM_TARGET  15:0   target       496     trim constant, 4 fractional bits (31.0)
+5       TRIM_TARGET  15:0   target       413     trim constant, 4 fractional bits (25.8125)
 6       COUNT        12:0   count        0       count of the last window
 ======  ===========  =====  ===========  ======  ==============================================
 
@@ -266,7 +266,7 @@ for 10 cycles and releases the divider on a reference edge.
    registers take their reset values and the core is off (en low).
 2. Write NDIV with N (16 to 24). A value outside that range is refused and
    sets err in STATUS.
-3. Optionally write TRIM_TARGET. The default of 31.0 places the loop's
+3. Optionally write TRIM_TARGET. The default of 25.8125 places the loop's
    crossover at 1.9 to 2.8 MHz over the corners.
 4. Write CTRL with enable set (0x0001), and with auto_recal (0x0009) where
    loss of lock is to start a new calibration by itself.

@@ -1130,3 +1130,37 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
        the schematic, band 31 in the ring bench went from 2.254 to
        2.506 GHz at tt and from 1.888 to 2.097 GHz at ss (27 C). This is
        the first recorded attempt on top_band_cold.
+   * - With taps of pfet 1/0.5 and a driver inverter behind them, the
+       driver's output did not cross half the supply at ss (ring bench) or
+       at band 0 and 125 C, where ring node n1 swings only from 0 to
+       0.75 V.
+     - A tap whose pfet is as wide as its nfet trips low enough in that
+       swing, and the driver was dropped: the tap drives the outbuf's
+       AC-coupled ramp, which takes a part swing, as before. The taps are
+       now pfet 1/0.15 and LVT nfet 1/0.15. The ring bench of the
+       extracted cco gives 1.772, 1.706 and 1.915 GHz at tt, ss and ff,
+       from 1.657, 1.599 and 1.790 GHz with the full-size taps.
+   * - The merged extraction simulated every group of N parallel
+       res_high_po segments of the cco as one segment, N times its drawn
+       resistance. The DAC's degeneration (2 to 32 segments a bit) and the
+       reference's (4 segments) were off by those factors in every bench
+       of the models configuration.
+     - The kit's res_high_po_0p35 wrapper, which Magic extracts, does not
+       pass an instance multiplier on in the combined models that the
+       benches use, where the kit's other model set does. layout/merge.py
+       now writes parallel resistors one instance a copy, and its test
+       compares the merged and the extracted circuit on both model sets.
+       All figures of the drawn cco before this change carry the error.
+   * - After the resistor fix and the tap change, the model at ss (1.71 V,
+       27 C) failed its cold lock at N = 24 in the trim. The search kept
+       band 24, whose gain there is about 152 MHz/V, and the trim needed
+       about 36 pump units against the 35 of code 31.
+     - The trim picks the code from counts alone, (code + 4) times the
+       count difference against TRIM_TARGET times N, so a larger unit
+       current by itself moves no code. The pump's unit current reference
+       string is cut from 12 to 10 res_high_po segments, which raises the
+       unit by a fifth, and the default of TRIM_TARGET falls by the same
+       ratio, from 31.0 to 25.8125 (413). The loop gain at a given code
+       stays where it was, and the codes fall by about a sixth, which
+       leaves code 31 room at ss and N = 24. Cutting the string alone was
+       run first and failed in the same way.

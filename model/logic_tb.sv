@@ -45,7 +45,7 @@ module logic_tb;
     localparam int S_WAKE    = 8;
     localparam int S_FAIL    = 9;
 
-    localparam int TRIM_TARGET_DEFAULT   = 496;
+    localparam int TRIM_TARGET_DEFAULT   = 413;
     localparam real TIMEOUT_US           = 400 * REFERENCE_NS / 1000.0;
     localparam int BIAS_WAIT_CYCLES      = 1000;
     localparam int CHARGE_CYCLES         = 75;

@@ -2,7 +2,7 @@
 // ctrl_registers.sv   register block of the PLL control
 // ---------------------------------------------------------------------------
 module ctrl_registers #(
-    parameter logic [15:0] TRIM_TARGET_RESET = 16'd496
+    parameter logic [15:0] TRIM_TARGET_RESET = 16'd413
 ) (
     input  logic        clk,
     input  logic        rst_n,

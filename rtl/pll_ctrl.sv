@@ -15,7 +15,7 @@ module pll_ctrl #(
     parameter int          LOCK_WINDOW       = 32,
     parameter int          LOCK_WINDOWS      = 4,
     parameter int          TIMEOUT_CYCLES    = 400,
-    parameter logic [15:0] TRIM_TARGET_RESET = 16'd496
+    parameter logic [15:0] TRIM_TARGET_RESET = 16'd413
 ) (
     input  logic        clk,
     input  logic        rst_n,
