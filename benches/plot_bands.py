@@ -26,7 +26,7 @@ def main(run, output):
     axes.axhspan(0.8, 1.2, color="tab:green", alpha=0.12, label="output range")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Band tuning curves, {Path(run).name}, schematic", fontsize=9)
+    axes.set_title(f"Band tuning curves, {Path(run).name}, extracted cco", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
