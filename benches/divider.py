@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import loop
 import spicerun
 from measure import MeasureError
 
@@ -219,6 +220,7 @@ xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
 xout    VDD 0 VDD VDD osc ib_dcc fout fout_n fdiv outputs
 cload   fout 0 {LOAD}
 cloadn  fout_n 0 {LOAD}
+.ic {loop.corrector_preset()}
 """
 
 
@@ -267,6 +269,7 @@ xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs
 xpump   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 cload   fout 0 {LOAD}
 cloadn  fout_n 0 {LOAD}
+.ic {loop.corrector_preset()}
 
 {load}
 

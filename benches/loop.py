@@ -88,7 +88,7 @@ PRESET         = {"low": 0.55 / 1.80, "mid": 0.85 / 1.80, "high": 1.15 / 1.80}
 # high and the preset off, its integrator closes a loop of high gain at DC,
 # and gmin and source stepping failed on it: a 2 ns copy of the power run
 # was still in the transient's operating point after 900 s of CPU.
-CORRECTOR      = ("xpll.xout.xdcc.hold", 165 / 300)
+CORRECTOR      = ("xout.xdcc.hold", 165 / 300)
 SEARCH_WINDOW  = 32
 TRIM_WINDOW    = 96
 TRIM_TARGET    = 413 / 16
@@ -97,6 +97,11 @@ PUMP_FIXED     = 4
 
 class LoopError(ValueError):
     pass
+
+
+def corrector_preset(prefix=""):
+    """Initial condition of the duty corrector's held node at its preset level."""
+    return f"v({prefix}{CORRECTOR[0]})={{{CORRECTOR[1]:.4f} * vdd}}"
 
 
 # ---------------------------------------------------------------------------
@@ -431,7 +436,7 @@ eib       copy_ib  0 ib_cco 0 1
 xcopy     VDD 0 en charge band4 band3 band2 band1 band0 copy_ib copy_if mirrored cco_copy
 vmirror   mirrored 0 0
 
-.ic v(osc)=0
+.ic v(osc)=0 {corrector_preset()}
 
 .control
 {control_lines()}
@@ -810,7 +815,7 @@ cclock    divclk   0 {CLOCK_PIN:.3g}
 
 * Started in lock: the filter holds the fitted vctrl, the corrector its
 * preset level, and the ring is kicked off its balanced point.
-.ic v(vctrl)={fit.control:.6f} v(xpll.xpath.vc1)={fit.control:.6f} v(xpll.osc)=0 v({CORRECTOR[0]})={CORRECTOR[1] * corner.vdd:.4f}
+.ic v(vctrl)={fit.control:.6f} v(xpll.xpath.vc1)={fit.control:.6f} v(xpll.osc)=0 {corrector_preset("xpll.")}
 
 .control
 {control_lines()}

@@ -77,7 +77,7 @@ cload     fout     0 100f
 cloadn    fout_n   0 100f
 cclock    divclk   0 {loop.CLOCK_PIN:.3g}
 
-.ic v(xpll.osc)=0 v({loop.CORRECTOR[0]})={loop.CORRECTOR[1] * corner.vdd:.4f}
+.ic v(xpll.osc)=0 {loop.corrector_preset("xpll.")}
 
 .control
 {loop.control_lines()}

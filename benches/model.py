@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.append(str(Path(__file__).resolve().parent.parent))
 import budget
 import gatefit
+import loop
 import loopgain
 import measure
 import spicerun
@@ -190,7 +191,7 @@ def oscillator_path(band_sources, whole=True):
     output path's input network in place of the path.
     """
     if whole:
-        include, output = OUTPUTS, "xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs"
+        include, output = OUTPUTS, f"xout    VDD 0 en VDD osc ib_dcc fout fout_n fdiv outputs\n.ic {loop.corrector_preset()}"
         stages = """* cdiv: div23_first's clock pin, 7 fF of charge over swing at tt, ss and
 * ff, in place of the divider, which costs 40% of a run
 cdiv    fdiv  0 7f

@@ -83,7 +83,7 @@ cloadn    fout_n   0 100f
 cclock    divclk   0 {loop.CLOCK_PIN:.3g}
 
 * corrector held at its preset level
-.ic v({loop.CORRECTOR[0]})={loop.CORRECTOR[1] * corner.vdd:.4f}
+.ic {loop.corrector_preset("xpll.")}
 
 .control
 {loop.control_lines()}

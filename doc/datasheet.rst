@@ -379,9 +379,13 @@ detector change, was -55.5 and -57.0 dBc at tt and ss, against -49.8 and
 phase margin come from the real-number model with the real logic, fitted
 at each corner.
 
-The whole transistor loop from a preset was last run at tt by make
-loop-full on the circuits of commit 017cd4a, which have changed since, and
-is not repeated here.
+make loop-full ran the whole transistor loop at tt on the circuits of
+commit ac5be18, with both outputs loaded by 100 fF: every block on
+transistors, the cco extracted, outbuf and dcc on their schematics. From
+the filter preset at N = 23 (band 17, trim 16) it locked, and after a 1 ns
+phase step it held a phase error of 19.9 ps (hold_error_ps) with a count
+error of 0 (hold_count_error), settled in 0.14 us (settling_us) and drew
+4.54 mW from the supply (hold_power_mw), in 18.0 CPU minutes.
 
 7.1 Half-rate outputs
 ---------------------
@@ -391,9 +395,11 @@ fine input), captures the cco's waveform there, settles the outbuf and dcc
 alone from it for 2 us plus three time constants of the corrector, and then
 runs the whole output path for 100 ns from the settled corrector. The last
 16 cycles are judged, and settle_us is the last time that duty or spacing
-leaves its bounds. The outputs_mismatch bench runs the whole path at the
-1.2 GHz point from each sample's own settled corrector, and the
-outputs_hold bench holds the corrector through 100 us of standby.
+leaves its bounds. Each sample of the outputs_mismatch bench finds the
+1.2 GHz point on its own ring and settles the outbuf and dcc from its own
+captured waveform for 2.5 us from the preset, so one run holds the
+sample's whole output path, and the outputs_hold bench holds the corrector
+through 100 us of standby.
 
 The rows below were not yet in the CI run of section 7. The table gives
 the limits and the figures of development runs of the outputs bench with
@@ -881,5 +887,6 @@ Other limits of the present release:
   sensitivity function. ngspice has no periodic noise analysis, and its
   devices are silent in transient.
 - The logic's power is the flow's estimate with default activity.
-- The whole transistor loop from a preset to lock was last run at tt on
-  earlier circuits (make loop-full). CI judges lock by the two-run form.
+- The whole transistor loop from a preset to lock is run at tt alone, by
+  make loop-full and outside CI (section 7). CI judges lock by the two-run
+  form.

@@ -507,7 +507,7 @@ def test_core_decks_load_both_outputs(name):
 @pytest.mark.parametrize("name", ["core", "wake", "full"])
 def test_core_decks_start_corrector_at_preset(name):
     lines = [line for line in core_decks()[name].splitlines() if line.startswith(".ic")]
-    assert any("v(xpll.xout.xdcc.hold)=0.9900" in line.split() for line in lines)
+    assert any("v(xpll.xout.xdcc.hold)={0.5500 * vdd}" in line for line in lines)
 
 
 def test_core_ports_replace_fout():

@@ -136,7 +136,7 @@ The targets below run single benches or longer runs outside CI.
 | `make power`      | supply power by block at 1.2 GHz, typical corner, with the outbuf and dcc metered apart |
 | `make crossings`  | the shortest bench of each block and the outputs bench at the crossings of the ranges |
 | `make startup`    | supply-ramp start-up at ss, -40 C and 1.71 V with 1 us and 10 us ramps |
-| `make loop-full`  | the whole transistor loop at the typical corner (about 35 minutes of CPU) |
+| `make loop-full`  | the whole transistor loop at the typical corner (about 18 minutes of CPU) |
 | `make plots`      | the tuning, lock and phase noise plots of doc/ from a finished run |
 
 ## 4. Tree
