@@ -1164,3 +1164,13 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
        stays where it was, and the codes fall by about a sixth, which
        leaves code 31 room at ss and N = 24. Cutting the string alone was
        run first and failed in the same way.
+   * - In the CI run of commit ac5be18 the loop bench's first oscillator
+       deck at ff ran for over 27 minutes of CPU and the bench passed its
+       time limit.
+     - The deck carries the whole output path with the corrector's preset
+       on, and its operating point still failed gmin and source stepping
+       at ff, as the core decks had without the preset. Every deck that
+       carries the output path now starts the held node at its preset
+       level by initial condition (the loop bench's oscillator deck, the
+       divider bench's decks and the model bench's noise decks), and the
+       same ff deck then converged by true gmin stepping at once.

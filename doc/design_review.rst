@@ -671,7 +671,7 @@ holds cases F1 to F8.
        output path, and signoff/pending gives the cause of F3. The
        documents take their figures from the next CI run.
      - The datasheet and README, from a named run. The tuning-curve
-       plot's title is not yet corrected.
+       plot's title names the extracted cco.
 
 9. Review of the half-rate output plan
 ======================================
