@@ -121,10 +121,11 @@ test: packages
 	$(PYTHON) -m pytest -q tests
 
 # signoff runs a bench a core, the loop bench runs two stages of its own
-# at once and the logic flow two threads, so half the cores are left to
-# those. With every core busy each ngspice run took up to 1.5 times its
-# CPU alone, which the CPU bound of CI does not leave room for.
-JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
+# at once and the logic flow two threads, so signoff takes three eighths of
+# the cores, and every core of a machine of three or fewer. With every core
+# busy each ngspice run took up to 1.5 times its CPU alone, and with half
+# the cores the CI run of commit 5c30a93 took 185 CPU minutes.
+JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? (3 * n + 4) / 8 : n )))
 
 check: netlists extracted logic-lint test
 	@status=0; \

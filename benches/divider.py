@@ -29,14 +29,15 @@ POINTS           = 50
 # ---------------------------------------------------------------------------
 # Run lengths
 # ---------------------------------------------------------------------------
-# fout starts up to 13 ns after enable (band 31 at ss, 125 C and -40 C),
-# because standby leaves the outbuf's restorer input at VDD and it must fall
-# to its trip point first. fout runs fast for its first few cycles, so a
+# fout starts up to 20.2 ns after enable (band 31 at ss, extracted cco with
+# its small taps, whose output swings 0.44 to 1.56 V there), because standby
+# leaves the outbuf's restorer input at VDD and it must fall to its trip
+# point first. fout runs fast for its first few cycles, so a
 # probe run finds its first edge and its period some cycles later, and every
 # count is taken from there on. The start times come from this bench's probe
-# deck on the schematic cco at tt, ss and ff and at both temperature ends.
+# deck at tt, ss and ff and at both temperature ends.
 ENABLE           = 0.5e-9
-START_LATEST     = 16e-9
+START_LATEST     = 26e-9
 TOP_LOWEST       = 1.6e9
 PROBE_STEP       = 6e-12
 SETTLE_CYCLES    = 12

@@ -120,7 +120,7 @@ Two commands do all the set-up on a fresh machine.
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
 | `make`       | Netlists every leaf, then runs the model bench and the loop bench at the typical corner and prints their figures |
-| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on half the cores, and prints `signoff/pending` |
+| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on three eighths of the cores, and prints `signoff/pending` |
 
 The targets below run single benches or longer runs outside CI.
 
