@@ -26,77 +26,63 @@ so that both run at even duty.
 ## 1. Results
 
 The table below holds the worst figures of the CI run of `.ci/run` on a
-fresh clone of commit 0ab06c9 with a copy of the shared folder beside it.
+fresh clone of commit 5c30a93 with a copy of the shared folder beside it.
 The oscillator is drawn, and every bench simulates its extraction
 (capacitance only); the other analog blocks are schematics with estimated
 wire loads, and the logic is routed by the stock OpenROAD flow. The
 integrated jitter is an estimate from .noise and the impulse sensitivity
 function, made by the model bench at each corner. The datasheet
-(section 7) gives every row at every corner and names
-the source of each.
+(section 7) gives every row at every corner and names the source of each.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Band 0 at 0.5 V | at most 0.8 GHz | 0.500 GHz | ff, 125 C, 1.71 V | met |
-| Band 31 at 1.2 V | at least 1.2 GHz | 1.585 GHz | ss | met |
-| Least band overlap | at least 0.25 band | 0.701 band | ff | met |
-| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.610, 1.524 GHz | ff, ss | met |
-| Band 31 of the drawn cco alone | at least 1.2 GHz | 1.869 GHz | ss | met, extracted |
-| Supply pushing | at most 0.25 %/% | 0.115 %/% | tt | met |
-| Static phase error, 16 samples | at most 80 ps | 41.6 ps | ss | met |
-| Hold error, settling run, 1 ns reference edges | at most 100 ps | 38.0 ps | ss | met |
+| Band 0 at 0.5 V | at most 0.8 GHz | 0.456 GHz | ff, 125 C, 1.71 V | met |
+| Band 31 at 1.2 V | at least 1.2 GHz | 1.445 GHz | ss | met |
+| Least band overlap | at least 0.25 band | 0.703 band | ff | met |
+| Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.555, 1.388 GHz | ff, ss | met |
+| Band 31 of the drawn cco alone | at least 1.2 GHz | 1.706 GHz | ss | met, extracted |
+| Supply pushing | at most 0.25 %/% | 0.125 %/% | tt | met |
+| Static phase error, 16 samples | at most 80 ps | 40.3 ps | ss, -40 C | met |
+| Hold error, settling run, 1 ns reference edges | at most 100 ps | 26.4 ps | tt | met |
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
-| Power at 1.2 GHz into 100 fF | at most 20 mW | 3.33 mW | tt | met |
-| Reference spur (stretch) | at most -35 dBc | -49.5 dBc | ss | met |
-| Relock from standby | at most 2 us | 1.74 us | tt | met, model |
-| Cold lock | at most 20 us | 16.38 us | ss | met, model |
-| Bandwidth after trim | 1.8 to 3.5 MHz | 1.96 to 2.82 MHz | ff, ss | met, model |
-| Phase margin after trim | at least 55 deg | 56.9 deg | ss | met, model |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 10.38 ps | ff | met, model, estimate; stretch missed at ff |
-| Model against settling run, phase step | at most 20% | 13.0% | ss | met |
-| Model against settling run, frequency step | at most 20% | 13.9% | ss | met |
-| Standby: output and divider stopped, filter at Vmid | 0 edges, 5 mV | 0 edges, 1.05 mV | ss | met |
-| Standby supply current | 580, 520, 700 uA | 512, 458, 622 uA | tt, ss, ff | met; 516.5, 462.2, 672.6 uA with the taps before Mp_hold3 (standby bench, schematic cco) |
+| Power at 1.2 GHz, both outputs into 100 fF | at most 20 mW | 4.70 mW | tt | met |
+| Reference spur (stretch) | at most -35 dBc | -58.7 dBc | ff | met |
+| Relock from standby | at most 2 us | 1.80 us | tt | met, model |
+| Relock at ss and -40 C | at most 2 us | 2.52 us | ss, -40 C | missed, model; in `signoff/pending` |
+| Cold lock | at most 20 us | 16.7 us | ss, -40 C | met, model |
+| Bandwidth after trim | 1.8 to 3.5 MHz | 1.86 to 2.80 MHz | ff, ss | met, model |
+| Phase margin after trim | at least 55 deg | 57.1 deg | ss | met, model |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 8.74 ps | ff | met, model, estimate |
+| Model against settling run, phase and frequency step | at most 20% | 13.4% | ss | met |
+| Half-rate duty, each output, both lock points | 0.48 to 0.52 (stretch 0.49 to 0.51) | 0.4971 to 0.5028 | tt, ss, ff | met |
+| Half-rate spacing | 178 to 182 deg (stretch 179 to 181) | 180.25 to 180.61 deg | tt, ss, ff | met |
+| Half-rate swing and settling | at least 0.95, at most 2 us | 0.9985, 1.23 us | ss | met |
+| Half-rate duty and spacing, 8 mismatch samples | as above | 0.4958 to 0.4992, 179.60 to 180.66 deg | tt | met |
+| Duty change through 100 us of standby | at most 0.5% | 0.055% | ff, 125 C, 1.71 V | met |
+| Divider count and release | 0 and 0 to 1 | 0 and 1 | tt, ff | met; ss not run in that CI run (see below) |
+| Standby: outputs and divider stopped, filter at Vmid | 0 edges, 5 mV | 0 edges, 1.05 mV | ss | met |
+| Standby supply current | 580, 520, 700 uA | 554.5, 493.7, 618.8 uA | tt, ss, ff | met |
 | Wake from standby, count over ten cycles on transistors | 0 | 0 | every corner | met |
 | Logic bench, cases, reset test | 0, at least 6, 0 | 0, 35, 0 | Icarus | met |
-| Routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 1.625 ns, 0.118 ns | slow, fast | met |
+| Routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 1.394 ns, 0.123 ns | slow, fast | met |
 
 The drawn cco has its own configuration, signoff/cco.toml, with zero DRC
 errors, an LVS match and a capacitance extraction; its last line in that
-run was SIGNOFF PASS. The models configuration ended SIGNOFF OPEN, with
-only the two rows of the reset pulse at ss and -40 C failing (184.2 and
-186.0 ps against the project's 160 ps), both in `signoff/pending` with
-three recorded attempts. Its five faults were each caught. The cold relock
-(2.48 to 2.56 us at ss and -40 C in that run) is now judged by the locked
-row relock_cold, which is not met and stands in `signoff/pending`. The project's
-own rows (standby, bias, pump hold offset, flow crossings, the cold and hot
-crossings) are in the datasheet, and the design targets that the crossing
-runs missed stand in `signoff/pending` with their reasons. The run took
-26.7 minutes and 125.6 CPU minutes. `signoff run --release`, run once on the
-same clone, ended SIGNOFF PASS on signoff/cco.toml and SIGNOFF OPEN on
-signoff/argontxclock.toml, with only the two cold reset pulse rows open,
-each with its three attempt records.
-
-The half-rate outputs were added after that run. The old fout duty row
-is removed, and the table below gives the new rows with the figures of
-development runs of the outputs bench (schematic outbuf and dcc, extracted
-cco, both lock points), which the next CI run replaces.
-
-| Row | Limit | Figures | Where | Status |
-|---|---|---|---|---|
-| half_rate_duty, each output | 0.48 to 0.52 | 0.4969 to 0.5019 | tt, ss, ff | met in development runs |
-| half_rate_spacing | 178 to 182 deg | 179.69 to 180.64 deg | tt, ss, ff | met in development runs |
-| half_rate_swing | at least 0.95 of the supply | 0.9994 | tt | met in development runs |
-| half_rate_settle | at most 2 us | 0.14 to 0.80 us | tt, ss, ff | met in development runs |
-| half_rate_duty_mismatch, half_rate_spacing_mismatch | as above, 8 samples | 0.4959 to 0.4990, 180.35 to 180.91 deg, one sample | tt | met in one development sample, 8 in CI |
-| half_rate_hold | at most 0.5% | 0.047 to 0.058% | ff, 125 C, 1.71 V | met in a run of commit 225ed21 (an earlier cut gave 0.87 to 0.92%) |
-
-The cco was redrawn with the three taps at 218.8 by 237.2 um (51,889 um2,
-from 62,294 um2), and signoff/cco.toml ended SIGNOFF PASS on it in a
-development run. The taps' load takes band 31 of the extracted cco alone
-(ring bench) to 1.657, 1.599 and 1.790 GHz at tt, ss and ff, from 1.950,
-1.869 and 2.113 GHz. The outbuf and the first divider cell are not drawn
-yet.
+run was SIGNOFF PASS. The models configuration ended SIGNOFF FAIL with 78
+of 86 spec items met and its five faults caught. The divider bench gave
+no value at ss and at ss and -40 C, because fout started 19.7 ns after
+enable there, later than the bench's 16 ns window. The window is now
+26 ns, and the divider bench run by itself at ss after the change gave a
+count error of 0 and a release slip of 0 at both points. The other items
+not met are in `signoff/pending`: the reset pulse at ss and -40 C (183.9
+to 185.9 ps against the project's 160 ps, three recorded attempts), the
+relock at ss and -40 C (relock_cold) and the top band at ss and -40 C
+(1.498 GHz against the project's 1.5 GHz, one recorded attempt). The run
+took 43.7 minutes and 185.4 CPU minutes, over the 30 minutes and 180 CPU
+minutes that CI aims at, so signoff now runs on three eighths of the
+cores; no CI run has been made with that setting yet. The project's own
+rows and the crossing runs are in the datasheet, and the design targets
+that they missed stand in `signoff/pending` with their reasons.
 
 ## 2. Tools
 
