@@ -1174,3 +1174,9 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
        level by initial condition (the loop bench's oscillator deck, the
        divider bench's decks and the model bench's noise decks), and the
        same ff deck then converged by true gmin stepping at once.
+   * - In the CI run of commit 5c30a93 the divider bench gave no value at
+       ss and at ss and -40 C: its probe found fewer than 17 edges.
+     - With the smaller taps the cco's output swings 0.44 to 1.56 V at
+       band 31 at ss, and the outbuf's restorer took until 19.7 ns after
+       enable to pass edges, past the bench's 16 ns window. The window is
+       26 ns, and the bench at tt, ss and ff then counted without error.
