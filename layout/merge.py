@@ -16,8 +16,8 @@ a net's whole junction area, stay apart, and every capacitor is kept.
 Parallel resistors are written out one instance a copy. The kit's
 res_high_po_0p35 wrapper, which Magic extracts, drops an instance
 multiplier in the combined models: an m of 4 on it drew the current of one
-copy in ngspice, so a merged group of N simulated N squared times its
-drawn resistance.
+copy in ngspice, so a merged group of N parallel segments simulated N
+times its drawn resistance.
 
 usage: merge.py EXTRACTED.spice MERGED.spice
 """
