@@ -894,7 +894,7 @@ def power_run(corner, fit, folder):
 # Model comparison
 # ---------------------------------------------------------------------------
 def model_fit(corner, oscillator, fit, folder):
-    """The model's block fits at this corner, its detector table at the loop's trim and vctrl.
+    """The model's block fits at this corner, its detector table at the loop's trim and vctrl, refined at lock.
 
     The band's curve and the Vmid points of the bands that the search
     visited come from this bench's own oscillator points, and the divider is
@@ -915,6 +915,9 @@ def model_fit(corner, oscillator, fit, folder):
     top = MARGIN * max(frequency for frequency, _ in others)
     corner_fit = model.fit_corner(corner, folder, fit.trim, fit.control, {fit.band: (centre[0], others)}, top,
                                   searched)
+    corner_fit = model.lock_fit(corner, folder, corner_fit, fit.divide, fit.trim, fit.control)
+    spicerun.note(f"model fit at N {fit.divide}: detector zero {corner_fit.detector_zero * 1e12:+.1f} ps, "
+                  f"gain {corner_fit.detector_gain:.3f} Icp at lock")
     CPU["model"] = model.CPU.seconds
     return corner_fit
 

@@ -199,31 +199,61 @@ def pole_fit(frequency, transfer, low, high):
     return float(1 / slope)
 
 
-def detector_gain(errors, charges, span=0.3):
-    """Small-signal detector gain in units of Icp, from the charge table.
-
-    errors and charges are the table's columns (ns and ns of Icp). The gain
-    is the least-squares slope over the points within span (ns) of the
-    error at which the charge crosses zero, where the locked loop sits.
-    """
+def _detector_table(errors, charges):
     errors = _array(errors, "errors", 3)
     charges = _array(charges, "charges", 3)
     if errors.size != charges.size:
         raise LoopError(f"errors has {errors.size} points, charges has {charges.size}")
     if np.any(np.diff(errors) <= 0):
         raise LoopError("errors must rise")
+    return errors, charges
+
+
+def detector_zero(errors, charges):
+    """Error (ns) at which the net charge of the table crosses zero upward, linear between points."""
+    errors, charges = _detector_table(errors, charges)
     index = np.flatnonzero((charges[:-1] <= 0) & (charges[1:] > 0))
     if index.size != 1:
         raise LoopError(f"the charge crosses zero upward {index.size} times, once expected")
     i = index[0]
-    lock = errors[i] - charges[i] * (errors[i + 1] - errors[i]) / (charges[i + 1] - charges[i])
+    return float(errors[i] - charges[i] * (errors[i + 1] - errors[i]) / (charges[i + 1] - charges[i]))
+
+
+def detector_gain(errors, charges, span=0.03, resolution=0.01, reach=0.05):
+    """Small-signal detector gain in units of Icp at the zero-charge error, where the locked loop sits.
+
+    errors and charges are the table's columns (ns and ns of Icp). The gain
+    is the least-squares slope over the points within span (ns) of the zero.
+    The table must hold points at most resolution apart from reach before
+    the zero to reach after it, because a coarser table averages a steep
+    centre with its sides.
+    """
+    errors, charges = _detector_table(errors, charges)
+    lock = detector_zero(errors, charges)
+    below = np.flatnonzero(errors <= lock - reach + 1e-9)
+    above = np.flatnonzero(errors >= lock + reach - 1e-9)
+    if below.size == 0 or above.size == 0:
+        raise LoopError(f"the table does not reach {reach} ns either side of the zero at {lock:.4f} ns")
+    gaps = np.diff(errors[below[-1]:above[0] + 1])
+    if np.max(gaps) > resolution * 1.05:
+        raise LoopError(f"table points {np.max(gaps) * 1e3:.1f} ps apart near the zero, at most "
+                        f"{resolution * 1e3:.0f} ps needed")
     near = np.abs(errors - lock) <= span + 1e-9
-    if np.count_nonzero(near) < 3:
-        raise LoopError(f"fewer than three points within {span} ns of the lock point")
     slope = float(np.polyfit(errors[near], charges[near], 1)[0])
     if slope <= 0:
         raise LoopError("detector gain is not positive")
     return slope
+
+
+def merged_table(coarse_errors, coarse_charges, fine_errors, fine_charges):
+    """The fine points with the coarse points that lie outside them, as one rising table."""
+    coarse_errors, coarse_charges = _detector_table(coarse_errors, coarse_charges)
+    fine_errors, fine_charges = _detector_table(fine_errors, fine_charges)
+    outside = (coarse_errors < fine_errors[0]) | (coarse_errors > fine_errors[-1])
+    errors = np.concatenate((coarse_errors[outside], fine_errors))
+    charges = np.concatenate((coarse_charges[outside], fine_charges))
+    order = np.argsort(errors)
+    return _detector_table(errors[order], charges[order])
 
 
 def slowest_pole(frequency, transfers, low, high):

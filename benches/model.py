@@ -7,7 +7,7 @@ import multiprocessing
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -51,7 +51,7 @@ OUTPUTS_LOAD = ROOT / "spice/outputs_load.spice"
 EDGE         = 100e-12
 BOUND        = 100e-12
 HOLD         = 8
-CHECK_STEP   = 0.3e-9
+CHECK_STEP   = 30e-12
 
 # gm table of the fit file
 GM_POINTS    = 15
@@ -67,13 +67,31 @@ FINE_WINDOW  = 4e-9
 SEARCH_STEP  = 7e-12
 STEP         = 10e-12
 
-# detector run, at a trim code near those the loop uses
-DETECTOR_TRIM = 6
-OFFSETS       = (-3e-9, -1e-9, -0.5e-9, -0.3e-9, -0.2e-9, -0.1e-9, 0.0,
-                 0.1e-9, 0.2e-9, 0.3e-9, 0.5e-9, 1e-9, 3e-9)
-QUIET         = 2
-FIRST_EDGE    = 5e-9
-CYCLE         = 10e-9
+# detector runs
+# The coarse table covers the range of the loop's errors at trim 6 and
+# Vmid, each point after a quiet cycle. The fine table holds 10 ps steps
+# around the coarse zero at the trim and vctrl of a lock point, because the
+# gain near the zero can be twice the gain 100 ps away.
+DETECTOR_TRIM  = 6
+COARSE_OFFSETS = (-3e-9, -1e-9, -0.5e-9, -0.3e-9, -0.2e-9, -0.1e-9, 0.0,
+                  0.1e-9, 0.2e-9, 0.3e-9, 0.5e-9, 1e-9, 3e-9)
+QUIET          = 1
+FINE_STEP      = 10e-12
+FINE_REACH     = 70e-12
+LOCK_MARGIN    = 50e-12
+FIRST_EDGE     = 5e-9
+
+# Time steps of at most 25 ps read the fine table's gain up to 3% high at
+# tt, against runs at 10 and 15 ps that agree within 0.1%. At 20 ps ngspice
+# stopped on a step too small at a reference edge.
+COARSE_STEP    = 25e-12
+FINE_STEP_MAX  = 15e-12
+PIN_SPREAD     = 3e-12
+
+# divclk's source: the last divider cell's output stage, MPO1 and MNO1
+DIVIDER_EDGE   = 60e-12
+DIVIDER_STAGE  = """xdivp   div divin VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.6
+xdivn   div divin 0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=0.8"""
 
 # pump codes: zero, each bit alone, all bits
 PUMP_CODES   = (0, 1, 2, 4, 8, 16, 31)
@@ -463,34 +481,38 @@ def filter_and_gm(corner, folder):
 # ---------------------------------------------------------------------------
 # Detector into the real pump
 # ---------------------------------------------------------------------------
-def clock(edges, vdd, high):
-    """PWL of rising edges at the given times, each high for the given time."""
-    points = ["0 0"]
+def divided_pwl(edges, vdd, high):
+    """Input of the divider's output stage, falling where divclk is to rise."""
+    points = [f"0 {vdd:g}"]
     for edge in edges:
-        points += [f"{edge:.5e} 0", f"{edge + EDGE:.5e} {vdd:g}",
-                   f"{edge + high:.5e} {vdd:g}", f"{edge + high + EDGE:.5e} 0"]
+        start = edge - DIVIDER_EDGE / 2
+        points += [f"{start:.5e} {vdd:g}", f"{start + DIVIDER_EDGE:.5e} 0",
+                   f"{start + high:.5e} 0", f"{start + high + DIVIDER_EDGE:.5e} {vdd:g}"]
     return " ".join(points)
 
 
-def detector_sequence():
-    """Offset of every cycle, and the cycles that are measured.
-
-    Each measured offset follows QUIET cycles at zero offset. The pump's
-    charge depends on the cycle before it, and a locked loop that takes a
-    step starts from quiet cycles too.
-    """
+def coarse_schedule():
+    """Offset of every cycle and the cycles measured: each coarse offset after QUIET cycles at zero."""
     offsets, measured = [], []
-    for offset in OFFSETS:
+    for offset in COARSE_OFFSETS:
         offsets += [0.0] * QUIET + [offset]
         measured.append(len(offsets) - 1)
     return offsets, measured
 
 
-def detector_deck(corner, save, trim, level):
-    offsets, _ = detector_sequence()
-    reference = [FIRST_EDGE + index * CYCLE for index in range(len(offsets))]
+def fine_schedule(centre):
+    """One quiet cycle at centre, then a ramp of FINE_STEP from FINE_REACH below it to FINE_REACH above."""
+    steps = int(round(FINE_REACH / FINE_STEP))
+    ramp = [centre + FINE_STEP * index for index in range(-steps, steps + 1)]
+    return [centre] + ramp, list(range(1, len(ramp) + 1))
+
+
+def detector_deck(corner, save, trim, level, offsets, step=COARSE_STEP):
+    """The detector and pump as pll_path wires them, into the free filter from level."""
+    reference = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
     divided = [edge + offset for edge, offset in zip(reference, offsets)]
-    stop = FIRST_EDGE + len(offsets) * CYCLE
+    high = loop.REFERENCE_DUTY * PERIOD
+    stop = FIRST_EDGE + len(offsets) * PERIOD
     return f"""model: detector characteristic into the real filter, trim {trim}, vctrl from {level:.3f} V
 {corner.includes()}
 .option method=trap
@@ -502,11 +524,13 @@ vpsel1  psel1  0 0
 vpsel0  psel0  0 0
 {code_sources("trim", 5, trim)}
 
-* clocks through their source impedance
-vref    refsrc 0 pwl({clock(reference, corner.vdd, CYCLE / 2)})
-rref    refsrc ref 1k
-vdiv    divsrc 0 pwl({clock(divided, corner.vdd, CYCLE / 2)})
-rdiv    divsrc div 1k
+* crystal reference through its source impedance, divclk from its own stage
+vref    refsrc 0 pwl({loop.reference_pwl(edges=reference, high_time=high)})
+rref    refsrc ref {loop.SOURCE:g}
+vdiv    divin  0 pwl({divided_pwl(divided, corner.vdd, high)})
+{DIVIDER_STAGE}
+cw_div  div    0 5f
+cclock  div    0 {loop.CLOCK_PIN:.3g}
 
 * detector and pump into the free filter, the pump's current through vprobe
 xbias   VDD 0 ib_cco ib_gm ib_buf ib_dcc 0 ready bias
@@ -522,39 +546,88 @@ cw_up   up     0 4f
 cw_dn   dn     0 4f
 cw_upb  upb    0 4f
 cw_dnb  dnb    0 4f
+cw_vc   vctrl  0 10f
 .ic v(vctrl)={level:.4f} v(vc1)={level:.4f}
 
 .control
 set num_threads=1
 set wr_singlescale
-tran 5p {stop:.4e} 0 50p
-wrdata {save} v(ref) v(up) v(dn) i(vprobe)
+tran 5p {stop:.4e} 0 {step * 1e12:.0f}p
+wrdata {save} v(ref) v(div) v(up) v(dn) i(vprobe)
 .endc
 .end
 """
 
 
-def detector(corner, folder, trim, level):
-    """Charge per cycle at each offset, the up and down pulse widths at zero offset, and the delay."""
-    save = folder / "detector.txt"
-    spice(detector_deck(corner, save, trim, level), folder, "detector")
-    time, waves = measure.read_wrdata(save, ["ref", "up", "dn", "pump"])
-    _, measured = detector_sequence()
-    starts = [FIRST_EDGE + index * CYCLE - 0.4 * CYCLE for index in measured]
-    charges = [loopgain.window_mean(time, waves["pump"], start, start + CYCLE) * CYCLE for start in starts]
-    zero = OFFSETS.index(0.0)
-    window = (starts[zero], starts[zero] + CYCLE)
-    widths = [loopgain.pulse_width(time, waves[name], corner.vdd / 2, *window) for name in ("up", "dn")]
+@dataclass
+class DetectorRun:
+    offsets: np.ndarray
+    charges: np.ndarray
+    widths: np.ndarray
+    sources: np.ndarray
+    delay: float = 0.0
 
-    # Reference to up delay, late divided edge
-    window = (starts[-1], starts[-1] + CYCLE)
-    reference = measure.crossings(time, waves["ref"], corner.vdd / 2, "rise")
-    up = measure.crossings(time, waves["up"], corner.vdd / 2, "rise")
-    reference = reference[(reference >= window[0]) & (reference < window[1])]
-    up = up[(up >= window[0]) & (up < window[1])]
-    if reference.size != 1 or up.size != 1:
-        raise loopgain.LoopError("no single reference and up edge in the late cycle")
-    return np.array(OFFSETS), np.array(charges), widths, float(up[0] - reference[0])
+
+def detector(corner, folder, name, trim, level, offsets, measured, step=COARSE_STEP):
+    """Offset at the pins, net charge and up and dn widths of each measured cycle, in order of offset.
+
+    The offset is divclk's rising edge less the reference's, both at half
+    the supply. The delay is the reference's edge to up in the last
+    measured cycle, where divclk comes last.
+    """
+    save = folder / f"{name}.txt"
+    spice(detector_deck(corner, save, trim, level, offsets, step), folder, name)
+    time, waves = measure.read_wrdata(save, ["ref", "div", "up", "dn", "pump"])
+    level = corner.vdd / 2
+    references = measure.crossings(time, waves["ref"], level, "rise")
+    divided = measure.crossings(time, waves["div"], level, "rise")
+    pins, charges, widths = [], [], []
+    for index in measured:
+        start = FIRST_EDGE + index * PERIOD - 0.4 * PERIOD
+        stop = start + PERIOD
+        reference = references[(references >= start) & (references < stop)]
+        division = divided[(divided >= start) & (divided < stop)]
+        if reference.size != 1 or division.size != 1:
+            raise loopgain.LoopError(f"{name}: cycle {index} holds {reference.size} reference and "
+                                     f"{division.size} divided edges, one each expected")
+        pins.append(division[0] - reference[0])
+        charges.append(loopgain.window_mean(time, waves["pump"], start, stop) * PERIOD)
+        widths.append([loopgain.pulse_width(time, waves[pulse], level, start, stop) for pulse in ("up", "dn")])
+    start = FIRST_EDGE + measured[-1] * PERIOD - 0.4 * PERIOD
+    reference = references[(references >= start) & (references < start + PERIOD)]
+    up = measure.crossings(time, waves["up"], level, "rise")
+    up = up[(up >= start) & (up < start + PERIOD)]
+    if up.size != 1:
+        raise loopgain.LoopError(f"{name}: {up.size} up edges in the last measured cycle, one expected")
+    sources = np.array([offsets[index] for index in measured])
+    order = np.argsort(sources)
+    run = DetectorRun(offsets=np.array(pins)[order], charges=np.array(charges)[order],
+                      widths=np.array(widths)[order], sources=sources[order], delay=float(up[0] - reference[0]))
+
+    # Each cycle's crossings are read to about a picosecond at the run's
+    # time step, while the shift from the sources to the pins is the same
+    # every cycle, so the table takes the sources moved by the mean shift.
+    run.offsets = run.sources + pin_shift(run)
+    return run
+
+
+def coarse_detector(corner, folder, trim, level):
+    offsets, measured = coarse_schedule()
+    return detector(corner, folder, "detector", trim, level, offsets, measured)
+
+
+def pin_shift(run):
+    """Offset at the pins less the offset set at the sources, the same every cycle."""
+    shifts = run.offsets - run.sources
+    if np.ptp(shifts) > PIN_SPREAD:
+        raise loopgain.LoopError(f"pin offsets move against the sources by {np.ptp(shifts) * 1e12:.1f} ps")
+    return float(np.mean(shifts))
+
+
+def reset_width(run):
+    """Width of the later pulse, up or dn, in the measured cycle nearest the zero of the charge."""
+    nearest = int(np.argmin(np.abs(run.charges)))
+    return float(np.min(run.widths[nearest]))
 
 
 # ---------------------------------------------------------------------------
@@ -672,7 +745,8 @@ class Fit:
     pump_down: list
     reset_pulse: float
     detector_delay: float
-    detector_gain: float
+    errors: list
+    charges: list
     gm_pole: float
     control: list
     fine: list
@@ -680,6 +754,17 @@ class Fit:
     divider_limit: float
     start_time: float
     values: dict = field(default_factory=dict)
+    detector_shift: float = 0.0
+
+    @property
+    def detector_gain(self):
+        """Gain of detector and pump at the table's zero, in units of Icp."""
+        return loopgain.detector_gain(self.errors, self.charges)
+
+    @property
+    def detector_zero(self):
+        """Error at which the table's charge crosses zero (s)."""
+        return loopgain.detector_zero(self.errors, self.charges) * 1e-9
 
     def fine_current(self, vctrl):
         """ifine in uA at vctrl, as the model reads its gm table."""
@@ -900,7 +985,7 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     level = vmid if detector_level is None else detector_level
 
     # Block runs, longest first
-    found = in_parallel({"detector":   (detector, corner, folder / "detector", detector_trim, level),
+    found = in_parallel({"detector":   (coarse_detector, corner, folder / "detector", detector_trim, level),
                          "oscillator": (oscillator_points, corner, folder, mid, curves),
                          "timing":     (divider_timing, corner, folder / "timing"),
                          "filter":     (filter_and_gm, corner, folder / "filter"),
@@ -919,7 +1004,7 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     pole = loopgain.slowest_pole(frequency, transfers, 0.5e6, 20e6)
 
     # Detector and DAC gate
-    offsets, charges, widths, delay = found["detector"]
+    coarse = found["detector"]
     start = found["start"]
 
     # Fit-file values
@@ -927,9 +1012,8 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
     table = np.interp(grid, control, fine)
     values.update({
         "supply_v":          vdd,
-        "detector_delay_ps": delay * 1e12,
-        "detector_reset_ps": float(np.mean(widths)) * 1e12,
-        "detector_points":   len(offsets),
+        "detector_delay_ps": coarse.delay * 1e12,
+        "detector_reset_ps": reset_width(coarse) * 1e12,
         "pump_mismatch":     (up[16] - down[16]) / pump[16],
         "pump_leakage_na":   leakage * 1e9,
         "filter_r_ohm":      resistance,
@@ -941,9 +1025,8 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
         "gm_pole_mhz":       pole / 1e6,
         **start,
     })
-    for index, (offset, charge) in enumerate(zip(offsets, charges)):
-        values[f"detector_error_ns_{index}"] = offset * 1e9
-        values[f"detector_charge_ns_{index}"] = charge / pump[detector_trim] * 1e9
+    errors, charges = coarse.offsets * 1e9, coarse.charges / pump[detector_trim] * 1e9
+    set_table(values, errors, charges)
     for code in range(32):
         values[f"pump_current_ua_{code}"] = pump[code] * 1e6
     for index, current in enumerate(table):
@@ -951,8 +1034,8 @@ def fit_corner(corner, folder, detector_trim=DETECTOR_TRIM, detector_level=None,
 
     fit = Fit(path=folder / "model.fit", corner=corner.name, vdd=vdd, vlo=vlo, vmid=vmid, vhi=vhi,
               resistance=resistance, c1=c1, c2=c2, pump=list(pump), pump_up=list(up), pump_down=list(down),
-              reset_pulse=float(np.mean(widths)), detector_delay=delay,
-              detector_gain=loopgain.detector_gain(offsets * 1e9, charges / pump[detector_trim] * 1e9), gm_pole=pole,
+              reset_pulse=reset_width(coarse), detector_delay=coarse.delay,
+              errors=list(errors), charges=list(charges), detector_shift=pin_shift(coarse), gm_pole=pole,
               control=list(grid), fine=list(table), mid=[], divider_limit=0.0,
               start_time=(start["bias_start_ns"] + 4 * start["dac_charge_tau_ns"]) * 1e-9, values=values)
     fit.mid = [fit.frequency(band, vmid) for band in range(32)]
@@ -995,9 +1078,8 @@ def read_fit(path):
                   c2=values["filter_c2_pf"] * 1e-12, pump=pump, pump_up=pump, pump_down=pump,
                   reset_pulse=values["detector_reset_ps"] * 1e-12,
                   detector_delay=values["detector_delay_ps"] * 1e-12,
-                  detector_gain=loopgain.detector_gain(
-                      [values[f"detector_error_ns_{i}"] for i in range(int(values["detector_points"]))],
-                      [values[f"detector_charge_ns_{i}"] for i in range(int(values["detector_points"]))]),
+                  errors=[values[f"detector_error_ns_{i}"] for i in range(int(values["detector_points"]))],
+                  charges=[values[f"detector_charge_ns_{i}"] for i in range(int(values["detector_points"]))],
                   gm_pole=values["gm_pole_mhz"] * 1e6,
                   control=grid, fine=fine, mid=[], divider_limit=values["divider_limit_hz"],
                   start_time=(values["bias_start_ns"] + 4 * values["dac_charge_tau_ns"]) * 1e-9, values=values)
@@ -1005,6 +1087,59 @@ def read_fit(path):
     except KeyError as missing:
         raise loopgain.LoopError(f"{path}: no {missing} in the fit file") from None
     return fit
+
+
+def set_table(values, errors, charges):
+    """Put a detector table (ns, ns of Icp) into fit-file values in place of any earlier one."""
+    for name in [name for name in values if name.startswith(("detector_error_ns_", "detector_charge_ns_"))]:
+        del values[name]
+    values["detector_points"] = len(errors)
+    for index, (error, charge) in enumerate(zip(errors, charges)):
+        values[f"detector_error_ns_{index}"] = float(error)
+        values[f"detector_charge_ns_{index}"] = float(charge)
+
+
+def centred(errors, charges, centre):
+    """Whether the zero of a fine table (ns, ns of Icp) lies within FINE_REACH - LOCK_MARGIN of its centre (s)."""
+    zero = loopgain.detector_zero(errors, charges) * 1e-9
+    return abs(zero - centre) <= FINE_REACH - LOCK_MARGIN + 1e-13, zero
+
+
+def lock_fit(corner, folder, fit, name, trim, vctrl):
+    """The fit with its detector table refined at a lock point, written to folder/model_NAME.fit.
+
+    The fine run is centred on the coarse table's zero, taken back to the
+    sources by the pin shift. Its own zero must lie close enough to that
+    centre for its points to reach LOCK_MARGIN either side of it, or it runs
+    once more about the zero that it found. The coarse points outside the
+    fine ones keep their charge in units of their own Icp.
+    """
+    folder = Path(folder)
+    shift = fit.detector_shift
+    zero = fit.detector_zero
+    for attempt in (1, 2):
+        offsets, measured = fine_schedule(zero - shift)
+        run = detector(corner, folder / "detector", f"detector_{name}_{attempt}", trim, vctrl, offsets, measured,
+                       FINE_STEP_MAX)
+        fine_errors, fine_charges = run.offsets * 1e9, run.charges / fit.pump[trim] * 1e9
+        inside, found = centred(fine_errors, fine_charges, zero)
+        if inside:
+            break
+        spicerun.note(f"fine detector run {name}: zero at {found * 1e12:+.1f} ps, off its centre at "
+                      f"{zero * 1e12:+.1f} ps, run again about it")
+        zero = found
+    else:
+        raise loopgain.LoopError(f"fine detector run {name}: zero at {found * 1e12:+.1f} ps, more than "
+                                 f"{(FINE_REACH - LOCK_MARGIN) * 1e12:.0f} ps from its centre at "
+                                 f"{zero * 1e12:+.1f} ps after two runs")
+    errors, charges = loopgain.merged_table(fit.errors, fit.charges, fine_errors, fine_charges)
+    values = dict(fit.values)
+    set_table(values, errors, charges)
+    values["detector_reset_ps"] = reset_width(run) * 1e12
+    refined = replace(fit, path=folder / f"model_{name}.fit", errors=list(errors), charges=list(charges),
+                      reset_pulse=reset_width(run), values=values)
+    write_fit(refined, refined.path)
+    return refined
 
 
 def write_fit(fit, path):
@@ -1062,10 +1197,10 @@ def track(reference, divided, start, stop):
     return window, loopgain.phase_errors(window, divided)
 
 
-def lock_run(fit, divide, folder, relock):
+def lock_run(fit, divide, folder, relock, label="lock"):
     """Cold lock (and relock) at N = divide. Returns a dict of figures and codes."""
     reference, divided, events, values = simulate(
-        fit, "lock", folder, f"lock_{divide}", [f"+divide={divide}", f"+relock={1 if relock else 0}"])
+        fit, "lock", folder, f"{label}_{divide}", [f"+divide={divide}", f"+relock={1 if relock else 0}"])
     end = events.get("STANDBY", events["END"])
     times, errors = track(reference, divided, events["COLD"], end)
     found = {"cold_lock": loopgain.lock_time(times, errors, events["COLD"], BOUND, HOLD),
@@ -1080,7 +1215,7 @@ def lock_run(fit, divide, folder, relock):
 
 def calibrate(fit, divide, folder):
     """Band and trim that the logic settles on at N = divide, and vctrl once locked."""
-    found = lock_run(fit, divide, folder, relock=False)
+    found = lock_run(fit, divide, folder, relock=False, label="calibrate")
     return found["band"], found["trim"], found["vctrl"]
 
 
@@ -1147,8 +1282,26 @@ def main():
                   + ", ".join(f"{fit.values[f'divider_high_cycles_{modulus}']:.0f}" for modulus in DIVIDER_MODULI)
                   + " output cycles at N = 16 to 24")
 
-    # Cold lock and relock with the real logic
-    runs = {divide: lock_run(fit, divide, folder / "icarus", relock=divide in (16, 24)) for divide in DIVIDES}
+    # Codes and lock level that the logic settles on at each N. The search
+    # and trim run with the loop open, so the detector table cannot move them.
+    codes = {divide: calibrate(fit, divide, folder / "icarus") for divide in DIVIDES}
+
+    # Detector table refined at each lock point
+    fits = in_parallel({divide: (lock_fit, corner, folder, fit, divide, trim, vctrl)
+                        for divide, (_, trim, vctrl) in codes.items()}, WORKERS)
+    for divide in DIVIDES:
+        spicerun.note(f"detector at N {divide}: zero {fits[divide].detector_zero * 1e12:+.1f} ps at the pins, "
+                      f"gain {fits[divide].detector_gain:.3f} Icp within 30 ps of it, reset "
+                      f"{fits[divide].reset_pulse * 1e12:.0f} ps, table in {fits[divide].path.name}")
+    for divide in (16, 24):
+        spicerun.figure("detector_gain_icp", fits[divide].detector_gain)
+
+    # Cold lock and relock with the real logic, each N on its own table
+    runs = {divide: lock_run(fits[divide], divide, folder / "icarus", relock=divide in (16, 24))
+            for divide in DIVIDES}
+    for divide in DIVIDES:
+        if (runs[divide]["band"], runs[divide]["trim"]) != codes[divide][:2]:
+            raise loopgain.LoopError(f"codes at N = {divide} moved with the detector table")
     for divide in (16, 24):
         spicerun.figure("relock_us", runs[divide]["relock"] * 1e6)
     for divide in DIVIDES:
@@ -1156,26 +1309,26 @@ def main():
 
     # Loop gain at the chosen codes, and the model's own step against the sampled loop
     for divide in (16, 24):
-        run = runs[divide]
-        values = loop_values(fit, divide, run["band"], run["trim"], run["vctrl"])
+        run, lock = runs[divide], fits[divide]
+        values = loop_values(lock, divide, run["band"], run["trim"], run["vctrl"])
         crossover, margin = loopgain.margin(*values)
 
         # The step stays inside the span over which the detector gain was
         # taken, so model and loop gain see the same gain.
-        times, errors = phase_step(fit, divide, run["band"], run["trim"], folder / "icarus", size=CHECK_STEP)
+        times, errors = phase_step(lock, divide, run["band"], run["trim"], folder / "icarus", size=CHECK_STEP)
         predicted = loopgain.loop_step_error(int(np.count_nonzero(times >= -PERIOD / 4)), *values)
         gap = loopgain.step_track_error(times, errors, CHECK_STEP, predicted, PERIOD)
         spicerun.note(f"loop at N {divide}: band {run['band']}, trim {run['trim']}, vctrl {run['vctrl']:.3f} V, "
-                      f"Kv {values[4] / 1e6:.1f} MHz/V, detector gain {fit.detector_gain:.2f}, loop delay "
+                      f"Kv {values[4] / 1e6:.1f} MHz/V, detector gain {lock.detector_gain:.2f}, loop delay "
                       f"{values[8] * 1e9:.2f} ns, phase step track within {gap:.1%} of the step of the sampled loop")
         spicerun.figure("bandwidth_mhz", crossover / 1e6)
         spicerun.figure("phase_margin_deg", margin)
         spicerun.figure("step_track_error_pct", gap * 100)
 
     # Noise budget at N = 20 with the codes that the logic picked
-    run = runs[20]
-    estimate = budget.estimate(corner, folder / "budget", fit, run["band"], run["trim"], run["vctrl"],
-                               loop_values(fit, 20, run["band"], run["trim"], run["vctrl"]),
+    run, lock = runs[20], fits[20]
+    estimate = budget.estimate(corner, folder / "budget", lock, run["band"], run["trim"], run["vctrl"],
+                               loop_values(lock, 20, run["band"], run["trim"], run["vctrl"]),
                                oscillator_path(code_sources("band", 5, run["band"])), REFERENCE_LOAD)
     CPU.charge("budget", estimate.seconds)
     spicerun.note(f"noise budget at N 20, band {run['band']}, trim {run['trim']}, cco {estimate.details['cco']}, "

@@ -200,26 +200,101 @@ def test_slowest_pole_in_either_order(order):
     assert loopgain.slowest_pole(frequency, transfers, 0.5e6, 20e6) == pytest.approx(20e6, rel=0.01)
 
 
-def test_detector_gain_of_a_kinked_table():
+def steep_table(zero=0.0, centre=2.0):
+    """Coarse points with 10 ps steps over 100 ps either side of zero; slope centre within 40 ps, 1 outside."""
+    errors = np.concatenate(([-3, -1, -0.5, -0.3, -0.2], zero + 0.01 * np.arange(-10, 11), [0.2, 0.3, 0.5, 1, 3]))
+    errors = np.sort(errors)
+    shifted = errors - zero
+    return errors, shifted + (centre - 1) * np.clip(shifted, -0.04, 0.04)
+
+
+@pytest.mark.parametrize("zero", [0.0, 0.026, -0.019])
+def test_detector_gain_of_a_steep_centre(zero):
+    errors, charges = steep_table(zero)
+    assert loopgain.detector_zero(errors, charges) == pytest.approx(zero, abs=1e-9)
+    assert loopgain.detector_gain(errors, charges) == pytest.approx(2.0, rel=1e-6)
+    errors, charges = steep_table(zero, centre=1.0)
+    assert loopgain.detector_gain(errors, charges) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_detector_gain_of_a_coarse_table_raises():
     errors = [-3, -1, -0.3, -0.1, 0, 0.1, 0.3, 1, 3]
-    charges = [e + 0.08 * np.tanh(e / 0.1) for e in errors]
-    # slope over the five points within 0.3 ns: 1 + 0.08 (0.6 tanh 3 + 0.2 tanh 1) / 0.2
-    assert loopgain.detector_gain(errors, charges) == pytest.approx(1.300, abs=0.005)
-    assert loopgain.detector_gain(errors, errors) == pytest.approx(1.0)
+    with pytest.raises(LoopError, match="apart"):
+        loopgain.detector_gain(errors, errors)
 
 
-def test_detector_sequence_measures_each_offset_after_quiet_cycles():
-    offsets, measured = model.detector_sequence()
-    assert [offsets[index] for index in measured] == list(model.OFFSETS)
-    for index in measured:
-        assert offsets[index - model.QUIET:index] == [0.0] * model.QUIET
-    assert len(offsets) == len(model.OFFSETS) * (model.QUIET + 1)
+def test_detector_gain_of_a_short_fine_table_raises():
+    errors = 0.01 * np.arange(-3, 4)
+    with pytest.raises(LoopError, match="reach"):
+        loopgain.detector_gain(errors, errors)
 
 
 def test_detector_gain_reversed_raises():
-    errors = [-3, -1, -0.3, -0.1, 0, 0.1, 0.3, 1, 3]
+    errors, charges = steep_table()
     with pytest.raises(LoopError):
-        loopgain.detector_gain(errors, [-e for e in errors])
+        loopgain.detector_gain(errors, -charges)
+
+
+@pytest.mark.parametrize("change", ["length", "nan", "order"])
+def test_detector_table_garbled_raises(change):
+    errors, charges = steep_table()
+    if change == "length":
+        charges = charges[:-1]
+    elif change == "nan":
+        charges[3] = np.nan
+    else:
+        errors = errors[::-1]
+    with pytest.raises(LoopError):
+        loopgain.detector_gain(errors, charges)
+
+
+def test_merged_table_keeps_coarse_points_outside_the_fine():
+    coarse = np.array([-1, -0.1, 0, 0.1, 1])
+    fine = 0.02 + 0.01 * np.arange(-5, 6)
+    errors, charges = loopgain.merged_table(coarse, 10 * coarse, fine, fine)
+    assert list(errors) == pytest.approx([-1, -0.1] + list(fine) + [0.1, 1])
+    assert list(charges) == pytest.approx([-10, -1] + list(fine) + [1, 10])
+
+
+def test_coarse_schedule_measures_each_offset_after_quiet_cycles():
+    offsets, measured = model.coarse_schedule()
+    assert [offsets[index] for index in measured] == list(model.COARSE_OFFSETS)
+    for index in measured:
+        assert offsets[index - model.QUIET:index] == [0.0] * model.QUIET
+    assert len(offsets) == len(model.COARSE_OFFSETS) * (model.QUIET + 1)
+
+
+def test_fine_schedule_ramps_through_the_centre():
+    offsets, measured = model.fine_schedule(-75e-12)
+    ramp = np.array([offsets[index] for index in measured])
+    assert offsets[0] == pytest.approx(-75e-12)
+    assert np.diff(ramp) == pytest.approx(np.full(ramp.size - 1, model.FINE_STEP))
+    assert ramp[0] == pytest.approx(-75e-12 - model.FINE_REACH)
+    assert ramp[-1] == pytest.approx(-75e-12 + model.FINE_REACH)
+
+
+@pytest.mark.parametrize("zero, inside", [(0.019, True), (-0.0195, True), (0.022, False), (-0.04, False)])
+def test_centred(zero, inside):
+    errors, charges = steep_table(zero)
+    found = model.centred(errors, charges, 0.0)
+    assert found[0] is inside
+    assert found[1] == pytest.approx(zero * 1e-9, abs=1e-15)
+
+
+def test_pin_shift_constant_and_moving():
+    run = model.DetectorRun(offsets=np.array([40e-12, 50e-12, 60e-12]), charges=np.zeros(3),
+                            widths=np.zeros((3, 2)), sources=np.array([-10e-12, 0.0, 10e-12]))
+    assert model.pin_shift(run) == pytest.approx(50e-12)
+    run.offsets[2] += 5e-12
+    with pytest.raises(LoopError, match="move"):
+        model.pin_shift(run)
+
+
+def test_reset_width_takes_the_later_pulse_nearest_the_zero():
+    run = model.DetectorRun(offsets=np.array([-10e-12, 0.0, 10e-12]), charges=np.array([-2e-15, 0.1e-15, 2e-15]),
+                            widths=np.array([[110e-12, 121e-12], [124e-12, 122e-12], [135e-12, 113e-12]]),
+                            sources=np.zeros(3))
+    assert model.reset_width(run) == pytest.approx(122e-12)
 
 
 def test_oscillator_fit_meets_measured_points():
@@ -525,7 +600,8 @@ def test_budget_path_keeps_the_output_path():
 def test_loop_values_needs_the_divider_delay():
     fit = model.Fit(path=Path("model.fit"), corner="tt", vdd=1.8, vlo=0.55, vmid=0.85, vhi=1.15, resistance=RESISTANCE,
                     c1=C1, c2=C2, pump=[PUMP] * 32, pump_up=[PUMP] * 32, pump_down=[PUMP] * 32, reset_pulse=120e-12,
-                    detector_delay=340e-12, detector_gain=1.0, gm_pole=40e6, control=[0.5, 1.2], fine=[0, 17.5e-6],
+                    detector_delay=340e-12, errors=list(steep_table(centre=1.0)[0]),
+                    charges=list(steep_table(centre=1.0)[1]), gm_pole=40e6, control=[0.5, 1.2], fine=[0, 17.5e-6],
                     mid=[], divider_limit=2e9, start_time=1e-6,
                     values={"osc_f0_hz_16": 0.9e9, "osc_f1_hz_per_ua_16": 6e6, "osc_f2_hz_per_ua2_16": 0.0})
     with pytest.raises(LoopError):
