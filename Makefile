@@ -9,7 +9,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages netlists model loop loop-full power startup bands logic logic-lint flow crossings behavioural plots layout extracted layout-plot test check clean
+.PHONY: all packages netlists model loop loop-full power startup bands logic logic-lint flow crossings outputs-long behavioural plots layout extracted layout-plot test check clean
 
 all: packages netlists model loop
 
@@ -54,6 +54,12 @@ power: netlists extracted
 # supply-ramp start-up at ss and -40 C, 1 us and 10 us ramps, outside CI
 startup: netlists extracted
 	$(PYTHON) benches/startup.py --ramp ramp_1us --ramp ramp_10us
+
+# output path with 8 mismatch samples at tt and through standby at ff,
+# 125 C and 1.71 V, outside CI
+outputs-long: netlists extracted
+	signoff sim benches/outputs_long.toml outputs_mismatch --corner tt --samples 8 --out build/outputs_long/mismatch
+	signoff sim benches/outputs_long.toml outputs_hold --corner ff --samples 0 --out build/outputs_long/hold
 
 # block benches at the crossings, outside CI
 CROSSINGS := ss_cold,ff_hot,ss_low_rc,ff_high_rc
@@ -120,12 +126,11 @@ layout-plot: layout
 test: packages
 	$(PYTHON) -m pytest -q tests
 
-# signoff runs a bench a core, the loop bench runs two stages of its own
-# at once and the logic flow two threads, so signoff takes three eighths of
-# the cores, and every core of a machine of three or fewer. With every core
-# busy each ngspice run took up to 1.5 times its CPU alone, and with half
-# the cores the CI run of commit 5c30a93 took 185 CPU minutes.
-JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? (3 * n + 4) / 8 : n )))
+# signoff runs a bench a core, and the loop and model benches run two
+# stages of their own at once, so signoff takes half the cores, and every
+# core of a machine of three or fewer. With three eighths of the cores a
+# CI run ran past its 120-minute limit.
+JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : n )))
 
 check: netlists extracted logic-lint test
 	@status=0; \

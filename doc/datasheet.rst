@@ -143,7 +143,7 @@ ref                        in         50 MHz reference
 charge                     in         shorts the band DAC gate filter resistor and
                                       turns on the fast gate charge path
 band4 to band0             in         band code, 0 to 31
-trim4 to trim0             in         pump current (trim + 4) x 2.5 uA at tt
+trim4 to trim0             in         pump current, (trim + 4) units (section 13)
 nsel3 to nsel0             in         N - 16, 0 to 8
 preset, psel1, psel0       in         filter preset to Vmid (00), Vlo (01), Vhi (10)
 fout_p                     out        half-rate clock into 100 fF, high in standby
@@ -343,7 +343,10 @@ columns ss cold and ff hot are the crossings at 1.71 V (ss at -40 C, ff at
 analog block with the drawn cco's extraction (capacitance only), the
 real-number model fitted to those benches at the corner, the RTL in
 Icarus, or the logic routed by the OpenROAD flow. The jitter is an estimate
-(section 15), and the spur and stretch rows gate nothing.
+(section 15), and the spur and stretch rows gate nothing. The static phase
+error, reset pulse and hold offset rows come from the detector and pump
+bench, which drives both detector inputs with 100 ps edges, not with the
+crystal reference's 1 ns edge.
 
 .. include:: characteristics.rst
 

@@ -42,7 +42,7 @@ function, made by the model bench at each corner. The datasheet
 | Band 0 and 31 at Vmid | at most 0.8, at least 1.2 GHz | 0.555, 1.388 GHz | ff, ss | met |
 | Band 31 of the drawn cco alone | at least 1.2 GHz | 1.706 GHz | ss | met, extracted |
 | Supply pushing | at most 0.25 %/% | 0.125 %/% | tt | met |
-| Static phase error, 16 samples | at most 80 ps | 40.3 ps | ss, -40 C | met |
+| Static phase error, 16 samples, 100 ps edges on both detector inputs | at most 80 ps | 40.3 ps | ss, -40 C | met |
 | Hold error, settling run, 1 ns reference edges | at most 100 ps | 26.4 ps | tt | met |
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
 | Power at 1.2 GHz, both outputs into 100 fF | at most 20 mW | 4.70 mW | tt | met |
@@ -106,7 +106,7 @@ Two commands do all the set-up on a fresh machine.
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
 | `make`       | Netlists every leaf, then runs the model bench and the loop bench at the typical corner and prints their figures |
-| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on three eighths of the cores, and prints `signoff/pending` |
+| `make check` | Netlists, draws and extracts the cco, lints the logic, runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` on half the cores, and prints `signoff/pending` |
 
 The targets below run single benches or longer runs outside CI.
 
