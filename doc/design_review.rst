@@ -721,7 +721,8 @@ below holds cases G1 to G4.
        is sized for an offset under 0.2% of duty (0.7 degrees), which
        leaves 1.3 degrees for splitter, drivers and loads.
      - outputs_mismatch bench rows half_rate_duty_mismatch and
-       half_rate_spacing_mismatch, 8 samples at tt at the 1.2 GHz point.
+       half_rate_spacing_mismatch, 8 samples at tt at the 1.2 GHz point,
+       judged by make outputs-long outside CI.
    * - G4
      - The hold was to be judged at ss. The held node may leak at most
        about 11 pA for an integrator gm of 50 uS, and switched-off devices
@@ -730,5 +731,6 @@ below holds cases G1 to G4.
      - moderate
      - The hold is judged at ff, 125 C and 1.71 V after 100 us of standby.
        The hold switch has L = 1 um devices.
-     - outputs_hold bench row half_rate_hold, 0.047 to 0.058% in a run of
-       commit 225ed21 (an earlier cut gave 0.87 to 0.92%).
+     - outputs_hold bench row half_rate_hold, judged by make outputs-long
+       outside CI, 0.047 to 0.058% in a run of commit 225ed21 (an earlier
+       cut gave 0.87 to 0.92%).
