@@ -1180,3 +1180,70 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
        band 31 at ss, and the outbuf's restorer took until 19.7 ns after
        enable to pass edges, past the bench's 16 ns window. The window is
        26 ns, and the bench at tt, ss and ff then counted without error.
+
+23. Detector gain at lock
+=========================
+
+The notes below come from the model bench at tt, ss and ss at -40 C, from
+the pfdcp and detector benches, and from development runs of the model
+bench's detector deck at the lock points of tt, ss, ff, ss at -40 C and ff
+at 125 C (1.89 V). The circuits of the attempts were run on copies of the
+tree and none of them is merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - The model's bandwidth and phase margin after trim met their rows,
+       while the detector and pump in the locked loop gave 1.7 to 2.7 Icp.
+     - The model's detector table had points 100 ps apart near zero, at
+       trim 6 alone and with 100 ps edges, and its gain was a line over
+       300 ps either side of zero, which averaged the steep centre with
+       the Icp slope outside it. The bench now adds a table of 10 ps steps
+       within 70 ps of the zero at the trim and vctrl that the logic picks
+       at each N, driven by the crystal reference and the last divider
+       stage, and the gain is the slope within 30 ps of the zero. The
+       detector_gain_lock row prints it, and the bandwidth and phase
+       margin rows read it.
+   * - The gain at lock is 1.87 to 1.96 Icp at tt, and the crossover
+       after trim 4.18 to 4.39 MHz with 49.5 to 50.9 degrees of margin.
+     - Near equal arrival the reset reaches each flip-flop while the
+       lagging one's set transition is still travelling down its output
+       chain, so the leading pulse ends later the longer ago it was set.
+       The difference of the widths grows by about 1.8 times the offset
+       within 25 ps of lock and by the offset alone beyond 100 ps. Not
+       mended yet; the three attempts below are recorded with the rows.
+   * - Attempt 1, a keeper that snaps the set node once the flip-flop is
+       set, gave 1.7 to 2.0 Icp at tt.
+     - The keeper speeds the set node alone, and the output chain behind
+       it, whose delay sets the gain, is unchanged. The keeper was
+       dropped.
+   * - Attempt 2 masks both outputs until a fixed delay after the reset,
+       so that both pulses end together (120 devices). The gain at lock
+       was 1.08 to 1.11 Icp at tt, ss and ff, but the worst mismatch
+       sample's static phase error at tt was 75.9 ps, the nominal reset
+       pulses at ss 172 to 176 ps, and one ss sample showed no sign change
+       within the bench's offsets.
+     - The masking delay tracks the gates, so its ss to ff ratio is that
+       of the reset loop itself. The NMOS length of its first inverter
+       sets that ratio, and shorter lengths took the coincident pulses to
+       123, 143 and 118 ps at tt, ss and ff on the nominal sample.
+   * - Attempt 3, the masked detector with a set delay of four stages into
+       the masking gate (126 devices), gave 0.95 to 1.23 Icp at the five
+       lock points in the development runs and 1.01 and 0.96 in the model
+       bench at tt, where the crossover is 2.21 to 2.34 MHz and the margin
+       61.3 to 61.7 degrees. In the model bench at ss it gave 1.23 to
+       1.30 Icp, a margin of 54.8 degrees and a relock of 2.24 us, which
+       was met before. In the pfdcp bench the worst up pulse at ss was
+       160.5 ps and the worst dn pulse at ff 97.4 ps, against 100 to
+       160 ps, and the static phase error at ss 79.7 ps.
+     - The gain moves with the pulse width, at ss from 1.34 Icp at 137 ps
+       to 1.09 at 158 ps and at ff from 0.99 at 93 ps to 0.88 at 124 ps,
+       because the pump does not switch fully within the short pulse at ss
+       and loses charge on the long one at ff. The ss to ff pulse ratio
+       that holds both leaves no room within 100 to 160 ps for the
+       mismatch spread (sigma about 6 ps at ss and 3 ps at ff). The next
+       attempt must cut that spread, or make the pump's charge per pulse
+       track the corner.

@@ -19,7 +19,8 @@ says plainly that nothing covers it yet. Cases E1 to E8 come from a
 reading of the self-calibrating loop. Cases F1 to F3 of section 7 come
 from a reading of standby, brown-out and the routed logic. The closing
 release was reviewed again with cases of its own, also numbered F1 to F8
-(section 8), and the half-rate output plan gave cases G1 to G4 (section 9).
+(section 8), the half-rate output plan gave cases G1 to G4 (section 9),
+and the detector gain at lock case H1 (section 10).
 A part named as not built is listed in signoff/pending.
 
 2. Findings
@@ -734,3 +735,25 @@ below holds cases G1 to G4.
      - outputs_hold bench row half_rate_hold, judged by make outputs-long
        outside CI, 0.047 to 0.058% in a run of commit 225ed21 (an earlier
        cut gave 0.87 to 0.92%).
+
+10. Review of the detector gain at lock
+=======================================
+
+The locked loop's detector and pump were read against the model bench's
+detector table. The table below holds case H1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The model fitted the detector over 300 ps each side of zero, but
+       the locked loop sees 1.7 to 2.7 Icp near zero.
+     - serious
+     - A fine table at each lock point. The detector is not mended yet.
+     - detector_gain_lock, in signoff/pending.

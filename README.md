@@ -120,6 +120,7 @@ The targets below run single benches or longer runs outside CI.
 | `make logic-lint` | Verilator lint of rtl/ with -Wall                              |
 | `make flow`       | the logic through the OpenROAD flow on sky130hd, under build/flow |
 | `make power`      | supply power by block at 1.2 GHz, typical corner, with the outbuf and dcc metered apart |
+| `make outputs-long` | the output path with 8 mismatch samples at tt and through 100 us of standby at ff, 125 C and 1.71 V, judged against their rows (about 31 minutes of CPU) |
 | `make crossings`  | the shortest bench of each block and the outputs bench at the crossings of the ranges |
 | `make startup`    | supply-ramp start-up at ss, -40 C and 1.71 V with 1 us and 10 us ramps |
 | `make loop-full`  | the whole transistor loop at the typical corner (about 18 minutes of CPU) |
