@@ -30,7 +30,7 @@ SOURCE = {"bands": "schematic, drawn cco", "drift": "schematic, drawn cco", "pus
           "pfdcp": "schematic", "loop": "schematic, drawn cco", "standby": "schematic, drawn cco",
           "bias": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic",
           "outputs": "schematic, drawn cco", "outputs_mismatch": "schematic, drawn cco",
-          "outputs_hold": "schematic, drawn cco"}
+          "outputs_hold": "schematic, drawn cco", "filter": "schematic"}
 OVERRIDES = {"model.jitter_ps": "model, estimate",
              "loop.phase_step_error_pct": "model against schematic",
              "loop.frequency_step_error_pct": "model against schematic"}

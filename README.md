@@ -26,7 +26,7 @@ so that both run at even duty.
 ## 1. Results
 
 The table below holds the worst figures of the CI run of `.ci/run` on a
-fresh clone of commit 5c30a93 with a copy of the shared folder beside it.
+fresh clone of commit c928631 with a copy of the shared folder beside it.
 The oscillator is drawn, and every bench simulates its extraction
 (capacitance only); the other analog blocks are schematics with estimated
 wire loads, and the logic is routed by the stock OpenROAD flow. The
@@ -47,19 +47,18 @@ function, made by the model bench at each corner. The datasheet
 | Count error and correction sign, ten cycles on transistors | 0 and +1 | 0 and +1 | every corner | met |
 | Power at 1.2 GHz, both outputs into 100 fF | at most 20 mW | 4.70 mW | tt | met |
 | Reference spur (stretch) | at most -35 dBc | -58.7 dBc | ff | met |
-| Relock from standby | at most 2 us | 1.80 us | tt | met, model |
-| Relock at ss and -40 C | at most 2 us | 2.52 us | ss, -40 C | missed, model; in `signoff/pending` |
-| Cold lock | at most 20 us | 16.7 us | ss, -40 C | met, model |
-| Bandwidth after trim | 1.8 to 3.5 MHz | 1.86 to 2.80 MHz | ff, ss | met, model |
-| Phase margin after trim | at least 55 deg | 57.1 deg | ss | met, model |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 8.74 ps | ff | met, model, estimate |
-| Model against settling run, phase and frequency step | at most 20% | 13.4% | ss | met |
+| Detector and pump gain at lock (project row) | 0.9 to 1.3 Icp | 2.53 Icp | ss | missed, model; in `signoff/pending` |
+| Relock from standby | at most 2 us | 2.08 us | ss | missed, model; in `signoff/pending` |
+| Relock at ss and -40 C | at most 2 us | 2.22 us | ss, -40 C | missed, model; in `signoff/pending` |
+| Cold lock | at most 20 us | 16.4 us | ss, -40 C | met, model |
+| Bandwidth after trim | 1.8 to 3.5 MHz | 3.24 to 5.68 MHz | ff, ss | missed, model; in `signoff/pending` |
+| Phase margin after trim | at least 55 deg | 33.4 deg | ss | missed, model; in `signoff/pending` |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9 ps) | 6.93 ps | ff | met, model, estimate |
+| Model against settling run, phase and frequency step | at most 20% | 9.9% | tt | met |
 | Half-rate duty, each output, both lock points | 0.48 to 0.52 (stretch 0.49 to 0.51) | 0.4971 to 0.5028 | tt, ss, ff | met |
 | Half-rate spacing | 178 to 182 deg (stretch 179 to 181) | 180.25 to 180.61 deg | tt, ss, ff | met |
 | Half-rate swing and settling | at least 0.95, at most 2 us | 0.9985, 1.23 us | ss | met |
-| Half-rate duty and spacing, 8 mismatch samples | as above | 0.4958 to 0.4992, 179.60 to 180.66 deg | tt | met |
-| Duty change through 100 us of standby | at most 0.5% | 0.055% | ff, 125 C, 1.71 V | met |
-| Divider count and release | 0 and 0 to 1 | 0 and 1 | tt, ff | met; ss not run in that CI run (see below) |
+| Divider count and release | 0 and 0 to 1 | 0 and 1 | ff | met |
 | Standby: outputs and divider stopped, filter at Vmid | 0 edges, 5 mV | 0 edges, 1.05 mV | ss | met |
 | Standby supply current | 580, 520, 700 uA | 554.5, 493.7, 618.8 uA | tt, ss, ff | met |
 | Wake from standby, count over ten cycles on transistors | 0 | 0 | every corner | met |
@@ -68,21 +67,20 @@ function, made by the model bench at each corner. The datasheet
 
 The drawn cco has its own configuration, signoff/cco.toml, with zero DRC
 errors, an LVS match and a capacitance extraction; its last line in that
-run was SIGNOFF PASS. The models configuration ended SIGNOFF FAIL with 78
-of 86 spec items met and its five faults caught. The divider bench gave
-no value at ss and at ss and -40 C, because fout started 19.7 ns after
-enable there, later than the bench's 16 ns window. The window is now
-26 ns, and the divider bench run by itself at ss after the change gave a
-count error of 0 and a release slip of 0 at both points. The other items
-not met are in `signoff/pending`: the reset pulse at ss and -40 C (183.9
-to 185.9 ps against the project's 160 ps, three recorded attempts), the
-relock at ss and -40 C (relock_cold) and the top band at ss and -40 C
-(1.498 GHz against the project's 1.5 GHz, one recorded attempt). The run
-took 43.7 minutes and 185.4 CPU minutes, over the 30 minutes and 180 CPU
-minutes that CI aims at, so signoff now runs on three eighths of the
-cores; no CI run has been made with that setting yet. The project's own
-rows and the crossing runs are in the datasheet, and the design targets
-that they missed stand in `signoff/pending` with their reasons.
+run was SIGNOFF PASS. The models configuration ended SIGNOFF OPEN with 76
+of 85 spec items met, every failing item in `signoff/pending`, and its
+five faults caught. The detector and pump give 1.50 to 2.53 Icp near the
+lock point, where the model takes that gain, so the crossover after trim
+lies above 3.5 MHz at tt and ss, the phase margin under 55 degrees at tt
+and ss, and the relock at ss over 2 us; three attempts on the detector
+are recorded in the design notes. The reset pulse at ss and -40 C (183.1
+to 185.9 ps against the project's 160 ps) and the top band there (1.498
+GHz against the project's 1.5 GHz) are also open. The duty and spacing
+under 8 mismatch samples (0.4958 to 0.4992, 179.60 to 180.66 deg) and the
+duty change through 100 us of standby (0.055% at ff, 125 C, 1.71 V) are
+judged by `make outputs-long` outside CI, in its run on commit 22287ad.
+The run took 41.3 minutes and 208.3 CPU minutes, over the 30 minutes and
+180 CPU minutes that CI aims at; that miss is in `signoff/pending` too.
 
 ## 2. Tools
 
