@@ -570,7 +570,7 @@ caught by LVS. The specification check took 39.2 minutes on 8 cores, and
 the whole .ci/run took 41.3 minutes and 208.3 CPU minutes (user plus
 system time of /usr/bin/time), over the 30 minutes and the 180 CPU minutes
 that keep CI inside 120 minutes on a machine of 2 cores. The model and
-loop benches grew by 39 CPU minutes with the fine detector tables, and the
+loop benches grew by 42 CPU minutes with the fine detector tables, and the
 output path's mismatch and hold benches (31 CPU minutes) left CI for make
 outputs-long. With signoff on half the cores, the model bench at tt took
 482 s in CI against 439 s alone, and the loop bench at tt 1,294 s against
