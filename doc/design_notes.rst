@@ -1187,8 +1187,10 @@ outputs bench with the schematic outbuf and dcc and the extracted cco.
 The notes below come from the model bench at tt, ss and ss at -40 C, from
 the pfdcp and detector benches, and from development runs of the model
 bench's detector deck at the lock points of tt, ss, ff, ss at -40 C and ff
-at 125 C (1.89 V). The circuits of the attempts were run on copies of the
-tree and none of them is merged.
+at 125 C (1.89 V). For attempt 4 the pump was also driven with up or dn
+alone through the detector's output stages, with pulses of 80 to 270 ps.
+The circuits of the attempts were run on copies of the tree and none of
+them is merged.
 
 .. list-table::
    :header-rows: 1
@@ -1214,7 +1216,7 @@ tree and none of them is merged.
        chain, so the leading pulse ends later the longer ago it was set.
        The difference of the widths grows by about 1.8 times the offset
        within 25 ps of lock and by the offset alone beyond 100 ps. Not
-       mended yet; the three attempts below are recorded with the rows.
+       mended yet; the four attempts below are recorded with the rows.
    * - Attempt 1, a keeper that snaps the set node once the flip-flop is
        set, gave 1.7 to 2.0 Icp at tt.
      - The keeper speeds the set node alone, and the output chain behind
@@ -1247,3 +1249,45 @@ tree and none of them is merged.
        mismatch spread (sigma about 6 ps at ss and 3 ps at ff). The next
        attempt must cut that spread, or make the pump's charge per pulse
        track the corner.
+   * - Attempt 4 split the gain of attempt 3 into the detector's part,
+       the growth of the up and dn width difference per ps of offset,
+       and the pump's part, the net charge per ps of that difference.
+       They were 1.11 and 0.915 at tt, 1.21 and 1.02 at ss and 1.055 and
+       0.92 at ff (N = 16).
+     - At ss the mask edge is slow (1.62 V 60 ps before its midpoint and
+       0.08 V 60 ps after), and the lagging side's v node is still
+       falling when the mask ends the pulses, so the lagging pulse ends
+       early. The pump's part is under 1 because vctrl rises by about
+       20 mV per 100 ps of pulse across C2. The node between the source
+       array and the switches, which carries the drains of every cascode
+       unit, follows vctrl and takes charge that the idle switch later
+       returns to the hold node. Attempt 3 lands near 1 Icp only because
+       the two parts cancel.
+   * - Attempt 4a sped the mask edge (mask PMOS of the v gate 9 to
+       11.5 um, mask driver NMOS 5.46 to 7.7 um). The gain at lock was
+       0.99 and 0.98 Icp at tt, 1.10 and 1.09 at ss, 0.87 and 0.86 at ff,
+       0.97 and 0.98 at ss and -40 C and 0.97 and 0.93 at ff and 125 C
+       (N = 16 and 24). With 16 samples the pfdcp bench gave ss pulses of
+       124.4 to 152.5 ps but 81.0 ps of static phase error there and a dn
+       pulse of 95.5 ps at ff.
+     - The faster mask lowers the detector's part at every corner, so
+       ff falls under 0.9 Icp before ss reaches 1.1. In the five variants
+       of attempt 4 run at both corners the gain at ss was 1.18 to 1.59
+       times the gain at ff. Attempts 3 and 4a, the two cells run in the
+       pfdcp bench, left dn pulses of 97.4 and 95.5 ps at ff and 79.7 and
+       81.0 ps of static phase error at ss. The cell was not merged.
+   * - Attempt 4b enlarged the set and mask delay devices to cut the
+       spread (set stack NMOS 0.7/0.2 to 1.0/0.28 um, s1 PMOS 1.0 to
+       1.4 um, s3 NMOS 1.0 to 2.0 um, mask delay NMOS 1.16/0.36 to
+       1.37/0.32 um). The pulse sigma at ss fell from 5.5 and 6.05 ps to
+       4.3 ps, but the ss pulses reached 160.9 ps, the nominal ss and
+       -40 C pulses 165 to 168 ps, and the gain at ff N = 24 0.889 Icp.
+     - At ss the mask delay carries 4.2 ps of each pulse's sigma (its
+       PMOS MP_m2 alone 3.5 ps per sigma of threshold) and the set delay
+       2.8 and 5.3 ps. A longer MP_m2 shortens the ff pulse by about
+       11 ps against tt and ss. Of the 13.1 ps sigma of static phase
+       error the pump's switches carry 8.8 ps and its sources and sinks
+       5.1 ps. The cell was not merged. The next attempt lies in the
+       pump, whose charge per pulse must not follow the step of vctrl
+       during the pulse and whose switches set most of the static phase
+       error.

@@ -752,8 +752,9 @@ detector table. The table below holds case H1.
      - Fix
      - Covered by
    * - H1
-     - The model fitted the detector over 300 ps each side of zero, but
-       the locked loop sees 1.7 to 2.7 Icp near zero.
+     - The model fitted the detector over 300 ps, but the locked loop
+       sees 1.7 to 2.7 Icp near zero.
      - serious
-     - A fine table at each lock point. The detector is not mended yet.
+     - A fine table at each lock point. The pump's droop and mismatch
+       are next.
      - detector_gain_lock, in signoff/pending.
