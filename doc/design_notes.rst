@@ -1254,10 +1254,9 @@ them is merged.
        and the pump's part, the net charge per ps of that difference.
        They were 1.11 and 0.915 at tt, 1.21 and 1.02 at ss and 1.055 and
        0.92 at ff (N = 16).
-     - At ss the mask edge is slow (1.62 V 60 ps before its midpoint and
-       0.08 V 60 ps after), and the lagging side's v node is still
-       falling when the mask ends the pulses, so the lagging pulse ends
-       early. The pump's part is under 1 because vctrl rises by about
+     - At ss the mask edge is slow (about 120 ps from 1.62 V to 0.08 V),
+       and the lagging side's v node is still falling when the mask ends
+       the pulses, so the lagging pulse ends early. The pump's part is under 1 because vctrl rises by about
        20 mV per 100 ps of pulse across C2. The node between the source
        array and the switches, which carries the drains of every cascode
        unit, follows vctrl and takes charge that the idle switch later
