@@ -1274,7 +1274,10 @@ them is merged.
        of attempt 4 run at both corners the gain at ss was 1.18 to 1.59
        times the gain at ff. Attempts 3 and 4a, the two cells run in the
        pfdcp bench, left dn pulses of 97.4 and 95.5 ps at ff and 79.7 and
-       81.0 ps of static phase error at ss. The cell was not merged.
+       81.0 ps of static phase error at ss. Other widths of the pump's
+       steering switches (up 3 or 8 um for 5 um, dn 4 um for 2 um) only
+       lowered the gain at tt on a variant of this cell, from 0.91 to
+       0.87 to 0.90 Icp. The cell was not merged.
    * - Attempt 4b enlarged the set and mask delay devices to cut the
        spread (set stack NMOS 0.7/0.2 to 1.0/0.28 um, s1 PMOS 1.0 to
        1.4 um, s3 NMOS 1.0 to 2.0 um, mask delay NMOS 1.16/0.36 to
