@@ -1256,12 +1256,12 @@ them is merged.
        0.92 at ff (N = 16).
      - At ss the mask edge is slow (about 120 ps from 1.62 V to 0.08 V),
        and the lagging side's v node is still falling when the mask ends
-       the pulses, so the lagging pulse ends early. The pump's part is under 1 because vctrl rises by about
-       20 mV per 100 ps of pulse across C2. The node between the source
-       array and the switches, which carries the drains of every cascode
-       unit, follows vctrl and takes charge that the idle switch later
-       returns to the hold node. Attempt 3 lands near 1 Icp only because
-       the two parts cancel.
+       the pulses, so the lagging pulse ends early. The pump's part is
+       under 1 because vctrl rises by about 20 mV per 100 ps of pulse
+       across C2. The node between the source array and the switches,
+       which carries the drains of every cascode unit, follows vctrl and
+       takes charge that the idle switch later returns to the hold node.
+       Attempt 3 lands near 1 Icp only because the two parts cancel.
    * - Attempt 4a sped the mask edge (mask PMOS of the v gate 9 to
        11.5 um, mask driver NMOS 5.46 to 7.7 um). The gain at lock was
        0.99 and 0.98 Icp at tt, 1.10 and 1.09 at ss, 0.87 and 0.86 at ff,
@@ -1279,9 +1279,9 @@ them is merged.
        lowered the gain at tt on a variant of this cell, from 0.91 to
        0.87 to 0.90 Icp. The cell was not merged.
    * - Attempt 4b enlarged the set and mask delay devices to cut the
-       spread (set stack NMOS 0.7/0.2 to 1.0/0.28 um, s1 PMOS 1.0 to
+       spread (set stack NMOS 0.7/0.2 to 1.0/0.28 um, s2 PMOS 1.0 to
        1.4 um, s3 NMOS 1.0 to 2.0 um, mask delay NMOS 1.16/0.36 to
-       1.37/0.32 um). The pulse sigma at ss fell from 5.5 and 6.05 ps to
+       1.37/0.32 um, MP_m2 1.12 to 1.165 um). The pulse sigma at ss fell from 5.5 and 6.05 ps to
        4.3 ps, but the ss pulses reached 160.9 ps, the nominal ss and
        -40 C pulses 165 to 168 ps, and the gain at ff N = 24 0.889 Icp.
      - At ss the mask delay carries 4.2 ps of each pulse's sigma (its
