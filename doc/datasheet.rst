@@ -512,8 +512,8 @@ The tuning curves are the bands bench at tt, and the lock transient the
 loop bench's settling run at tt, both from the CI run of commit c928631
 with the extracted cco (make plots drew the same two pictures from the
 run of commit 0ab06c9). The phase noise by source is the model bench's
-estimate at tt from the CI run of commit c928631. make plots draws them from a finished
-run, and make layout-plot draws the layout from the GDS.
+estimate at tt from the CI run of commit c928631. make plots draws them
+from a finished run, and make layout-plot draws the layout from the GDS.
 
 .. image:: tuning_curves.png
 
@@ -723,8 +723,9 @@ the supply. The trim chooses the code whose (trim + 4) times the count
 difference between Vlo and Vhi lies nearest TRIM_TARGET times N. The trim
 does not see the detector gain, which is 1.50 to 2.53 Icp at lock, so
 with the default TRIM_TARGET the crossover after trim is 3.2 to 5.7 MHz
-and misses the specification's 1.8 to 3.5 MHz (section 16). The divider limit is the highest frequency that the model
-bench checked, not the divider's own limit.
+and misses the specification's 1.8 to 3.5 MHz (section 16). The divider
+limit is the highest frequency that the model bench checked, not the
+divider's own limit.
 
 14. Oscillator layout
 =====================
