@@ -1189,8 +1189,9 @@ the pfdcp and detector benches, and from development runs of the model
 bench's detector deck at the lock points of tt, ss, ff, ss at -40 C and ff
 at 125 C (1.89 V). For attempt 4 the pump was also driven with up or dn
 alone through the detector's output stages, with pulses of 80 to 270 ps.
-The circuits of the attempts were run on copies of the tree and none of
-them is merged.
+For attempt 5 the same deck also wrote the detector's internal nodes, and
+the pump was driven by ideal pulses with 30 ps edges. The circuits of the
+attempts were run on copies of the tree and none of them is merged.
 
 .. list-table::
    :header-rows: 1
@@ -1216,7 +1217,7 @@ them is merged.
        chain, so the leading pulse ends later the longer ago it was set.
        The difference of the widths grows by about 1.8 times the offset
        within 25 ps of lock and by the offset alone beyond 100 ps. Not
-       mended yet; the four attempts below are recorded with the rows.
+       mended yet; the five attempts below are recorded with the rows.
    * - Attempt 1, a keeper that snaps the set node once the flip-flop is
        set, gave 1.7 to 2.0 Icp at tt.
      - The keeper speeds the set node alone, and the output chain behind
@@ -1281,9 +1282,10 @@ them is merged.
    * - Attempt 4b enlarged the set and mask delay devices to cut the
        spread (set stack NMOS 0.7/0.2 to 1.0/0.28 um, s2 PMOS 1.0 to
        1.4 um, s3 NMOS 1.0 to 2.0 um, mask delay NMOS 1.16/0.36 to
-       1.37/0.32 um, MP_m2 1.12 to 1.165 um). The pulse sigma at ss fell from 5.5 and 6.05 ps to
-       4.3 ps, but the ss pulses reached 160.9 ps, the nominal ss and
-       -40 C pulses 165 to 168 ps, and the gain at ff N = 24 0.889 Icp.
+       1.37/0.32 um, MP_m2 1.12 to 1.165 um). The pulse sigma at ss fell
+       from 5.5 and 6.05 ps to 4.3 ps, but the ss pulses reached
+       160.9 ps, the nominal ss and -40 C pulses 165 to 168 ps, and the
+       gain at ff N = 24 0.889 Icp.
      - At ss the mask delay carries 4.2 ps of each pulse's sigma (its
        PMOS MP_m2 alone 3.5 ps per sigma of threshold) and the set delay
        2.8 and 5.3 ps. A longer MP_m2 shortens the ff pulse by about
@@ -1293,3 +1295,95 @@ them is merged.
        pump, whose charge per pulse must not follow the step of vctrl
        during the pulse and whose switches set most of the static phase
        error.
+   * - Attempt 5 recorded the shipped detector's internal nodes at the
+       lock point at tt. The set edge takes 93 ps from y to u, 65 ps on
+       to v and 37 ps on to up. The reset pulls y up 195 ps after it
+       fell and takes 124 ps from there to up. At equal arrival u peaks
+       at 1.54 V and v dips to 0.13 to 0.16 V on both sides.
+     - The reset enters each chain before the set edge has settled in
+       it, so the chain narrows the pulse by about 70 ps, and by less
+       the longer ago its side was set. The reset NAND also falls 4 to
+       8 ps sooner once its first input has been high for 40 ps, which
+       shortens the lagging pulse by two to three times as much (dn
+       122.7 to 104.2 ps at 40 ps of offset).
+   * - Attempt 5a sped the set edge (set stack NMOS 1.37 to 3 um, y's
+       MOS capacitor removed, u inverter 4.11/2.87 to 6/3 um, v inverter
+       3.66/2.44 um at L 0.35 to 6/3 um at L 0.15, y pull-up 2.2 to
+       3 um). The gain at lock was 1.09, 1.25 and 1.11 Icp at tt, ss and
+       ff (N = 16), with pulses of 179 to 183, 226 and 146 to 154 ps.
+     - The chain now settles before the reset arrives, and the pulse is
+       the whole reset loop. With the reset loop sped up as well (r
+       inverter 4/2 um, NAND NMOS 3.39 to 5 um, y pull-up 5 um) the
+       pulses were 115 to 124, 143 to 158 and 88 to 96 ps and the gain
+       1.61, 1.81 and 1.53 Icp, because the reset again overtakes the
+       set edge. A chain skewed for fast set edges and slow reset edges
+       gave about 1.5 Icp with 300 ps pulses at tt.
+   * - Attempt 5b let each output end only once both chains had reset,
+       with a second series device in each output driver's ending edge
+       gated by the other side's chain.
+     - The lagging output then rose for no more than 30 ps at 10 ps of
+       offset. Holding the ending edge cannot restore a set edge that
+       the reset has already cut inside the chain.
+   * - Attempt 5c let the outputs end only on an enable from a replica of
+       the reset path fed by the reset NAND (15 added devices), on the
+       sizes of attempt 5a with its faster reset loop. At tt both pulses
+       then ended within 4 ps of each other at every offset to 20 ps.
+       The gain at lock was 1.09, 1.38 and 0.98 Icp at tt, ss and ff,
+       with pulses of 152 to 155, 190 to 198 and 117 to 132 ps.
+     - The pulse is a sum of gate delays, whose ratio from ff to ss was
+       1.6 here. An inverter chain with a fan-out of three measured 1.83
+       (1.80 with HVT PMOS, 2.14 with LVT devices at L 0.35, 1.94 at
+       L 1) and a res_high_po and MIM delay 1.68, against the window's
+       1.6. The shipped detector holds 1.27 because its pulse is the
+       difference of its reset loop (1.65 from ff to ss) and its chain's
+       narrowing, and its step from rstn to y, a PMOS into a MOS
+       capacitor, scales only 1.20.
+   * - Attempt 5d made each output a latch that its chain sets and the
+       enable alone clears, made the flip-flops' reset wait for the
+       enable, delayed the enable by a weak PMOS into a heavy gate load
+       and slowed the set chain's NMOS edges (v inverter and upb driver
+       NMOS at 0.6 and 0.8 um). It gave 1.18, 1.15 and 1.06 Icp at tt,
+       ss and ff with pulses of 134 to 145, 137 to 145 and 124 to
+       125 ps, but 203 to 206 ps at ss and -40 C and 1.21 Icp at ff and
+       125 C. Three
+       mismatch samples at tt gave 1.13 to 1.38 Icp. In the pfdcp bench
+       with 16 samples, 4, 14 and 15 samples at tt, ss and ff showed no
+       zero of the net charge within -100 to +50 ps, and the others at
+       tt up to 65 ps of static phase error. At ss the net charge of one
+       sample stayed near +5 fC at every offset.
+     - The pulse is the enable path less the slowed set path. A PMOS
+       stage changes its delay little between ss at 125 C and ff at
+       -40 C while an NMOS stage changes about 1.9 times, which brings
+       the ratio to 1.1 to 1.2, but the PMOS stage is 1.36 times slower
+       at ss and -40 C. In one-stage runs no mix of the two spread less
+       than about 1.38 times over the four temperature corners. A PMOS
+       pull-up into a MOS capacitor alone scaled 1.07 to 1.23 from ff to
+       ss, and 1.28 to 1.50 with the inverter that reads it. A variant
+       with a second reader and a slow NMOS stage in the set chain held
+       the pulses at 117 to 149 ps with a ratio of 1.2, but gave 1.49
+       Icp at tt. In this family upb, which switches the up current,
+       fell only to 0.23 to 0.54 V at ss. The latched outputs were not
+       traced further. None of the cells of attempt 5 is merged. The
+       next attempt is a reset delay set by a bias current, with a set
+       path whose upb edge matches dn.
+   * - Attempt 5 on the pump halved the cascodes on the switch nodes (up
+       6 to 3 um, dn 2 to 1 um, the reference cascodes with them), made
+       the up switches standard PMOS 4/0.15 um in place of LVT
+       5/0.35 um and the dn switches LVT NMOS 0.7/0.15 um in place of
+       standard 2/0.15 um, with the dummy loads to match. Driven by
+       ideal pulses with 30 ps edges, the charge per ps of width
+       difference rose from 0.91, 0.93 and 0.87 to 0.99, 1.01 and
+       0.98 Icp at tt, ss and ff. The worst static phase error of 16
+       samples fell from 26.5, 39.7 and 20.8 ps to 20.1, 22.1 and
+       18.3 ps, and Icp moved by less than 0.35% at every code.
+     - Behind the shipped detector the net charge per ps of up and dn
+       width difference was 1.05 Icp before and after, and the gain at
+       lock at tt moved from 1.91 to 1.93 Icp, so the pump does not
+       carry the fault. The static phase error fell mostly because its
+       mean moved less from 0.5 to 1.2 V (at ss +5.1 to -21.2 ps before,
+       +9.7 to -3.6 ps after), while its sigma fell by 2 to 23% at each
+       level. The LVT dn switch kept that sigma, which a standard switch
+       at 1 um raised to 12.2 ps at 1.2 V and ss. The nominal dn pulse
+       at ss and -40 C grew from 184.1 to 188.0 ps and the dn current at
+       0.5 V and ss fell by up to 1.8% (trim 31), so the cell was not
+       merged.

@@ -755,6 +755,6 @@ detector table. The table below holds case H1.
      - The model fitted the detector over 300 ps, but the locked loop
        sees 1.7 to 2.7 Icp near zero.
      - serious
-     - A fine table at each lock point. The pump's droop and mismatch
-       are next.
+     - A fine table at each lock point. Next, a pulse delay that scales
+       less than gates.
      - detector_gain_lock, in signoff/pending.

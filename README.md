@@ -72,7 +72,7 @@ of 85 spec items met, every failing item in `signoff/pending`, and its
 five faults caught. The detector and pump give 1.50 to 2.53 Icp near the
 lock point, where the model takes that gain, so the crossover after trim
 lies above 3.5 MHz at tt and ss, the phase margin under 55 degrees at tt
-and ss, and the relock at ss over 2 us; four attempts on the detector
+and ss, and the relock at ss over 2 us; five attempts on the detector
 are recorded in the design notes. The reset pulse at ss and -40 C (183.1
 to 185.9 ps against the project's 160 ps) and the top band there (1.498
 GHz against the project's 1.5 GHz) are also open. The duty and spacing
