@@ -872,10 +872,10 @@ Detector gain at lock             The detector and pump give 1.50 to 2.53 Icp wi
                                   margin 49.5 to 50.9 and 33.4 to 33.8 degrees at tt and ss and
                                   54.9 at ss and -40 C against 55, and the relock at ss 2.04 to
                                   2.08 us against 2 us. Five attempts on the detector are
-                                  recorded in the design notes, and none is merged. A pulse
-                                  that keeps the gain near Icp scales 1.6 to 1.8 times from ff
-                                  to ss when gate delays set it, while the 100 to 160 ps window
-                                  of the reset pulse is a ratio of 1.6.
+                                  recorded in the design notes, and none is merged. The closest
+                                  held 1.06 to 1.18 Icp at tt, ss and ff, but its pulses were
+                                  203 to 206 ps at ss and -40 C, and most mismatch samples at
+                                  ss and ff lost the zero of the net charge.
 Reset pulse at ss and -40 C       The detector's reset pulse is 183.1 to 185.9 ps against the
                                   project's window of 100 to 160 ps. The window is a ratio of
                                   1.6, and the reset loop's gates slow by 1.7 times from ff to ss

@@ -1189,9 +1189,10 @@ the pfdcp and detector benches, and from development runs of the model
 bench's detector deck at the lock points of tt, ss, ff, ss at -40 C and ff
 at 125 C (1.89 V). For attempt 4 the pump was also driven with up or dn
 alone through the detector's output stages, with pulses of 80 to 270 ps.
-For attempt 5 the same deck also wrote the detector's internal nodes, and
-the pump was driven by ideal pulses with 30 ps edges. The circuits of the
-attempts were run on copies of the tree and none of them is merged.
+For attempt 5 the same deck also wrote the detector's internal nodes, the
+pump was driven by ideal pulses with 30 ps edges, and single stages were
+timed alone at each corner. The circuits of the attempts were run on copies
+of the tree and none of them is merged.
 
 .. list-table::
    :header-rows: 1
