@@ -359,10 +359,10 @@ the detector gain at lock (detector_gain_lock, bandwidth, phase_margin,
 phase_margin_cold and relock at ss), relock_cold, the project's reset
 pulse rows at ss and -40 C and its top_band_cold row (section 16). The
 rows of the output path under mismatch and through standby are judged by
-make outputs-long outside CI (section 7.1). The CI run of commit c362511,
-whose circuits are those of c928631, gave the same figures in 36.1 minutes
-and 178.7 CPU minutes (user plus system time of /usr/bin/time) with
-signoff on half the cores, inside the 180 CPU minutes but over the 30
+make outputs-long outside CI (section 7.1). The CI run of commit 8c0a231,
+whose circuits are those of c928631, gave the same figures in 41.4 minutes
+and 207.2 CPU minutes (user plus system time of /usr/bin/time) with
+signoff on half the cores, over both the 180 CPU minutes and the 30
 minutes that CI aims at (section 10).
 
 The hold error, count and correction figures come from the loop bench's
@@ -526,7 +526,7 @@ from a finished run, and make layout-plot draws the layout from the GDS.
 10. Verification status
 =======================
 
-The table below gives the benches of the CI run of commit c362511, with
+The table below gives the benches of the CI run of commit 8c0a231, with
 their ngspice, Icarus and flow CPU time measured per child process and
 read from each run's command log. signoff ran on half the cores (4 of 8),
 the loop bench ran two of its own stages at a time, and the flow two
@@ -535,46 +535,46 @@ threads.
 ================  ======  =========  ===============================================
 Bench             Runs    CPU (s)    What it runs
 ================  ======  =========  ===============================================
-bands             5       1,273      every band at 0.5 and 1.2 V, band 0 and 31 at
+bands             5       1,558      every band at 0.5 and 1.2 V, band 0 and 31 at
                                      Vmid, the outbuf's input network as the load
-drift             2       65         codes 0, 16, 31 at -40 and 125 C
-pushing           5       719        codes 0, 16, 31 at Vmid, supply stepped by 1%
-transconductor    5       50         gm lag, fine span and headroom
-divider           5       314        band 31 at 1.2 V into the mmd at N = 16 and 23
-detector          3       61         net charge from -19 to +19 ns at N = 16 and 24
-pfdcp             49      549        static phase error, reset pulses and hold
+drift             2       69         codes 0, 16, 31 at -40 and 125 C
+pushing           5       796        codes 0, 16, 31 at Vmid, supply stepped by 1%
+transconductor    5       40         gm lag, fine span and headroom
+divider           5       284        band 31 at 1.2 V into the mmd at N = 16 and 23
+detector          3       68         net charge from -19 to +19 ns at N = 16 and 24
+pfdcp             49      612        static phase error, reset pulses and hold
                                      offset, 16 samples, and the nominal sample at
                                      ss and -40 C
 filter            3       not read   AC run of the loop filter at 1 kHz; a deck
                                      bench prints no CPU time
-model             4       2,069      block fits, fine detector tables at each lock
+model             4       2,409      block fits, fine detector tables at each lock
                                      point, the model with the logic and the noise
                                      budget, also at ss and -40 C
-loop              3       3,008      settling runs, ten-cycle count, spur, wake and
+loop              3       3,714      settling runs, ten-cycle count, spur, wake and
                                      power runs, model fit with its fine detector
                                      table and model comparison
-logic             1       61         logic bench (35 cases) and reset test in Icarus
-flow              1       695        the logic through the OpenROAD flow
-standby           3       66         500 ns of the core in standby
-bias              5       44         supply step and brown-out of the bias
-outputs           3       1,336      both lock points at tt, ss and ff, outbuf and
+logic             1       62         logic bench (35 cases) and reset test in Icarus
+flow              1       782        the logic through the OpenROAD flow
+standby           3       77         500 ns of the core in standby
+bias              5       54         supply step and brown-out of the bias
+outputs           3       1,419      both lock points at tt, ss and ff, outbuf and
                                      dcc settled alone, then the whole output path
                                      for 100 ns
 ring              3       not read   the drawn cco alone at band 31 (cco.toml)
 ================  ======  =========  ===============================================
 
-The five faults of the models configuration ran in 62 s, and each was
+The five faults of the models configuration ran in 72 s, and each was
 caught. The filter capacitor fault is caught by the filter bench's
 capacitance row at every corner. The cco's configuration took under a
 minute with DRC, LVS, extraction, the ring bench and its two faults, both
-caught by LVS. The specification check took 34.2 minutes on 8 cores, and
-the whole .ci/run took 36.1 minutes and 178.7 CPU minutes (user plus
-system time of /usr/bin/time), inside the 180 CPU minutes that keep CI
-inside 120 minutes on a machine of 2 cores but over the 30 minutes that
-CI aims at on 8. The benches took 171.8 CPU minutes, about 86 minutes on
-2 cores kept busy. The CI run of commit c928631, with the same circuits
-and figures, took 41.3 minutes and 208.3 CPU minutes, and the difference
-was not traced. The output path's mismatch and hold benches (31 CPU
+caught by LVS. The specification check took 39.3 minutes on 8 cores, and
+the whole .ci/run took 41.4 minutes and 207.2 CPU minutes (user plus
+system time of /usr/bin/time), over the 180 CPU minutes that keep CI
+inside 120 minutes on a machine of 2 cores and over the 30 minutes that
+CI aims at on 8. The benches took 199.1 CPU minutes, about 100 minutes on
+2 cores kept busy. The CI runs of commits c362511 and c928631, with the
+same circuits and figures, took 178.7 and 208.3 CPU minutes, and the
+spread was not traced. The output path's mismatch and hold benches (31 CPU
 minutes) run in make outputs-long outside CI.
 
 signoff run --release was last run on the clone of commit 8579fe5, before
@@ -897,9 +897,9 @@ Pushing, ss with low R and C      0.336 %/% at code 31 against 0.25 %/% at that 
 Oscillator gain                   Kv is 154 to 290 MHz/V against the plan's 150 MHz/V. The trim
                                   sets the pump current from the measured gain, and the fine-span
                                   row ties Kv to the band step.
-CI time                           The CI run of commit c362511 took 36.1 minutes and 178.7 CPU
-                                  minutes on 8 cores, over the 30 minutes that CI aims at
-                                  (section 10).
+CI time                           The CI run of commit 8c0a231 took 41.4 minutes and 207.2 CPU
+                                  minutes on 8 cores, over the 30 minutes that CI aims at and
+                                  the 180 CPU minutes (section 10).
 ================================  ===============================================================
 
 Other limits of the present release:

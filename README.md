@@ -79,8 +79,8 @@ GHz against the project's 1.5 GHz) are also open. The duty and spacing
 under 8 mismatch samples (0.4958 to 0.4992, 179.60 to 180.66 deg) and the
 duty change through 100 us of standby (0.055% at ff, 125 C, 1.71 V) are
 judged by `make outputs-long` outside CI, in its run on commit 22287ad.
-The CI run of commit c362511, with the same circuits and figures, took
-36.1 minutes and 178.7 CPU minutes, inside the 180 CPU minutes but over the
+The CI run of commit 8c0a231, with the same circuits and figures, took
+41.4 minutes and 207.2 CPU minutes, over both the 180 CPU minutes and the
 30 minutes that CI aims at; that miss is in `signoff/pending` too.
 
 ## 2. Tools
