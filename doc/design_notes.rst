@@ -1346,12 +1346,11 @@ of the tree and none of them is merged.
        NMOS at 0.6 and 0.8 um). It gave 1.18, 1.15 and 1.06 Icp at tt,
        ss and ff with pulses of 134 to 145, 137 to 145 and 124 to
        125 ps, but 203 to 206 ps at ss and -40 C and 1.21 Icp at ff and
-       125 C. Three
-       mismatch samples at tt gave 1.13 to 1.38 Icp. In the pfdcp bench
-       with 16 samples, 4, 14 and 15 samples at tt, ss and ff showed no
-       zero of the net charge within -100 to +50 ps, and the others at
-       tt up to 65 ps of static phase error. At ss the net charge of one
-       sample stayed near +5 fC at every offset.
+       125 C. Three mismatch samples at tt gave 1.13 to 1.38 Icp. In the
+       pfdcp bench with 16 samples, 4, 14 and 15 samples at tt, ss and ff
+       showed no zero of the net charge within -100 to +50 ps, and the
+       others at tt up to 65 ps of static phase error. At ss the net
+       charge of one sample stayed near +5 fC at every offset.
      - The pulse is the enable path less the slowed set path. A PMOS
        stage changes its delay little between ss at 125 C and ff at
        -40 C while an NMOS stage changes about 1.9 times, which brings
